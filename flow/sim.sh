@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+# Runs one bench deck by hand, outside sign-off: flow/sim.sh BENCH [POST]
+# from the project root. Settings from the environment (the Makefile passes them):
+#   CORNER  typ | slow | fast   process, with the kit's matching resistor, capacitor
+#                               and HBT corners (slow: wcs, fast: bcs)
+#   TEMP    Celsius (default 27); VDD volts (default 2.5); DVDD (default 1.2)
+#   SEED    a mismatch sample number (1 or more), or empty for no mismatch
+# The run folder is build/sim/CORNER_TEMP_VDD[_sSEED]/BENCH; POST runs there afterwards
+# with SIGNOFF_DIR set to it, as sign-off runs a bench's post.
+set -eu -o pipefail
+bench=$1; post=${2:-}
+corner=${CORNER:-typ}; temp=${TEMP:-27}; vdd=${VDD:-2.5}; dvdd=${DVDD:-1.2}; seed=${SEED:-}
+case $corner in
+    typ)  mos=tt; pas=typ; dio=tt ;;
+    slow) mos=ss; pas=wcs; dio=ss ;;
+    fast) mos=ff; pas=bcs; dio=ff ;;
+    *) echo "flow/sim.sh: CORNER must be typ, slow or fast, not '$corner'" >&2; exit 2 ;;
+esac
+: "${PDK_ROOT:?flow/sim.sh: PDK_ROOT is not set (the IHP SG13G2 kit is needed)}"
+root=$(pwd)
+deck=benches/$bench.sp
+[ -f "$deck" ] || { echo "flow/sim.sh: no deck $deck" >&2; exit 2; }
+[ -f build/rtl/vga_decoder.vvp ] || { echo "flow/sim.sh: build/rtl/vga_decoder.vvp missing (make rtl)" >&2; exit 2; }
+run=build/sim/${corner}_${temp}_${vdd}${seed:+_s$seed}/$bench
+mkdir -p "$run"
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
+mm=${seed:+_mismatch}
+{
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    for f in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi '$osdi/$f.osdi'"; done
+} > "$run/.spiceinit"
+{
+    head -n 1 "$deck"
+    for part in MOSlv:mos_$mos MOShv:mos_$mos RES:res_$pas CAP:cap_$pas HBT:hbt_$pas; do
+        echo ".lib $models/corner${part%%:*}.lib ${part#*:}$mm"
+    done
+    echo ".lib $models/cornerDIO.lib dio_$dio"
+    echo ".temp $temp"
+    echo ".option seed=${seed:-1}"
+    tclsh flow/flatten.tcl "$root" "$deck" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
+    echo ".param vdd=$vdd dvdd=$dvdd"   # last, as sign-off puts them: a deck's defaults yield
+    echo ".end"
+} > "$run/run.sp"
+(cd "$run" && ngspice -b run.sp > run.log 2>&1) || { echo "flow/sim.sh: ngspice failed, see $run/run.log" >&2; exit 1; }
+bad='^\s*(Error|ERROR|error:)|Timestep too small|simulation\(s\) aborted|Message: .*(failed to|cannot open|mismatched)|Unable to open'
+if grep -Eq "$bad" "$run/run.log"; then
+    grep -E "$bad" "$run/run.log" | head -3 >&2
+    echo "flow/sim.sh: ngspice reported errors, see $run/run.log" >&2; exit 1
+fi
+grep -E '^[A-Za-z_]\w* += +[-+0-9.eEnaNinf]+\s*$' "$run/run.log" || true
+if [ -n "$post" ]; then SIGNOFF_DIR=$run bash -e -o pipefail -c "$post"; fi

@@ -1,0 +1,20 @@
+* celsiusflat_vga: the whole VGA (architecture, "Block diagram" and "Ports").
+* Leaf cells come from netlist/ (xschem); the converter from spice/vga_ctrl.spice.
+* LD, the load strobe, is not a port yet (third issue): the decoder is combinational.
+.subckt celsiusflat_vga inp inn outp outn g0 g1 g2 g3 iref vcc dvdd gnd
+Xbias iref vbn vsw vbb vbf vcc gnd vga_bias
+Xctrl g0 g1 g2 g3 ie ibp ibn ix vbn vsw vbb vcc dvdd gnd vga_ctrl
+Xcore inp inn op on ie ibp ibn ix vbb vcc gnd vga_core
+Xfol op on outp outn vbf vcc gnd vga_follower
+* Estimated wire loads until the core is drawn (design review case on extracted runs):
+* the part inside the core goes when the extracted core is simulated; the part outside
+* (the route from the core's edge to the followers and to the arrays) always stays.
+Cw_op_in  op  gnd 4f   ; inside vga_core: RL, quad and clamp wiring
+Cw_on_in  on  gnd 4f
+Cw_op_out op  gnd 6f   ; outside: core edge to the followers, about 60 um of M3
+Cw_on_out on  gnd 6f
+Cw_ie_out ie  gnd 20f  ; outside: core to the unit array (long, wide)
+Cw_ix_out ix  gnd 20f
+Cw_bp_out ibp gnd 15f
+Cw_bn_out ibn gnd 15f
+.ends celsiusflat_vga
