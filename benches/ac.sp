@@ -3,6 +3,7 @@ celsiusflat-vga ac bench: -3 dB bandwidth at the highest code
 * per leg, 50 fF per output leg). Writes ac.dat (frequency, differential gain in dB);
 * meas/bandwidth.tcl, the bench's post, prints gain_lf_db, peaking_db and bw_ghz.
 .include $ROOT/benches/cells.spice
+.include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
 VD vd 0 dc 0 ac 1
 VG0 g0 0 dc {dvdd}

@@ -7,6 +7,7 @@ celsiusflat-vga gain bench: gain of all 16 codes, one transient
 * Writes gain.dat (code, gain in dB); meas/steps.tcl, the bench's post, prints
 * gain_max_db, gain_min_db, step_max_db and step_min_db from it.
 .include $ROOT/benches/cells.spice
+.include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
 .param ts=2n dlt=10m
 VD vd 0 pulse({dlt} {-dlt} {ts/2} 20p 20p {ts/2-20p} {ts})

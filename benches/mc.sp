@@ -3,6 +3,7 @@ celsiusflat-vga mc bench: output offset of the gain path, untrimmed
 * offset), no signal: the differential output at the operating point. Run with mismatch
 * (30 fixed seeds) it gives the offset's spread. Prints out_offset_mv.
 .include $ROOT/benches/cells.spice
+.include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
 VD vd 0 dc 0
 VG0 g0 0 dc {dvdd}

@@ -4,6 +4,7 @@ celsiusflat-vga noise bench: input-referred noise at 1 GHz, highest code
 * so the input-referred density is the VGA's alone. Prints vn_in_nv (nV/rtHz at 1 GHz,
 * referred to the source's open-circuit differential voltage VD).
 .include $ROOT/benches/cells.spice
+.include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
 VD vd 0 dc 0 ac 1
 VG0 g0 0 dc {dvdd}
@@ -14,8 +15,7 @@ VG3 g3 0 dc {dvdd}
 set num_threads=1
 noise v(outp,outn) vd dec 10 1g 1g
 setplot noise1
-let vn = inoise_spectrum[0]*1e9
-echo "input-referred at 1 GHz, source legs noiseless: $&vn nV/rtHz"
-print vn_in_nv = vn
+let vn = inoise_spectrum*1e9
+echo "vn_in_nv = $&vn"
 .endc
 .end

@@ -5,6 +5,7 @@ celsiusflat-vga power bench: supply power at each of the 16 codes, one transient
 * (0.25 mW) is counted as the VGA's. Prints each code's power, and the largest as
 * power_mw.
 .include $ROOT/benches/cells.spice
+.include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
 .param ts=2n
 VD vd 0 dc 0

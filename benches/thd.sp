@@ -5,6 +5,7 @@ celsiusflat-vga thd bench: distortion at 400 mVppd differential out, 1 GHz, high
 * 400 mVppd or more; meas/thd.tcl, the bench's post, prints the level it found
 * (vout_ppd) with thd_db, hd2_db and hd3_db over the last 4 periods of tran.dat.
 .include $ROOT/benches/cells.spice
+.include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
 .param vin_pk=28m
 VD vd 0 sin(0 {vin_pk} 1g 0 0 0)

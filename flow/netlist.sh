@@ -34,7 +34,8 @@ mkdir -p "$HOME/.xschem" || fail "cannot create $HOME/.xschem"
 mkdir -p "$root/netlist" || fail "cannot create netlist/"
 
 tmp=$(mktemp -d) || fail "mktemp failed"
-trap 'rm -rf "$tmp"' EXIT INT TERM
+trap 'rm -rf "$tmp"' EXIT
+trap 'exit 1' INT TERM
 
 # undo_type memory: several xschem runs started together otherwise collide on
 # their undo files (exit 1 or a cut netlist).
@@ -69,7 +70,9 @@ fi
 
 grep -q -i "^\.subckt[[:space:]][[:space:]]*$cell[[:space:]]" "$tmp/out.spice" ||
 	fail "the netlist has no .subckt $cell"
-grep -q -i "^\.ends" "$tmp/out.spice" || fail "the netlist has no .ends (cut netlist?)"
+nsub=$(grep -c -i "^\.subckt[[:space:]]" "$tmp/out.spice")
+nends=$(grep -c -i "^\.ends" "$tmp/out.spice")
+[ "$nsub" -eq "$nends" ] || fail "$nsub .subckt against $nends .ends (cut netlist?)"
 
 mv "$tmp/out.spice" "$out" || fail "cannot write netlist/$cell.spice"
 echo "flow/netlist.sh: wrote netlist/$cell.spice"

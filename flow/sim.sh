@@ -1,14 +1,17 @@
 #!/usr/bin/env bash
-# Runs one bench deck by hand, outside sign-off: flow/sim.sh BENCH [POST]
-# from the project root. Settings from the environment (the Makefile passes them):
+# Runs one bench by hand, outside sign-off, from the project root:
+#   flow/sim.sh deck BENCH [POST]     the plain deck benches/BENCH.sp, then POST
+#   flow/sim.sh command BENCH CMD     a command bench, as sign-off runs one
+# Settings from the environment (the Makefile passes them):
 #   CORNER  typ | slow | fast   process, with the kit's matching resistor, capacitor
 #                               and HBT corners (slow: wcs, fast: bcs)
 #   TEMP    Celsius (default 27); VDD volts (default 2.5); DVDD (default 1.2)
 #   SEED    a mismatch sample number (1 or more), or empty for no mismatch
-# The run folder is build/sim/CORNER_TEMP_VDD[_sSEED]/BENCH; POST runs there afterwards
-# with SIGNOFF_DIR set to it, as sign-off runs a bench's post.
+# The run folder is build/sim/CORNER_TEMP_VDD[_sSEED]/BENCH. As sign-off does, it writes
+# there the model header (header.spice) and the leaf cells (cells.spice), and runs POST
+# or CMD with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner's settings set.
 set -eu -o pipefail
-bench=$1; post=${2:-}
+mode=$1; bench=$2; post=${3:-}
 corner=${CORNER:-typ}; temp=${TEMP:-27}; vdd=${VDD:-2.5}; dvdd=${DVDD:-1.2}; seed=${SEED:-}
 case $corner in
     typ)  mos=tt; pas=typ; dio=tt ;;
@@ -18,10 +21,8 @@ case $corner in
 esac
 : "${PDK_ROOT:?flow/sim.sh: PDK_ROOT is not set (the IHP SG13G2 kit is needed)}"
 root=$(pwd)
-deck=benches/$bench.sp
-[ -f "$deck" ] || { echo "flow/sim.sh: no deck $deck" >&2; exit 2; }
 [ -f build/rtl/vga_decoder.vvp ] || { echo "flow/sim.sh: build/rtl/vga_decoder.vvp missing (make rtl)" >&2; exit 2; }
-run=build/sim/${corner}_${temp}_${vdd}${seed:+_s$seed}/$bench
+run=$root/build/sim/${corner}_${temp}_${vdd}${seed:+_s$seed}/$bench
 mkdir -p "$run"
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
@@ -32,22 +33,38 @@ mm=${seed:+_mismatch}
     for f in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi '$osdi/$f.osdi'"; done
 } > "$run/.spiceinit"
 {
-    head -n 1 "$deck"
     for part in MOSlv:mos_$mos MOShv:mos_$mos RES:res_$pas CAP:cap_$pas HBT:hbt_$pas; do
         echo ".lib $models/corner${part%%:*}.lib ${part#*:}$mm"
     done
     echo ".lib $models/cornerDIO.lib dio_$dio"
-    echo ".temp $temp"
     echo ".option seed=${seed:-1}"
-    tclsh flow/flatten.tcl "$root" "$deck" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
-    echo ".param vdd=$vdd dvdd=$dvdd"   # last, as sign-off puts them: a deck's defaults yield
-    echo ".end"
-} > "$run/run.sp"
-(cd "$run" && ngspice -b run.sp > run.log 2>&1) || { echo "flow/sim.sh: ngspice failed, see $run/run.log" >&2; exit 1; }
-bad='^\s*(Error|ERROR|error:)|Timestep too small|simulation\(s\) aborted|Message: .*(failed to|cannot open|mismatched)|Unable to open'
-if grep -Eq "$bad" "$run/run.log"; then
-    grep -E "$bad" "$run/run.log" | head -3 >&2
-    echo "flow/sim.sh: ngspice reported errors, see $run/run.log" >&2; exit 1
-fi
-grep -E '^[A-Za-z_]\w* += +[-+0-9.eEnaNinf]+\s*$' "$run/run.log" || true
-if [ -n "$post" ]; then SIGNOFF_DIR=$run bash -e -o pipefail -c "$post"; fi
+    echo ".temp $temp"
+    echo ".param vdd=$vdd dvdd=$dvdd"
+} > "$run/header.spice"
+cat netlist/vga_core.spice netlist/vga_unit.spice netlist/vga_follower.spice netlist/vga_bias.spice > "$run/cells.spice"
+export SPICE_USERINIT_DIR=$run SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice
+export SIGNOFF_CORNER=$corner SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd SIGNOFF_DVDD=$dvdd SIGNOFF_SEED=$seed
+bad='^\s*(Error|ERROR|error:)|Timestep too small|simulation\(s\) aborted|Message: .*(failed to|cannot open|mismatched)|Unable to open|Cannot open'
+case $mode in
+deck)
+    deck=benches/$bench.sp
+    [ -f "$deck" ] || { echo "flow/sim.sh: no deck $deck" >&2; exit 2; }
+    {
+        head -n 1 "$deck"
+        grep -v '^\.param vdd=' "$run/header.spice"
+        tclsh flow/flatten.tcl "$root" "$deck" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
+        echo ".param vdd=$vdd dvdd=$dvdd"   # last, as sign-off puts them: a deck's defaults yield
+        echo ".end"
+    } > "$run/run.sp"
+    (cd "$run" && ngspice -b run.sp > run.log 2>&1) || { echo "flow/sim.sh: ngspice failed, see $run/run.log" >&2; exit 1; }
+    if grep -Eq "$bad" "$run/run.log"; then
+        grep -E "$bad" "$run/run.log" | head -3 >&2
+        echo "flow/sim.sh: ngspice reported errors, see $run/run.log" >&2; exit 1
+    fi
+    grep -E '^[A-Za-z_]\w* += +[-+0-9.eEnaNinf]+\s*$' "$run/run.log" || true
+    if [ -n "$post" ]; then bash -e -o pipefail -c "$post"; fi ;;
+command)
+    bash -e -o pipefail -c "$post" > "$run/command.log" 2>&1 || { tail -5 "$run/command.log" >&2; echo "flow/sim.sh: $bench failed, see $run/command.log" >&2; exit 1; }
+    grep -E '^[A-Za-z_]\w* += +[-+0-9.eEnaNinf]+\s*$' "$run/command.log" || true ;;
+*) echo "flow/sim.sh: mode is deck or command, not '$mode'" >&2; exit 2 ;;
+esac

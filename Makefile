@@ -1,0 +1,92 @@
+# celsiusflat-vga: one Makefile for the whole IP. Run from the project root.
+#   make sim CORNER=typ                         whole VGA: gain of every code, AC sweep of every code
+#   make sim CORNER=slow TEMP=-40 VDD=2.375     the same at one corner (CORNER: typ, slow, fast)
+#   make mc                                     output offset over 30 fixed mismatch seeds (typ)
+#   make test                                   tcltest, the decoder bench, then sign-off
+#   make netlist rtl                            xschem netlists of the leaf cells; the decoder for Icarus
+#   make bench BENCH=vce CORNER=slow TEMP=125   one bench at one corner
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+CORNER ?= typ
+TEMP ?= 27
+VDD_typ := 2.5
+VDD_slow := 2.375
+VDD_fast := 2.625
+DVDD_typ := 1.2
+DVDD_slow := 1.08
+DVDD_fast := 1.32
+ifeq ($(filter $(CORNER),typ slow fast),)
+$(error CORNER must be typ, slow or fast (got '$(CORNER)'))
+endif
+VDD ?= $(VDD_$(CORNER))
+DVDD ?= $(DVDD_$(CORNER))
+SIM := CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) DVDD=$(DVDD) flow/sim.sh
+
+TOOLS := ngspice iverilog xschem tclsh signoff
+missing := $(strip $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
+tools:
+	@if [ -n "$(missing)" ]; then echo "make: missing tool(s): $(missing) (see README, 'Tools')" >&2; exit 1; fi
+	@if [ -z "$${PDK_ROOT:-}" ] || [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then echo "make: PDK_ROOT must name a folder holding ihp-sg13g2" >&2; exit 1; fi
+
+CELLS := vga_core vga_unit vga_follower vga_bias
+NETLISTS := $(CELLS:%=netlist/%.spice)
+VVP := build/rtl/vga_decoder.vvp
+
+.PHONY: all tools netlist rtl sim bench mc test signoff layout drc lvs pex model datasheet clean
+all: netlist spice/vga_ctrl.spice rtl
+
+netlist: $(NETLISTS)
+netlist/%.spice: xschem/%.sch flow/netlist.sh | tools
+	sh flow/netlist.sh $*
+netlist/vga_core.spice: xschem/vga_input.sch xschem/vga_input.sym xschem/vga_gaincell.sch xschem/vga_gaincell.sym
+netlist/vga_unit.spice netlist/vga_follower.spice netlist/vga_bias.spice: netlist/%.spice: xschem/%.sym
+
+spice/vga_ctrl.spice: spice/vga_ctrl.tcl
+	tclsh spice/vga_ctrl.tcl
+
+rtl: $(VVP)
+$(VVP): rtl/vga_decoder.sv | tools
+	mkdir -p build/rtl
+	iverilog -g2012 -s vga_decoder_cosim -o $@ $<
+
+# The main job: gain of all 16 codes (one transient), then the AC sweep of each code.
+sim: all
+	$(SIM) deck gain 'tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"'
+	for c in $$(seq 0 15); do \
+	  $(SIM) command ac_c$$c "bash benches/fixed_code.sh ac $$c 'tclsh meas/bandwidth.tcl \"\$$SIGNOFF_DIR/ac.dat\"'" \
+	    | sed "s/^/code $$c: /"; \
+	done
+
+bench: all
+	@[ -n "$(BENCH)" ] || { echo "make bench: name one, BENCH=gain|ac|thd|noise|power|vce|mc|loop|drift" >&2; exit 1; }
+	case $(BENCH) in \
+	  gain) $(SIM) deck gain 'tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"' ;; \
+	  thd) $(SIM) deck thd 'tclsh meas/thd.tcl "$$SIGNOFF_DIR/tran.dat" 1e9' ;; \
+	  power|vce|loop) $(SIM) deck $(BENCH) ;; \
+	  ac) $(SIM) command ac 'bash benches/fixed_code.sh ac 15 "tclsh meas/bandwidth.tcl \"\$$SIGNOFF_DIR/ac.dat\""' ;; \
+	  noise|mc) $(SIM) command $(BENCH) 'bash benches/fixed_code.sh $(BENCH) 15' ;; \
+	  drift) $(SIM) command drift 'bash benches/drift.sh' ;; \
+	  *) echo "make bench: no bench '$(BENCH)'" >&2; exit 1 ;; \
+	esac
+
+# Output offset at code 15 over 30 fixed mismatch seeds, typical corner.
+mc: all
+	for s in $$(seq 1 30); do SEED=$$s $(SIM) command mc 'bash benches/fixed_code.sh mc 15'; done \
+	  | awk '/^out_offset_mv/ { x = $$3; n++; s += x; q += x*x; print "seed " n ": " x " mV" } \
+	         END { if (n != 30) { print "make mc: " n " of 30 seeds ran" > "/dev/stderr"; exit 1 } \
+	               m = s/n; printf "out_offset_mv mean = %.4g\nout_offset_mv sigma = %.4g\n", m, sqrt((q - n*m*m)/(n-1)) }'
+
+test: all
+	tclsh meas/tests/all.tcl
+	bash benches/decoder.sh | tail -n 3
+	signoff run signoff/celsiusflat_vga.toml
+
+signoff: test
+
+layout drc lvs pex model datasheet:
+	@echo "make $@: not built yet; it comes with the layout (second issue) or the model (third issue); see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,93 @@
+# Design notes
+
+Each design failure met while building celsiusflat-vga: what failed, its cause, and the
+fix. Figures name the run that made them (`make bench` or `flow/sim.sh` runs at one
+corner unless said otherwise; the sign-off run is named where it is used).
+
+## First cut (first issue)
+
+### Gain cell: the loop's emitter resistance takes gain at code 15
+- Failed: with D and QS at 3 x Nx=10 per side and an 8-emitter input pair, code 15 at
+  IB = 1.0 mA gave 16.2 dB at typ where the ideal law gives 17.8 dB (core alone, ideal
+  tails, a 100 MHz AC run).
+- Cause: the ohmic emitter resistance in the diode-signal loop, the input pair's own
+  emitter resistance in series with RE, and base current taken from the diode nodes
+  (design review DR1). The loop bench prints the loop's own share at the code map's IB:
+  loop_db_c15 = -1.16 dB and loop_db_c0 = +0.41 dB (loop bench, typ).
+- Fix: the code map sets IB at code 15 lower (0.8 mA, 16 units) and was chosen from the
+  simulated gains, not from the ideal law.
+
+### Gain cell: wide devices cost the bandwidth
+- Failed: with D and QS at 3 x Nx=10 per side, CE 7 um square and the neutralising caps
+  4 um square, the -3 dB bandwidth at code 15 was 2.0 GHz at typ and 1.4 GHz at slow_hot
+  (core with followers, ideal tails).
+- Cause: the signal pair's Cmu, seen about 18 times at the diode node, was not cancelled
+  (design review DR4), and the signal pair's collector capacitance loads RL.
+- Fix: D and QS at 2 x Nx=10 per side (3 gave 0.3 dB more gain), neutralising caps 5.3 um
+  square and CE 10.5 um square, chosen on a grid run at slow_hot (bandwidth) and
+  fast_cold (peaking): 6.2 GHz at slow_hot and no peaking there, 1.1 dB of peaking at
+  fast_cold, code 15, core with ideal tails.
+
+### Degeneration share of rhigh
+- Failed: with 2RE of rppd 123 ohm and rhigh 80 ohm, code 15 fell 0.41 dB from 27 to
+  125 C at typ (core alone, ideal tails).
+- Cause: re = 2VT/IB, +3333 ppm/K, is 30 % of RE + re at the smallest IB.
+- Fix: rhigh share raised to about 0.45 of 2RE (rppd 2 x 58 ohm, rhigh about 100 ohm):
+  code 15 then moves -0.29 dB and code 0 +0.26 dB from 27 to 125 C in the same run.
+  The ends of the code range drift in opposite directions (re against the loop term),
+  so no single share flattens both.
+
+### Decoder in ngspice: one co-simulation per process, no outputs at an operating point
+- Failed: a gain deck that altered the code pins and ran one AC analysis per code gave
+  the same gain at all 16 codes; the log said "This VVP simulation has already run and
+  can not be reused". An AC run at code 15 gave code 0's gain.
+- Cause: Icarus runs once per ngspice process, and d_cosim moves its outputs only as
+  transient time advances (its outputs start at 0 and stay there through an operating
+  point).
+- Fix: benches that need several codes step the code inside one transient (gain, power,
+  vce). Benches that need an operating point at one code (ac, noise, mc) run through
+  benches/fixed_code.sh: the decoder alone through d_cosim at that code, then the deck
+  with its outputs as fixed sources.
+- Also: ngspice lower-cases the Icarus file's path and does not expand $ROOT in it;
+  flow/sim.sh writes one flat deck and links the file into the run folder, as sign-off
+  does.
+
+### Decoder: Icarus moves at most 32 bits per port
+- Failed: with the thermometer as one 64-bit port, bits 32 and up stayed 0.
+- Cause: ngspice's Icarus link carries one 32-bit word per port.
+- Fix: vga_decoder_cosim, an Icarus-only wrapper, splits the 72-bit thermometer into
+  ports of 8, 32 and 32 bits; it is still one d_cosim output vector. Icarus 13 has no
+  array parameters, so the code map is one flat vector.
+
+### Follower VCE under overdrive
+- Failed: vce_follower_v = 1.56 V at typ (vce bench), over the 1.5 V limit, with the
+  followers' collector resistor at 125 ohm (0.5 V drop).
+- Cause: under the 400 mVppd-in overdrive the heavy-side output drops about 0.43 V
+  (the catch clamps' half swing) while the followers' collector node stays put.
+- Fix: RC raised to about 175 ohm (0.7 V drop): 1.38 V at typ (vce bench).
+
+### Operating point at 125 C and 2.625 V
+- Failed: the whole VGA's operating point failed gmin and source stepping at fast,
+  125 C, 2.625 V (core and converter together; each alone converged).
+- Cause: the emitter nodes sit about 0.2 V above their typical place and the 144 unit
+  instances start far from it.
+- Fix: starting guesses (.nodeset) in the bench fixture, written from the supply.
+
+### Unit current against its drain voltage
+- Failed: a unit's current moves 1.6 to 9.3 % from 0.35 to 1.0 V on its drain over the
+  corners (unit bench of the block's helper run; the architecture budgets < 0.2 %).
+- Cause: the w=4u l=2u sink is only just saturated at its 0.25 V drain, and the l=0.13u
+  switch gives little cascode gain, so the unit's output resistance is 1 to 4 Mohm.
+- Not fixed in the first cut. What matters for the gain is the difference between the IE
+  and IB tail voltages (0.94 V against 0.83 V at typ), about 0.5 % of the ratio, 0.04 dB;
+  and IX against IB (0.86 against 0.83 V). Listed on signoff/pending.
+
+### Bias block (from its first cut)
+- The bias latched off at slow_cold at power-up (vsw 0.15 V): its cascode gate is made
+  downstream of the reference, so the all-off state is stable. Fix: a three-device
+  start-up branch.
+- The vsw generator's PMOS current copy came out of saturation at slow, 2.375 V. Fix: a
+  wider hv follower and matched diode.
+- The first follower tail gave 1.6 mA, not 2: unequal finger widths and channel-length
+  modulation at l=0.5u. Fix: 20 fingers of the bias diode's own 6u/1u finger.
+- Nx=1 followers were rejected: their peak-fT current, 1.8 mA at 125 C, is below 2 mA.
