@@ -133,10 +133,10 @@ Nx=1
 }
 C {lab_pin.sym} 1820 -330 0 1 {name=l31 lab=vcc}
 C {lab_pin.sym} 1780 -300 0 0 {name=l32 lab=vcc}
-C {lab_pin.sym} 1820 -270 0 1 {name=l33 lab=vbbd}
+C {lab_pin.sym} 1820 -270 0 1 {name=l33 lab=vbb}
 C {lab_pin.sym} 1820 -300 0 1 {name=l34 lab=gnd}
-T {Nx=1 diode at about 100 uA, then RBB:
-vbb = vcc - VBE - 60 mV} 1890 -360 0 0 0.2 0.2 {}
+T {Nx=1 diode at about 300 uA (MBB):
+vbb = vcc - VBE} 1890 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -550 0 0 {name=CBB
 model=cap_cmim
 w=26u
@@ -152,7 +152,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MBB
 l=1u
 w=6u
 ng=1
-m=1
+m=3
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -312,18 +312,8 @@ C {lab_pin.sym} 3620 280 0 1 {name=l79 lab=gnd}
 C {lab_pin.sym} 3620 250 0 1 {name=l80 lab=gnd}
 T {kick: with vsw low, su high, it draws current
 from the PMOS diode; 0.1 nA at most in operation} 3690 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 -300 0 0 {name=RBB
-w=1u
-l=2u
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 2100 -330 0 0 {name=l90 lab=vbbd}
-C {lab_pin.sym} 2100 -270 0 0 {name=l91 lab=vbb}
-T {RBB rppd 1u x 2u, about 590 ohm: 60 mV at 100 uA lowers VBB so the balance
-pair's VCE stays under 1.5 V on the light side under overdrive at slow_cold
-(1.50 V without it, vce bench); the signal pair, not the balance pair, sets
-the quad's smallest VCE at slow_hot (0.47 against 0.58 V), so it costs nothing there} 2170 -360 0 0 0.2 0.2 {}
+T {MBB m=3, about 300 uA: three times the diode's density of a
+100 uA sink raises VBB about 25 mV, which lowers the balance pair's VCE
+on the light side under overdrive at slow_cold (1.50 V at 100 uA, vce
+bench); the signal pair, not the balance pair, sets the quad's smallest
+VCE at slow_hot (0.47 against 0.58 V), so the cost is small there} 1890 -60 0 0 0.2 0.2 {}

@@ -16,13 +16,13 @@ was run for it by hand; the sign-off run named in the README judges every corner
 | DR4 bandwidth of wide D/QS | CE across the degeneration, cross-coupled neutralising caps; AC bench prints peaking < 1 dB | rows `bandwidth` (every corner), project row `peaking` (every corner) | built; extracted bandwidth waits for the layout |
 | DR5 quad saturation at slow_hot | correction in the degeneration, RL pure rppd, d ≈ 0.70 V | project row `quad_vce` (`vce.quad_vce_min_v` ≥ 0.45 V at 400 mVppd out, every corner) | built |
 | DR6 IB tail headroom at low input common mode | one degeneration resistor, two IB/2 tails | the gain bench at the low input common mode at slow_cold (`vcm_off = -0.1`) as a project row | the deck has the parameter; the row is pending (next issue) |
-| DR7 overdrive VCE and quad saturation | catch clamps; vce bench at both levels, codes 0 and 15, printing the smallest quad VCE, the follower tails' VDS and the recovery time | row `vce_max`; project rows `quad_vce_overdrive` (≥ 0.3 V), `follower_tail_vds`, `switch_drain` | built, but the clamps are an anti-parallel diode pair between the outputs, not referenced to a replica of the quad's emitter node (design notes); recovery time not printed yet: pending |
+| DR7 overdrive VCE and quad saturation | catch clamps; vce bench at both levels, codes 0 and 15, printing the smallest quad VCE, the follower tails' VDS and the recovery time | row `vce_max`; project rows `quad_vce_overdrive` (≥ 0.3 V), `follower_tail_vds`, `switch_vds` | built, but the clamps are an anti-parallel diode pair between the outputs, not referenced to a replica of the quad's emitter node (design notes); recovery time not printed yet: pending |
 | DR8 code changes and floating pins | registered thermometer on LD, matched drivers, weak pull-downs; code-step bench with skew; power-up run | code-step transient bench, power-up bench | third issue: pending. Main and replica unit j take the same bit through identical drivers (vga_unit) |
 
 ## Cases of the second review
 
 | case | what was asked | test or run | status |
 |---|---|---|---|
-| 1 follower tails see up to 1.7 V | hv NMOS tails and hv diode for VBF; output common mode about 0.7 to 1.3 V; the vce bench also checks MOS terminal voltages | vga_follower and vga_bias use sg13_hv_nmos (tails and VBF diode); the vce bench prints `tail_vds_max_v` and `switch_drain_max_v`, judged by project rows `follower_tail_vds` (≤ 3.3 V) and `switch_drain` (≤ 1.32 V) | fixed in the first cut; the datasheet states the output common mode |
+| 1 follower tails see up to 1.7 V | hv NMOS tails and hv diode for VBF; output common mode about 0.7 to 1.3 V; the vce bench also checks MOS terminal voltages | vga_follower and vga_bias use sg13_hv_nmos (tails and VBF diode); the vce bench prints `tail_vds_max_v` and `switch_vds_max_v`, judged by project rows `follower_tail_vds` (≤ 3.3 V) and `switch_vds` (≤ 1.32 V) | fixed in the first cut; the datasheet states the output common mode |
 | 2 the model's temperature behaviour never checked against the transistors | one parameter set per process with temperature coefficients; compared without refitting against the drift bench at -40, 27 and 125 C for every code, inside model_error_db | the model bench (third issue) | not built yet: the rule is written into the model's entry on signoff/pending |
 | 3 extracted-core runs drop the wiring outside the core | split each estimated wire load into inside and outside parts; remove only the inside part with the extracted core | spice/celsiusflat_vga.spice: `Cw_*_in` (inside the core) and `Cw_*_out` (outside) | fixed in the top netlist; used once the core is drawn (second issue) |
