@@ -22,12 +22,8 @@ RSN sn inn 50 noisy=0
 XDUT inp inn outp outn g0 g1 g2 g3 iref vcc dvdd 0 celsiusflat_vga
 CLP outp 0 50f
 CLN outn 0 50f
-* Starting guesses for the operating point, from the typical one and the supply: without
-* them gmin and source stepping fail at 125 C and 2.625 V (the emitter nodes then sit
-* 0.2 V above their typical place), and the bias, whose reference and cascode feed each
-* other, could start from its all-off state.
+* Starting guesses for the bias's operating point: its reference and cascode feed each
+* other, so it could start from its all-off state, and gmin and source stepping failed at
+* 125 C and 2.625 V without them. Only the bias nodes are guessed: guesses on the core's
+* nodes, right for one code, stopped the solver at code 15 with some mismatch samples.
 .nodeset v(iref)=0.5 v(xdut.vbn)=0.5 v(xdut.vsw)=0.8 v(xdut.vbf)=1.18 v(xdut.xbias.xqbb.t)=0
-.nodeset v(xdut.vbb)={vdd-0.78} v(xdut.xcore.dp)={vdd-0.78} v(xdut.xcore.dn)={vdd-0.78}
-.nodeset v(xdut.op)={vdd-0.72} v(xdut.on)={vdd-0.72} v(xdut.xfol.cf)={vdd-0.7}
-.nodeset v(xdut.ie)={vdd-1.45} v(xdut.ix)={vdd-1.5} v(xdut.ibp)={vdd-1.6} v(xdut.ibn)={vdd-1.6}
-.nodeset v(xdut.xctrl.dump)={vdd-1.45} v(xdut.xctrl.dc)={vdd-0.75} v(outp)={vdd-1.5} v(outn)={vdd-1.5}
