@@ -129,13 +129,13 @@ tail (20 fingers of 6u/1u): 100 uA gives 2 mA} 1290 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1800 -300 0 0 {name=QBB
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=8
 }
 C {lab_pin.sym} 1820 -330 0 1 {name=l31 lab=vcc}
 C {lab_pin.sym} 1780 -300 0 0 {name=l32 lab=vcc}
 C {lab_pin.sym} 1820 -270 0 1 {name=l33 lab=vbb}
 C {lab_pin.sym} 1820 -300 0 1 {name=l34 lab=gnd}
-T {Nx=1 diode at about 300 uA (MBB):
+T {Nx=8 diode at about 100 uA (MBB):
 vbb = vcc - VBE} 1890 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -550 0 0 {name=CBB
 model=cap_cmim
@@ -152,7 +152,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MBB
 l=1u
 w=6u
 ng=1
-m=3
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -312,8 +312,9 @@ C {lab_pin.sym} 3620 280 0 1 {name=l79 lab=gnd}
 C {lab_pin.sym} 3620 250 0 1 {name=l80 lab=gnd}
 T {kick: with vsw low, su high, it draws current
 from the PMOS diode; 0.1 nA at most in operation} 3690 210 0 0 0.2 0.2 {}
-T {MBB m=3, about 300 uA: three times the diode's density of a
-100 uA sink raises VBB about 25 mV, which lowers the balance pair's VCE
-on the light side under overdrive at slow_cold (1.50 V at 100 uA, vce
-bench); the signal pair, not the balance pair, sets the quad's smallest
+T {QBB Nx=8 at 100 uA: a low density gives a small VBE, which raises VBB
+(about 40 mV against Nx=1) and with it the balance pair's emitters, so its
+VCE on the light side under overdrive stays under 1.5 V (vce bench: 1.52 V
+at fast_cold with Nx=1; a larger current, tried first, lowered VBB and made
+it 1.56 V); the signal pair, not the balance pair, sets the quad's smallest
 VCE at slow_hot (0.47 against 0.58 V), so the cost is small there} 1890 -60 0 0 0.2 0.2 {}

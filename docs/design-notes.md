@@ -91,3 +91,59 @@ corner unless said otherwise; the sign-off run is named where it is used).
 - The first follower tail gave 1.6 mA, not 2: unequal finger widths and channel-length
   modulation at l=0.5u. Fix: 20 fingers of the bias diode's own 6u/1u finger.
 - Nx=1 followers were rejected: their peak-fT current, 1.8 mA at 125 C, is below 2 mA.
+
+### Catch clamps: a design choice, and what it leaves open
+- The architecture plans clamps referenced to a replica of the quad's emitter node. The
+  first cut uses an anti-parallel pair of diode-connected Nx=1 npn13G2 between op and
+  on: the load current is the same at every code, so the outputs' common mode holds and
+  a differential clamp bounds both sides; it needs no clamp level from the bias.
+- What it leaves open: it bounds each side to about ±0.4 V about the common mode, one
+  VBE, which does not track the quad's emitter node. Under the 400 mVppd-in overdrive at
+  code 15 the quad's smallest VCE falls to 0.21 V at fast_hot and 0.18 V at slow_hot
+  (vce bench), under the 0.3 V that design review DR7 asks. Clamps of Nx=4 (a lower VBE
+  at the clamped current) took about 45 mV off the swing at slow_cold but cost about
+  0.9 GHz at slow_hot (both with CN 5.0 um; vce and ac benches). Open on
+  signoff/pending: the replica-referenced clamp of the plan is the next attempt.
+
+### Balance pair's VCE under overdrive
+- Failed: vce_balance_pair_v = 1.51 V at slow_cold (vce bench), over 1.5 V; later, in
+  the sign-off run of the first cut, 1.52 V at fast_cold (vce_max).
+- Cause: on the light side under overdrive the load carries only IX/2, so op rises by
+  the clamp's half swing while the balance pair's emitters sit at VBB - VBE.
+- Two attempts went the wrong way, both from taking VBB = VCC - VBE backwards: a 60 mV
+  drop under the VBB diode (1.56 V at slow_cold), then more current in the diode,
+  300 µA and 1 mA (1.52 and 1.56 V at fast_cold); each lowered VBB.
+- Fix: the VBB diode is Nx=8 at 100 µA: its smaller VBE raises VBB about 40 mV. Then
+  vce_balance_pair_v = 1.45 V at fast_cold and 1.37 V at slow_cold, and the code step
+  inside the vce bench stays under 1.5 V too (1.46 V at fast_cold); the quad's smallest
+  VCE at slow_hot stays 0.47 V, set by the signal pair (vce bench through flow/sim.sh).
+
+### Bandwidth against peaking
+- The neutralising caps and CE pull the slow_hot bandwidth and the fast_cold peaking
+  the same way (ac bench at code 15 through signoff sim):
+  CN 5.3 um, CE 10.5 um: 6.0 GHz at slow_hot, 2.2 dB of peaking at fast_cold;
+  CN 5.1 um, CE 10.5 um: 5.5 GHz, 1.6 dB (kept);
+  CN 5.0 um, CE 10.5 um: 5.3 GHz, 1.3 dB;
+  CN 5.0 um, CE 9.5 um: 4.95 GHz, 0.86 dB.
+- The locked bandwidth row comes first, so the project's peaking row (≤ 1 dB, design
+  review DR4) is missed at fast_cold and typ and listed on signoff/pending. The next
+  levers are the output node's own capacitance (the signal pair's collector, the clamps)
+  and a smaller spread of the neutralisation against the HBT corners.
+
+### Operating point with mismatch
+- Failed: in the sign-off run one mismatch sample of the mc bench (typ, sample 3) ran
+  more than 13 minutes: gmin and source stepping failed and ngspice fell back to a
+  transient operating point.
+- Cause: the starting guesses written for code 0 on the core's nodes (emitter nodes,
+  outputs) were wrong for code 15 with that sample's mismatch.
+- Fix: starting guesses on the bias nodes only. Seeds 1 to 30 of the mc bench at typ
+  and the operating point at all five corners then converged in seconds (flow/sim.sh).
+
+### Output offset, untrimmed
+- Seen: the output offset at code 15 spans -184 to +134 mV over seeds 1 to 30 (mc bench
+  through flow/sim.sh at typ, one run per seed); there is no limit, and it is reported.
+- Cause: the kit's npn13G2 mismatch is one area factor of sigma 10 % per instance,
+  whatever its Nx, so a pair's VBE differs by about 3.6 mV; in the diode-signal loop that
+  unbalances the output currents by about 14 % of IE/2 at code 15.
+- Not fixed in the first cut; splitting D and QS into more instances, or a trim, is for a
+  later issue. Listed on signoff/pending.
