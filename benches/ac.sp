@@ -1,5 +1,6 @@
 celsiusflat-vga ac bench: -3 dB bandwidth at the highest code
-* The whole VGA at transistor level, code 15, 1 V differential AC at the source (50 ohm
+* The whole VGA at transistor level, code 15 (benches/fixed_code.sh sets the code; make sim
+* runs it at every code), 1 V differential AC at the source (50 ohm
 * per leg, 50 fF per output leg). Writes ac.dat (frequency, differential gain in dB);
 * meas/bandwidth.tcl, the bench's post, prints gain_lf_db, peaking_db and bw_ghz.
 .include $ROOT/benches/cells.spice

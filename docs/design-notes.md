@@ -64,7 +64,9 @@ corner unless said otherwise; the sign-off run is named where it is used).
   followers' collector resistor at 125 ohm (0.5 V drop).
 - Cause: under the 400 mVppd-in overdrive the heavy-side output drops about 0.43 V
   (the catch clamps' half swing) while the followers' collector node stays put.
-- Fix: RC raised to about 175 ohm (0.7 V drop): 1.38 V at typ (vce bench).
+- Fix: RC raised to about 175 ohm (0.7 V drop): 1.38 V at typ, but 1.55 V at slow_cold;
+  then to about 200 ohm (0.8 V drop): 1.46 V at slow_cold (vce bench through flow/sim.sh),
+  while the followers keep about 0.65 V of VCE at slow_hot.
 
 ### Operating point at 125 C and 2.625 V
 - Failed: the whole VGA's operating point failed gmin and source stepping at fast,
