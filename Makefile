@@ -81,6 +81,7 @@ mc: all
 test: all
 	tclsh meas/tests/all.tcl
 	bash benches/decoder.sh | tail -n 3
+	@echo "Open items, signoff/pending (each row: key, reason):"; cat signoff/pending
 	signoff run signoff/celsiusflat_vga.toml
 
 signoff: test
