@@ -23,6 +23,9 @@ endif
 VDD ?= $(VDD_$(CORNER))
 DVDD ?= $(DVDD_$(CORNER))
 SIM := CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) DVDD=$(DVDD) flow/sim.sh
+# Each bench's post or command, as signoff/celsiusflat_vga.toml gives them
+GAIN_POST := 'tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"'
+AC_CMD = "bash benches/fixed_code.sh ac $(1) 'tclsh meas/bandwidth.tcl \"\$$SIGNOFF_DIR/ac.dat\"'"
 
 TOOLS := ngspice iverilog xschem tclsh signoff
 missing := $(strip $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
@@ -53,19 +56,19 @@ $(VVP): rtl/vga_decoder.sv | tools
 
 # The main job: gain of all 16 codes (one transient), then the AC sweep of each code.
 sim: all
-	$(SIM) deck gain 'tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"'
+	$(SIM) deck gain $(GAIN_POST)
 	for c in $$(seq 0 15); do \
-	  $(SIM) command ac_c$$c "bash benches/fixed_code.sh ac $$c 'tclsh meas/bandwidth.tcl \"\$$SIGNOFF_DIR/ac.dat\"'" \
+	  $(SIM) command ac_c$$c $(call AC_CMD,$$c) \
 	    | sed "s/^/code $$c: /"; \
 	done
 
 bench: all
 	@[ -n "$(BENCH)" ] || { echo "make bench: name one, BENCH=gain|ac|thd|noise|power|vce|mc|loop|drift" >&2; exit 1; }
 	case $(BENCH) in \
-	  gain) $(SIM) deck gain 'tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"' ;; \
+	  gain) $(SIM) deck gain $(GAIN_POST) ;; \
 	  thd) $(SIM) deck thd 'tclsh meas/thd.tcl "$$SIGNOFF_DIR/tran.dat" 1e9' ;; \
 	  power|vce|loop) $(SIM) deck $(BENCH) ;; \
-	  ac) $(SIM) command ac 'bash benches/fixed_code.sh ac 15 "tclsh meas/bandwidth.tcl \"\$$SIGNOFF_DIR/ac.dat\""' ;; \
+	  ac) $(SIM) command ac $(call AC_CMD,15) ;; \
 	  noise|mc) $(SIM) command $(BENCH) 'bash benches/fixed_code.sh $(BENCH) 15' ;; \
 	  drift) $(SIM) command drift 'bash benches/drift.sh' ;; \
 	  *) echo "make bench: no bench '$(BENCH)'" >&2; exit 1 ;; \

@@ -11,7 +11,6 @@ set -eu -o pipefail
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 root=$(pwd)
 run=$SIGNOFF_DIR
-bad='^\s*(Error|ERROR|error:)|Timestep too small|simulation\(s\) aborted|Message: .*(failed to|cannot open|mismatched)|Unable to open|Cannot open'
 sed -e "s|^\.include \$ROOT/benches/cells.spice|.include $SIGNOFF_NETLIST|" benches/gain.sp > "$run/gain.in.sp"
 points=""
 for t in -40 27 125; do for v in 2.375 2.5 2.625; do points="$points $t:$v"; done; done
@@ -25,14 +24,10 @@ one() {
         echo ".param vdd=$v"
         echo ".end"
     } > "$dir/run.sp"
-    if ! (cd "$dir" && ngspice -b run.sp > run.log 2>&1) || grep -Eq "$bad" "$dir/run.log"; then
-        grep -E "$bad" "$dir/run.log" | head -3 >&2 || true
-        echo "drift.sh: the run at $t C, $v V failed; see $dir/run.log" >&2
-        return 1
-    fi
+    flow/run_ngspice.sh "$dir/run.sp" || { echo "drift.sh: the run at $t C, $v V failed" >&2; return 1; }
     grep -q "Doing analysis at TEMP = $t" "$dir/run.log" || { echo "drift.sh: the run at $t C did not run at $t C" >&2; return 1; }
 }
-export -f one; export run root bad SIGNOFF_HEADER
+export -f one; export run root SIGNOFF_HEADER
 printf '%s\n' $points | xargs -P 3 -I{} bash -c 'one {}'
 : > "$run/drift.dat"
 for p in $points; do

@@ -17,7 +17,6 @@ bench=$1; code=$2; shift 2
 root=$(pwd)
 run=$SIGNOFF_DIR
 dvdd=${SIGNOFF_DVDD:-1.2}
-bad='^\s*(Error|ERROR|error:)|Timestep too small|simulation\(s\) aborted|Message: .*(failed to|cannot open|mismatched)|Unable to open|Cannot open'
 fail() { echo "fixed_code.sh: $bench: $*" >&2; exit 1; }
 
 # 1. the decoder at CODE
@@ -33,7 +32,6 @@ for b in 0 1 2 3; do bits="$bits VG$b g$b 0 dc {$(( (code >> b) & 1 ))*dvdd}"$'\
     echo ".control"
     echo "set num_threads=1"
     echo "tran 10p 1n"
-    echo "let k = 0"
     echo "let i = 0"
     echo "while i < 72"
     echo '  set tn = "t$&i"'
@@ -45,8 +43,7 @@ for b in 0 1 2 3; do bits="$bits VG$b g$b 0 dc {$(( (code >> b) & 1 ))*dvdd}"$'\
     echo ".end"
 } > "$run/decoder/dec.sp"
 tclsh flow/flatten.tcl "$root" "$run/decoder/dec.sp" "$run/decoder" > "$run/decoder/run.sp"
-(cd "$run/decoder" && ngspice -b run.sp > run.log 2>&1) || fail "decoder run failed, see $run/decoder/run.log"
-! grep -Eq "$bad" "$run/decoder/run.log" || { grep -E "$bad" "$run/decoder/run.log" >&2; fail "decoder run reported errors"; }
+flow/run_ngspice.sh "$run/decoder/run.sp" || fail "the decoder run failed"
 n=$(grep -c '^bit ' "$run/decoder/run.log" || true)
 [ "$n" = 72 ] || fail "the decoder run printed $n of 72 outputs"
 {
@@ -69,7 +66,6 @@ grep -q "^\.include $run/therm.spice" "$run/$bench.in.sp" || fail "the deck does
     tclsh flow/flatten.tcl "$root" "$run/$bench.in.sp" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
     echo ".end"
 } > "$run/$bench.run.sp"
-(cd "$run" && ngspice -b "$bench.run.sp" > "$bench.log" 2>&1) || { cat "$run/$bench.log"; fail "ngspice failed"; }
-cat "$run/$bench.log"
-! grep -Eq "$bad" "$run/$bench.log" || fail "ngspice reported errors"
+flow/run_ngspice.sh "$run/$bench.run.sp" || { cat "$run/$bench.run.log"; fail "the bench run failed"; }
+cat "$run/$bench.run.log"
 for post in "$@"; do bash -e -o pipefail -c "$post"; done

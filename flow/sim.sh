@@ -44,7 +44,6 @@ mm=${seed:+_mismatch}
 cat netlist/vga_core.spice netlist/vga_unit.spice netlist/vga_follower.spice netlist/vga_bias.spice > "$run/cells.spice"
 export SPICE_USERINIT_DIR=$run SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice
 export SIGNOFF_CORNER=$corner SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd SIGNOFF_DVDD=$dvdd SIGNOFF_SEED=$seed
-bad='^\s*(Error|ERROR|error:)|Timestep too small|simulation\(s\) aborted|Message: .*(failed to|cannot open|mismatched)|Unable to open|Cannot open'
 case $mode in
 deck)
     deck=benches/$bench.sp
@@ -56,11 +55,7 @@ deck)
         echo ".param vdd=$vdd dvdd=$dvdd"   # last, as sign-off puts them: a deck's defaults yield
         echo ".end"
     } > "$run/run.sp"
-    (cd "$run" && ngspice -b run.sp > run.log 2>&1) || { echo "flow/sim.sh: ngspice failed, see $run/run.log" >&2; exit 1; }
-    if grep -Eq "$bad" "$run/run.log"; then
-        grep -E "$bad" "$run/run.log" | head -3 >&2
-        echo "flow/sim.sh: ngspice reported errors, see $run/run.log" >&2; exit 1
-    fi
+    flow/run_ngspice.sh "$run/run.sp"
     grep -E '^[A-Za-z_]\w* += +[-+0-9.eEnaNinf]+\s*$' "$run/run.log" || true
     if [ -n "$post" ]; then bash -e -o pipefail -c "$post"; fi ;;
 command)
