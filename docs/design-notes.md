@@ -149,3 +149,17 @@ corner unless said otherwise; the sign-off run is named where it is used).
   unbalances the output currents by about 14 % of IE/2 at code 15.
 - Not fixed in the first cut; splitting D and QS into more instances, or a trim, is for a
   later issue. Listed on signoff/pending.
+
+### Measurement scripts (meas/)
+- Failed: thd.tcl's check that the time step is uniform to 1e-6 rejected a real ngspice
+  transient linearised at 33.333 ps (worst deviation 2e-6). Cause: wrdata prints 9
+  significant digits, so each printed time carries its own rounding. Fix: the tolerance is
+  1e-6 of the step plus 1e-8 of the time; data that was not linearised is still rejected.
+- Failed: bandwidth.tcl's straight line in dB against log frequency was 3.1 % off at 3
+  points a decade (tcltest on a single pole). Cause: the roll-off bends near the corner.
+  Fix: the benches sweep 40 points a decade (0.17 % at 20, in the same test).
+
+### Decoder synthesis
+- Failed: with the Icarus-only wrapper in the same file, yosys stopped with "Module
+  'vga_decoder' not found". Cause: read_slang takes the module that nothing instantiates
+  as the top. Fix: the wrapper is inside `ifdef __ICARUS__`.
