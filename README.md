@@ -110,8 +110,8 @@ is signed off; today it ends SIGNOFF OPEN, with every open item on `signoff/pend
 ## Status
 
 What is open is listed, with its reason, in `signoff/pending`, which CI prints. Design
-failures met so far are in `docs/design-notes.md`; the design review's findings and the
-second review's cases, each with its test and status, are in `docs/design-review.md`.
+failures met so far are in `doc/design-notes.md`; the design review's findings and the
+second review's cases, each with its test and status, are in `doc/design-review.md`.
 
 ## Repository
 
@@ -120,5 +120,5 @@ xschem/    leaf schematics and symbols        netlist/  their netlists (make net
 spice/     converter and top (SPICE)          rtl/      the decoder (SystemVerilog)
 benches/   ngspice decks and bench scripts    meas/     Tcl measurement scripts, tests/
 flow/      netlisting, flattening, sim runner signoff/  sign-off configuration, limits, pending
-docs/      design notes, review table
+doc/      design notes, review table
 ```
