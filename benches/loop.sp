@@ -20,7 +20,7 @@ IB1 ibp 0 dc {ib0/2}
 IB2 ibn 0 dc {ib0/2}
 IE ie 0 dc {6.4m-ib0}
 IX ix 0 dc {ib0}
-XDUT inp inn op on ie ibp ibn ix vbb vcc 0 vga_core
+XDUT inp inn op on ie ibp ibn ix vbb vbb vcc 0 vga_core
 .control
 set num_threads=1
 op
@@ -51,7 +51,8 @@ foreach code 0 15
     end
     op
     let qin = @q.xdut.xin.xq1.qnpn13g2[ic] - @q.xdut.xin.xq2.qnpn13g2[ic]
-    let qout = @q.xdut.xgc.xs1a.qnpn13g2[ic] + @q.xdut.xgc.xs1b.qnpn13g2[ic] - @q.xdut.xgc.xs2a.qnpn13g2[ic] - @q.xdut.xgc.xs2b.qnpn13g2[ic]
+    let qout = @q.xdut.xgc.xs1a.qnpn13g2[ic] + @q.xdut.xgc.xs1b.qnpn13g2[ic] + @q.xdut.xgc.xs1c.qnpn13g2[ic] + @q.xdut.xgc.xs1d.qnpn13g2[ic]
+    let qout = qout - @q.xdut.xgc.xs2a.qnpn13g2[ic] - @q.xdut.xgc.xs2b.qnpn13g2[ic] - @q.xdut.xgc.xs2c.qnpn13g2[ic] - @q.xdut.xgc.xs2d.qnpn13g2[ic]
     set qin_$sgn = "$&qin"
     set qout_$sgn = "$&qout"
     destroy $curplot

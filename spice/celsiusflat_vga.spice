@@ -4,7 +4,7 @@
 .subckt celsiusflat_vga inp inn outp outn g0 g1 g2 g3 iref vcc dvdd gnd
 Xbias iref vbn vsw vbb vbf vcc gnd vga_bias
 Xctrl g0 g1 g2 g3 ie ibp ibn ix vbn vsw vbb vcc dvdd gnd vga_ctrl
-Xcore inp inn op on ie ibp ibn ix vbb vcc gnd vga_core
+Xcore inp inn op on ie ibp ibn ix vbb vbb vcc gnd vga_core ; vk on vbb until the bias block makes the clamp level
 Xfol op on outp outn vbf vcc gnd vga_follower
 * Estimated wire loads until the core is drawn (design review case on extracted runs):
 * the part inside the core goes when the extracted core is simulated; the part outside

@@ -14,6 +14,7 @@ C {iopin.sym} -400 -100 0 0 {name=p6 lab=ibp}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=ibn}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=ix}
 C {ipin.sym} -400 20 0 0 {name=p9 lab=vbb}
+C {ipin.sym} -400 40 0 0 {name=p12 lab=vk}
 C {iopin.sym} -400 60 0 0 {name=p10 lab=vcc}
 C {iopin.sym} -400 100 0 0 {name=p11 lab=gnd}
 C {vga_input.sym} 0 -200 0 0 {name=xin}
@@ -32,5 +33,6 @@ C {lab_pin.sym} 600 -240 0 1 {name=l22 lab=on}
 C {lab_pin.sym} 600 -200 0 1 {name=l23 lab=ie}
 C {lab_pin.sym} 600 -160 0 1 {name=l24 lab=ix}
 C {lab_pin.sym} 400 -160 0 0 {name=l25 lab=vbb}
+C {lab_pin.sym} 400 -120 0 0 {name=l28 lab=vk}
 C {lab_pin.sym} 500 -330 0 0 {name=l26 lab=vcc}
 C {lab_pin.sym} 500 -70 0 0 {name=l27 lab=gnd}

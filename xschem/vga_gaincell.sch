@@ -12,92 +12,160 @@ C {iopin.sym} -400 -180 0 0 {name=p4 lab=on}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=ie}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=ix}
 C {ipin.sym} -400 -60 0 0 {name=p7 lab=vbb}
+C {ipin.sym} -400 60 0 0 {name=p10 lab=vk}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=vcc}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=gnd}
 T {Current gain (IE/IB)(1 + rD ID/VT)/(1 + rS IS/VT): D and QS are equal and wide (2 x Nx=10 per side),
 so their ohmic emitter resistance (7.13 ohm x 4/Nx) takes little (design review DR1).
 The balance pair takes IX = replica of IB, so RL carries IE + IX = 6.4 mA at every code.} -400 120 0 0 0.25 0.25 {}
+T {diode pair D1 = D1a..D1d, D2 = D2a..D2d (4 x Nx=5 per side): equal to QS; four instances
+per side, because the kit's HBT mismatch is one area draw per instance (offset falls as 1/sqrt(n))} 0 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=D1a
 model=npn13G2
 spiceprefix=X
-Nx=10
+Nx=5
 }
-C {lab_pin.sym} 20 -330 0 1 {name=l10 lab=vcc}
-C {lab_pin.sym} -20 -300 0 0 {name=l11 lab=vcc}
-C {lab_pin.sym} 20 -270 0 1 {name=l12 lab=dp}
-C {lab_pin.sym} 20 -300 0 1 {name=l13 lab=gnd}
-T {diode pair D1 = D1a + D1b (2 x Nx=10): equal to QS} 60 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -330 0 1 {name=l100 lab=vcc}
+C {lab_pin.sym} -20 -300 0 0 {name=l101 lab=vcc}
+C {lab_pin.sym} 20 -270 0 1 {name=l102 lab=dp}
+C {lab_pin.sym} 20 -300 0 1 {name=l103 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 250 -300 0 0 {name=D1b
 model=npn13G2
 spiceprefix=X
-Nx=10
+Nx=5
 }
-C {lab_pin.sym} 270 -330 0 1 {name=l14 lab=vcc}
-C {lab_pin.sym} 230 -300 0 0 {name=l15 lab=vcc}
-C {lab_pin.sym} 270 -270 0 1 {name=l16 lab=dp}
-C {lab_pin.sym} 270 -300 0 1 {name=l17 lab=gnd}
-T {} 310 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 -300 0 0 {name=D2a
+C {lab_pin.sym} 270 -330 0 1 {name=l104 lab=vcc}
+C {lab_pin.sym} 230 -300 0 0 {name=l105 lab=vcc}
+C {lab_pin.sym} 270 -270 0 1 {name=l106 lab=dp}
+C {lab_pin.sym} 270 -300 0 1 {name=l107 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 500 -300 0 0 {name=D1c
 model=npn13G2
 spiceprefix=X
-Nx=10
+Nx=5
 }
-C {lab_pin.sym} 520 -330 0 1 {name=l18 lab=vcc}
-C {lab_pin.sym} 480 -300 0 0 {name=l19 lab=vcc}
-C {lab_pin.sym} 520 -270 0 1 {name=l20 lab=dn}
-C {lab_pin.sym} 520 -300 0 1 {name=l21 lab=gnd}
-T {D2 = D2a + D2b} 560 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 750 -300 0 0 {name=D2b
+C {lab_pin.sym} 520 -330 0 1 {name=l108 lab=vcc}
+C {lab_pin.sym} 480 -300 0 0 {name=l109 lab=vcc}
+C {lab_pin.sym} 520 -270 0 1 {name=l110 lab=dp}
+C {lab_pin.sym} 520 -300 0 1 {name=l111 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 750 -300 0 0 {name=D1d
 model=npn13G2
 spiceprefix=X
-Nx=10
+Nx=5
 }
-C {lab_pin.sym} 770 -330 0 1 {name=l22 lab=vcc}
-C {lab_pin.sym} 730 -300 0 0 {name=l23 lab=vcc}
-C {lab_pin.sym} 770 -270 0 1 {name=l24 lab=dn}
-C {lab_pin.sym} 770 -300 0 1 {name=l25 lab=gnd}
-T {} 810 -340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 770 -330 0 1 {name=l112 lab=vcc}
+C {lab_pin.sym} 730 -300 0 0 {name=l113 lab=vcc}
+C {lab_pin.sym} 770 -270 0 1 {name=l114 lab=dp}
+C {lab_pin.sym} 770 -300 0 1 {name=l115 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1000 -300 0 0 {name=D2a
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 1020 -330 0 1 {name=l116 lab=vcc}
+C {lab_pin.sym} 980 -300 0 0 {name=l117 lab=vcc}
+C {lab_pin.sym} 1020 -270 0 1 {name=l118 lab=dn}
+C {lab_pin.sym} 1020 -300 0 1 {name=l119 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1250 -300 0 0 {name=D2b
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 1270 -330 0 1 {name=l120 lab=vcc}
+C {lab_pin.sym} 1230 -300 0 0 {name=l121 lab=vcc}
+C {lab_pin.sym} 1270 -270 0 1 {name=l122 lab=dn}
+C {lab_pin.sym} 1270 -300 0 1 {name=l123 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1500 -300 0 0 {name=D2c
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 1520 -330 0 1 {name=l124 lab=vcc}
+C {lab_pin.sym} 1480 -300 0 0 {name=l125 lab=vcc}
+C {lab_pin.sym} 1520 -270 0 1 {name=l126 lab=dn}
+C {lab_pin.sym} 1520 -300 0 1 {name=l127 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1750 -300 0 0 {name=D2d
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 1770 -330 0 1 {name=l128 lab=vcc}
+C {lab_pin.sym} 1730 -300 0 0 {name=l129 lab=vcc}
+C {lab_pin.sym} 1770 -270 0 1 {name=l130 lab=dn}
+C {lab_pin.sym} 1770 -300 0 1 {name=l131 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=S1a
 model=npn13G2
 spiceprefix=X
-Nx=10
+Nx=5
 }
-C {lab_pin.sym} 20 -130 0 1 {name=l26 lab=op}
-C {lab_pin.sym} -20 -100 0 0 {name=l27 lab=dp}
-C {lab_pin.sym} 20 -70 0 1 {name=l28 lab=ie}
-C {lab_pin.sym} 20 -100 0 1 {name=l29 lab=gnd}
-T {signal pair QS1 = S1a + S1b, tail IE (2.2..5.6 mA):
-2 x Nx=10 per side; 3 took 0.3 dB more gain but cost half the bandwidth} 60 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -130 0 1 {name=l132 lab=op}
+C {lab_pin.sym} -20 -100 0 0 {name=l133 lab=dp}
+C {lab_pin.sym} 20 -70 0 1 {name=l134 lab=ie}
+C {lab_pin.sym} 20 -100 0 1 {name=l135 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 250 -100 0 0 {name=S1b
 model=npn13G2
 spiceprefix=X
-Nx=10
+Nx=5
 }
-C {lab_pin.sym} 270 -130 0 1 {name=l30 lab=op}
-C {lab_pin.sym} 230 -100 0 0 {name=l31 lab=dp}
-C {lab_pin.sym} 270 -70 0 1 {name=l32 lab=ie}
-C {lab_pin.sym} 270 -100 0 1 {name=l33 lab=gnd}
-T {} 310 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 -100 0 0 {name=S2a
+C {lab_pin.sym} 270 -130 0 1 {name=l136 lab=op}
+C {lab_pin.sym} 230 -100 0 0 {name=l137 lab=dp}
+C {lab_pin.sym} 270 -70 0 1 {name=l138 lab=ie}
+C {lab_pin.sym} 270 -100 0 1 {name=l139 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 500 -100 0 0 {name=S1c
 model=npn13G2
 spiceprefix=X
-Nx=10
+Nx=5
 }
-C {lab_pin.sym} 520 -130 0 1 {name=l34 lab=on}
-C {lab_pin.sym} 480 -100 0 0 {name=l35 lab=dn}
-C {lab_pin.sym} 520 -70 0 1 {name=l36 lab=ie}
-C {lab_pin.sym} 520 -100 0 1 {name=l37 lab=gnd}
-T {QS2 = S2a + S2b} 560 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 750 -100 0 0 {name=S2b
+C {lab_pin.sym} 520 -130 0 1 {name=l140 lab=op}
+C {lab_pin.sym} 480 -100 0 0 {name=l141 lab=dp}
+C {lab_pin.sym} 520 -70 0 1 {name=l142 lab=ie}
+C {lab_pin.sym} 520 -100 0 1 {name=l143 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 750 -100 0 0 {name=S1d
 model=npn13G2
 spiceprefix=X
-Nx=10
+Nx=5
 }
-C {lab_pin.sym} 770 -130 0 1 {name=l38 lab=on}
-C {lab_pin.sym} 730 -100 0 0 {name=l39 lab=dn}
-C {lab_pin.sym} 770 -70 0 1 {name=l40 lab=ie}
-C {lab_pin.sym} 770 -100 0 1 {name=l41 lab=gnd}
-T {} 810 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 770 -130 0 1 {name=l144 lab=op}
+C {lab_pin.sym} 730 -100 0 0 {name=l145 lab=dp}
+C {lab_pin.sym} 770 -70 0 1 {name=l146 lab=ie}
+C {lab_pin.sym} 770 -100 0 1 {name=l147 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1000 -100 0 0 {name=S2a
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 1020 -130 0 1 {name=l148 lab=on}
+C {lab_pin.sym} 980 -100 0 0 {name=l149 lab=dn}
+C {lab_pin.sym} 1020 -70 0 1 {name=l150 lab=ie}
+C {lab_pin.sym} 1020 -100 0 1 {name=l151 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1250 -100 0 0 {name=S2b
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 1270 -130 0 1 {name=l152 lab=on}
+C {lab_pin.sym} 1230 -100 0 0 {name=l153 lab=dn}
+C {lab_pin.sym} 1270 -70 0 1 {name=l154 lab=ie}
+C {lab_pin.sym} 1270 -100 0 1 {name=l155 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1500 -100 0 0 {name=S2c
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 1520 -130 0 1 {name=l156 lab=on}
+C {lab_pin.sym} 1480 -100 0 0 {name=l157 lab=dn}
+C {lab_pin.sym} 1520 -70 0 1 {name=l158 lab=ie}
+C {lab_pin.sym} 1520 -100 0 1 {name=l159 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1750 -100 0 0 {name=S2d
+model=npn13G2
+spiceprefix=X
+Nx=5
+}
+C {lab_pin.sym} 1770 -130 0 1 {name=l160 lab=on}
+C {lab_pin.sym} 1730 -100 0 0 {name=l161 lab=dn}
+C {lab_pin.sym} 1770 -70 0 1 {name=l162 lab=ie}
+C {lab_pin.sym} 1770 -100 0 1 {name=l163 lab=gnd}
+T {signal pair QS1 = S1a..S1d, QS2 = S2a..S2d, tail IE (2.2..5.6 mA): 4 x Nx=5 per side, the
+same emitter area as 2 x Nx=10 (loop resistance unchanged); 3 x Nx=10 took 0.3 dB more gain but half the bandwidth} 0 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=B1
 model=npn13G2
 spiceprefix=X
@@ -176,9 +244,8 @@ C {lab_pin.sym} 520 270 0 1 {name=l58 lab=op}
 C {lab_pin.sym} 480 300 0 0 {name=l59 lab=op}
 C {lab_pin.sym} 520 330 0 1 {name=l60 lab=on}
 C {lab_pin.sym} 520 300 0 1 {name=l61 lab=gnd}
-T {catch clamps: anti-parallel diode-connected Nx=1 between op and on;
-off at 400 mVppd out, they hold the overdriven swing to about 0.75 V
-differential, about the output common mode (design notes: catch clamps)} 560 260 0 0 0.2 0.2 {}
+T {anti-parallel diode-connected Nx=1 between op and on: they bound the rising side
+under overdrive, one VBE above the falling side} 560 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 750 300 0 0 {name=K2
 model=npn13G2
 spiceprefix=X
@@ -189,3 +256,23 @@ C {lab_pin.sym} 730 300 0 0 {name=l63 lab=on}
 C {lab_pin.sym} 770 330 0 1 {name=l64 lab=op}
 C {lab_pin.sym} 770 300 0 1 {name=l65 lab=gnd}
 T {} 810 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 500 0 0 {name=K3
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 20 470 0 1 {name=l164 lab=vcc}
+C {lab_pin.sym} -20 500 0 0 {name=l165 lab=vk}
+C {lab_pin.sym} 20 530 0 1 {name=l166 lab=op}
+C {lab_pin.sym} 20 500 0 1 {name=l167 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 250 500 0 0 {name=K4
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 270 470 0 1 {name=l168 lab=vcc}
+C {lab_pin.sym} 230 500 0 0 {name=l169 lab=vk}
+C {lab_pin.sym} 270 530 0 1 {name=l170 lab=on}
+C {lab_pin.sym} 270 500 0 1 {name=l171 lab=gnd}
+T {catch clamps K3, K4: base on VK, a replica of the quad's emitter node raised by one VBE
+and a margin, so the falling output stops with the quad's VCE above 0.3 V; Nx=1, least capacitance} 310 460 0 0 0.2 0.2 {}

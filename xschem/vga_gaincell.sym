@@ -32,6 +32,9 @@ T {ix} 75 33 0 1 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbb dir=in}
 T {vbb} -75 33 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vk dir=in}
+T {vk} -75 73 0 0 0.2 0.2 {}
 L 4 0 -130 0 -110 {}
 B 5 -2.5 -132.5 2.5 -127.5 {name=vcc dir=inout}
 T {vcc} -10 -105 0 0 0.2 0.2 {}
