@@ -34,7 +34,7 @@ tools:
 	@if [ -z "$${PDK_ROOT:-}" ] || [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then echo "make: PDK_ROOT must name a folder holding ihp-sg13g2" >&2; exit 1; fi
 
 CELLS := vga_core vga_unit vga_follower vga_bias
-NETLISTS := $(CELLS:%=netlist/%.spice)
+NETLISTS := $(CELLS:%=netlist/%.spice) netlist/vga_core.lvs.spice
 VVP := build/rtl/vga_decoder.vvp
 
 .PHONY: all tools netlist rtl sim bench mc test signoff layout drc lvs pex model datasheet clean
@@ -43,7 +43,9 @@ all: netlist spice/vga_ctrl.spice rtl
 netlist: $(NETLISTS)
 netlist/%.spice: xschem/%.sch flow/netlist.sh | tools
 	sh flow/netlist.sh $*
-netlist/vga_core.spice: xschem/vga_input.sch xschem/vga_input.sym xschem/vga_gaincell.sch xschem/vga_gaincell.sym
+netlist/%.lvs.spice: xschem/%.sch flow/netlist.sh | tools
+	sh flow/netlist.sh $* lvs
+netlist/vga_core.spice netlist/vga_core.lvs.spice: xschem/vga_input.sch xschem/vga_input.sym xschem/vga_gaincell.sch xschem/vga_gaincell.sym
 netlist/vga_unit.spice netlist/vga_follower.spice netlist/vga_bias.spice: netlist/%.spice: xschem/%.sym
 
 spice/vga_ctrl.spice: spice/vga_ctrl.tcl

@@ -6,11 +6,8 @@ Xbias iref vbn vsw vbb vbf vcc gnd vga_bias
 Xctrl g0 g1 g2 g3 ie ibp ibn ix vbn vsw vbb vcc dvdd gnd vga_ctrl
 Xcore inp inn op on ie ibp ibn ix vbb vbb vcc gnd vga_core ; vk on vbb until the bias block makes the clamp level
 Xfol op on outp outn vbf vcc gnd vga_follower
-* Estimated wire loads until the core is drawn (design review case on extracted runs):
-* the part inside the core goes when the extracted core is simulated; the part outside
-* (the route from the core's edge to the followers and to the arrays) always stays.
-Cw_op_in  op  gnd 4f   ; inside vga_core: RL, quad and clamp wiring
-Cw_on_in  on  gnd 4f
+* estimated wiring outside the core; the core's own wiring is in its schematic (Cw_op,
+* Cw_on) or, once drawn, in its extraction
 Cw_op_out op  gnd 6f   ; outside: core edge to the followers, about 60 um of M3
 Cw_on_out on  gnd 6f
 Cw_ie_out ie  gnd 20f  ; outside: core to the unit array (long, wide)

@@ -36,3 +36,21 @@ C {lab_pin.sym} 400 -160 0 0 {name=l25 lab=vbb}
 C {lab_pin.sym} 400 -120 0 0 {name=l28 lab=vk}
 C {lab_pin.sym} 500 -330 0 0 {name=l26 lab=vcc}
 C {lab_pin.sym} 500 -70 0 0 {name=l27 lab=gnd}
+C {capa.sym} 700 -300 0 0 {name=Cw_op
+m=1
+value=4f
+footprint=1206
+device="wire load"
+lvs_ignore=open}
+C {lab_pin.sym} 700 -330 0 0 {name=l29 lab=op}
+C {lab_pin.sym} 700 -270 0 0 {name=l30 lab=gnd}
+C {capa.sym} 850 -300 0 0 {name=Cw_on
+m=1
+value=4f
+footprint=1206
+device="wire load"
+lvs_ignore=open}
+C {lab_pin.sym} 850 -330 0 0 {name=l31 lab=on}
+C {lab_pin.sym} 850 -270 0 0 {name=l32 lab=gnd}
+T {Cw_op, Cw_on: estimated wiring of op and on inside the core (RL, quad and clamps).
+Simulation only: lvs_ignore keeps them out of the LVS netlist, and the extracted core replaces them.} 700 -420 0 0 0.2 0.2 {}

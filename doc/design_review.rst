@@ -1,0 +1,252 @@
+Design review table
+==================
+
+The findings of the design reviews of celsiusflat-vga, each with its failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it. Rows of
+the sign-off configurations are written as ``row``; figures as ``bench.figure``. Status
+is as of the sign-off run named in the README. Severity: *high* where a binding row of
+the specification fails without the fix, *medium* where a project row or a later part
+fails, *low* where only margin or coverage is lost.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 22 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - D and QS at Nx=4: code 15 at 13.6 dB, code 0 at 3.3 dB at slow_cold; the HBTs'
+       ohmic emitter resistance sits in the diode-signal loop
+     - high
+     - D and QS wide and equal (4 x Nx=5 per side); the code map chosen from simulated
+       gains; the term in the gain law
+     - bench ``loop`` (``loop_c0``, ``loop_c15``); rows ``gain_max``, ``gain_min`` at every
+       corner
+     - @DR1@
+   * - DR2
+     - fast_hot, code 15 at k = 46 of 64: 15.9 dB
+     - high
+     - the table's top code set at the corner where code 15 is lowest, its bottom where
+       code 0 is highest
+     - rows ``gain_max``, ``gain_min`` at every corner; ``gain_max`` on the extracted core
+     - @DR2@
+   * - DR3
+     - 100 uA units force a 3-unit step: 1.60 dB at slow_cold
+     - high
+     - 50 uA units, 128 main
+     - rows ``step_max``, ``monotonic`` and their 30-sample twins
+     - met (sign-off run)
+   * - DR4
+     - wide D and QS put the output pole at 3.5 to 4.3 GHz at slow_hot
+     - high
+     - CE across the degeneration; cross-coupled neutralising caps
+     - row ``bandwidth`` at every corner, on the extracted core; project row ``peaking``
+     - @DR4@
+   * - DR5
+     - slow_hot, code 15, 400 mVppd out: quad VCE 0.43 to 0.48 V with the correction in RL
+     - high
+     - temperature correction in the degeneration (rhigh share); RL pure rppd
+     - project row ``quad_vce`` (at least 0.45 V at 400 mVppd out found at each corner)
+     - @DR5@
+   * - DR6
+     - slow_cold, code 0, input common mode 0.1 V low: IB tail at 0.34 V
+     - medium
+     - one degeneration resistor between the emitters, two IB/2 tails
+     - bench ``gain_lowcm`` at slow_cold, project rows ``lowcm_gain_max``,
+       ``lowcm_gain_min``, ``lowcm_step_max``, ``lowcm_monotonic``
+     - @DR6@
+   * - DR7
+     - code 15, 0.26 Vppd in or more: VCE 1.52 to 1.70 V, quad saturated at hot corners
+     - high
+     - catch clamps referenced to a replica of the quad's emitter node; the differential
+       pair kept as the bound on the rising side
+     - row ``vce_max``; project rows ``quad_vce_overdrive``, ``follower_vce``,
+       ``recovery``
+     - @DR7@
+   * - DR8
+     - code 7 to 8 with G3 early shows code 15 for the skew time
+     - medium
+     - code registered on LD, matched drivers, weak pull-downs
+     - code-step bench, power-up run
+     - third issue
+   * - DR9
+     - thd judged at 370 mVppd at slow_hot and 452 mVppd at fast_cold
+     - medium
+     - each bench finds its drive for 400 mVppd out at its own corner
+     - benches ``thd`` and ``vce`` print the level; project rows on it (within 2 %)
+     - @DR9@
+   * - DR10
+     - code 15 at 5 GHz: +2.3 dB at slow_cold, -2.4 dB at slow_hot
+     - medium
+     - output nodes kept short in the layout; the load fix that tracks 2VBE comes after
+       the brief
+     - row ``bandwidth`` on the extracted core; the eye at each corner (third issue)
+     - @DR10@
+   * - DR11
+     - a code step 7 to 8 kicks the output common mode 0.1 to 0.28 V
+     - medium
+     - at its cause, with the code registered on LD
+     - code-step bench
+     - third issue
+   * - DR12
+     - offset sigma 78 mV at code 15; largest step 1.48 dB over 30 seeds
+     - medium
+     - D and QS as 4 instances per side (offset falls as the root of the count)
+     - bench ``mc`` (row ``offset``), rows ``step_max_mc``
+     - @DR12@
+   * - DR13
+     - drift margin 0.07 dB; rhigh overcorrects the low codes
+     - low
+     - margin kept through the layout (resistors split across their width); a
+       code-independent correction after the brief
+     - row ``gain_drift`` at each process, on the extracted core
+     - @DR13@
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 22 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR14
+     - a catch clamp alone leaves the light side rising to VCC - 0.1 V at slow_cold
+     - high
+     - the anti-parallel pair stays as the bound on the rising side beside the catch
+       clamps
+     - bench ``vce``: ``vce_max_v``, ``quad_vce_min_overdrive_v``, the followers' smallest
+       VCE
+     - @DR14@
+   * - DR15
+     - a second transient in one deck runs with the decoder stopped
+     - medium
+     - thd and vce run with the decoder's outputs fixed, one process per code
+     - benches ``thd`` and ``vce`` print each code's steered-unit count and the level
+     - @DR15@
+   * - DR16
+     - 0.1 ohm in a signal-pair emitter leg takes 0.08 dB off code 15, unseen by a
+       capacitance-only extraction
+     - medium
+     - legs equal and short from one star point each, at most about 0.05 ohm, printed by
+       the layout script
+     - bench ``loop`` on the extracted core with the legs added
+     - @DR16@
+   * - DR17
+     - the model's benches would share no fit
+     - medium
+     - one fit script run by each model bench
+     - third issue
+     - third issue
+   * - DR18
+     - the registered thermometer powers up anywhere from k = 0 to 72
+     - medium
+     - power-on reset to code 0's pattern
+     - third issue
+     - third issue
+   * - DR19
+     - no planted fault, none on the open list
+     - medium
+     - each fault arrives with its part
+     - the faults check of each configuration
+     - @DR19@
+   * - DR20
+     - the bias latched off at slow_cold in its first cut; no bench shows start-up
+     - high
+     - bench ``startup``, row ``bias_startup``; the bias loop's DC loop gain shown once
+     - row ``bias_startup`` at every corner
+     - @DR20@
+   * - DR21
+     - the typical-corner and logic rows stood only in the project's configuration
+     - low
+     - the rows moved into the locked limits
+     - the lock check
+     - done
+   * - DR22
+     - the crossings were not planned
+     - medium
+     - ``make crossings`` outside CI, its table in ``doc/crossings.md``
+     - the committed table
+     - @DR22@
+   * - DR23
+     - an own script of two kit rules would copy a check that sign-off makes
+     - low
+     - not built; listed on ``signoff/pending``
+     - sign-off's drc on the drawn core
+     - listed
+   * - DR24
+     - a schematic-only slip in the core reaches no run once the core is extracted
+     - medium
+     - a slip in the core goes into its schematic and its layout script together; the
+       first circuit fault is in a block that stays schematic
+     - the faults check
+     - @DR24@
+   * - DR25
+     - the planned logic fault is caught by neither logic row
+     - medium
+     - ``logic_reset`` counts outputs other than code 0's pattern
+     - third issue
+     - third issue
+   * - DR26
+     - an ideal IREF charges its pin to several volts with VCC at zero
+     - high
+     - IREF through a kit PMOS mirror from VCC; each supply order in its own process
+     - row ``bias_startup``
+     - @DR26@
+   * - DR27
+     - a reset from VCC leaves the code undefined when DVDD comes last
+     - medium
+     - a detector on DVDD
+     - third issue
+     - third issue
+   * - DR28
+     - a gain transient sampled 1 ns after a code change reads 0.07 to 0.12 dB low
+     - low
+     - each code's gain is its 100 MHz small-signal gain at its settled operating point
+     - bench ``gain``; the once-only comparison in the design notes
+     - @DR28@
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 22 14
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - the follower tails see up to 1.7 V
+     - high
+     - sg13_hv_nmos tails and VBF diode
+     - project rows ``follower_tail_vds``, ``switch_vds``
+     - met (sign-off run)
+   * - 2
+     - the model's temperature behaviour is never checked against the transistors
+     - medium
+     - one parameter set per process, compared without refitting at -40, 27 and 125 C
+     - the model bench
+     - third issue
+   * - 3
+     - extracted-core runs would drop the wiring outside the core
+     - medium
+     - wire loads split into inside and outside parts; only the inside part goes with
+       the extracted core
+     - the top netlist and the core's simulation netlist
+     - @C3@
