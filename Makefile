@@ -83,11 +83,21 @@ mc: all
 	         END { if (n != 30) { print "make mc: " n " of 30 seeds ran" > "/dev/stderr"; exit 1 } \
 	               m = s/n; printf "out_offset_mv mean = %.4g\nout_offset_mv sigma = %.4g\n", m, sqrt((q - n*m*m)/(n-1)) }'
 
-test: all
+# Both configurations side by side, each logged to build/ci/ and timed.
+CONFIGS := celsiusflat_vga vga_core
+test: all layout
 	tclsh meas/tests/all.tcl
 	bash benches/decoder.sh | tail -n 3
 	@echo "Open items, signoff/pending (each row: key, reason):"; cat signoff/pending
-	signoff run signoff/celsiusflat_vga.toml
+	@mkdir -p build/ci; pids=""; \
+	for c in $(CONFIGS); do \
+	  ( start=$$(date +%s); rc=0; signoff run signoff/$$c.toml > build/ci/$$c.log 2>&1 || rc=$$?; \
+	    echo "$$c: signoff run exit $$rc, wall time $$(( $$(date +%s) - start )) s" > build/ci/$$c.time; exit $$rc ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(CONFIGS); do echo "=== signoff run signoff/$$c.toml"; cat build/ci/$$c.log; done; \
+	cat $(CONFIGS:%=build/ci/%.time); exit $$rc
 
 signoff: test
 

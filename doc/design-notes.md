@@ -4,7 +4,7 @@ Each design failure met while building celsiusflat-vga: what failed, its cause, 
 fix. Figures name the run that made them (`make bench` or `flow/sim.sh` runs at one
 corner unless said otherwise; the sign-off run is named where it is used).
 
-## First cut (first issue)
+## First cut
 
 ### Gain cell: the loop's emitter resistance takes gain at code 15
 - Failed: with D and QS at 3 x Nx=10 per side and an 8-emitter input pair, code 15 at
@@ -148,7 +148,7 @@ corner unless said otherwise; the sign-off run is named where it is used).
   whatever its Nx, so a pair's VBE differs by about 3.6 mV; in the diode-signal loop that
   unbalances the output currents by about 14 % of IE/2 at code 15.
 - Not fixed in the first cut; splitting D and QS into more instances, or a trim, is for a
-  later issue. Listed on signoff/pending.
+  later stage. Listed on signoff/pending.
 
 ### Measurement scripts (meas/)
 - Failed: thd.tcl's check that the time step is uniform to 1e-6 rejected a real ngspice
@@ -163,3 +163,19 @@ corner unless said otherwise; the sign-off run is named where it is used).
 - Failed: with the Icarus-only wrapper in the same file, yosys stopped with "Module
   'vga_decoder' not found". Cause: read_slang takes the module that nothing instantiates
   as the top. Fix: the wrapper is inside `ifdef __ICARUS__`.
+
+## Device list of the drawn core
+
+### Instance count of the diode and signal pairs
+- Seen: the output offset at code 15 had a sigma of 78 mV over 30 seeds, and the largest
+  step over the same seeds reached 1.48 dB (sign-off run of the first cut), 0.02 dB from
+  its limit, with D and QS as 2 x Nx=10 per side.
+- Cause: the kit's npn13G2 mismatch is one 10 % area draw per instance whatever its Nx,
+  so the loop's imbalance falls only with the number of instances (design review DR12).
+- Fix: D and QS as 4 x Nx=5 per side, the same emitter area and loop resistance. With
+  the schematic netlists and vk tied to VBB, runs of the mc bench over seeds 1 to 30 at
+  typ (flow/sim.sh) gave a sigma of 57 mV (mean -9 mV), against 78 mV. The ac bench at
+  code 15 gave 5.44 GHz at slow_hot (5.52 GHz before) and 1.57 dB of peaking at
+  fast_cold (1.6 dB before); the catch clamps K3/K4 then took it to 5.36 GHz at slow_hot
+  (signoff sim). The step spread over seeds for this count is in the sign-off run named
+  in the README (rows step_max_mc and monotonic_mc).
