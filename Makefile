@@ -102,7 +102,7 @@ test: all layout
 signoff: test
 
 layout drc lvs pex model datasheet:
-	@echo "make $@: not built yet; it comes with the layout (second issue) or the model (third issue); see signoff/pending" >&2; exit 1
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build

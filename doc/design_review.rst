@@ -75,7 +75,7 @@ Review of the plan
      - medium
      - code registered on LD, matched drivers, weak pull-downs
      - code-step bench, power-up run
-     - third issue
+     - not built yet
    * - DR9
      - thd judged at 370 mVppd at slow_hot and 452 mVppd at fast_cold
      - medium
@@ -87,14 +87,14 @@ Review of the plan
      - medium
      - output nodes kept short in the layout; the load fix that tracks 2VBE comes after
        the brief
-     - row ``bandwidth`` on the extracted core; the eye at each corner (third issue)
+     - row ``bandwidth`` on the extracted core; the eye at each corner
      - @DR10@
    * - DR11
      - a code step 7 to 8 kicks the output common mode 0.1 to 0.28 V
      - medium
      - at its cause, with the code registered on LD
      - code-step bench
-     - third issue
+     - not built yet
    * - DR12
      - offset sigma 78 mV at code 15; largest step 1.48 dB over 30 seeds
      - medium
@@ -148,14 +148,14 @@ Review of the first cut
      - the model's benches would share no fit
      - medium
      - one fit script run by each model bench
-     - third issue
-     - third issue
+     - not built yet
+     - not built yet
    * - DR18
      - the registered thermometer powers up anywhere from k = 0 to 72
      - medium
      - power-on reset to code 0's pattern
-     - third issue
-     - third issue
+     - not built yet
+     - not built yet
    * - DR19
      - no planted fault, none on the open list
      - medium
@@ -197,8 +197,8 @@ Review of the first cut
      - the planned logic fault is caught by neither logic row
      - medium
      - ``logic_reset`` counts outputs other than code 0's pattern
-     - third issue
-     - third issue
+     - not built yet
+     - not built yet
    * - DR26
      - an ideal IREF charges its pin to several volts with VCC at zero
      - high
@@ -209,8 +209,8 @@ Review of the first cut
      - a reset from VCC leaves the code undefined when DVDD comes last
      - medium
      - a detector on DVDD
-     - third issue
-     - third issue
+     - not built yet
+     - not built yet
    * - DR28
      - a gain transient sampled 1 ns after a code change reads 0.07 to 0.12 dB low
      - low
@@ -242,7 +242,7 @@ Second review of the plan
      - medium
      - one parameter set per process, compared without refitting at -40, 27 and 125 C
      - the model bench
-     - third issue
+     - not built yet
    * - 3
      - extracted-core runs would drop the wiring outside the core
      - medium

@@ -1,5 +1,5 @@
 // vga_decoder: gain code G[3:0] -> count of steered units k -> thermometer.
-// Combinational for now; a later issue registers the thermometer on the load strobe LD.
+// Combinational for now; the thermometer is not yet registered on the load strobe LD.
 // Runs inside ngspice through XSPICE d_cosim and Icarus (spice/vga_decoder.spice), which
 // maps g to one input vector and therm to one output vector (through vga_decoder_cosim
 // below, which only splits therm into 32-bit ports for ivlng).
