@@ -164,6 +164,43 @@ C {lab_pin.sym} 1770 -130 0 1 {name=l160 lab=on}
 C {lab_pin.sym} 1730 -100 0 0 {name=l161 lab=dn}
 C {lab_pin.sym} 1770 -70 0 1 {name=l162 lab=ie}
 C {lab_pin.sym} 1770 -100 0 1 {name=l163 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2000 -100 0 0 {name=SX1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2020 -130 0 1 {name=l952 lab=gnd}
+C {lab_pin.sym} 1980 -100 0 0 {name=l953 lab=gnd}
+C {lab_pin.sym} 2020 -70 0 1 {name=l954 lab=gnd}
+C {lab_pin.sym} 2020 -100 0 1 {name=l955 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2250 -100 0 0 {name=SX2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2270 -130 0 1 {name=l956 lab=gnd}
+C {lab_pin.sym} 2230 -100 0 0 {name=l957 lab=gnd}
+C {lab_pin.sym} 2270 -70 0 1 {name=l958 lab=gnd}
+C {lab_pin.sym} 2270 -100 0 1 {name=l959 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2500 -100 0 0 {name=SX3
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2520 -130 0 1 {name=l960 lab=gnd}
+C {lab_pin.sym} 2480 -100 0 0 {name=l961 lab=gnd}
+C {lab_pin.sym} 2520 -70 0 1 {name=l962 lab=gnd}
+C {lab_pin.sym} 2520 -100 0 1 {name=l963 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2750 -100 0 0 {name=SX4
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2770 -130 0 1 {name=l964 lab=gnd}
+C {lab_pin.sym} 2730 -100 0 0 {name=l965 lab=gnd}
+C {lab_pin.sym} 2770 -70 0 1 {name=l966 lab=gnd}
+C {lab_pin.sym} 2770 -100 0 1 {name=l967 lab=gnd}
+T {SX1..SX4: Nx=1 dummies at the ends of the signal pair's two drawn rows, every terminal on gnd} 2000 -180 0 0 0.2 0.2 {}
 T {signal pair QS1 = S1a..S1d, QS2 = S2a..S2d, tail IE (2.2..5.6 mA): 4 x Nx=5 per side, the
 same emitter area as 2 x Nx=10 (loop resistance unchanged); 3 x Nx=10 took 0.3 dB more gain but half the bandwidth} 0 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=B1
@@ -187,8 +224,8 @@ C {lab_pin.sym} 230 100 0 0 {name=l47 lab=vbb}
 C {lab_pin.sym} 270 130 0 1 {name=l48 lab=ix}
 C {lab_pin.sym} 270 100 0 1 {name=l49 lab=gnd}
 T {} 310 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=RL1
-w=4u
+C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=RL1a
+w=2u
 l=3.15u
 model=rppd
 body=gnd
@@ -196,12 +233,10 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 70 0 0 {name=l50 lab=vcc}
-C {lab_pin.sym} 500 130 0 0 {name=l51 lab=op}
-T {RL 4u x 3.15u rppd, about 220 ohm: d = RL x 3.2 mA = 0.70 V keeps the quad's
-VCE between 0.45 V (slow_hot) and 1.5 V (cold) with signal; pure rppd so d stays flat} 560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 750 100 0 0 {name=RL2
-w=4u
+C {lab_pin.sym} 500 70 0 0 {name=l938 lab=vcc}
+C {lab_pin.sym} 500 130 0 0 {name=l939 lab=op}
+C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=RL1b
+w=2u
 l=3.15u
 model=rppd
 body=gnd
@@ -209,9 +244,56 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 750 70 0 0 {name=l52 lab=vcc}
-C {lab_pin.sym} 750 130 0 0 {name=l53 lab=on}
-T {} 810 60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 70 0 0 {name=l940 lab=vcc}
+C {lab_pin.sym} 600 130 0 0 {name=l941 lab=op}
+T {RL1 = RL1a + RL1b, RL2 = RL2a + RL2b, rppd 2u x 3.15u each (4u wide per side), about 220 ohm:
+d = RL x 3.2 mA = 0.70 V keeps the quad's VCE between 0.45 V (slow_hot) and 1.5 V (cold) with signal;
+pure rppd so d stays flat; split across the width, never the length} 500 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 750 100 0 0 {name=RL2a
+w=2u
+l=3.15u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 750 70 0 0 {name=l942 lab=vcc}
+C {lab_pin.sym} 750 130 0 0 {name=l943 lab=on}
+C {sg13g2_pr/rppd.sym} 850 100 0 0 {name=RL2b
+w=2u
+l=3.15u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 850 70 0 0 {name=l944 lab=vcc}
+C {lab_pin.sym} 850 130 0 0 {name=l945 lab=on}
+C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=RLX1
+w=2u
+l=3.15u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 70 0 0 {name=l946 lab=gnd}
+C {lab_pin.sym} 1000 130 0 0 {name=l947 lab=gnd}
+C {sg13g2_pr/rppd.sym} 1100 100 0 0 {name=RLX2
+w=2u
+l=3.15u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1100 70 0 0 {name=l948 lab=gnd}
+C {lab_pin.sym} 1100 130 0 0 {name=l949 lab=gnd}
+T {RLX1, RLX2: dummy segments at the ends of the load row, shorted to gnd} 1000 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CN1
 model=cap_cmim
 spiceprefix=X
