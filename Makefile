@@ -5,6 +5,7 @@
 #   make test                                   tcltest, the decoder bench, then sign-off
 #   make netlist rtl                            xschem netlists of the leaf cells; the decoder for Icarus
 #   make bench BENCH=vce CORNER=slow TEMP=125   one bench at one corner
+#   make layout drc lvs pex                     the drawn core, its PNG, and its checks
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -89,8 +90,31 @@ test: all
 
 signoff: test
 
-layout drc lvs pex model datasheet:
-	@echo "make $@: not built yet; it comes with the layout (second issue) or the model (third issue); see signoff/pending" >&2; exit 1
+# The drawn core: kit PCells (one GDS each), placed and wired in Magic, and its PNG.
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PCELLS := npn1:npn13G2:Nx=1 npn4:npn13G2:Nx=4 npn5:npn13G2:Nx=5 \
+  rl:rppd:w=2u,l=3.15u,b=0 rp:rppd:w=5u,l=1.85u,b=0 rh:rhigh:w=5u,l=1.3u,b=0 \
+  ce:cmim:w=10.5u,l=10.5u cn:cmim:w=5.1u,l=5.1u
+LAYOUT_PNG := layout/png.py
+layout: | tools
+	@command -v magic >/dev/null && command -v klayout >/dev/null || { echo "make layout: magic and klayout are needed" >&2; exit 1; }
+	@[ -n "$${PYTHON_EXE:-}" ] || { echo "make layout: PYTHON_EXE must name the kit's Python (KLayout PCells)" >&2; exit 1; }
+	mkdir -p $(LAYOUT)
+	for p in $(PCELLS); do IFS=: read -r cell device params <<< "$$p"; \
+	  $$PYTHON_EXE layout/pcells.py $(LAYOUT)/$$cell.gds $$cell $$device $${params//,/ }; done
+	$(MAGIC) layout/vga_core.tcl > $(LAYOUT)/magic.log 2>&1 || { cat $(LAYOUT)/magic.log >&2; exit 1; }
+	grep -E '^(leg|vga_core:)' $(LAYOUT)/magic.log
+	@[ -s $(LAYOUT)/vga_core.gds ] && [ -s $(LAYOUT)/legs.txt ] || { echo "make layout: Magic wrote no GDS or leg file (see $(LAYOUT)/magic.log)" >&2; exit 1; }
+	klayout -zz -r $(LAYOUT_PNG) -rd gds=$(LAYOUT)/vga_core.gds -rd png=doc/vga_core_layout.png
+
+drc lvs pex: | tools
+	@[ -s $(LAYOUT)/vga_core.gds ] || { echo "make $@: no $(LAYOUT)/vga_core.gds; run make layout first" >&2; exit 1; }
+	signoff run signoff/vga_core.toml --only $@ | tee build/$@.log
+	@if grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' build/$@.log; then echo "make $@: vga_core failed $@ (build/$@.log)" >&2; exit 1; fi
+
+model datasheet:
+	@echo "make $@: not built yet; it comes with the model (third issue); see signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build

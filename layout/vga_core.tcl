@@ -69,14 +69,50 @@ proc hbt {name n cx y flip} {
     set pin($name,top) [expr {$y + ($flip ? 3.33 : 3.78)}]
     set pin($name,bot) [expr {$y - ($flip ? 3.78 : 3.33)}]
     set pin($name,flip) $flip
-    # collector and base bars to metal3, emitter bar to metal3
-    foreach p {C B} {
-        lassign $pin($name,$p) ya yb
-        rect via1 $pin($name,x1) $ya $pin($name,x2) $yb
-        rect via2 $pin($name,x1) $ya $pin($name,x2) $yb
-    }
+    # collector bar to metal3 along its length; the base bar only at a pad beyond its end,
+    # since metal2 or metal3 along it would sit 0.235 um from the emitter bar (M2.e)
+    if {[string match SX* $name]} { return }
+    lassign $pin($name,C) ya yb
+    rect m2 $pin($name,x1) $ya $pin($name,x2) $yb
+    rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
+    rect via1 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
+    rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
     lassign $pin($name,E) ya yb
-    rect via2 $pin($name,x1) $ya $pin($name,x2) $yb
+    rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
+    rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
+}
+
+# base pad beyond one end of the base bar (side r or l), metal1 to metal4
+proc base_pad {name side} {
+    global pin
+    lassign $pin($name,B) ya yb
+    set s [expr {$pin($name,flip) ? -1 : 1}]
+    set yo [expr {$s > 0 ? min($ya,$yb) : max($ya,$yb)}]
+    set yi [expr {$s > 0 ? max($ya,$yb) : min($ya,$yb)}]
+    set yf [expr {$yi - $s * 0.8}]
+    if {$side eq "r"} {
+        set xa [expr {$pin($name,x2) + 0.25}]
+        set xb [expr {$xa + 0.8}]
+        rect m1 [expr {$pin($name,x2) - 0.1}] $ya $xb $yb
+    } else {
+        set xb [expr {$pin($name,x1) - 0.25}]
+        set xa [expr {$xb - 0.8}]
+        rect m1 $xa $ya [expr {$pin($name,x1) + 0.1}] $yb
+    }
+    rect m1 $xa $yi $xb $yf
+    rect m2 $xa $yi $xb $yf
+    rect m3 $xa $yi $xb $yf
+    rect via1 [expr {$xa + 0.1}] $yi [expr {$xb - 0.1}] $yf
+    rect via2 [expr {$xa + 0.1}] $yi [expr {$xb - 0.1}] $yf
+    set pin($name,Bpad) [list [expr {min($yi,$yf)}] [expr {max($yi,$yf)}]]
+    set pin($name,Bx) [expr {($xa + $xb) / 2.0}]
+}
+
+# TopVia1 with its TopMetal1 cover, and TopVia2 where the area allows
+proc top_stack {x1 y1 x2 y2 {top 1}} {
+    rect via5 $x1 $y1 $x2 $y2
+    rect m6 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    if {$top} { rect via6 $x1 $y1 $x2 $y2 }
 }
 
 # resistor segment: heads to metal3
@@ -95,8 +131,10 @@ proc res_heads {name} {
     global pin
     foreach p {lo hi} {
         lassign $pin($name,$p) ya yb
-        rect via1 $pin($name,x1) $ya $pin($name,x2) $yb
-        rect via2 $pin($name,x1) $ya $pin($name,x2) $yb
+        rect m2 $pin($name,x1) $ya $pin($name,x2) $yb
+        rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
+        rect via1 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
+        rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
     }
 }
 
@@ -114,13 +152,17 @@ proc stub {net ylane x ya yb} {
     set x2 [expr {$x + $stub_w / 2.0}]
     set yl1 [expr {$ylane - $lane_w / 2.0}]
     set yl2 [expr {$ylane + $lane_w / 2.0}]
-    rect m4 $x1 [expr {min($ya, $yl1)}] $x2 [expr {max($yb, $yl2)}]
-    rect via3 $x1 $ya $x2 $yb
-    rect via4 $x1 $yl1 $x2 $yl2
+    rect m4 $x1 [expr {min($ya, $yl1) - 0.1}] $x2 [expr {max($yb, $yl2) + 0.1}]
+    rect via3 [expr {$x1 + 0.05}] $ya [expr {$x2 - 0.05}] $yb
+    rect via4 [expr {$x1 + 0.05}] $yl1 [expr {$x2 - 0.05}] $yl2
     lappend lane($net,$ylane) $x1 $x2
 }
 proc pinstub {net ylane dev p x} {
     global pin
+    if {$p eq "B"} {
+        set x $pin($dev,Bx)
+        set p Bpad
+    }
     lassign $pin($dev,$p) ya yb
     stub $net $ylane $x [expr {min($ya,$yb)}] [expr {max($ya,$yb)}]
 }
@@ -146,9 +188,9 @@ proc trunk {net x ys} {
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + $lane_w / 2.0}]
     set x1 [expr {$x - $stub_w / 2.0}]
     set x2 [expr {$x + $stub_w / 2.0}]
-    rect m4 $x1 $y1 $x2 $y2
+    rect m4 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y2 + 0.1}]
     foreach y $ys {
-        rect via4 $x1 [expr {$y - $lane_w / 2.0}] $x2 [expr {$y + $lane_w / 2.0}]
+        rect via4 [expr {$x1 + 0.05}] [expr {$y - $lane_w / 2.0}] [expr {$x2 - 0.05}] [expr {$y + $lane_w / 2.0}]
         lane_reach $net $y $x1 $x2
     }
 }
@@ -205,19 +247,18 @@ foreach name [concat $pattern_top $pattern_bot] {
     set pad_far [expr {$yc + $s * 2.6}]
     # collector pad: metal3 to TopMetal2 beyond the collector bar
     rect m3 $xa $ca $xb $pad_far
-    rect via3 $xa $ca $xb $pad_far
-    rect via4 $xa $ca $xb $pad_far
+    rect via3 [expr {$xa + 0.1}] $ca [expr {$xb - 0.1}] $pad_far
+    rect via4 [expr {$xa + 0.1}] $ca [expr {$xb - 0.1}] $pad_far
     rect m5 $xa $ca $xb $pad_far
-    set v1 [expr {$yc + $s * 0.35}]
-    set v2 [expr {$yc + $s * 1.85}]
-    rect via5 $xa $v1 $xb $v2
-    rect m6 $xa [expr {$yc + $s * 0.1}] $xb [expr {$pad_far + $s * 0.2}]
-    rect via6 $xa $v1 $xb [expr {$yc + $s * 2.45}]
+    top_stack $xa [expr {min($yc + $s * 0.45, $yc + $s * 2.45)}] $xb [expr {max($yc + $s * 0.45, $yc + $s * 2.45)}]
     lappend vcc_pads [list $xa [expr {min($yc, $pad_far)}] $xb [expr {max($yc, $pad_far)}]]
-    # base to collector across the emitter bar, metal4
-    lassign $pin($name,B) ba bb
-    rect m4 $xa [expr {min($ba,$bb,$ca,$cb)}] $xb [expr {max($ba,$bb,$ca,$cb)}]
-    rect via3 $xa [expr {min($ba,$bb)}] $xb [expr {max($ba,$bb)}]
+    # base pad to the collector pad, metal4
+    base_pad $name r
+    lassign $pin($name,Bpad) ba bb
+    set xp $pin($name,Bx)
+    rect m4 [expr {$xp - 0.4}] [expr {min($ba,$bb,$ca,$pad_far)}] [expr {$xp + 0.4}] [expr {max($ba,$bb,$ca,$pad_far)}]
+    rect via3 [expr {$xp - 0.3}] $ba [expr {$xp + 0.3}] $bb
+    rect m4 [expr {$xb - 0.5}] [expr {min($yc + $s * 0.4,$pad_far)}] [expr {$xp + 0.4}] [expr {max($yc + $s * 0.4,$pad_far)}]
     # emitter stub at one end of the bar, into the gap between the rows
     set net [expr {[string index $name 1] eq "1" ? "dp" : "dn"}]
     set xe [expr {$pin($name,flip) ? $pin($name,x1) + 0.45 : $pin($name,x2) - 0.45}]
@@ -282,6 +323,7 @@ foreach name [concat $pattern_s1 $pattern_s2] {
     set net [expr {[string index $name 1] eq "1" ? "p" : "n"}]
     set lvl [expr {$pin($name,flip) ? "bot" : "top"}]
     # a mirrored row takes its stubs at the other ends, clear of the row facing it
+    base_pad $name [expr {$pin($name,flip) ? "l" : "r"}]
     set xl [expr {$pin($name,x1) + 0.45}]
     set xr [expr {$pin($name,x2) - 0.45}]
     if {$pin($name,flip)} { lassign [list $xr $xl] xl xr }
@@ -293,11 +335,11 @@ foreach name [concat $pattern_s1 $pattern_s2] {
     lassign $pin($name,E) ea eb
     set e1 [expr {min($ea,$eb)}]
     set e2 [expr {max($ea,$eb)}]
-    rect via3 $xa $e1 $xb $e2
-    rect via4 $xa $e1 $xb $e2
-    rect via5 $xa [expr {$e1 + 0.05}] $xb [expr {$e2 - 0.05}]
-    rect m6 $xa [expr {$e1 - 0.3}] $xb [expr {$e2 + 0.3}]
-    rect via6 $xa [expr {$e1 - 0.2}] $xb [expr {$e2 + 0.2}]
+    rect via3 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
+    rect via4 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
+    rect m5 $xa $e1 $xb $e2
+    top_stack [expr {$xa + 0.2}] [expr {$e1 + 0.05}] [expr {$xb - 0.2}] [expr {$e2 - 0.05}] 0
+    rect via6 [expr {$xa + 0.2}] [expr {$e1 - 0.2}] [expr {$xb - 0.2}] [expr {$e2 + 0.2}]
     lappend ie_pads [list $name $xa $e1 $xb $e2]
 }
 # signal-pair dummies: every terminal to the side ring
@@ -309,7 +351,7 @@ foreach name {SX1 SX2 SX3 SX4} {
     }
     lassign $pin($name,E) ya yb
     rect m2 $pin($name,x1) $ya $out $yb
-    set xv [expr {$out < 0 ? $out : $out - 0.6}]
+    set xv [expr {$out < 0 ? $out + 0.15 : $out - 0.75}]
     rect via1 $xv $ya [expr {$xv + 0.6}] $yb
 }
 # ie star: one TopMetal2 plate over both rows
@@ -331,6 +373,7 @@ hbt K1 $nx(k) $xk1 $yb 0
 hbt K2 $nx(k) [expr {-$xk1}] $yb 0
 hbt K3 $nx(k) $xk3 $yb 0
 hbt K4 $nx(k) [expr {-$xk3}] $yb 0
+foreach name {B1 B2 K1 K2 K3 K4} { base_pad $name r }
 set ylane(k_vbb) [lane vbb [expr {$yb - 3.33 - 1.0}]]
 set ylane(k_ix) [lane ix [expr {$yb - 3.33 - 2.8}]]
 set ylane(k_vk) [lane vk [expr {$yb - 3.33 - 4.6}]]
@@ -347,7 +390,7 @@ foreach {name cnet bnet enet} {K1 op op on K2 on on op K3 vcc vk op K4 vcc vk on
     set lc [expr {$cnet eq "vcc" ? $ylane(k_vcc) : $ylane(s_${cnet}_bot)}]
     pinstub $cnet $lc $name C [expr {$pin($name,x1) + 0.45}]
     pinstub $bnet $ylane(k_$bnet) $name B [expr {$pin($name,x2) - 0.45}]
-    pinstub $enet $ylane(k_$enet) $name E [expr {$pin($name,x1) + 0.45}]
+    pinstub $enet $ylane(k_$enet) $name E [expr {$pin($name,x2) - 0.45}]
 }
 
 # neutralising caps: CN1 (op over dn) left, CN2 (on over dp) right
@@ -360,8 +403,8 @@ set ylane(q_dn) [lane dn [expr {$ycn - 3.8}]]
 foreach {x1 top bot} [list [expr {-$xcn}] op dn [expr {$xcn - $cn_side}] on dp] {
     # top plate (TopMetal1) up to its output lane; bottom plate (metal5) down to the diode lane
     set xm [expr {$x1 + $cn_side / 2.0}]
-    rect m6 [expr {$xm - 1.0}] [expr {$ycn + $cn_side - 0.5}] [expr {$xm + 1.0}] [expr {$ylane(k_$top) + 0.6}]
-    rect via5 [expr {$xm - 0.6}] [expr {$ylane(k_$top) - 0.6}] [expr {$xm + 0.6}] [expr {$ylane(k_$top) + 0.6}]
+    rect m6 [expr {$xm - 1.0}] [expr {$ycn + $cn_side - 0.5}] [expr {$xm + 1.0}] [expr {$ylane(k_$top) + 0.9}]
+    top_stack [expr {$xm - 0.4}] [expr {$ylane(k_$top) - 0.4}] [expr {$xm + 0.4}] [expr {$ylane(k_$top) + 0.4}] 0
     rect m5 [expr {$xm - 0.8}] [expr {$ylane(k_$top) - 0.8}] [expr {$xm + 0.8}] [expr {$ylane(k_$top) + 0.8}]
     lane_reach $top $ylane(k_$top) [expr {$xm - 0.8}] [expr {$xm + 0.8}]
     rect m5 [expr {$xm - 1.0}] [expr {$ycn - 1.3}] [expr {$xm + 1.0}] [expr {$ycn + 0.1}]
@@ -376,6 +419,7 @@ set pitch4 [expr {$w4 + $gap_x}]
 set yq [expr {$ycn - 7.0 - 3.78}]
 foreach name {Q1a Q2a Q2b Q1b} k {-1.5 -0.5 0.5 1.5} {
     hbt $name $nx(q) [expr {$k * $pitch4}] $yq 0
+    base_pad $name r
 }
 set ylane(q_inp) [lane inp [expr {$yq - 3.33 - 1.0}]]
 set ylane(q_inn) [lane inn [expr {$yq - 3.33 - 2.8}]]
@@ -432,8 +476,8 @@ rect m5 [expr {-1.0}] [expr {$yce + 0.5}] 1.0 [expr {$ylane(re_ibn) + 0.4}]
 lane_reach ibn $ylane(re_ibn) -1.0 1.0
 set xcet [expr {$xce + $ce_side + 3.0}]
 rect m6 [expr {$ce_side / 2.0 - 1.0}] [expr {$yce + 2.0}] [expr {$xcet + 1.0}] [expr {$yce + 4.0}]
-rect m6 [expr {$xcet - 1.0}] [expr {$yce + 2.0}] [expr {$xcet + 1.0}] [expr {$ylane(q_ibp) + 0.6}]
-rect via5 [expr {$xcet - 0.6}] [expr {$ylane(q_ibp) - 0.6}] [expr {$xcet + 0.6}] [expr {$ylane(q_ibp) + 0.6}]
+rect m6 [expr {$xcet - 1.0}] [expr {$yce + 2.0}] [expr {$xcet + 1.0}] [expr {$ylane(q_ibp) + 0.9}]
+top_stack [expr {$xcet - 0.4}] [expr {$ylane(q_ibp) - 0.4}] [expr {$xcet + 0.4}] [expr {$ylane(q_ibp) + 0.4}] 0
 rect m5 [expr {$xcet - 0.8}] [expr {$ylane(q_ibp) - 0.8}] [expr {$xcet + 0.8}] [expr {$ylane(q_ibp) + 0.8}]
 lane_reach ibp $ylane(q_ibp) [expr {$xcet - 0.8}] [expr {$xcet + 0.8}]
 set core_bot [expr {$yce - 2.0}]
@@ -516,8 +560,8 @@ foreach item $ie_pads {
 }
 set plate_d [expr {$d_top - $d_bot}]
 foreach name [concat $pattern_top $pattern_bot] item $vcc_pads {
-    lassign $item xa ya xb yb
-    leg $legs $name [expr {($xa + $xb) / 2.0}] [expr {($ya + $yb) / 2.0}] $vcc_star $plate_d
+    lassign $item xa y1 xb y2
+    leg $legs $name [expr {($xa + $xb) / 2.0}] [expr {($y1 + $y2) / 2.0}] $vcc_star $plate_d
 }
 close $legs
 
