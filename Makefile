@@ -90,19 +90,15 @@ test: all
 
 signoff: test
 
-# The drawn core: kit PCells (one GDS each), placed and wired in Magic, and its PNG.
+# The drawn core: layout/vga_core.tcl draws the kit PCells (layout/pcells.py), places and
+# wires them in Magic; then its PNG.
 LAYOUT := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PCELLS := npn1:npn13G2:Nx=1 npn4:npn13G2:Nx=4 npn5:npn13G2:Nx=5 \
-  rl:rppd:w=2u,l=3.15u,b=0 rp:rppd:w=5u,l=1.85u,b=0 rh:rhigh:w=5u,l=1.3u,b=0 \
-  ce:cmim:w=10.5u,l=10.5u cn:cmim:w=5.1u,l=5.1u
 LAYOUT_PNG := layout/png.py
 layout: | tools
 	@command -v magic >/dev/null && command -v klayout >/dev/null || { echo "make layout: magic and klayout are needed" >&2; exit 1; }
 	@[ -n "$${PYTHON_EXE:-}" ] || { echo "make layout: PYTHON_EXE must name the kit's Python (KLayout PCells)" >&2; exit 1; }
 	mkdir -p $(LAYOUT)
-	for p in $(PCELLS); do IFS=: read -r cell device params <<< "$$p"; \
-	  $$PYTHON_EXE layout/pcells.py $(LAYOUT)/$$cell.gds $$cell $$device $${params//,/ }; done
 	$(MAGIC) layout/vga_core.tcl > $(LAYOUT)/magic.log 2>&1 || { cat $(LAYOUT)/magic.log >&2; exit 1; }
 	grep -E '^(leg|vga_core:)' $(LAYOUT)/magic.log
 	@[ -s $(LAYOUT)/vga_core.gds ] && [ -s $(LAYOUT)/legs.txt ] || { echo "make layout: Magic wrote no GDS or leg file (see $(LAYOUT)/magic.log)" >&2; exit 1; }

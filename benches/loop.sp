@@ -50,7 +50,7 @@ foreach code 0 15
       alter vin dc = $vhi
     end
     op
-    let qin = @q.xdut.xin.xq1.qnpn13g2[ic] - @q.xdut.xin.xq2.qnpn13g2[ic]
+    let qin = @q.xdut.xin.xq1a.qnpn13g2[ic] + @q.xdut.xin.xq1b.qnpn13g2[ic] - @q.xdut.xin.xq2a.qnpn13g2[ic] - @q.xdut.xin.xq2b.qnpn13g2[ic]
     let qout = @q.xdut.xgc.xs1a.qnpn13g2[ic] + @q.xdut.xgc.xs1b.qnpn13g2[ic] + @q.xdut.xgc.xs1c.qnpn13g2[ic] + @q.xdut.xgc.xs1d.qnpn13g2[ic]
     let qout = qout - @q.xdut.xgc.xs2a.qnpn13g2[ic] - @q.xdut.xgc.xs2b.qnpn13g2[ic] - @q.xdut.xgc.xs2c.qnpn13g2[ic] - @q.xdut.xgc.xs2d.qnpn13g2[ic]
     set qin_$sgn = "$&qin"

@@ -1,6 +1,4 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vga_core.tcl
-# Reads the kit PCells that layout/pcells.py wrote to build/layout/, places and wires
-# vga_core, and writes build/layout/vga_core.gds and build/layout/legs.txt.
 
 set build build/layout
 
@@ -32,10 +30,22 @@ set ring_w 1.2
 set rsq(tm2) 0.0145
 set rsq(tm1) 0.021
 
-foreach cell {npn1 npn4 npn5 rl rp rh ce cn} {
+# kit PCells, one GDS each, read as they are
+proc pcell {cell device args} {
+    global build
+    set gds [file normalize $build/$cell.gds]
+    puts [exec $::env(PYTHON_EXE) layout/pcells.py $gds $cell $device {*}$args]
     gds readonly true
-    gds read [file normalize $build/$cell.gds]
+    gds read $gds
 }
+foreach n [lsort -unique [list $nx(q) $nx(d) $nx(s) $nx(b) $nx(k) $nx(dummy)]] {
+    pcell npn$n npn13G2 Nx=$n
+}
+pcell rl rppd w=${rl_w}u l=${rl_l}u b=0
+pcell rp rppd w=${rp_w}u l=${rp_l}u b=0
+pcell rh rhigh w=${rh_w}u l=${rh_l}u b=0
+pcell ce cmim w=${ce_side}u l=${ce_side}u
+pcell cn cmim w=${cn_side}u l=${cn_side}u
 cellname create vga_core
 load vga_core
 snap internal

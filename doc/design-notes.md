@@ -163,3 +163,73 @@ corner unless said otherwise; the sign-off run is named where it is used).
 - Failed: with the Icarus-only wrapper in the same file, yosys stopped with "Module
   'vga_decoder' not found". Cause: read_slang takes the module that nothing instantiates
   as the top. Fix: the wrapper is inside `ifdef __ICARUS__`.
+
+## Drawn core (second issue)
+
+`layout/vga_core.tcl` draws the core from the kit's PCells, each written to its own GDS by
+`layout/pcells.py` and read into Magic read-only. The diode and signal pairs are 2 x 4
+checkerboards of mirrored rows, so every side has two inner and two outer devices; the
+input pair is the row Q1a Q2a Q2b Q1b. RE and RL are rows of unit segments split across
+their width (RE 5 um, RL 2 um), with a shorted dummy at each end, and the signal pair has
+an Nx=1 dummy at each row end. Each device's pins reach metal3; metal4 drops join
+horizontal metal5 lanes, and metal4 trunks at the sides join the lanes of one net (op and
+dp on the left, on and dn on the right). ptap strips cross the core between the rows and
+meet the ring, so no HBT is more than about 6 um from a tie. Sign-off on the core alone
+(`signoff run signoff/vga_core.toml`): DRC clean in the kit's deck, LVS matched, extraction
+of capacitance only, 12,625 um2 (88.6 x 142.3 um).
+
+The loop legs are TopMetal2: a plate over each 2 x 4 pair, fed through stacked vias over
+every signal-pair emitter bar (the ie star) and every diode's collector pad (the vcc tie).
+The script writes each leg's squares and resistance at 0.0145 ohm/sq (the kit LEF's
+TopMetal2 value) to `build/layout/legs.txt`:
+
+| legs | squares | ohm |
+|---|---|---|
+| signal pair, inner (S2a, S1b, S1c, S2d) | 0.92 | 0.013 |
+| signal pair, outer (S1a, S2b, S2c, S1d) | 1.91 | 0.028 |
+| diode pair, inner (D2a, D1b, D1c, D2d) | 0.77 | 0.011 |
+| diode pair, outer (D1a, D2b, D2c, D1d) | 1.46 | 0.021 |
+
+Inner and outer legs differ, but each side holds two of each, so the sides are equal and
+every leg is within the 0.05 ohm budget (design review DR16). The squares are counted
+along the plate from the pad's centre to the star at the plate's centre; the vias under
+the pads are not counted.
+
+### Drawn core: failures met
+- Failed: LVS found the lower diode row and the RL tops apart from the vcc port. Cause:
+  the TopVia2 areas were 1.5 um tall, and Magic cuts TopVia2 only in areas of at least
+  1.9 um, so the pads never reached TopMetal2. Fix: 2.1 um areas.
+- Failed: LVS found dp and dn shorted. Cause: the mirrored rows took their base and
+  emitter drops at the same end of the bar as the row facing them, and the drops of
+  facing devices overlapped between the lanes. Fix: a mirrored row takes its drops at
+  the other end.
+- Failed: M2.e and M3.e (0.24 um beside wide lines). Cause: metal2 and metal3 along the
+  base bar sit 0.235 um from the emitter bar. Fix: the base is reached at a metal1 pad
+  beyond the end of its bar.
+- Failed: endcap enclosures (M2.c1, M3.c1, M4.c1, V2.c1) and TV1.d. Cause: via areas
+  painted as large as their metal, and TopMetal1 no larger than the TopVia1 area. Fix:
+  cuts 0.15 um inside the bar ends, drops 0.1 um past their pins, TopMetal1 0.5 um around
+  every TopVia1 area.
+- Failed: M4.b between the collector drop and the emitter drop of the Nx=1 clamps, which
+  shared one x. Fix: the emitter drop is at the other end of the bar.
+- Failed, open: the core alone loses half its bandwidth once extracted (core_ac bench,
+  signoff run of signoff/vga_core.toml): 2.70 GHz at slow_hot against 4.73 GHz on the
+  schematic, 4.27 GHz at typ against 8.80 GHz. Cause: op and on carry about 60 fF of
+  wiring each, 8 fF of it between them (counted twice in differential mode), and dp and
+  dn about 75 fF each with 8 fF between them: each output runs on three lanes (above and
+  below the signal pair, under the clamps) joined by a side trunk, and the lanes span
+  the full rows. Fix to try: the balance pair and clamps beside the signal pair so op and
+  on need one lane each, lanes no longer than the devices they join, and the output
+  lanes on TopMetal1 away from the substrate. Listed in signoff/pending.
+
+### Core-alone bench and its limit
+The core_ac bench holds vga_core alone with ideal tails at code 15's currents, the
+source's 50 ohm legs, and as load one npn13G2 Nx=2 follower per side on an ideal 2 mA
+tail into 50 fF, plus 6 fF of route. On the schematic it gives 4.73 GHz at slow_hot and
+8.80 GHz at typ, below the architecture's 6 GHz budget for the core, which the first cut
+never met with this load. The row's limit is 4.4 GHz: the whole VGA's bandwidth at
+slow_hot is 5.36 GHz against its 5 GHz limit (ac bench), a 7 % margin, so the extracted
+core may lose at most 7 % of its schematic 4.73 GHz. The core_gain row (16.3 dB, the
+architecture's code-15 budget for the core) holds at every corner (16.79 dB worst, at
+slow_hot) and catches the planted layout fault: RL segments drawn 2.5 um long instead of
+3.15 um pass LVS, which compares no resistor body, and give 14.92 to 16.12 dB.
