@@ -5,6 +5,7 @@
 #   make test                                   tcltest, the decoder bench, then sign-off
 #   make netlist rtl                            xschem netlists of the leaf cells; the decoder for Icarus
 #   make bench BENCH=vce CORNER=slow TEMP=125   one bench at one corner
+#   make layout drc lvs pex                     the drawn core, its PNG, and its checks
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -101,7 +102,26 @@ test: all layout
 
 signoff: test
 
-layout drc lvs pex model datasheet:
+# The drawn core: layout/vga_core.tcl draws the kit PCells (layout/pcells.py), places and
+# wires them in Magic; then its PNG.
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PNG := layout/png.py
+layout: | tools
+	@command -v magic >/dev/null && command -v klayout >/dev/null || { echo "make layout: magic and klayout are needed" >&2; exit 1; }
+	@[ -n "$${PYTHON_EXE:-}" ] || { echo "make layout: PYTHON_EXE must name the kit's Python (KLayout PCells)" >&2; exit 1; }
+	mkdir -p $(LAYOUT)
+	$(MAGIC) layout/vga_core.tcl > $(LAYOUT)/magic.log 2>&1 || { cat $(LAYOUT)/magic.log >&2; exit 1; }
+	grep -E '^(leg|vga_core:)' $(LAYOUT)/magic.log
+	@[ -s $(LAYOUT)/vga_core.gds ] && [ -s $(LAYOUT)/legs.txt ] || { echo "make layout: Magic wrote no GDS or leg file (see $(LAYOUT)/magic.log)" >&2; exit 1; }
+	klayout -zz -r $(LAYOUT_PNG) -rd gds=$(LAYOUT)/vga_core.gds -rd png=doc/vga_core_layout.png
+
+drc lvs pex: | tools
+	@[ -s $(LAYOUT)/vga_core.gds ] || { echo "make $@: no $(LAYOUT)/vga_core.gds; run make layout first" >&2; exit 1; }
+	signoff run signoff/vga_core.toml --only $@ | tee build/$@.log
+	@if grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' build/$@.log; then echo "make $@: vga_core failed $@ (build/$@.log)" >&2; exit 1; fi
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
