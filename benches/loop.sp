@@ -7,6 +7,9 @@ celsiusflat-vga loop bench: the gain cell's current gain against IE/IB, codes 0 
 * points). Design review DR1: with the HBTs' ohmic emitter resistance in the loop the
 * gain is (IE/IB)(1 + rD ID/VT)/(1 + rS IS/VT). Prints ai_db_cN, ieib_db_cN and their
 * difference loop_db_cN for N = 0 and 15; the model's fit is to use the same figures.
+* benches/loop.sh runs it on a copy of the core's netlist with ammeters in the input and
+* signal pairs' collectors (AM_QP, AM_QN, AM_SP, AM_SN stand for their currents) and,
+* on the drawn core, the loop legs' resistance that extraction leaves out.
 .include $ROOT/benches/cells.spice
 .param ib0=4.15m
 VCC vcc 0 {vdd}
@@ -50,9 +53,8 @@ foreach code 0 15
       alter vin dc = $vhi
     end
     op
-    let qin = @q.xdut.xin.xq1a.qnpn13g2[ic] + @q.xdut.xin.xq1b.qnpn13g2[ic] - @q.xdut.xin.xq2a.qnpn13g2[ic] - @q.xdut.xin.xq2b.qnpn13g2[ic]
-    let qout = @q.xdut.xgc.xs1a.qnpn13g2[ic] + @q.xdut.xgc.xs1b.qnpn13g2[ic] + @q.xdut.xgc.xs1c.qnpn13g2[ic] + @q.xdut.xgc.xs1d.qnpn13g2[ic]
-    let qout = qout - @q.xdut.xgc.xs2a.qnpn13g2[ic] - @q.xdut.xgc.xs2b.qnpn13g2[ic] - @q.xdut.xgc.xs2c.qnpn13g2[ic] - @q.xdut.xgc.xs2d.qnpn13g2[ic]
+    let qin = AM_QP - AM_QN
+    let qout = AM_SP - AM_SN
     set qin_$sgn = "$&qin"
     set qout_$sgn = "$&qout"
     destroy $curplot

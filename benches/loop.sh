@@ -1,0 +1,54 @@
+#!/usr/bin/env bash
+# benches/loop.sh: the loop bench (benches/loop.sp), a sign-off command bench run from
+# the project root. Runs the deck twice, one ngspice process after the other:
+#   core    the core that sign-off gives ($SIGNOFF_NETLIST: the extraction of the drawn
+#           core, or its schematic) with the loop legs of build/layout/legs.txt added,
+#           since a capacitance-only extraction has no wiring resistance (design review
+#           DR16);
+#   schem   the core's schematic (netlist/vga_core.spice) as drawn in xschem, no legs.
+# Prints the core run's loop_db_c0 and loop_db_c15 (and ai_db, ieib_db), and
+# loop_shift_db_c0 and loop_shift_db_c15, the core run against the schematic's.
+set -eu -o pipefail
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+root=$(pwd)
+run=$SIGNOFF_DIR
+legs=$root/build/layout/legs.txt
+fail() { echo "loop.sh: $*" >&2; exit 1; }
+[ -s "$legs" ] || fail "no $legs (make layout writes it)"
+
+one() {
+    local name=$1 netlist=$2 legfile=$3
+    local dir=$run/$name
+    mkdir -p "$dir"
+    tclsh benches/loop_netlist.tcl "$netlist" "$dir/core.spice" "$legfile" > "$dir/probes.txt" ||
+        fail "$name: the netlist could not be prepared"
+    local script=""
+    for role in qp qn sp sn; do
+        local vector
+        vector=$(awk -v r="$role" '$1 == "probe" && $2 == r { print $3 }' "$dir/probes.txt")
+        [ -n "$vector" ] || fail "$name: no ammeter for $role"
+        script="$script -e s/AM_${role^^}/$vector/"
+    done
+    {
+        head -n 1 benches/loop.sp
+        cat "$SIGNOFF_HEADER"
+        sed -e "s|^\.include \$ROOT/benches/cells.spice|.include $dir/core.spice|" $script benches/loop.sp |
+            tail -n +2 | sed -e '/^\.end\s*$/Id'
+        echo ".end"
+    } > "$dir/run.sp"
+    flow/run_ngspice.sh "$dir/run.sp" || fail "the $name run failed"
+    grep -Eq '^loop_db_c15 = ' "$dir/run.log" || fail "the $name run printed no loop_db_c15"
+}
+
+# the schematic from the project, whatever sign-off gives
+awk '/^\.subckt vga_core /,0' "$root/netlist/vga_core.spice" > "$run/schematic.spice"
+one core "$SIGNOFF_NETLIST" "$legs"
+one schem "$run/schematic.spice" none
+
+grep -E '^(ai_db|ieib_db|loop_db)_c[0-9]+ = ' "$run/core/run.log"
+for code in 0 15; do
+    a=$(awk -v k="loop_db_c$code" '$1 == k { print $3 }' "$run/core/run.log")
+    b=$(awk -v k="loop_db_c$code" '$1 == k { print $3 }' "$run/schem/run.log")
+    [ -n "$a" ] && [ -n "$b" ] || fail "loop_db_c$code missing from a run"
+    awk -v a="$a" -v b="$b" -v c="$code" 'BEGIN { d = a - b; if (d < 0) d = -d; printf "loop_shift_db_c%s = %.4g\n", c, d }'
+done
