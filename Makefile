@@ -5,6 +5,7 @@
 #   make test                                   tcltest, the decoder bench, then sign-off
 #   make netlist rtl                            xschem netlists of the leaf cells; the decoder for Icarus
 #   make bench BENCH=vce CORNER=slow TEMP=125   one bench at one corner
+#   make crossings                              gain, vce, ac and startup at the six crossings (doc/crossings.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -24,7 +25,7 @@ VDD ?= $(VDD_$(CORNER))
 DVDD ?= $(DVDD_$(CORNER))
 SIM := CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) DVDD=$(DVDD) flow/sim.sh
 # Each bench's post or command, as signoff/celsiusflat_vga.toml gives them
-GAIN_POST := 'tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"'
+GAIN_CMD := 'bash benches/gain.sh && tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"'
 AC_CMD = "bash benches/fixed_code.sh ac $(1) 'tclsh meas/bandwidth.tcl \"\$$SIGNOFF_DIR/ac.dat\"'"
 
 TOOLS := ngspice iverilog xschem tclsh signoff
@@ -37,7 +38,7 @@ CELLS := vga_core vga_unit vga_follower vga_bias
 NETLISTS := $(CELLS:%=netlist/%.spice)
 VVP := build/rtl/vga_decoder.vvp
 
-.PHONY: all tools netlist rtl sim bench mc test signoff layout drc lvs pex model datasheet clean
+.PHONY: all tools netlist rtl sim bench mc crossings test signoff layout drc lvs pex model datasheet clean
 all: netlist spice/vga_ctrl.spice rtl
 
 netlist: $(NETLISTS)
@@ -54,23 +55,25 @@ $(VVP): rtl/vga_decoder.sv | tools
 	mkdir -p build/rtl
 	iverilog -g2012 -s vga_decoder_cosim -o $@ $<
 
-# The main job: gain of all 16 codes (one transient), then the AC sweep of each code.
+# The main job: gain of all 16 codes at their operating points, then the AC sweep of each code.
 sim: all
-	$(SIM) deck gain $(GAIN_POST)
+	$(SIM) command gain $(GAIN_CMD)
 	for c in $$(seq 0 15); do \
 	  $(SIM) command ac_c$$c $(call AC_CMD,$$c) \
 	    | sed "s/^/code $$c: /"; \
 	done
 
 bench: all
-	@[ -n "$(BENCH)" ] || { echo "make bench: name one, BENCH=gain|ac|thd|noise|power|vce|mc|loop|drift" >&2; exit 1; }
+	@[ -n "$(BENCH)" ] || { echo "make bench: name one, BENCH=gain|gain_lowcm|ac|thd|noise|power|vce|mc|loop|drift|startup" >&2; exit 1; }
 	case $(BENCH) in \
-	  gain) $(SIM) deck gain $(GAIN_POST) ;; \
-	  thd) $(SIM) deck thd 'tclsh meas/thd.tcl "$$SIGNOFF_DIR/tran.dat" 1e9' ;; \
+	  gain) $(SIM) command gain $(GAIN_CMD) ;; \
+	  gain_lowcm) $(SIM) command gain_lowcm 'bash benches/gain.sh vcm_off=-0.1 && tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"' ;; \
+	  thd) $(SIM) command thd "bash benches/fixed_code.sh thd 15 'tclsh meas/thd.tcl \"\$$SIGNOFF_DIR/tran.dat\" 1e9'" ;; \
 	  power|vce|loop) $(SIM) deck $(BENCH) ;; \
 	  ac) $(SIM) command ac $(call AC_CMD,15) ;; \
 	  noise|mc) $(SIM) command $(BENCH) 'bash benches/fixed_code.sh $(BENCH) 15' ;; \
 	  drift) $(SIM) command drift 'bash benches/drift.sh' ;; \
+	  startup) $(SIM) command startup 'bash benches/startup.sh' ;; \
 	  *) echo "make bench: no bench '$(BENCH)'" >&2; exit 1 ;; \
 	esac
 
@@ -80,6 +83,11 @@ mc: all
 	  | awk '/^out_offset_mv/ { x = $$3; n++; s += x; q += x*x; print "seed " n ": " x " mV" } \
 	         END { if (n != 30) { print "make mc: " n " of 30 seeds ran" > "/dev/stderr"; exit 1 } \
 	               m = s/n; printf "out_offset_mv mean = %.4g\nout_offset_mv sigma = %.4g\n", m, sqrt((q - n*m*m)/(n-1)) }'
+
+# Outside CI: the four shortest benches at the six crossings of process, passives,
+# temperature and supply that no corner covers; writes doc/crossings.md.
+crossings: all
+	bash flow/crossings.sh
 
 test: all
 	tclsh meas/tests/all.tcl

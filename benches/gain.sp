@@ -1,41 +1,65 @@
-celsiusflat-vga gain bench: gain of all 16 codes, one transient
+celsiusflat-vga gain bench: small-signal gain of all 16 codes at their operating points
 * The whole VGA at transistor level: 50 ohm per source leg, 50 fF per output leg, input
-* common mode VCC - 0.85 V + vcm_off (benches/fixture.spice). The code counts up, one code per slot of ts; in
-* each slot the differential input is +dlt, then -dlt, and the gain is the change of the
-* differential output over the change of the source's open-circuit voltage, sampled at
-* the end of each half slot (the VGA is DC-coupled and flat to well above 100 MHz).
-* Writes gain.dat (code, gain in dB); meas/steps.tcl, the bench's post, prints
-* gain_max_db, gain_min_db, step_max_db and step_min_db from it.
+* common mode VCC - 0.85 V + vcm_off (benches/fixture.spice). Run by benches/gain.sh, which
+* puts in place of the decoder 72 fixed sources and the 16 codes' patterns from one Icarus
+* run (vectors code0 .. code15, in volts). Each code's pattern is altered in, then the
+* differential gain at 100 MHz at the code's operating point: above the HBTs' thermal corner
+* (about 30 MHz), so the gain is the one at the settled operating point, and well below
+* the roll-off. Writes gain.dat (code, gain in dB); meas/steps.tcl prints gain_max_db,
+* gain_min_db, step_max_db and step_min_db from it.
 .include $ROOT/benches/cells.spice
 .include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
-.param ts=2n dlt=10m
-VD vd 0 pulse({dlt} {-dlt} {ts/2} 20p 20p {ts/2-20p} {ts})
-VG0 g0 0 pulse(0 {dvdd} {ts} 20p 20p {ts-20p} {2*ts})
-VG1 g1 0 pulse(0 {dvdd} {2*ts} 20p 20p {2*ts-20p} {4*ts})
-VG2 g2 0 pulse(0 {dvdd} {4*ts} 20p 20p {4*ts-20p} {8*ts})
-VG3 g3 0 pulse(0 {dvdd} {8*ts} 20p 20p {8*ts-20p} {16*ts})
-.option method=gear
+VD vd 0 dc 0 ac 1
+VG0 g0 0 dc 0
+VG1 g1 0 dc 0
+VG2 g2 0 dc 0
+VG3 g3 0 dc 0
+* The direct Newton start of the operating point fails at every code and gmin stepping
+* finds it, so the direct start is skipped. KLU, twice as fast, failed at typ, code 13.
+.option noopiter
 .control
 set num_threads=1
-save outp outn
-tran 20p 32n
-let vod = v(outp) - v(outn)
-let ts = 2n
-let dlt = 10m
 let gains = vector(16)
 let codes = vector(16)
+set param = "[dc]"
 let c = 0
 while c < 16
-  let ta = (c + 0.5)*ts - 20p
-  let tb = (c + 1)*ts - 20p
-  meas tran vhi find vod at=$&ta
-  meas tran vlo find vod at=$&tb
-  let gains[c] = db((vhi - vlo)/(2*dlt))
-  let gnow = gains[c]
-  echo "code $&c: gain $&gnow dB"
+  set name = "code$&c"
+  let pattern = $name
+  let high = vecmax(pattern)
+  let b = 0
+  while b < 4
+    let bit = floor(c/2^b) - 2*floor(c/2^(b + 1))
+    let level = bit*high
+    alter vg$&b dc = $&level
+    let b = b + 1
+  end
+  let i = 0
+  while i < 72
+    let level = pattern[i]
+    alter v.xdut.xctrl.xdec.vt$&i dc = $&level
+    let i = i + 1
+  end
+
+  let units = 0
+  let i = 0
+  while i < 72
+    set source = "@v.xdut.xctrl.xdec.vt$&i$param"
+    if $source > high/2
+      let units = units + 1
+    end
+    let i = i + 1
+  end
+
+  ac lin 1 100meg 100meg
+  let codes[c] = c
+  let gains[c] = db(v(outp) - v(outn))
+  let g = gains[c]
+  echo "code $&c: $&units of 72 steered units on IE, gain $&g dB at 100 MHz"
   let c = c + 1
 end
+setplot const
 set wr_singlescale
 set wr_vecnames=false
 setscale codes

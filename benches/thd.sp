@@ -1,14 +1,16 @@
 celsiusflat-vga thd bench: distortion at 400 mVppd differential out, 1 GHz, highest code
-* The whole VGA at transistor level, code 15, a 1 GHz sine from the 50 ohm source. The
-* source amplitude vin_pk is set for 400 mVppd differential out at the typical gain of
-* code 15 (17.4 dB, gain bench at typ) plus about 3 %, so every corner is driven to about
-* 400 mVppd or more; meas/thd.tcl, the bench's post, prints the level it found
-* (vout_ppd) with thd_db, hd2_db and hd3_db over the last 4 periods of tran.dat.
+* The whole VGA at transistor level, code 15 (benches/fixed_code.sh holds the decoder's
+* outputs fixed, so the deck can run more than one transient), a 1 GHz sine from the 50 ohm
+* source. A short run at a small level gives the gain at 1 GHz at this corner, the drive is
+* scaled from it for 400 mVppd differential out, then the distortion run writes tran.dat.
+* meas/thd.tcl, the bench's post, prints the level reached (vout_ppd, mVppd) with thd_db,
+* hd2_db and hd3_db over its last 4 periods.
 .include $ROOT/benches/cells.spice
 .include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
-.param vin_pk=28m
-VD vd 0 sin(0 {vin_pk} 1g 0 0 0)
+.param vin_small=5m
+.csparam vin_small={vin_small}
+VD vd 0 sin(0 {vin_small} 1g 0 0 0)
 VG0 g0 0 dc {dvdd}
 VG1 g1 0 dc {dvdd}
 VG2 g2 0 dc {dvdd}
@@ -17,6 +19,19 @@ VG3 g3 0 dc {dvdd}
 .control
 set num_threads=1
 save outp outn
+
+* small level: the peak-to-peak of the third period
+tran 5p 3n 0 5p
+linearize
+let vod = v(outp) - v(outn)
+let third = vod[400,600]
+let small_ppd = vecmax(third) - vecmin(third)
+let gain_1g_db = db(small_ppd/(2*vin_small))
+let vin_pk = vin_small*0.4/small_ppd
+echo "small level: $&vin_small V peak in, gain at 1 GHz $&gain_1g_db dB, drive for 400 mVppd out $&vin_pk V peak"
+
+* the distortion run
+alter @vd[sin] = [ 0 $&vin_pk 1g 0 0 0 ]
 tran 5p 7n 0 5p
 linearize
 let vod = v(outp) - v(outn)

@@ -16,7 +16,7 @@
 # at least 20 samples a period keep harmonic 9 below the Nyquist frequency.
 #
 # Prints:
-#     vout_ppd  2 A_1, the peak-to-peak differential output, V
+#     vout_ppd  2 A_1, the peak-to-peak differential output, mV
 #     hd2_db    20 log10(A_2 / A_1)
 #     hd3_db    20 log10(A_3 / A_1)
 #     thd_db    20 log10(sqrt(A_2^2 + ... + A_9^2) / A_1)
@@ -121,5 +121,5 @@ meas::main {
     set hd3 [apply $db [expr {[lindex $amp 2] / $a1}]]
     set thd [apply $db [expr {sqrt($sum2) / $a1}]]
 
-    meas::report $path vout_ppd [expr {2.0 * $a1}] hd2_db $hd2 hd3_db $hd3 thd_db $thd
+    meas::report $path vout_ppd [expr {2000.0 * $a1}] hd2_db $hd2 hd3_db $hd3 thd_db $thd
 }

@@ -33,9 +33,9 @@ proc sine {spp periods {junk 3}} {
     return $rows
 }
 
-test thd-1.1 {known HD2, HD3, THD within 0.1 dB; amplitude; default 4 periods} -body {
+test thd-1.1 {known HD2, HD3, THD within 0.1 dB; amplitude in mV; default 4 periods} -body {
     set figs [meastest::figures [meastest::run thd [meastest::rows [sine 50 10]] $f0]]
-    meastest::check $figs vout_ppd [expr {2 * $a1}] 1e-5 hd2_db -45 0.1 hd3_db -50 0.1 \
+    meastest::check $figs vout_ppd [expr {2000 * $a1}] 1e-2 hd2_db -45 0.1 hd3_db -50 0.1 \
         thd_db $thdExact 0.1
 } -result {}
 

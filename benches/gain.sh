@@ -1,0 +1,66 @@
+#!/usr/bin/env bash
+# benches/gain.sh [temp=T] [vdd=V] [vcm_off=X] [dir=FOLDER]: the gain bench as a sign-off
+# command bench, run from the project root. The decoder runs alone once through d_cosim
+# (benches/decoder_codes.sp) and its 16 patterns go, as vectors and 72 fixed sources, into
+# benches/gain.sp, which runs in one ngspice process with the corner's models
+# ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST). temp, vdd and vcm_off set the condition
+# in place of the corner's; dir is the run folder (default $SIGNOFF_DIR). Writes gain.dat
+# there and exits non-zero when a simulation fails.
+set -eu -o pipefail
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+root=$(pwd)
+run=$SIGNOFF_DIR
+dvdd=${SIGNOFF_DVDD:-1.2}
+temp=""; vdd=""; vcm_off=""
+for arg in "$@"; do
+    case $arg in
+        temp=*) temp=${arg#*=} ;;
+        vdd=*) vdd=${arg#*=} ;;
+        vcm_off=*) vcm_off=${arg#*=} ;;
+        dir=*) run=${arg#*=} ;;
+        *) echo "gain.sh: unknown argument '$arg'" >&2; exit 2 ;;
+    esac
+done
+mkdir -p "$run/decoder"
+fail() { echo "gain.sh: $*" >&2; exit 1; }
+
+# decoder alone, 16 codes in one Icarus run
+sed -e "s/^\.param dvdd=.*/.param dvdd=$dvdd/" benches/decoder_codes.sp > "$run/decoder/codes.sp"
+tclsh flow/flatten.tcl "$root" "$run/decoder/codes.sp" "$run/decoder" > "$run/decoder/run.sp"
+flow/run_ngspice.sh "$run/decoder/run.sp" || fail "the decoder run failed"
+{
+    echo "* The decoder's 16 patterns from one Icarus run, and 72 fixed sources in its place; written by benches/gain.sh"
+    echo ".control"
+    tr -d '"' < "$run/decoder/run.log" | awk -v dv="$dvdd" '
+        /^code [0-9]+: / {
+            code = $2; sub(":", "", code)
+            if (NF != 74) { print "code " code ": " NF - 2 " outputs, not 72" > "/dev/stderr"; exit 1 }
+            line = "compose code" code " values"
+            for (i = 3; i <= NF; i++) {
+                if ($i > 0.1*dv && $i < 0.9*dv) { print "code " code ": output " i - 3 " at " $i " V is not a logic level" > "/dev/stderr"; exit 1 }
+                line = line " " $i
+            }
+            print line; n++
+        }
+        END { if (n != 16) { print n " of 16 codes from the decoder" > "/dev/stderr"; exit 1 } }'
+    echo ".endc"
+    echo ".subckt vga_decoder_cosim g0 g1 g2 g3 $(seq -s ' ' -f 't%g' 0 71) gnd"
+    for i in $(seq 0 71); do echo "Vt$i t$i gnd dc 0"; done
+    echo ".ends vga_decoder_cosim"
+} > "$run/codes.spice" || fail "the decoder's patterns are not usable"
+
+# the VGA, every code in one process
+sed -e "s|^\.include \$ROOT/spice/vga_decoder.spice|.include $run/codes.spice|" \
+    -e "s|^\.include \$ROOT/benches/cells.spice|.include $SIGNOFF_NETLIST|" benches/gain.sp > "$run/gain.in.sp"
+{
+    head -n 1 "$run/gain.in.sp"
+    if [ -n "$temp" ]; then sed -e "s/^\.temp .*/.temp $temp/" "$SIGNOFF_HEADER"; else cat "$SIGNOFF_HEADER"; fi
+    tclsh flow/flatten.tcl "$root" "$run/gain.in.sp" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
+    [ -z "$vdd" ] || echo ".param vdd=$vdd"
+    [ -z "$vcm_off" ] || echo ".param vcm_off=$vcm_off"
+    echo ".end"
+} > "$run/gain.run.sp"
+flow/run_ngspice.sh "$run/gain.run.sp" || fail "the gain run failed"
+[ -z "$temp" ] || grep -q "Doing analysis at TEMP = $temp" "$run/gain.run.log" || fail "the run did not run at $temp C"
+grep '^code [0-9]*:' "$run/gain.run.log"
+[ "$(grep -c . "$run/gain.dat")" = 16 ] || fail "gain.dat does not hold 16 codes"
