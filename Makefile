@@ -72,7 +72,9 @@ bench: all
 	  gain) $(SIM) command gain $(GAIN_CMD) ;; \
 	  gain_lowcm) $(SIM) command gain_lowcm 'bash benches/gain.sh vcm_off=-0.1 && tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"' ;; \
 	  thd) $(SIM) command thd "bash benches/fixed_code.sh thd 15 'tclsh meas/thd.tcl \"\$$SIGNOFF_DIR/tran.dat\" 1e9'" ;; \
-	  power|vce|loop) $(SIM) deck $(BENCH) ;; \
+	  power) $(SIM) deck power ;; \
+	  vce) $(SIM) command vce 'bash benches/vce.sh' ;; \
+	  loop) $(SIM) command loop 'bash benches/loop.sh' ;; \
 	  ac) $(SIM) command ac $(call AC_CMD,15) ;; \
 	  noise|mc) $(SIM) command $(BENCH) 'bash benches/fixed_code.sh $(BENCH) 15' ;; \
 	  drift) $(SIM) command drift 'bash benches/drift.sh' ;; \

@@ -180,7 +180,7 @@ corner unless said otherwise; the sign-off run is named where it is used).
   (signoff sim). The step spread over seeds for this count is in the sign-off run named
   in the README (rows step_max_mc and monotonic_mc).
 
-## Drawn core (second issue)
+## Drawn core
 
 `layout/vga_core.tcl` draws the core from the kit's PCells, each written to its own GDS by
 `layout/pcells.py` and read into Magic read-only. The diode and signal pairs are 2 x 4
