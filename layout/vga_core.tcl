@@ -25,6 +25,11 @@ set lane_pitch 1.8
 set stub_w 0.5
 set tap_h 1.0
 set ring_w 1.2
+set chan 3.0
+set x_out 2.0
+set x_in 16.5
+set x_far 20.5
+set strap_w 0.6
 
 # wcs sheet resistance of the straps, ohm/sq (the kit LEF's maxima)
 set rsq(tm2) 0.0145
@@ -64,40 +69,47 @@ proc place {cell x y {orient ""}} {
     }
 }
 
-# HBT: cell origin at the first emitter; flip puts the collector bar below
-proc hbt {name n cx y flip} {
+# HBT: cell origin at the first emitter; flip puts the collector bar below.
+# wire lists the bars that get metal3 along their length (C, E)
+proc hbt {name n cx y flip {wire {}}} {
     global pin
     set len [expr {1.85 * ($n - 1)}]
     set x0 [expr {$cx - $len / 2.0}]
     place npn$n $x0 $y [expr {$flip ? "v" : ""}]
     set s [expr {$flip ? -1 : 1}]
+    set c2 [expr {$n == 1 ? 1.25 : 1.46}]
+    set c1 [expr {$n == 1 ? 1.01 : 1.02}]
     set pin($name,x1) [expr {$x0 - 0.925}]
     set pin($name,x2) [expr {$x0 + $len + 0.925}]
-    set pin($name,C) [list [expr {$y + $s * 1.02}] [expr {$y + $s * 1.46}]]
+    set pin($name,cx) $cx
+    set pin($name,y) $y
+    set pin($name,C) [list [expr {$y + $s * $c1}] [expr {$y + $s * $c2}]]
     set pin($name,B) [list [expr {$y - $s * 1.26}] [expr {$y - $s * 1.02}]]
     set pin($name,E) [list [expr {$y - $s * 0.785}] [expr {$y + $s * 0.77}]]
-    set pin($name,top) [expr {$y + ($flip ? 3.33 : 3.78)}]
-    set pin($name,bot) [expr {$y - ($flip ? 3.78 : 3.33)}]
     set pin($name,flip) $flip
-    # collector bar to metal3 along its length; the base bar only at a pad beyond its end,
-    # since metal2 or metal3 along it would sit 0.235 um from the emitter bar (M2.e)
-    if {[string match SX* $name]} { return }
-    lassign $pin($name,C) ya yb
-    rect m2 $pin($name,x1) $ya $pin($name,x2) $yb
-    rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
-    rect via1 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
-    rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
-    lassign $pin($name,E) ya yb
-    rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
-    rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
+    # the base bar is reached only at a pad beyond its end, since metal2 or metal3 along it
+    # would sit 0.235 um from the emitter bar (M2.e)
+    if {"C" in $wire} {
+        lassign $pin($name,C) ya yb
+        rect m2 $pin($name,x1) $ya $pin($name,x2) $yb
+        rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
+        rect via1 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
+        rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
+    }
+    if {"E" in $wire} {
+        lassign $pin($name,E) ya yb
+        rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
+        rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
+    }
 }
 
-# base pad beyond one end of the base bar (side r or l), metal1 to metal4
-proc base_pad {name side} {
+# pad beyond one end (r or l) of the base or collector bar, metal1 to metal3,
+# reaching 0.8 um out from the bar's inner edge
+proc end_pad {name p side} {
     global pin
-    lassign $pin($name,B) ya yb
+    lassign $pin($name,$p) ya yb
     set s [expr {$pin($name,flip) ? -1 : 1}]
-    set yo [expr {$s > 0 ? min($ya,$yb) : max($ya,$yb)}]
+    if {$p eq "C"} { set s [expr {-$s}] }
     set yi [expr {$s > 0 ? max($ya,$yb) : min($ya,$yb)}]
     set yf [expr {$yi - $s * 0.8}]
     if {$side eq "r"} {
@@ -114,10 +126,35 @@ proc base_pad {name side} {
     rect m3 $xa $yi $xb $yf
     rect via1 [expr {$xa + 0.1}] $yi [expr {$xb - 0.1}] $yf
     rect via2 [expr {$xa + 0.1}] $yi [expr {$xb - 0.1}] $yf
-    set pin($name,Bpad) [list [expr {min($yi,$yf)}] [expr {max($yi,$yf)}]]
-    set pin($name,Bx) [expr {($xa + $xb) / 2.0}]
+    set pin($name,${p}pad) [list [expr {min($yi,$yf)}] [expr {max($yi,$yf)}]]
+    set pin($name,${p}x) [expr {($xa + $xb) / 2.0}]
+    set pin($name,${p}y) [expr {($yi + $yf) / 2.0}]
 }
 
+# via stack at a point, from metal lo up to metal hi
+proc drop {x y lo hi} {
+    for {set k $lo} {$k <= $hi} {incr k} {
+        rect m$k [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    }
+    for {set k $lo} {$k < $hi} {incr k} {
+        rect via$k [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+proc hline {layer x1 x2 y w} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+proc vline {layer x y1 y2 w} {
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+# a pad's metal3 carried sideways to x, then up to metal5
+proc pad_to {name p x} {
+    global pin
+    lassign $pin($name,${p}pad) ya yb
+    set xp $pin($name,${p}x)
+    rect m3 [expr {min($xp - 0.4, $x - 0.3)}] $ya [expr {max($xp + 0.4, $x + 0.3)}] $yb
+    drop $x $pin($name,${p}y) 3 5
+}
 # TopVia1 with its TopMetal1 cover, and TopVia2 where the area allows
 proc top_stack {x1 y1 x2 y2 {top 1}} {
     rect via5 $x1 $y1 $x2 $y2
@@ -212,20 +249,6 @@ proc portlabel {name layer x1 y1 x2 y2} {
     port make
 }
 
-# column centres of a 2 x 4 checkerboard, and the rows' x extent
-set w5 [expr {1.85 * ($nx(s) - 1) + 6.7}]
-set pitch5 [expr {$w5 + $gap_x}]
-set cols [list [expr {-1.5 * $pitch5}] [expr {-0.5 * $pitch5}] [expr {0.5 * $pitch5}] [expr {1.5 * $pitch5}]]
-set wd [expr {1.85 * ($nx(dummy) - 1) + 6.7}]
-set half_s [expr {2 * $pitch5 + $wd + $gap_x}]
-set xt(op) [expr {-($half_s + 1.0)}]
-set xt(dp) [expr {-($half_s + 2.2)}]
-set xt(vcc) [expr {-($half_s + 3.4)}]
-set xt(on) [expr {-$xt(op)}]
-set xt(dn) [expr {-$xt(dp)}]
-set xt(vcc2) [expr {-$xt(vcc)}]
-set xt(ibn) [expr {-$xt(vcc) + 1.2}]
-set inner [expr {$xt(ibn) + 1.2}]
 
 # ptap strips across the core, joined by the ring
 set strips {}
@@ -234,127 +257,300 @@ proc strip {y} {
     lappend strips $y
 }
 
-# rows, top to bottom
-set y -5.0
-set pattern_top {D1a D2a D1b D2b}
-set pattern_bot {D2c D1c D2d D1d}
-
-# diode pair: two mirrored rows; each diode's collector pad and base bar go up to TopMetal2
-set yd1 $y
-foreach name $pattern_top x $cols { hbt $name $nx(d) $x $yd1 0 }
-set yd2 [expr {$yd1 - 3.33 - 6.0 - 3.78}]
-foreach name $pattern_bot x $cols { hbt $name $nx(d) $x $yd2 1 }
-set ylane(dgap_dp) [lane dp [expr {$yd1 - 4.3}]]
-set ylane(dgap_dn) [lane dn [expr {$yd1 - 6.1}]]
-strip [expr {$yd1 - 8.0}]
-set vcc_pads {}
-foreach name [concat $pattern_top $pattern_bot] {
-    set s [expr {$pin($name,flip) ? -1 : 1}]
-    set xa [expr {$pin($name,x1) + 1.0}]
-    set xb [expr {$pin($name,x2) - 1.0}]
-    lassign $pin($name,C) ca cb
-    set yc [expr {($ca + $cb) / 2.0}]
-    set pad_far [expr {$yc + $s * 2.6}]
-    # collector pad: metal3 to TopMetal2 beyond the collector bar
-    rect m3 $xa $ca $xb $pad_far
-    rect via3 [expr {$xa + 0.1}] $ca [expr {$xb - 0.1}] $pad_far
-    rect via4 [expr {$xa + 0.1}] $ca [expr {$xb - 0.1}] $pad_far
-    rect m5 $xa $ca $xb $pad_far
-    top_stack $xa [expr {min($yc + $s * 0.45, $yc + $s * 2.45)}] $xb [expr {max($yc + $s * 0.45, $yc + $s * 2.45)}]
-    lappend vcc_pads [list $xa [expr {min($yc, $pad_far)}] $xb [expr {max($yc, $pad_far)}]]
-    # base pad to the collector pad, metal4
-    base_pad $name r
-    lassign $pin($name,Bpad) ba bb
-    set xp $pin($name,Bx)
-    rect m4 [expr {$xp - 0.4}] [expr {min($ba,$bb,$ca,$pad_far)}] [expr {$xp + 0.4}] [expr {max($ba,$bb,$ca,$pad_far)}]
-    rect via3 [expr {$xp - 0.3}] $ba [expr {$xp + 0.3}] $bb
-    rect m4 [expr {$xb - 0.5}] [expr {min($yc + $s * 0.4,$pad_far)}] [expr {$xp + 0.4}] [expr {max($yc + $s * 0.4,$pad_far)}]
-    # emitter stub at one end of the bar, into the gap between the rows
-    set net [expr {[string index $name 1] eq "1" ? "dp" : "dn"}]
-    set xe [expr {$pin($name,flip) ? $pin($name,x1) + 0.45 : $pin($name,x2) - 0.45}]
-    pinstub $net $ylane(dgap_$net) $name E $xe
+# columns of the 2-wide arrays: a 3 um channel on the axis carries op and on
+proc col {n} {
+    global chan
+    return [expr {$chan / 2.0 + (1.85 * ($n - 1) + 6.7) / 2.0}]
 }
-# vcc star: one TopMetal2 plate over both rows
-set d_top [expr {$yd1 + 1.24 + 2.9}]
-set d_bot [expr {$yd2 - 1.24 - 2.9}]
-set d_left [expr {[lindex $cols 0] - $w5 / 2.0}]
-rect m7 $d_left $d_bot [expr {-$d_left}] $d_top
-set vcc_star [list 0 [expr {($d_top + $d_bot) / 2.0}]]
+set c5 [col $nx(s)]
+set c4 [col $nx(q)]
+set edge5 [expr {$c5 + (1.85 * ($nx(s) - 1) + 6.7) / 2.0}]
 
-# load resistors under the diodes: RLX RL1a RL1b | RL2b RL2a RLX
-set y [expr {$yd2 - 3.78 - 2.6}]
-set ylane(vcc_top) [lane vcc [expr {$yd2 - 4.0}]]
+# side straps, metal5: dp outside and dn inside on the left, mirrored on the right
+set strap(dp,l) [expr {-$x_far}]
+set strap(dn,l) [expr {-$x_in}]
+set strap(dp,r) $x_in
+set strap(dn,r) $x_far
+foreach key [array names strap] { set reach($key) {} }
+proc to_strap {net side y} {
+    global reach
+    lappend reach($net,$side) $y
+}
+proc side {x} { return [expr {$x < 0 ? "l" : "r"}] }
+
+# CE at the top: top plate ibp, bottom plate ibn
+set yce [expr {-2.0 - $ce_side}]
+set xce [expr {-$ce_side / 2.0}]
+place ce $xce $yce
+set ylane(re_ibn) [lane ibn [expr {$yce - 1.6}]]
+set ylane(re_md1) [lane md1 [expr {$yce - 3.4}]]
+rect m5 -1.0 [expr {$yce + 0.5}] 1.0 [expr {$ylane(re_ibn) - 0.4}]
+lane_reach ibn $ylane(re_ibn) -1.0 1.0
+
+# degeneration: RDX1 RD1a RD1b RD2a..RD2d RD3a RD3b RDX2, each segment w = 5u
+set yre [expr {$ylane(re_md1) - 1.8 - 0.43 - $rp_l}]
+set re_names {RDX1 RD1a RD1b RD2a RD2b RD2c RD2d RD3a RD3b RDX2}
+set re_pitch [expr {$rp_w + 1.0}]
+set i 0
+foreach name $re_names {
+    set x [expr {($i - 4.5) * $re_pitch - $rp_w / 2.0}]
+    if {[string match RD2* $name]} {
+        res $name rh $rh_w $rh_l [expr {$x}] [expr {$yre + $rp_l - $rh_l}]
+    } else {
+        res $name rp $rp_w $rp_l $x $yre
+    }
+    incr i
+}
+set ylane(q_md2) [lane md2 [expr {$yre - 1.8}]]
+set ylane(q_ibp) [lane ibp [expr {$yre - 3.6}]]
+set ylane(q_ibn) [lane ibn [expr {$yre - 5.4}]]
+strip [expr {$yre - 7.2}]
+foreach name [lrange $re_names 1 end-1] {
+    res_heads $name
+    set xm [expr {($pin($name,x1) + $pin($name,x2)) / 2.0}]
+    switch -glob $name {
+        RD1* { set hi md1; set lo ibp }
+        RD2* { set hi md1; set lo md2 }
+        RD3* { set hi ibn; set lo md2 }
+    }
+    pinstub $hi $ylane(re_$hi) $name hi $xm
+    pinstub $lo $ylane(q_$lo) $name lo $xm
+}
+foreach name {RDX1 RDX2} {
+    lassign $pin($name,hi) ha hb
+    rect m1 $pin($name,x1) [expr {$yre - 7.2}] $pin($name,x2) $hb
+}
+# CE top plate down to the ibp lane beside the degeneration
+set xcet [expr {$ce_side / 2.0 + 3.0}]
+rect m6 [expr {$ce_side / 2.0 - 1.0}] [expr {$yce + 2.0}] [expr {$xcet + 1.0}] [expr {$yce + 4.0}]
+rect m6 [expr {$xcet - 1.0}] [expr {$yce + 4.0}] [expr {$xcet + 1.0}] [expr {$ylane(q_ibp) - 0.9}]
+top_stack [expr {$xcet - 0.4}] [expr {$ylane(q_ibp) - 0.4}] [expr {$xcet + 0.4}] [expr {$ylane(q_ibp) + 0.4}] 0
+rect m5 [expr {$xcet - 0.8}] [expr {$ylane(q_ibp) - 0.8}] [expr {$xcet + 0.8}] [expr {$ylane(q_ibp) + 0.8}]
+lane_reach ibp $ylane(q_ibp) [expr {$xcet - 0.8}] [expr {$xcet + 0.8}]
+
+# input quad: Q1a Q2a over Q2b Q1b, bases facing across the inp/inn lanes
+set yqa [expr {$yre - 7.2 - 1.1 - 3.78}]
+set yqb [expr {$yqa - 7.4}]
+hbt Q1a $nx(q) [expr {-$c4}] $yqa 0 E
+hbt Q2a $nx(q) $c4 $yqa 0 E
+hbt Q2b $nx(q) [expr {-$c4}] $yqb 1 E
+hbt Q1b $nx(q) $c4 $yqb 1 E
+set ylane(q_inp) [lane inp [expr {$yqa - 2.6}]]
+set ylane(q_inn) [lane inn [expr {$yqb + 2.6}]]
+foreach {name bside nb eb dx} {Q1a r inp ibp -1.0 Q2a l inn ibn -1.0 Q2b l inn ibn 1.0 Q1b r inp ibp 1.0} {
+    end_pad $name B $bside
+    pinstub $nb $ylane(q_$nb) $name B 0
+    pinstub $eb $ylane(q_$eb) $name E [expr {$pin($name,cx) + $dx}]
+    set net [expr {[string index $name 1] eq "1" ? "dp" : "dn"}]
+    set out [expr {$pin($name,cx) < 0 ? "l" : "r"}]
+    end_pad $name C $out
+    pad_to $name C $strap($net,$out)
+    to_strap $net $out $pin($name,Cy)
+}
+
+# dp and dn bridges (metal4, under the side straps) between the quad and the diodes
+set ybr(dp) [expr {$yqb - 3.78 - 1.0}]
+set ybr(dn) [expr {$ybr(dp) - 2.5}]
+foreach net {dp dn} {
+    hline m4 $strap($net,l) $strap($net,r) $ybr($net) $strap_w
+    foreach sd {l r} {
+        drop $strap($net,$sd) $ybr($net) 4 5
+        to_strap $net $sd $ybr($net)
+    }
+}
+strip [expr {$ybr(dn) - 1.6}]
+
+# diode pair: four rows, collector pads outward in pairs, emitters to the side straps
+set pattern_d {{D1a D2c} {D2a D1c} {D2b D1d} {D1b D2d}}
+set yd(1) [expr {$ybr(dn) - 2.4 - 3.84}]
+set yd(2) [expr {$yd(1) - 7.26}]
+set yd(3) [expr {$yd(2) - 8.16}]
+set yd(4) [expr {$yd(3) - 7.26}]
+set vcc_pads {}
+set dnames {}
+foreach row {1 2 3 4} pair $pattern_d {
+    set flip [expr {$row % 2 == 0}]
+    foreach name $pair x [list [expr {-$c5}] $c5] {
+        hbt $name $nx(d) $x $yd($row) $flip C
+        lappend dnames $name
+        set s [expr {$flip ? -1 : 1}]
+        set xa [expr {$pin($name,x1) + 1.0}]
+        set xb [expr {$pin($name,x2) - 1.0}]
+        lassign $pin($name,C) ca cb
+        set yc [expr {($ca + $cb) / 2.0}]
+        set pad_far [expr {$yc + $s * 2.6}]
+        # collector pad: metal3 to TopMetal2 beyond the collector bar
+        rect m3 $xa $ca $xb $pad_far
+        rect via3 [expr {$xa + 0.1}] $ca [expr {$xb - 0.1}] $pad_far
+        rect via4 [expr {$xa + 0.1}] $ca [expr {$xb - 0.1}] $pad_far
+        rect m5 $xa $ca $xb $pad_far
+        top_stack $xa [expr {min($yc + $s * 0.45, $yc + $s * 2.45)}] $xb [expr {max($yc + $s * 0.45, $yc + $s * 2.45)}]
+        lappend vcc_pads [list $xa [expr {min($yc, $pad_far)}] $xb [expr {max($yc, $pad_far)}]]
+        set pin($name,Cpad_far) $pad_far
+        # base pad at the inner end, joined to the collector pad in metal4
+        set in [expr {$x < 0 ? "r" : "l"}]
+        end_pad $name B $in
+        lassign $pin($name,Bpad) ba bb
+        set xp $pin($name,Bx)
+        rect m4 [expr {$xp - 0.4}] [expr {min($ba,$bb,$ca,$pad_far)}] [expr {$xp + 0.4}] [expr {max($ba,$bb,$ca,$pad_far)}]
+        rect via3 [expr {$xp - 0.3}] $ba [expr {$xp + 0.3}] $bb
+        set xk [expr {$x < 0 ? $xb - 0.5 : $xa + 0.5}]
+        rect m4 $xk [expr {min($yc + $s * 0.4,$pad_far)}] $xp [expr {max($yc + $s * 0.4,$pad_far)}]
+        # emitter: metal2 from the outer end to its strap
+        set net [expr {[string index $name 1] eq "1" ? "dp" : "dn"}]
+        set sd [side $x]
+        set xe [expr {$x < 0 ? $pin($name,x1) + 0.1 : $pin($name,x2) - 0.1}]
+        rect m2 $xe [expr {$yd($row) - 0.35}] $strap($net,$sd) [expr {$yd($row) + 0.35}]
+        drop $strap($net,$sd) $yd($row) 2 5
+        to_strap $net $sd $yd($row)
+    }
+}
+# vcc star: one TopMetal2 plate over the diodes
+set d_top [expr {$yd(1) + 1.24 + 2.9}]
+set d_bot [expr {$yd(4) - 1.24 - 2.9}]
+# under 30 um across, so the plate needs no slits (Slt.c.TM2)
+set d_half [expr {$edge5 - 0.8}]
+rect m7 [expr {-$d_half}] $d_bot $d_half $d_top
+set vcc_star [list 0 [expr {($d_top + $d_bot) / 2.0}]]
+set d_bot_pad $pin(D1b,Cpad_far)
+
+# vcc out to the sides for the clamps, metal4 under the straps
+set yvs [expr {$d_bot_pad - 0.9}]
+set x_vcc [expr {$x_far + 3.5}]
+foreach sgn {-1 1} {
+    set xp [expr {$sgn * ($c5 + 3.0)}]
+    drop $xp [expr {$d_bot_pad + 0.4}] 3 4
+    vline m4 $xp $yvs [expr {$d_bot_pad + 0.4}] 0.6
+    hline m4 [expr {$sgn * $x_vcc}] $xp $yvs 0.6
+}
+strip [expr {$yvs - 1.3}]
+
+# band of RL and CN: CN1 RLX1 RL1a RL1b | RL2b RL2a RLX2 CN2
+set yrl_top [expr {$yvs - 2.6}]
+set yrl [expr {$yrl_top - 0.43 - $rl_l}]
 set rl_pitch [expr {$rl_w + 1.0}]
 set rl_names {RLX1 RL1a RL1b RL2b RL2a RLX2}
-set yrl [expr {$y - $rl_l - 0.6}]
 set i 0
 foreach name $rl_names {
     set x [expr {($i - 2.5) * $rl_pitch - $rl_w / 2.0}]
     res $name rl $rl_w $rl_l $x $yrl
     incr i
 }
-set ylane(s_on_top) [lane on [expr {$yrl - 1.8}]]
-set ylane(s_op_top) [lane op [expr {$yrl - 1.8 - 3.0}]]
-strip [expr {$yrl - 1.8 - 5.0}]
-foreach name {RL1a RL1b RL2a RL2b} {
-    res_heads $name
-    set net [expr {[string index $name 2] eq "1" ? "op" : "on"}]
-    set xm [expr {($pin($name,x1) + $pin($name,x2)) / 2.0}]
-    pinstub vcc $ylane(vcc_top) $name hi $xm
-    pinstub $net $ylane(s_${net}_top) $name lo $xm
+foreach name {RL1a RL1b RL2a RL2b} { res_heads $name }
+# tops: one metal3 bar to vcc, up to the lowest diode pads
+lassign $pin(RL1a,hi) ha hb
+rect m3 $pin(RL1a,x1) $ha $pin(RL2a,x2) $hb
+foreach sgn {-1 1} {
+    set xv [expr {$sgn * ($pin(RL2a,x2) - 0.35)}]
+    drop $xv [expr {($ha + $hb) / 2.0}] 3 4
+    vline m4 $xv [expr {($ha + $hb) / 2.0}] [expr {$d_bot_pad + 0.4}] 0.6
+    drop $xv [expr {$d_bot_pad + 0.4}] 3 4
 }
-# dummies: metal1 over both heads to a ptap strip
+# bottoms: one metal3 bar a side, up to the output strap
+lassign $pin(RL1a,lo) la lb
+set yrl_lo [expr {($la + $lb) / 2.0}]
+rect m3 $pin(RL1a,x1) $la $pin(RL1b,x2) $lb
+rect m3 $pin(RL2b,x1) $la $pin(RL2a,x2) $lb
+drop [expr {-$x_out}] $yrl_lo 3 5
+drop $x_out $yrl_lo 3 5
+set top(op) $yrl_lo
+set top(on) $yrl_lo
+# neutralising caps: bottom plate to the inner strap, top plate in TopMetal1 to the output
+set ycn [expr {$yrl_top + 0.2 - $cn_side}]
+foreach {sgn topnet botnet} {-1 op dn 1 on dp} {
+    set xnear [expr {$sgn * ($x_in - 0.6 - 0.3)}]
+    set x1 [expr {$sgn > 0 ? $xnear - $cn_side : $xnear}]
+    place cn $x1 $ycn
+    set sd [side $sgn]
+    set xs $strap($botnet,$sd)
+    set ym [expr {$ycn + $cn_side / 2.0}]
+    rect m5 $xs [expr {$ym - 1.0}] [expr {$xnear - $sgn * 0.3}] [expr {$ym + 1.0}]
+    to_strap $botnet $sd $ym
+    set xo [expr {$sgn * $x_out}]
+    set xin_cap [expr {$sgn > 0 ? $x1 + 0.5 : $x1 + $cn_side - 0.5}]
+    rect m6 $xin_cap [expr {$ym - 0.9}] $xo [expr {$ym + 0.9}]
+    top_stack [expr {$xo - 0.4}] [expr {$ym - 0.4}] [expr {$xo + 0.4}] [expr {$ym + 0.4}] 0
+    rect m5 [expr {$xo - 0.8}] [expr {$ym - 0.8}] [expr {$xo + 0.8}] [expr {$ym + 0.8}]
+    set top($topnet) [expr {max($top($topnet), $ym + 0.8)}]
+}
+set ystrip_rl [expr {min($ycn - 0.9, $yrl - 0.61) - 1.0}]
+strip $ystrip_rl
 foreach name {RLX1 RLX2} {
     lassign $pin($name,hi) ha hb
-    rect m1 $pin($name,x1) [expr {$yrl - 1.8 - 5.0}] $pin($name,x2) $hb
+    rect m1 $pin($name,x1) $ystrip_rl $pin($name,x2) $hb
 }
 
-# signal pair: checkerboard of two mirrored rows, a dummy at each end
-set ys1 [expr {$yrl - 1.8 - 7.0 - 3.78}]
-set ys2 [expr {$ys1 - 3.33 - 6.0 - 3.33}]
-set pattern_s1 {S1a S2a S1b S2b}
-set pattern_s2 {S2c S1c S2d S1d}
-foreach name $pattern_s1 x $cols { hbt $name $nx(s) $x $ys1 0 }
-foreach name $pattern_s2 x $cols { hbt $name $nx(s) $x $ys2 1 }
-set xdum [expr {1.5 * $pitch5 + $w5 / 2.0 + $gap_x + $wd / 2.0}]
-hbt SX1 $nx(dummy) [expr {-$xdum}] $ys1 0
-hbt SX2 $nx(dummy) $xdum $ys1 0
-hbt SX3 $nx(dummy) [expr {-$xdum}] $ys2 1
-hbt SX4 $nx(dummy) $xdum $ys2 1
-set ylane(sgap_dp) [lane dp [expr {$ys1 - 4.3}]]
-set ylane(sgap_dn) [lane dn [expr {$ys1 - 6.1}]]
-strip [expr {$ys1 - 8.0}]
-set ylane(s_op_bot) [lane op [expr {$ys2 - 3.78 - 1.0}]]
-set ylane(s_on_bot) [lane on [expr {$ys2 - 3.78 - 4.0}]]
-set ylane(k_vcc) [lane vcc [expr {$ys2 - 3.78 - 5.8}]]
-strip [expr {$ys2 - 3.78 - 7.8}]
+# signal pair: four rows, collectors tapped at the channel, bases at the outer ends
+set pattern_s {{S1a S2a} {S2b S1b} {S2c S1c} {S1d S2d}}
+set yrow(1) [expr {$ystrip_rl - 0.5 - 0.6 - 3.33}]
+set yrow(2) [expr {$yrow(1) - 9.16}]
+set yrow(3) [expr {$yrow(2) - 7.26}]
+set yrow(4) [expr {$yrow(3) - 9.16}]
+set xdum [expr {$edge5 + $gap_x + 3.35}]
 set ie_pads {}
-foreach name [concat $pattern_s1 $pattern_s2] {
-    set net [expr {[string index $name 1] eq "1" ? "p" : "n"}]
-    set lvl [expr {$pin($name,flip) ? "bot" : "top"}]
-    # a mirrored row takes its stubs at the other ends, clear of the row facing it
-    base_pad $name [expr {$pin($name,flip) ? "l" : "r"}]
-    set xl [expr {$pin($name,x1) + 0.45}]
-    set xr [expr {$pin($name,x2) - 0.45}]
-    if {$pin($name,flip)} { lassign [list $xr $xl] xl xr }
-    pinstub o$net $ylane(s_o${net}_$lvl) $name C $xl
-    pinstub d$net $ylane(sgap_d$net) $name B $xr
-    # emitter: metal3 to TopMetal2 over the middle of the bar
-    set xa [expr {$pin($name,x1) + 1.2}]
-    set xb [expr {$pin($name,x2) - 1.2}]
-    lassign $pin($name,E) ea eb
-    set e1 [expr {min($ea,$eb)}]
-    set e2 [expr {max($ea,$eb)}]
-    rect via3 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
-    rect via4 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
-    rect m5 $xa $e1 $xb $e2
-    top_stack [expr {$xa + 0.2}] [expr {$e1 + 0.05}] [expr {$xb - 0.2}] [expr {$e2 - 0.05}] 0
-    rect via6 [expr {$xa + 0.2}] [expr {$e1 - 0.2}] [expr {$xb - 0.2}] [expr {$e2 + 0.2}]
-    lappend ie_pads [list $name $xa $e1 $xb $e2]
+set snames {}
+set out_taps(op) {}
+set out_taps(on) {}
+foreach row {1 2 3 4} pair $pattern_s {
+    set flip [expr {$row % 2 == 1}]
+    foreach name $pair x [list [expr {-$c5}] $c5] {
+        hbt $name $nx(s) $x $yrow($row) $flip E
+        lappend snames $name
+        set k [string index $name 1]
+        set sd [side $x]
+        set in [expr {$x < 0 ? "r" : "l"}]
+        end_pad $name C $in
+        end_pad $name B $sd
+        set bnet [expr {$k eq "1" ? "dp" : "dn"}]
+        pad_to $name B $strap($bnet,$sd)
+        to_strap $bnet $sd $pin($name,By)
+        lappend out_taps([expr {$k eq "1" ? "op" : "on"}]) $name
+        # emitter: metal3 to TopMetal2 over the middle of the bar
+        set xa [expr {$pin($name,x1) + 1.2}]
+        set xb [expr {$pin($name,x2) - 1.2}]
+        lassign $pin($name,E) ea eb
+        set e1 [expr {min($ea,$eb)}]
+        set e2 [expr {max($ea,$eb)}]
+        rect via3 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
+        rect via4 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
+        rect m5 $xa $e1 $xb $e2
+        top_stack [expr {$xa + 0.2}] [expr {$e1 + 0.05}] [expr {$xb - 0.2}] [expr {$e2 - 0.05}] 0
+        rect via6 [expr {$xa + 0.2}] [expr {$e1 - 0.2}] [expr {$xb - 0.2}] [expr {$e2 + 0.2}]
+        lappend ie_pads [list $name $xa $e1 $xb $e2]
+    }
+    hbt SX[expr {2 * $row - 1}] $nx(dummy) [expr {-$xdum}] $yrow($row) $flip
+    hbt SX[expr {2 * $row}] $nx(dummy) $xdum $yrow($row) $flip
 }
-# signal-pair dummies: every terminal to the side ring
-foreach name {SX1 SX2 SX3 SX4} {
-    set out [expr {$pin($name,x1) < 0 ? -($inner + 1.1) : ($inner + 1.1)}]
+
+# outputs: op at -x_out and on at +x_out from the loads down to gap A, where they
+# change sides, down to gap B, where they change back; at each crossing the net coming
+# from the right dips to metal4 (on at gap A, op at gap B)
+proc cross {ymid} {
+    global x_out
+    set xs [expr {-$x_out}]
+    hline m5 [expr {-$x_out - 0.3}] [expr {$x_out + 0.3}] $ymid 0.6
+    drop [expr {-$xs}] [expr {$ymid + 1.0}] 4 5
+    hline m4 [expr {-$xs}] 0 [expr {$ymid + 1.0}] 0.6
+    vline m4 0 [expr {$ymid - 1.3}] [expr {$ymid + 1.3}] 0.6
+    hline m4 0 $xs [expr {$ymid - 1.0}] 0.6
+    drop $xs [expr {$ymid - 1.0}] 4 5
+}
+set gap_a [expr {($yrow(1) + $yrow(2)) / 2.0}]
+set gap_b [expr {($yrow(3) + $yrow(4)) / 2.0}]
+cross $gap_a
+cross $gap_b
+foreach name $snames {
+    set k [string index $name 1]
+    set net [expr {$k eq "1" ? "op" : "on"}]
+    set y $pin($name,Cy)
+    # the strap's side at this height
+    set left [expr {$net eq "op"}]
+    if {$y < $gap_a && $y > $gap_b} { set left [expr {!$left}] }
+    pad_to $name C [expr {$left ? -$x_out : $x_out}]
+}
+foreach name {SX1 SX2 SX3 SX4 SX5 SX6 SX7 SX8} {
+    set ringx [expr {$pin($name,x1) < 0 ? -1 : 1}]
+    set out [expr {$ringx * 32.0}]
     foreach p {C B} {
         lassign $pin($name,$p) ya yb
         rect m1 $pin($name,x1) $ya $out $yb
@@ -364,148 +560,98 @@ foreach name {SX1 SX2 SX3 SX4} {
     set xv [expr {$out < 0 ? $out + 0.15 : $out - 0.75}]
     rect via1 $xv $ya [expr {$xv + 0.6}] $yb
 }
-# ie star: one TopMetal2 plate over both rows
-set s_top [expr {$ys1 + 1.1}]
-set s_bot [expr {$ys2 - 1.1}]
-rect m7 $d_left $s_bot [expr {-$d_left}] $s_top
+# ie star: one TopMetal2 plate over the signal pair
+set s_top [expr {$yrow(1) + 1.1}]
+set s_bot [expr {$yrow(4) - 1.1}]
+rect m7 [expr {-$edge5}] $s_bot $edge5 $s_top
 set ie_star [list 0 [expr {($s_top + $s_bot) / 2.0}]]
+set ystrip_s [expr {$yrow(4) - 3.33 - 1.1}]
+strip $ystrip_s
 
-# balance pair and clamps: K3 K1 B1 | B2 K2 K4
-set yb [expr {$ys2 - 3.78 - 8.8 - 3.78}]
+# balance pair and clamps: B1 K3 K1 | K2 K4 B2
+set yk [expr {$ystrip_s - 0.5 - 2.4 - 3.78}]
 set wk [expr {1.85 * ($nx(k) - 1) + 6.7}]
 set wb [expr {1.85 * ($nx(b) - 1) + 6.7}]
-set xb1 [expr {-($wb / 2.0 + $gap_x / 2.0 + 2.0)}]
-set xk1 [expr {$xb1 - $wb / 2.0 - $gap_x - $wk / 2.0}]
-set xk3 [expr {$xk1 - $wk - $gap_x}]
-hbt B1 $nx(b) $xb1 $yb 0
-hbt B2 $nx(b) [expr {-$xb1}] $yb 0
-hbt K1 $nx(k) $xk1 $yb 0
-hbt K2 $nx(k) [expr {-$xk1}] $yb 0
-hbt K3 $nx(k) $xk3 $yb 0
-hbt K4 $nx(k) [expr {-$xk3}] $yb 0
-foreach name {B1 B2 K1 K2 K3 K4} { base_pad $name r }
-set ylane(k_vbb) [lane vbb [expr {$yb - 3.33 - 1.0}]]
-set ylane(k_ix) [lane ix [expr {$yb - 3.33 - 2.8}]]
-set ylane(k_vk) [lane vk [expr {$yb - 3.33 - 4.6}]]
-set ylane(k_op) [lane op [expr {$yb - 3.33 - 6.4}]]
-set ylane(k_on) [lane on [expr {$yb - 3.33 - 9.4}]]
-strip [expr {$yb - 3.33 - 11.2}]
-pinstub op $ylane(s_op_bot) B1 C [expr {$pin(B1,x1) + 0.45}]
-pinstub vbb $ylane(k_vbb) B1 B [expr {$pin(B1,x2) - 0.45}]
-pinstub ix $ylane(k_ix) B1 E [expr {($pin(B1,x1) + $pin(B1,x2)) / 2.0}]
-pinstub on $ylane(s_on_bot) B2 C [expr {$pin(B2,x2) - 0.45}]
-pinstub vbb $ylane(k_vbb) B2 B [expr {$pin(B2,x1) + 0.45}]
-pinstub ix $ylane(k_ix) B2 E [expr {($pin(B2,x1) + $pin(B2,x2)) / 2.0}]
-foreach {name cnet bnet enet} {K1 op op on K2 on on op K3 vcc vk op K4 vcc vk on} {
-    set lc [expr {$cnet eq "vcc" ? $ylane(k_vcc) : $ylane(s_${cnet}_bot)}]
-    pinstub $cnet $lc $name C [expr {$pin($name,x1) + 0.45}]
-    pinstub $bnet $ylane(k_$bnet) $name B [expr {$pin($name,x2) - 0.45}]
-    pinstub $enet $ylane(k_$enet) $name E [expr {$pin($name,x2) - 0.45}]
+set xk1 [expr {$chan / 2.0 + $wk / 2.0}]
+set xk3 [expr {$xk1 + $wk + $gap_x}]
+set xb1 [expr {$xk3 + $wk / 2.0 + $gap_x + $wb / 2.0}]
+hbt K1 $nx(k) [expr {-$xk1}] $yk 0
+hbt K2 $nx(k) $xk1 $yk 0
+hbt K3 $nx(k) [expr {-$xk3}] $yk 0
+hbt K4 $nx(k) $xk3 $yk 0
+hbt B1 $nx(b) [expr {-$xb1}] $yk 0 E
+hbt B2 $nx(b) $xb1 $yk 0 E
+foreach {name own other sgn} {K1 op on -1 K2 on op 1} {
+    set in [expr {$sgn < 0 ? "r" : "l"}]
+    set xs [expr {$sgn * $x_out}]
+    end_pad $name C $in
+    end_pad $name B $in
+    pad_to $name C $xs
+    pad_to $name B $xs
+    set bot($own) $pin($name,By)
+}
+# clamp emitters cross over in metal2: K1's just above the bar's centre, K2's just below
+rect m2 [expr {$pin(K1,x2) - 0.1}] [expr {$yk + 0.2}] [expr {$x_out + 0.3}] [expr {$yk + 0.6}]
+drop $x_out [expr {$yk + 0.45}] 2 5
+rect m2 [expr {-$x_out - 0.3}] [expr {$yk - 0.6}] [expr {$pin(K2,x1) + 0.1}] [expr {$yk - 0.2}]
+drop [expr {-$x_out}] [expr {$yk - 0.45}] 2 5
+# K3/K4 emitters and B1/B2 collectors to the outputs in metal4
+foreach {kname bname net sgn} {K3 B1 op -1 K4 B2 on 1} {
+    set xs [expr {$sgn * $x_out}]
+    set xe [expr {$sgn < 0 ? $pin($kname,x2) - 0.1 : $pin($kname,x1) + 0.1}]
+    set xv [expr {$sgn < 0 ? $pin($kname,x2) + 0.7 : $pin($kname,x1) - 0.7}]
+    rect m2 $xe [expr {$yk - 0.75}] $xv [expr {$yk - 0.25}]
+    drop $xv [expr {$yk - 0.5}] 2 4
+    hline m4 $xv $xs [expr {$yk - 0.5}] 0.5
+    drop $xs [expr {$yk - 0.5}] 4 5
+    end_pad $bname C [expr {$sgn < 0 ? "r" : "l"}]
+    set yc $pin($bname,Cy)
+    drop $pin($bname,Cx) $yc 3 4
+    hline m4 $pin($bname,Cx) $xs $yc 0.6
+    # clamp collector to vcc
+    end_pad $kname C [expr {$sgn < 0 ? "l" : "r"}]
+    set xc $pin($kname,Cx)
+    set yv [expr {$yk + 3.6}]
+    rect m3 [expr {$xc - 0.4}] $pin($kname,Cy) [expr {$xc + 0.4}] $yv
+    drop $xc $yv 3 4
+    hline m4 $xc [expr {$sgn * $x_vcc}] $yv 0.6
+    vline m4 [expr {$sgn * $x_vcc}] [expr {$yv - 0.3}] [expr {$yvs + 0.3}] 0.6
+    end_pad $kname B [expr {$sgn < 0 ? "l" : "r"}]
+    end_pad $bname B [expr {$sgn < 0 ? "l" : "r"}]
+}
+set ylane(k_vbb) [lane vbb [expr {$yk - 3.33 - 1.0}]]
+set ylane(k_ix) [lane ix [expr {$yk - 3.33 - 2.8}]]
+set ylane(k_vk) [lane vk [expr {$yk - 3.33 - 4.6}]]
+foreach name {B1 B2} {
+    pinstub vbb $ylane(k_vbb) $name B 0
+    pinstub ix $ylane(k_ix) $name E $pin($name,cx)
+}
+foreach name {K3 K4} { pinstub vk $ylane(k_vk) $name B 0 }
+set core_bot [expr {$ylane(k_vk) - 2.6}]
+strip [expr {$core_bot + 1.1}]
+
+# output straps and side straps
+foreach {net sgn dip} {op -1 b on 1 a} {
+    set x0 [expr {$sgn * $x_out}]
+    set x1 [expr {-$x0}]
+    set da [expr {$dip eq "a" ? 1.0 : 0.0}]
+    set db [expr {$dip eq "b" ? 1.0 : 0.0}]
+    vline m5 $x0 [expr {$gap_a + $da}] $top($net) $strap_w
+    vline m5 $x1 [expr {$gap_b + $db}] [expr {$gap_a - $da}] $strap_w
+    vline m5 $x0 $bot($net) [expr {$gap_b - $db}] $strap_w
+}
+foreach key [array names strap] {
+    set ys_all $reach($key)
+    vline m5 $strap($key) [expr {[tcl::mathfunc::min {*}$ys_all] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys_all] + 0.3}] $strap_w
 }
 
-# neutralising caps: CN1 (op over dn) left, CN2 (on over dp) right
-set ycn [expr {$yb - 3.33 - 13.0 - $cn_side}]
-set xcn [expr {$cn_side + 2.0}]
-place cn [expr {-$xcn}] $ycn
-place cn [expr {$xcn - $cn_side}] $ycn
-set ylane(q_dp) [lane dp [expr {$ycn - 2.0}]]
-set ylane(q_dn) [lane dn [expr {$ycn - 3.8}]]
-foreach {x1 top bot} [list [expr {-$xcn}] op dn [expr {$xcn - $cn_side}] on dp] {
-    # top plate (TopMetal1) up to its output lane; bottom plate (metal5) down to the diode lane
-    set xm [expr {$x1 + $cn_side / 2.0}]
-    rect m6 [expr {$xm - 1.0}] [expr {$ycn + $cn_side - 0.5}] [expr {$xm + 1.0}] [expr {$ylane(k_$top) + 0.9}]
-    top_stack [expr {$xm - 0.4}] [expr {$ylane(k_$top) - 0.4}] [expr {$xm + 0.4}] [expr {$ylane(k_$top) + 0.4}] 0
-    rect m5 [expr {$xm - 0.8}] [expr {$ylane(k_$top) - 0.8}] [expr {$xm + 0.8}] [expr {$ylane(k_$top) + 0.8}]
-    lane_reach $top $ylane(k_$top) [expr {$xm - 0.8}] [expr {$xm + 0.8}]
-    rect m5 [expr {$xm - 1.0}] [expr {$ycn - 1.3}] [expr {$xm + 1.0}] [expr {$ycn + 0.1}]
-    rect via4 [expr {$xm - 0.5}] [expr {$ycn - 1.3}] [expr {$xm + 0.5}] [expr {$ycn - 0.6}]
-    stub $bot $ylane(q_$bot) $xm [expr {$ycn - 1.3}] [expr {$ycn - 0.6}]
-}
-strip [expr {$ycn - 5.8}]
-
-# input pair: Q1a Q2a Q2b Q1b
-set w4 [expr {1.85 * ($nx(q) - 1) + 6.7}]
-set pitch4 [expr {$w4 + $gap_x}]
-set yq [expr {$ycn - 7.0 - 3.78}]
-foreach name {Q1a Q2a Q2b Q1b} k {-1.5 -0.5 0.5 1.5} {
-    hbt $name $nx(q) [expr {$k * $pitch4}] $yq 0
-    base_pad $name r
-}
-set ylane(q_inp) [lane inp [expr {$yq - 3.33 - 1.0}]]
-set ylane(q_inn) [lane inn [expr {$yq - 3.33 - 2.8}]]
-set ylane(q_ibp) [lane ibp [expr {$yq - 3.33 - 4.6}]]
-set ylane(q_ibn) [lane ibn [expr {$yq - 3.33 - 6.4}]]
-set ylane(q_md2) [lane md2 [expr {$yq - 3.33 - 8.2}]]
-strip [expr {$yq - 3.33 - 10.0}]
-foreach name {Q1a Q2a Q2b Q1b} {
-    set side [expr {[string index $name 1] eq "1" ? "p" : "n"}]
-    set nb [expr {$side eq "p" ? "inp" : "inn"}]
-    pinstub d$side $ylane(q_d$side) $name C [expr {$pin($name,x1) + 0.45}]
-    pinstub $nb $ylane(q_$nb) $name B [expr {$pin($name,x2) - 0.45}]
-    pinstub ib$side $ylane(q_ib$side) $name E [expr {($pin($name,x1) + $pin($name,x2)) / 2.0}]
-}
-
-# degeneration: RDX1 RD1a RD1b RD2a..RD2d RD3a RD3b RDX2, each segment w = 5u
-set yre [expr {$yq - 3.33 - 10.0 - 2.0 - $rp_l - 0.61}]
-set re_names {RDX1 RD1a RD1b RD2a RD2b RD2c RD2d RD3a RD3b RDX2}
-set re_pitch [expr {$rp_w + 1.0}]
-set i 0
-foreach name $re_names {
-    set x [expr {($i - 4.5) * $re_pitch - $rp_w / 2.0}]
-    if {[string match RD2* $name]} {
-        res $name rh $rh_w $rh_l $x $yre
-    } else {
-        res $name rp $rp_w $rp_l $x $yre
-    }
-    incr i
-}
-set ylane(re_md1) [lane md1 [expr {$yre - 1.8}]]
-set ylane(re_ibn) [lane ibn [expr {$yre - 3.6}]]
-strip [expr {$yre - 5.6}]
-foreach name [lrange $re_names 1 end-1] {
-    res_heads $name
-    set xm [expr {($pin($name,x1) + $pin($name,x2)) / 2.0}]
-    switch -glob $name {
-        RD1* { set hi ibp; set lo md1 }
-        RD2* { set hi md2; set lo md1 }
-        RD3* { set hi md2; set lo ibn }
-    }
-    pinstub $hi $ylane(q_$hi) $name hi $xm
-    pinstub $lo $ylane(re_$lo) $name lo $xm
-}
-foreach name {RDX1 RDX2} {
-    lassign $pin($name,hi) ha hb
-    rect m1 $pin($name,x1) [expr {$yre - 5.6}] $pin($name,x2) $hb
-}
-
-# CE under the degeneration: top plate ibp, bottom plate ibn
-set yce [expr {$yre - 7.6 - $ce_side}]
-set xce [expr {-$ce_side / 2.0}]
-place ce $xce $yce
-rect m5 [expr {-1.0}] [expr {$yce + 0.5}] 1.0 [expr {$ylane(re_ibn) + 0.4}]
-lane_reach ibn $ylane(re_ibn) -1.0 1.0
-set xcet [expr {$xce + $ce_side + 3.0}]
-rect m6 [expr {$ce_side / 2.0 - 1.0}] [expr {$yce + 2.0}] [expr {$xcet + 1.0}] [expr {$yce + 4.0}]
-rect m6 [expr {$xcet - 1.0}] [expr {$yce + 2.0}] [expr {$xcet + 1.0}] [expr {$ylane(q_ibp) + 0.9}]
-top_stack [expr {$xcet - 0.4}] [expr {$ylane(q_ibp) - 0.4}] [expr {$xcet + 0.4}] [expr {$ylane(q_ibp) + 0.4}] 0
-rect m5 [expr {$xcet - 0.8}] [expr {$ylane(q_ibp) - 0.8}] [expr {$xcet + 0.8}] [expr {$ylane(q_ibp) + 0.8}]
-lane_reach ibp $ylane(q_ibp) [expr {$xcet - 0.8}] [expr {$xcet + 0.8}]
-set core_bot [expr {$yce - 2.0}]
-
-# trunks at the sides: op and dp left, on and dn right, vcc both, ibn right
-trunk op $xt(op) [list $ylane(s_op_top) $ylane(s_op_bot) $ylane(k_op)]
-trunk on $xt(on) [list $ylane(s_on_top) $ylane(s_on_bot) $ylane(k_on)]
-trunk dp $xt(dp) [list $ylane(dgap_dp) $ylane(sgap_dp) $ylane(q_dp)]
-trunk dn $xt(dn) [list $ylane(dgap_dn) $ylane(sgap_dn) $ylane(q_dn)]
-trunk vcc $xt(vcc) [list $ylane(vcc_top) $ylane(k_vcc)]
-trunk vcc $xt(vcc2) [list $ylane(vcc_top) $ylane(k_vcc)]
-trunk ibn $xt(ibn) [list $ylane(q_ibn) $ylane(re_ibn)]
-lane_reach vcc $ylane(vcc_top) $d_left [expr {-$d_left}]
+# ibn lanes joined at the right
+trunk ibn [expr {$ce_side / 2.0 + 6.0}] [list $ylane(re_ibn) $ylane(q_ibn)]
 draw_lanes
 
 # substrate ring and strips, ptap
 set core_top 0.0
-set xr [expr {$inner + 0.6}]
+set xr 31.1
 set ring_outer [expr {$xr + $ring_w}]
 rect ptap [expr {-$ring_outer}] [expr {$core_bot - $ring_w}] $ring_outer $core_bot
 rect ptap [expr {-$ring_outer}] $core_top $ring_outer [expr {$core_top + $ring_w}]
@@ -539,39 +685,40 @@ proc lane_port {name key} {
 }
 lane_port inp q_inp
 lane_port inn q_inn
-lane_port op s_op_bot
-lane_port on s_on_bot
 lane_port ibp q_ibp
 lane_port ibn q_ibn
 lane_port ix k_ix
 lane_port vbb k_vbb
 lane_port vk k_vk
+foreach {net sgn} {op -1 on 1} {
+    set x0 [expr {$sgn * $x_out}]
+    portlabel $net m5 [expr {$x0 - 0.3}] [expr {$gap_a + 1.8}] [expr {$x0 + 0.3}] [expr {$gap_a + 2.3}]
+}
 lassign $ie_star xs ys
 portlabel ie m7 [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]
 lassign $vcc_star xs ys
 portlabel vcc m7 [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]
 portlabel gnd m1 [expr {-$ring_outer}] [expr {$core_top}] [expr {-$xr}] [expr {$core_top + $ring_w}]
 
-# loop legs: each device's TopMetal2 path from its pad to its star, at the wcs sheet resistance
+# loop legs: each device's TopMetal2 path from its pad to its star, at the wcs sheet
+# resistance; squares along x over the plate's height and along y over its width
 set legs [open $build/legs.txt w]
 puts $legs "# generated by layout/vga_core.tcl: loop legs, name squares ohms (TopMetal2, wcs [set rsq(tm2)] ohm/sq)"
-proc leg {out name xc yc star width} {
+proc leg {out name xc yc star wx wy} {
     global rsq
     lassign $star xs ys
-    set squares [expr {abs($xc - $xs) / $width + abs($yc - $ys) / $width}]
+    set squares [expr {abs($xc - $xs) / $wy + abs($yc - $ys) / $wx}]
     set ohms [expr {$squares * $rsq(tm2)}]
     puts $out [format "%s %.3f %.4f" $name $squares $ohms]
     puts [format "leg %-4s %6.3f sq %.4f ohm" $name $squares $ohms]
 }
-set plate_s [expr {$s_top - $s_bot}]
 foreach item $ie_pads {
     lassign $item name xa e1 xb e2
-    leg $legs $name [expr {($xa + $xb) / 2.0}] [expr {($e1 + $e2) / 2.0}] $ie_star $plate_s
+    leg $legs $name [expr {($xa + $xb) / 2.0}] [expr {($e1 + $e2) / 2.0}] $ie_star [expr {2 * $edge5}] [expr {$s_top - $s_bot}]
 }
-set plate_d [expr {$d_top - $d_bot}]
-foreach name [concat $pattern_top $pattern_bot] item $vcc_pads {
+foreach name $dnames item $vcc_pads {
     lassign $item xa y1 xb y2
-    leg $legs $name [expr {($xa + $xb) / 2.0}] [expr {($y1 + $y2) / 2.0}] $vcc_star $plate_d
+    leg $legs $name [expr {($xa + $xb) / 2.0}] [expr {($y1 + $y2) / 2.0}] $vcc_star [expr {2 * $d_half}] [expr {$d_top - $d_bot}]
 }
 close $legs
 
