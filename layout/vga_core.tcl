@@ -21,19 +21,18 @@ set cn_side 5.1
 # floorplan
 set gap_x 0.6
 set lane_w 0.8
-set lane_pitch 1.8
 set stub_w 0.5
 set tap_h 1.0
 set ring_w 1.2
+set ring_x 31.1
 set chan 3.0
-set x_out 2.0
+set x_out 3.3
 set x_in 16.5
 set x_far 20.5
 set strap_w 0.6
 
 # wcs sheet resistance of the straps, ohm/sq (the kit LEF's maxima)
 set rsq(tm2) 0.0145
-set rsq(tm1) 0.021
 
 # kit PCells, one GDS each, read as they are
 proc pcell {cell device args} {
@@ -85,7 +84,7 @@ proc hbt {name n cx y flip {wire {}}} {
     set pin($name,y) $y
     set pin($name,C) [list [expr {$y + $s * $c1}] [expr {$y + $s * $c2}]]
     set pin($name,B) [list [expr {$y - $s * 1.26}] [expr {$y - $s * 1.02}]]
-    set pin($name,E) [list [expr {$y - $s * 0.785}] [expr {$y + $s * 0.77}]]
+    set pin($name,E) [list [expr {$y - 0.4}] [expr {$y + 0.4}]]
     set pin($name,flip) $flip
     # the base bar is reached only at a pad beyond its end, since metal2 or metal3 along it
     # would sit 0.235 um from the emitter bar (M2.e)
@@ -98,8 +97,8 @@ proc hbt {name n cx y flip {wire {}}} {
     }
     if {"E" in $wire} {
         lassign $pin($name,E) ya yb
-        rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
-        rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
+        rect m3 [expr {$pin($name,x1) + 0.6}] $ya [expr {$pin($name,x2) - 0.6}] $yb
+        rect via2 [expr {$pin($name,x1) + 0.75}] $ya [expr {$pin($name,x2) - 0.75}] $yb
     }
 }
 
@@ -348,9 +347,9 @@ foreach {name bside nb eb dx} {Q1a r inp ibp -1.0 Q2a l inn ibn -1.0 Q2b l inn i
     to_strap $net $out $pin($name,Cy)
 }
 
-# dp and dn bridges (metal4, under the side straps) between the quad and the diodes
+# dp and dn bridges, metal4 under the side straps, with a ptap strip between them
 set ybr(dp) [expr {$yqb - 3.78 - 1.0}]
-set ybr(dn) [expr {$ybr(dp) - 2.5}]
+set ybr(dn) [expr {$ybr(dp) - 3.6}]
 foreach net {dp dn} {
     hline m4 $strap($net,l) $strap($net,r) $ybr($net) $strap_w
     foreach sd {l r} {
@@ -358,9 +357,9 @@ foreach net {dp dn} {
         to_strap $net $sd $ybr($net)
     }
 }
-strip [expr {$ybr(dn) - 1.6}]
+strip [expr {$ybr(dp) - 1.8}]
 
-# diode pair: four rows, collector pads outward in pairs, emitters to the side straps
+# diode pair: four rows, collector and base at the inner ends, emitters to the side straps
 set pattern_d {{D1a D2c} {D2a D1c} {D2b D1d} {D1b D2d}}
 set yd(1) [expr {$ybr(dn) - 2.4 - 3.84}]
 set yd(2) [expr {$yd(1) - 7.26}]
@@ -370,59 +369,45 @@ set vcc_pads {}
 set dnames {}
 foreach row {1 2 3 4} pair $pattern_d {
     set flip [expr {$row % 2 == 0}]
+    set y $yd($row)
     foreach name $pair x [list [expr {-$c5}] $c5] {
-        hbt $name $nx(d) $x $yd($row) $flip C
+        hbt $name $nx(d) $x $y $flip
         lappend dnames $name
-        set s [expr {$flip ? -1 : 1}]
-        set xa [expr {$pin($name,x1) + 1.0}]
-        set xb [expr {$pin($name,x2) - 1.0}]
-        lassign $pin($name,C) ca cb
-        set yc [expr {($ca + $cb) / 2.0}]
-        set pad_far [expr {$yc + $s * 2.6}]
-        # collector pad: metal3 to TopMetal2 beyond the collector bar
-        rect m3 $xa $ca $xb $pad_far
-        rect via3 [expr {$xa + 0.1}] $ca [expr {$xb - 0.1}] $pad_far
-        rect via4 [expr {$xa + 0.1}] $ca [expr {$xb - 0.1}] $pad_far
-        rect m5 $xa $ca $xb $pad_far
-        top_stack $xa [expr {min($yc + $s * 0.45, $yc + $s * 2.45)}] $xb [expr {max($yc + $s * 0.45, $yc + $s * 2.45)}]
-        lappend vcc_pads [list $xa [expr {min($yc, $pad_far)}] $xb [expr {max($yc, $pad_far)}]]
-        set pin($name,Cpad_far) $pad_far
-        # base pad at the inner end, joined to the collector pad in metal4
         set in [expr {$x < 0 ? "r" : "l"}]
+        end_pad $name C $in
         end_pad $name B $in
-        lassign $pin($name,Bpad) ba bb
-        set xp $pin($name,Bx)
-        rect m4 [expr {$xp - 0.4}] [expr {min($ba,$bb,$ca,$pad_far)}] [expr {$xp + 0.4}] [expr {max($ba,$bb,$ca,$pad_far)}]
-        rect via3 [expr {$xp - 0.3}] $ba [expr {$xp + 0.3}] $bb
-        set xk [expr {$x < 0 ? $xb - 0.5 : $xa + 0.5}]
-        rect m4 $xk [expr {min($yc + $s * 0.4,$pad_far)}] $xp [expr {max($yc + $s * 0.4,$pad_far)}]
         # emitter: metal2 from the outer end to its strap
         set net [expr {[string index $name 1] eq "1" ? "dp" : "dn"}]
         set sd [side $x]
         set xe [expr {$x < 0 ? $pin($name,x1) + 0.1 : $pin($name,x2) - 0.1}]
-        rect m2 $xe [expr {$yd($row) - 0.35}] $strap($net,$sd) [expr {$yd($row) + 0.35}]
-        drop $strap($net,$sd) $yd($row) 2 5
-        to_strap $net $sd $yd($row)
+        rect m2 $xe [expr {$y - 0.35}] $strap($net,$sd) [expr {$y + 0.35}]
+        drop $strap($net,$sd) $y 2 5
+        to_strap $net $sd $y
     }
+    # the row's collector and base pads share one metal3 plate across the channel and one
+    # stack to TopMetal2. Nothing above metal1 runs along the collector bars, which keeps
+    # vcc off the emitter bars.
+    lassign $pair left right
+    rect m3 [expr {$pin($left,Cx) - 0.4}] [expr {$y - 1.82}] [expr {$pin($right,Cx) + 0.4}] [expr {$y + 1.82}]
+    rect via3 -1.2 [expr {$y - 1.2}] 1.2 [expr {$y + 1.2}]
+    rect via4 -1.2 [expr {$y - 1.2}] 1.2 [expr {$y + 1.2}]
+    rect m5 -1.4 [expr {$y - 1.4}] 1.4 [expr {$y + 1.4}]
+    top_stack -1.05 [expr {$y - 1.05}] 1.05 [expr {$y + 1.05}]
+    lappend vcc_pads [list -1.05 [expr {$y - 1.05}] 1.05 [expr {$y + 1.05}]] [list -1.05 [expr {$y - 1.05}] 1.05 [expr {$y + 1.05}]]
 }
 # vcc star: one TopMetal2 plate over the diodes
-set d_top [expr {$yd(1) + 1.24 + 2.9}]
-set d_bot [expr {$yd(4) - 1.24 - 2.9}]
+set d_top [expr {$yd(1) + 2.0}]
+set d_bot [expr {$yd(4) - 2.0}]
 # under 30 um across, so the plate needs no slits (Slt.c.TM2)
 set d_half [expr {$edge5 - 0.8}]
 rect m7 [expr {-$d_half}] $d_bot $d_half $d_top
 set vcc_star [list 0 [expr {($d_top + $d_bot) / 2.0}]]
-set d_bot_pad $pin(D1b,Cpad_far)
 
-# vcc out to the sides for the clamps, metal4 under the straps
-set yvs [expr {$d_bot_pad - 0.9}]
-set x_vcc [expr {$x_far + 3.5}]
-foreach sgn {-1 1} {
-    set xp [expr {$sgn * ($c5 + 3.0)}]
-    drop $xp [expr {$d_bot_pad + 0.4}] 3 4
-    vline m4 $xp $yvs [expr {$d_bot_pad + 0.4}] 0.6
-    hline m4 [expr {$sgn * $x_vcc}] $xp $yvs 0.6
-}
+# vcc down the axis from the lowest diode stack, and out to the sides for the clamps, metal4
+set yvs [expr {$yd(4) - 3.78 - 0.9}]
+set x_vcc [expr {$x_far + 5.0}]
+vline m4 0 [expr {$yvs - 0.3}] $yd(4) 0.6
+hline m4 [expr {-$x_vcc - 0.3}] [expr {$x_vcc + 0.3}] $yvs 0.6
 strip [expr {$yvs - 1.3}]
 
 # band of RL and CN: CN1 RLX1 RL1a RL1b | RL2b RL2a RLX2 CN2
@@ -437,15 +422,11 @@ foreach name $rl_names {
     incr i
 }
 foreach name {RL1a RL1b RL2a RL2b} { res_heads $name }
-# tops: one metal3 bar to vcc, up to the lowest diode pads
+# tops: one metal3 bar, up the axis to vcc
 lassign $pin(RL1a,hi) ha hb
 rect m3 $pin(RL1a,x1) $ha $pin(RL2a,x2) $hb
-foreach sgn {-1 1} {
-    set xv [expr {$sgn * ($pin(RL2a,x2) - 0.35)}]
-    drop $xv [expr {($ha + $hb) / 2.0}] 3 4
-    vline m4 $xv [expr {($ha + $hb) / 2.0}] [expr {$d_bot_pad + 0.4}] 0.6
-    drop $xv [expr {$d_bot_pad + 0.4}] 3 4
-}
+drop 0 [expr {($ha + $hb) / 2.0}] 3 4
+vline m4 0 [expr {($ha + $hb) / 2.0}] $yvs 0.6
 # bottoms: one metal3 bar a side, up to the output strap
 lassign $pin(RL1a,lo) la lb
 set yrl_lo [expr {($la + $lb) / 2.0}]
@@ -515,7 +496,7 @@ foreach row {1 2 3 4} pair $pattern_s {
         rect via4 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
         rect m5 $xa $e1 $xb $e2
         top_stack [expr {$xa + 0.2}] [expr {$e1 + 0.05}] [expr {$xb - 0.2}] [expr {$e2 - 0.05}] 0
-        rect via6 [expr {$xa + 0.2}] [expr {$e1 - 0.2}] [expr {$xb - 0.2}] [expr {$e2 + 0.2}]
+        rect via6 [expr {$xa + 0.2}] [expr {$yrow($row) - 1.0}] [expr {$xb - 0.2}] [expr {$yrow($row) + 1.0}]
         lappend ie_pads [list $name $xa $e1 $xb $e2]
     }
     hbt SX[expr {2 * $row - 1}] $nx(dummy) [expr {-$xdum}] $yrow($row) $flip
@@ -523,17 +504,19 @@ foreach row {1 2 3 4} pair $pattern_s {
 }
 
 # outputs: op at -x_out and on at +x_out from the loads down to gap A, where they
-# change sides, down to gap B, where they change back; at each crossing the net coming
-# from the right dips to metal4 (on at gap A, op at gap B)
+# change sides, down to gap B, where they change back. At each crossing the net coming
+# from the right dips to metal3 (on at gap A, op at gap B); its legs run 2 um above and
+# below the metal5 crossover, two layers down, to keep op-on coupling small
+set dip 2.0
 proc cross {ymid} {
-    global x_out
+    global x_out dip
     set xs [expr {-$x_out}]
     hline m5 [expr {-$x_out - 0.3}] [expr {$x_out + 0.3}] $ymid 0.6
-    drop [expr {-$xs}] [expr {$ymid + 1.0}] 4 5
-    hline m4 [expr {-$xs}] 0 [expr {$ymid + 1.0}] 0.6
-    vline m4 0 [expr {$ymid - 1.3}] [expr {$ymid + 1.3}] 0.6
-    hline m4 0 $xs [expr {$ymid - 1.0}] 0.6
-    drop $xs [expr {$ymid - 1.0}] 4 5
+    drop [expr {-$xs}] [expr {$ymid + $dip}] 3 5
+    hline m3 [expr {-$xs}] 0 [expr {$ymid + $dip}] 0.6
+    vline m3 0 [expr {$ymid - $dip - 0.3}] [expr {$ymid + $dip + 0.3}] 0.6
+    hline m3 0 $xs [expr {$ymid - $dip}] 0.6
+    drop $xs [expr {$ymid - $dip}] 3 5
 }
 set gap_a [expr {($yrow(1) + $yrow(2)) / 2.0}]
 set gap_b [expr {($yrow(3) + $yrow(4)) / 2.0}]
@@ -550,7 +533,7 @@ foreach name $snames {
 }
 foreach name {SX1 SX2 SX3 SX4 SX5 SX6 SX7 SX8} {
     set ringx [expr {$pin($name,x1) < 0 ? -1 : 1}]
-    set out [expr {$ringx * 32.0}]
+    set out [expr {$ringx * ($ring_x + 0.9)}]
     foreach p {C B} {
         lassign $pin($name,$p) ya yb
         rect m1 $pin($name,x1) $ya $out $yb
@@ -568,74 +551,69 @@ set ie_star [list 0 [expr {($s_top + $s_bot) / 2.0}]]
 set ystrip_s [expr {$yrow(4) - 3.33 - 1.1}]
 strip $ystrip_s
 
-# balance pair and clamps: B1 K3 K1 | K2 K4 B2
-set yk [expr {$ystrip_s - 0.5 - 2.4 - 3.78}]
+# balance pair and clamps: B1 K1 B2 over K3 K2 K4. K1 and K2 sit on the axis, one above
+# the other, so each reaches both outputs without a wire running beside the other's
 set wk [expr {1.85 * ($nx(k) - 1) + 6.7}]
 set wb [expr {1.85 * ($nx(b) - 1) + 6.7}]
-set xk1 [expr {$chan / 2.0 + $wk / 2.0}]
-set xk3 [expr {$xk1 + $wk + $gap_x}]
-set xb1 [expr {$xk3 + $wk / 2.0 + $gap_x + $wb / 2.0}]
-hbt K1 $nx(k) [expr {-$xk1}] $yk 0
-hbt K2 $nx(k) $xk1 $yk 0
-hbt K3 $nx(k) [expr {-$xk3}] $yk 0
-hbt K4 $nx(k) $xk3 $yk 0
-hbt B1 $nx(b) [expr {-$xb1}] $yk 0 E
-hbt B2 $nx(b) $xb1 $yk 0 E
+set yka [expr {$ystrip_s - 0.5 - 2.4 - 3.78}]
+set ykb [expr {$yka - 3.33 - $gap_x - 3.78}]
+set xk3 [expr {$wk + $gap_x}]
+set xb1 [expr {$wk / 2.0 + $gap_x + $wb / 2.0}]
+hbt K1 $nx(k) 0 $yka 0
+hbt K2 $nx(k) 0 $ykb 0
+hbt B1 $nx(b) [expr {-$xb1}] $yka 0 E
+hbt B2 $nx(b) $xb1 $yka 0 E
+hbt K3 $nx(k) [expr {-$xk3}] $ykb 0
+hbt K4 $nx(k) $xk3 $ykb 0
 foreach {name own other sgn} {K1 op on -1 K2 on op 1} {
-    set in [expr {$sgn < 0 ? "r" : "l"}]
-    set xs [expr {$sgn * $x_out}]
-    end_pad $name C $in
-    end_pad $name B $in
-    pad_to $name C $xs
-    pad_to $name B $xs
-    set bot($own) $pin($name,By)
+    set side [expr {$sgn < 0 ? "l" : "r"}]
+    set y $pin($name,y)
+    end_pad $name C $side
+    end_pad $name B $side
+    pad_to $name C [expr {$sgn * $x_out}]
+    pad_to $name B [expr {$sgn * $x_out}]
+    # emitter from the other end of the bar to the other output
+    set xe [expr {$sgn < 0 ? $pin($name,x2) - 0.1 : $pin($name,x1) + 0.1}]
+    rect m2 $xe [expr {$y - 0.25}] [expr {-$sgn * ($x_out + 0.3)}] [expr {$y + 0.25}]
+    drop [expr {-$sgn * $x_out}] $y 2 5
 }
-# clamp emitters cross over in metal2: K1's just above the bar's centre, K2's just below
-rect m2 [expr {$pin(K1,x2) - 0.1}] [expr {$yk + 0.2}] [expr {$x_out + 0.3}] [expr {$yk + 0.6}]
-drop $x_out [expr {$yk + 0.45}] 2 5
-rect m2 [expr {-$x_out - 0.3}] [expr {$yk - 0.6}] [expr {$pin(K2,x1) + 0.1}] [expr {$yk - 0.2}]
-drop [expr {-$x_out}] [expr {$yk - 0.45}] 2 5
-# K3/K4 emitters and B1/B2 collectors to the outputs in metal4
-foreach {kname bname net sgn} {K3 B1 op -1 K4 B2 on 1} {
-    set xs [expr {$sgn * $x_out}]
+# K3/K4 emitters to the outputs in metal2, B1/B2 collectors in metal3
+foreach {kname bname sgn} {K3 B1 -1 K4 B2 1} {
     set xe [expr {$sgn < 0 ? $pin($kname,x2) - 0.1 : $pin($kname,x1) + 0.1}]
-    set xv [expr {$sgn < 0 ? $pin($kname,x2) + 0.7 : $pin($kname,x1) - 0.7}]
-    rect m2 $xe [expr {$yk - 0.75}] $xv [expr {$yk - 0.25}]
-    drop $xv [expr {$yk - 0.5}] 2 4
-    hline m4 $xv $xs [expr {$yk - 0.5}] 0.5
-    drop $xs [expr {$yk - 0.5}] 4 5
+    rect m2 $xe [expr {$ykb - 0.25}] [expr {$sgn * ($x_out - 0.3)}] [expr {$ykb + 0.25}]
+    drop [expr {$sgn * $x_out}] $ykb 2 5
     end_pad $bname C [expr {$sgn < 0 ? "r" : "l"}]
-    set yc $pin($bname,Cy)
-    drop $pin($bname,Cx) $yc 3 4
-    hline m4 $pin($bname,Cx) $xs $yc 0.6
-    # clamp collector to vcc
+    pad_to $bname C [expr {$sgn * $x_out}]
+    # clamp collector to vcc in metal3, under the balance pair's stubs
     end_pad $kname C [expr {$sgn < 0 ? "l" : "r"}]
     set xc $pin($kname,Cx)
-    set yv [expr {$yk + 3.6}]
-    rect m3 [expr {$xc - 0.4}] $pin($kname,Cy) [expr {$xc + 0.4}] $yv
-    drop $xc $yv 3 4
-    hline m4 $xc [expr {$sgn * $x_vcc}] $yv 0.6
-    vline m4 [expr {$sgn * $x_vcc}] [expr {$yv - 0.3}] [expr {$yvs + 0.3}] 0.6
+    set yc $pin($kname,Cy)
+    hline m3 $xc [expr {$sgn * ($x_vcc + 0.3)}] $yc 0.6
+    drop [expr {$sgn * $x_vcc}] $yc 3 4
+    vline m4 [expr {$sgn * $x_vcc}] [expr {$yc - 0.3}] [expr {$yvs + 0.3}] 0.6
     end_pad $kname B [expr {$sgn < 0 ? "l" : "r"}]
     end_pad $bname B [expr {$sgn < 0 ? "l" : "r"}]
 }
-set ylane(k_vbb) [lane vbb [expr {$yk - 3.33 - 1.0}]]
-set ylane(k_ix) [lane ix [expr {$yk - 3.33 - 2.8}]]
-set ylane(k_vk) [lane vk [expr {$yk - 3.33 - 4.6}]]
-foreach name {B1 B2} {
+set bot(op) [expr {$pin(K2,By) - 0.3}]
+set bot(on) $bot(op)
+set ylane(k_vbb) [lane vbb [expr {$ykb - 3.33 - 1.0}]]
+set ylane(k_ix) [lane ix [expr {$ykb - 3.33 - 2.8}]]
+set ylane(k_vk) [lane vk [expr {$ykb - 3.33 - 4.6}]]
+# balance-pair stubs pass outside K3 and K4, over the outer part of the emitter bar
+foreach {name sgn} {B1 -1 B2 1} {
     pinstub vbb $ylane(k_vbb) $name B 0
-    pinstub ix $ylane(k_ix) $name E $pin($name,cx)
+    pinstub ix $ylane(k_ix) $name E [expr {$sgn < 0 ? $pin($name,x1) + 1.1 : $pin($name,x2) - 1.1}]
 }
 foreach name {K3 K4} { pinstub vk $ylane(k_vk) $name B 0 }
 set core_bot [expr {$ylane(k_vk) - 2.6}]
 strip [expr {$core_bot + 1.1}]
 
 # output straps and side straps
-foreach {net sgn dip} {op -1 b on 1 a} {
+foreach {net sgn dips} {op -1 b on 1 a} {
     set x0 [expr {$sgn * $x_out}]
     set x1 [expr {-$x0}]
-    set da [expr {$dip eq "a" ? 1.0 : 0.0}]
-    set db [expr {$dip eq "b" ? 1.0 : 0.0}]
+    set da [expr {$dips eq "a" ? $dip : 0.0}]
+    set db [expr {$dips eq "b" ? $dip : 0.0}]
     vline m5 $x0 [expr {$gap_a + $da}] $top($net) $strap_w
     vline m5 $x1 [expr {$gap_b + $db}] [expr {$gap_a - $da}] $strap_w
     vline m5 $x0 $bot($net) [expr {$gap_b - $db}] $strap_w
@@ -651,7 +629,7 @@ draw_lanes
 
 # substrate ring and strips, ptap
 set core_top 0.0
-set xr 31.1
+set xr $ring_x
 set ring_outer [expr {$xr + $ring_w}]
 rect ptap [expr {-$ring_outer}] [expr {$core_bot - $ring_w}] $ring_outer $core_bot
 rect ptap [expr {-$ring_outer}] $core_top $ring_outer [expr {$core_top + $ring_w}]

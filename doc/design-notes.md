@@ -183,33 +183,69 @@ corner unless said otherwise; the sign-off run is named where it is used).
 ## Drawn core
 
 `layout/vga_core.tcl` draws the core from the kit's PCells, each written to its own GDS by
-`layout/pcells.py` and read into Magic read-only. The diode and signal pairs are 2 x 4
-checkerboards of mirrored rows, so every side has two inner and two outer devices; the
-input pair is the row Q1a Q2a Q2b Q1b. RE and RL are rows of unit segments split across
-their width (RE 5 um, RL 2 um), with a shorted dummy at each end, and the signal pair has
-an Nx=1 dummy at each row end. Each device's pins reach metal3; metal4 drops join
-horizontal metal5 lanes, and metal4 trunks at the sides join the lanes of one net (op and
-dp on the left, on and dn on the right). ptap strips cross the core between the rows and
-meet the ring, so no HBT is more than about 6 um from a tie. Sign-off on the core alone
-(`signoff run signoff/vga_core.toml`): DRC clean in the kit's deck, LVS matched, extraction
-of capacitance only, 12,625 um2 (88.6 x 142.3 um).
+`layout/pcells.py` and read into Magic read-only. From top to bottom the core holds CE,
+the RE segments, the input quad (Q1a Q2a over Q2b Q1b), the dp and dn bridges, the diode
+pair in four rows of two, a band with RL and the neutralising caps, the signal pair in
+four rows of two with an Nx=1 dummy at each row end, and the balance pair and clamps in
+two rows (B1 K1 B2 over K3 K2 K4). The layout is symmetric about the vertical axis, where
+op, dp and their devices mirror on, dn and theirs, except that K1 and K2 both sit on the
+axis. RE and RL are rows of unit segments split across their width (RE 5 um, RL 2 um),
+with a shorted dummy at each end. The quad and both pairs are common-centroid, since in
+every two rows each side has one device in each column.
 
-The loop legs are TopMetal2: a plate over each 2 x 4 pair, fed through stacked vias over
-every signal-pair emitter bar (the ie star) and every diode's collector pad (the vcc tie).
-The script writes each leg's squares and resistance at 0.0145 ohm/sq (the kit LEF's
-TopMetal2 value) to `build/layout/legs.txt`:
+The signal pair's collectors are tapped at the inner ends of their bars, in a 3 um
+channel between the two columns, where op and on run on metal5 straps 6.6 um apart. The
+rows alternate, so the outputs change sides twice in the channel. At each crossing one net
+dips to metal3, with its legs 2 um above and below the metal5 crossover. RL, the caps' top
+plates (TopMetal1), the balance pair and the clamps reach the same two straps. K1 and K2
+sit one above the other on the axis, so each emitter reaches the other output without
+running beside the other clamp's wire. dp and dn run on metal5 straps outside the columns,
+one of each on either side, joined by metal4 bridges under the quad with a ptap strip
+between them. The diodes' emitters, the signal pair's bases and the quad's collectors are
+tapped at the outer ends of their bars. Each diode row's collector and base pads, at the
+inner ends, are joined by one metal3 plate across the channel and stacked to TopMetal2 in
+its middle, so the collector bars carry no metal above metal1 beside the emitter bars.
+
+ptap strips cross the core between the blocks and meet the ring, so no HBT centre is more
+than 15.3 um from a tie. Sign-off on the core alone (`signoff run signoff/vga_core.toml`):
+DRC clean in the kit's deck, LVS matched against `netlist/vga_core.lvs.spice`, extraction
+of capacitance only, 9,871 um2 (64.6 x 152.6 um).
+
+The loop legs are TopMetal2: a plate over each pair, fed through stacked vias over every
+signal-pair emitter bar (the ie star) and over the middle of every diode row (the vcc tie,
+one stack for the row's two diodes). The script writes each leg's squares and resistance
+at 0.0145 ohm/sq (the kit LEF's TopMetal2 value) to `build/layout/legs.txt`:
 
 | legs | squares | ohm |
 |---|---|---|
-| signal pair, inner (S2a, S1b, S1c, S2d) | 0.92 | 0.013 |
-| signal pair, outer (S1a, S2b, S2c, S1d) | 1.91 | 0.028 |
-| diode pair, inner (D2a, D1b, D1c, D2d) | 0.77 | 0.011 |
-| diode pair, outer (D1a, D2b, D2c, D1d) | 1.46 | 0.021 |
+| signal pair, rows 2 and 3 (S2b, S1b, S2c, S1c) | 0.42 | 0.006 |
+| signal pair, rows 1 and 4 (S1a, S2a, S1d, S2d) | 0.72 | 0.010 |
+| diode pair, rows 2 and 3 (D2a, D1c, D2b, D1d) | 0.14 | 0.002 |
+| diode pair, rows 1 and 4 (D1a, D2c, D1b, D2d) | 0.38 | 0.006 |
 
-Inner and outer legs differ, but each side holds two of each, so the sides are equal and
-every leg is within the 0.05 ohm budget (design review DR16). The squares are counted
-along the plate from the pad's centre to the star at the plate's centre; the vias under
-the pads are not counted.
+Each side holds two legs of each length, so the sides are equal and every leg is within
+the 0.05 ohm budget (design review DR16). The squares are counted along the plate from the
+stack's centre to the star at the plate's centre. The vias under the stacks are not
+counted.
+
+Wiring capacitance per net, from the extraction that sign-off simulates (build/signoff/
+vga_core/netlists/vga_core.spice, the C lines summed per net), and the core's bandwidth:
+
+| | attempt 2 | attempt 3 (present) | device metal only |
+|---|---|---|---|
+| op or on, total | 23.8 fF | 21.2 fF | 10.5 fF |
+| op to on | 3.95 fF | 1.99 fF | 0.56 fF |
+| dp or dn, total | 47.0 fF | 39.9 fF | 18.9 fF |
+| dp to dn | 4.17 fF | 3.92 fF | 0 |
+| core_bandwidth, slow_hot | 3.84 GHz | 3.99 GHz | 4.31 GHz |
+| core_bandwidth, typ | 6.75 GHz | 7.06 GHz | 7.83 GHz |
+
+The last column is the capacitance of the kit's PCells alone, each extracted in Magic by
+itself with no wiring, summed per net and added to the schematic as capacitors in the
+core_ac bench. An npn13G2 Nx=5 gives 0.61 fF from its collector bar to the substrate and
+0.73 fF to its emitter bar, and 2.48 fF from its emitter bar to base, collector and
+substrate. The cmim top plate gives 0.72 fF to the substrate. At slow_hot each added fF costs about 0.021 GHz on op or
+on, 0.042 GHz between them and 0.007 GHz on dp or dn.
 
 ### Drawn core: failures met
 - Failed: LVS found the lower diode row and the RL tops apart from the vcc port. Cause:
@@ -228,24 +264,46 @@ the pads are not counted.
   every TopVia1 area.
 - Failed: M4.b between the collector drop and the emitter drop of the Nx=1 clamps, which
   shared one x. Fix: the emitter drop is at the other end of the bar.
-- Failed, open: the core alone loses half its bandwidth once extracted (core_ac bench,
-  signoff run of signoff/vga_core.toml): 2.70 GHz at slow_hot against 4.73 GHz on the
-  schematic, 4.27 GHz at typ against 8.80 GHz. Cause: op and on carry about 60 fF of
-  wiring each, 8 fF of it between them (counted twice in differential mode), and dp and
-  dn about 75 fF each with 8 fF between them: each output runs on three lanes (above and
-  below the signal pair, under the clamps) joined by a side trunk, and the lanes span
-  the full rows. Fix to try: the balance pair and clamps beside the signal pair so op and
-  on need one lane each, lanes no longer than the devices they join, and the output
-  lanes on TopMetal1 away from the substrate. Listed in signoff/pending.
+- Failed: LVS refused the core's schematic, which holds the estimated wire loads Cw_op and
+  Cw_on as ideal capacitors. Fix: the core's configuration compares the layout with
+  `netlist/vga_core.lvs.spice`, which leaves them out.
+- Failed: LVS found the signal-pair dummies' emitters open. Cause: their metal2 reached the
+  ring's inner edge, and the via1 beside it landed off the ring's metal1. Fix: the metal2
+  runs 0.9 um into the ring.
+- Failed: Slt.c.TM2 on the vcc plate, 31.2 um across. Fix: 29.6 um, which needs no slits.
+- Failed (attempt 1, the first cut): 2.70 GHz at slow_hot and 4.27 GHz at typ (core_ac
+  bench, `signoff run signoff/vga_core.toml`). Cause: op and on carried about 60 fF of
+  wiring each, 8 fF of it between them (counted twice in differential mode), and dp and dn
+  about 75 fF each with 8 fF between them, because each output ran on three lanes joined
+  by a side trunk and the lanes spanned the full rows. Fix: the centre-channel floorplan
+  above.
+- Failed (attempt 2, the centre channel as first drawn, commit 66a86f0): 3.84 GHz at
+  slow_hot and 6.75 GHz at typ (`signoff sim signoff/vga_core.toml core_ac --corner
+  slow_hot,typ --samples 0`). Cause: 3.95 fF between op and on, of which the clamps K1 and
+  K2, side by side in one row with their emitter wires 0.4 um apart, made about 1.8 fF and
+  the twists, with metal4 legs 1 um from the crossover, about 1.2 fF. There were also 16 fF
+  between vcc and each of dp and dn, half of it from diode collector pads stacked to
+  TopMetal2 along the collector bars, 0.25 um from the emitter bars. Fix: K1 and K2 on the axis, the twists' legs on metal3 2 um
+  away, the straps 6.6 um apart over the collector pads, and the diodes tied at the inner
+  ends through one stack per row.
+- Failed, open (attempt 3, the present layout): 3.99 GHz at slow_hot, 7.06 GHz at typ and
+  10.32 GHz at fast_cold (`signoff run signoff/vga_core.toml`). Cause: the devices' own
+  metal sets a floor of 4.31 GHz at slow_hot before any wire is drawn (table above), and
+  the wiring left (the straps, about 60 um for each output and 160 um plus a 37 um bridge
+  for each of dp and dn, and the twists) takes the rest. Not fixed in the layout: the
+  4.4 GHz row needs a change to the circuit or to the limit. Listed in signoff/pending.
 
 ### Core-alone bench and its limit
 The core_ac bench holds vga_core alone with ideal tails at code 15's currents, the
 source's 50 ohm legs, and as load one npn13G2 Nx=2 follower per side on an ideal 2 mA
-tail into 50 fF, plus 6 fF of route. On the schematic it gives 4.73 GHz at slow_hot and
-8.80 GHz at typ, below the architecture's 6 GHz budget for the core, which the first cut
-never met with this load. The row's limit is 4.4 GHz: the whole VGA's bandwidth at
-slow_hot is 5.36 GHz against its 5 GHz limit (ac bench), a 7 % margin, so the extracted
-core may lose at most 7 % of its schematic 4.73 GHz. The core_gain row (16.3 dB, the
-architecture's code-15 budget for the core) holds at every corner (16.79 dB worst, at
-slow_hot) and catches the planted layout fault: RL segments drawn 2.5 um long instead of
-3.15 um pass LVS, which compares no resistor body, and give 14.92 to 16.12 dB.
+tail into 50 fF, plus 6 fF of route. On the schematic without the estimated wire loads
+(`netlist/vga_core.lvs.spice`, which the core's configuration now reads) it gives 4.76 GHz
+at slow_hot and 8.84 GHz at typ, and with them (`netlist/vga_core.spice`) 4.64 GHz at
+slow_hot. The first cut's figures were 4.73 and 8.80 GHz. Both are below the
+architecture's 6 GHz budget for the core, which the first cut never met with this load.
+The row's limit is 4.4 GHz: the whole VGA's bandwidth at slow_hot is 5.36 GHz against its
+5 GHz limit (ac bench), a 7 % margin, so the extracted core may lose at most 7 % of its
+schematic 4.73 GHz. The core_gain row (16.3 dB, the architecture's code-15 budget for the
+core) holds at every corner (16.79 dB worst, at slow_hot) and catches the planted layout
+fault: RL segments drawn 2.5 um long instead of 3.15 um pass LVS, which compares no
+resistor body, and give 14.92 to 16.12 dB.
