@@ -4,7 +4,7 @@
 # 100 uA reference: the closed loop's operating point gives VSW; then the gates that VSW
 # drives inside the block (the cascodes XMRC and XMAC, the start-up sense XMSU2) move to a
 # test source at that voltage, and the loop gain is the slope of the returned VSW against
-# the test source over +-1 mV (positive: positive feedback). The converter's loads on VSW
+# the test source over +-1 mV (positive: positive feedback); loop_gain_db is its magnitude. The converter's loads on VSW
 # are gates and inverters, which draw no DC current, so they are left out.
 set -eu -o pipefail
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
@@ -24,24 +24,28 @@ sed -e 's/^\.subckt vga_bias iref /.subckt vga_bias_open vt iref /' \
 VCC vcc 0 {vdd}
 IREF1 vcc iref1 100u
 IREF2 vcc iref2 100u
-Xclosed iref1 vbn1 vsw1 vbb1 vbf1 vcc 0 vga_bias
+Xclosed iref1 vbn1 vsw1 vbb1 vbf1 vk1 vcc 0 vga_bias
 VT vt 0 dc 0
-Xopen vt iref2 vbn2 vsw2 vbb2 vbf2 vcc 0 vga_bias_open
+Xopen vt iref2 vbn2 vsw2 vbb2 vbf2 vk2 vcc 0 vga_bias_open
 .nodeset v(iref1)=0.5 v(vsw1)=0.8 v(iref2)=0.5 v(vsw2)=0.8
 .control
 set num_threads=1
 op
-let vsw_closed = v(vsw1)
-let lo = vsw_closed - 1m
-let hi = vsw_closed + 1m
+let vc = v(vsw1)
+set vc = "$&vc"
+let lo = $vc - 1m
+let hi = $vc + 1m
+set hi = "$&hi"
 alter vt dc = $&lo
 op
-let ret_lo = v(vsw2)
-alter vt dc = $&hi
+let ret = v(vsw2)
+set retlo = "$&ret"
+alter vt dc = $hi
 op
-let ret_hi = v(vsw2)
-let loop_gain = (ret_hi - ret_lo)/2m
-let loop_gain_db = db(loop_gain)
+let ret = v(vsw2)
+let vsw_closed = $vc
+let loop_gain = (ret - $retlo)/2m
+let loop_gain_db = db(abs(loop_gain))
 echo "vsw_closed_v = $&vsw_closed"
 echo "loop_gain = $&loop_gain"
 echo "loop_gain_db = $&loop_gain_db"
