@@ -16,7 +16,7 @@ set rp_l 1.85
 set rh_w 5
 set rh_l 1.3
 set ce_side 10.5
-set cn_side 5.1
+set cn_side 5.4
 
 # floorplan
 set gap_x 0.6
