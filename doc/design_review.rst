@@ -59,8 +59,8 @@ Review of the plan
      - slow_cold, code 0, input common mode 0.1 V low: IB tail at 0.34 V
      - medium
      - one degeneration resistor between the emitters, two IB/2 tails
-     - bench ``gain_lowcm`` at slow_cold, project rows ``lowcm_gain_max``,
-       ``lowcm_gain_min``, ``lowcm_step_max``, ``lowcm_monotonic``
+     - bench ``gain_lowcm`` at slow_cold, project rows ``gain_max_lowcm``,
+       ``gain_min_lowcm``, ``step_max_lowcm``, ``monotonic_lowcm``
      - @DR6@
    * - DR7
      - code 15, 0.26 Vppd in or more: VCE 1.52 to 1.70 V, quad saturated at hot corners
@@ -68,7 +68,7 @@ Review of the plan
      - catch clamps referenced to a replica of the quad's emitter node; the differential
        pair kept as the bound on the rising side
      - row ``vce_max``; project rows ``quad_vce_overdrive``, ``follower_vce``,
-       ``recovery``
+       ``vce_recovery``
      - @DR7@
    * - DR8
      - code 7 to 8 with G3 early shows code 15 for the skew time
@@ -80,7 +80,7 @@ Review of the plan
      - thd judged at 370 mVppd at slow_hot and 452 mVppd at fast_cold
      - medium
      - each bench finds its drive for 400 mVppd out at its own corner
-     - benches ``thd`` and ``vce`` print the level; project rows on it (within 2 %)
+     - benches ``thd`` and ``vce`` print the level; project rows ``thd_level``, ``vce_level_c0``, ``vce_level_c15`` (within 2 %)
      - @DR9@
    * - DR10
      - code 15 at 5 GHz: +2.3 dB at slow_cold, -2.4 dB at slow_hot
@@ -142,7 +142,8 @@ Review of the first cut
      - medium
      - legs equal and short from one star point each, at most about 0.05 ohm, printed by
        the layout script
-     - bench ``loop`` on the extracted core with the legs added
+     - bench ``loop`` on the extracted core with the legs added, project rows
+       ``loop_shift_c0``, ``loop_shift_c15``
      - @DR16@
    * - DR17
      - the model's benches would share no fit

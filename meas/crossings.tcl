@@ -298,7 +298,8 @@ proc table {path results} {
     lappend out "The benches below ran once at each crossing of process, passives, temperature and supply\
         that no corner of the limits file covers. MOS and HBT models take the process corner; resistors\
         and capacitors take the passives' corner. Each figure is judged against the rows that hold at\
-        every corner." ""
+        every corner. Every block, the core too, is simulated from its schematic netlist\
+        (flow/sim.sh); the drawn core's extraction is simulated only by the sign-off runs." ""
     lappend out "| Combination | MOS and HBT | Resistors and capacitors | Temperature (C) | VCC (V) |"
     lappend out "|---|---|---|---|---|"
     foreach combo $combos {

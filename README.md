@@ -7,9 +7,11 @@ Gilbert gain cell of npn13G2 with its diode pair tied to the supply, so the gain
 resistor ratio times a current ratio, Av = (RL/(RE + re))·(IE/IB); a 4-bit code sets
 IE/IB as a ratio of 50 µA unit sinks.
 
-This is the first cut: the whole VGA at transistor level with its decoder, simulated at
-every corner of the specification. Nothing is drawn yet; the model is not built yet (see
-"Status").
+The whole VGA is at transistor level with its decoder, simulated at every corner of the
+specification. The gain-cell core (vga_core) is drawn, checked and extracted, and the
+sign-off runs simulate its extraction in place of its schematic; every other block is
+simulated from its schematic. The Verilog-A model and the registered decoder are not
+built yet (see "Status").
 
 ## Block diagram
 
@@ -26,16 +28,17 @@ every corner of the specification. Nothing is drawn yet; the model is not built 
  G[3:0] ─► decoder ─► 72-bit thermometer ─► converter: 128 main units (IE | IB/2, IB/2),
  (DVDD)   (SystemVerilog,                    86 replica units (IX | dump)
            d_cosim + Icarus)
- IREF ──► bias: VBN (unit sinks), VSW (switch level), VBB (balance pair, dump), VBF (followers)
+ IREF ──► bias: VBN (unit sinks), VSW (switch level), VBB (balance pair, dump), VBF (followers),
+          VK (catch clamps)
 ```
 
 | block | file | what |
 |---|---|---|
-| vga_core | xschem/vga_core.sch over vga_input.sch, vga_gaincell.sch | input pair (Nx=8) with one degeneration resistor (rppd + rhigh + rppd) and CE between the emitters; diode and signal pairs (2 x Nx=10 per side); balance pair; RL 220 Ω rppd; neutralising caps; catch clamps |
+| vga_core | xschem/vga_core.sch over vga_input.sch, vga_gaincell.sch; layout/vga_core.tcl | input pair (2 x Nx=4 per side) with one degeneration resistor (rppd + rhigh + rppd) and CE between the emitters; diode and signal pairs (4 x Nx=5 per side); balance pair; RL 220 Ω rppd; neutralising caps; differential clamps and catch clamps on the clamp level VK |
 | vga_unit | xschem/vga_unit.sch | one 50 µA unit: two 25 µA halves, sink, switch pair and drivers on the VSW rail |
 | vga_ctrl | spice/vga_ctrl.spice (written by spice/vga_ctrl.tcl) | decoder instance, wired groups and the 144 steered unit instances |
 | vga_follower | xschem/vga_follower.sch | emitter followers (Nx=2), shared 200 Ω collector resistor, sg13_hv_nmos tails of 2 mA |
-| vga_bias | xschem/vga_bias.sch | from the 100 µA IREF: VBN, VSW, VBB, VBF, start-up |
+| vga_bias | xschem/vga_bias.sch | from the 100 µA IREF: VBN, VSW, VBB, VBF, start-up, and VK from a replica of the quad's emitter node |
 | vga_decoder | rtl/vga_decoder.sv | code to thermometer through a 16-entry table (synthesisable) |
 | top | spice/celsiusflat_vga.spice | the blocks and estimated wire loads, split inside/outside the core |
 
@@ -95,23 +98,31 @@ On a fresh machine with the tools below, from the project root:
 Also: `make sim CORNER=slow TEMP=-40 VDD=2.375` (one corner; CORNER is typ, slow or
 fast), `make mc` (output offset at code 15 over 30 fixed mismatch seeds),
 `make bench BENCH=vce CORNER=fast TEMP=125` (one bench at one corner), `make netlist`
-(xschem netlists of the leaf cells), `make rtl` (the decoder for Icarus).
-`make layout`, `make drc lvs pex`, `make model` and `make datasheet` are named by the
-specification and are not built yet: they stop with a message (see "Status").
+(xschem netlists of the leaf cells), `make rtl` (the decoder for Icarus),
+`make layout` (the drawn core from layout/vga_core.tcl in Magic, its loop-leg table in
+`build/layout/legs.txt` and its picture in `doc/vga_core_layout.png`), `make drc lvs pex`
+(the core's checks in its own sign-off configuration, `signoff/vga_core.toml`), and
+`make crossings` (the gain, vce, ac and startup benches at the six crossings of process,
+passives, temperature and supply that no corner covers, outside CI; its table is
+`doc/crossings.md`). `make model` and `make datasheet` are named by the specification and
+are not built yet: they stop with a message (see "Status").
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim), Icarus
-Verilog, xschem, Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off tool. `make` stops with a message naming a missing
-tool. Only a `signoff run signoff/celsiusflat_vga.toml` whose last line is SIGNOFF PASS
-is signed off; today it ends SIGNOFF OPEN, with every open item on `signoff/pending`.
+Verilog, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for the
+kit's PCells), Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. `make` and `.ci/run` stop with a message naming a
+missing tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; today
+`signoff/celsiusflat_vga.toml` ends SIGNOFF OPEN, with every open item on
+`signoff/pending`.
 
 ## Status
 
 What is open is listed, with its reason, in `signoff/pending`, which CI prints. Design
 failures met so far are in `doc/design-notes.md`; the design review's findings and the
-second review's cases, each with its test and status, are in `doc/design-review.md`.
+second review's cases, each with its test and status, are in `doc/design_review.rst`.
+The crossings' table is `doc/crossings.md`.
 
 ## Repository
 
@@ -119,6 +130,7 @@ second review's cases, each with its test and status, are in `doc/design-review.
 xschem/    leaf schematics and symbols        netlist/  their netlists (make netlist)
 spice/     converter and top (SPICE)          rtl/      the decoder (SystemVerilog)
 benches/   ngspice decks and bench scripts    meas/     Tcl measurement scripts, tests/
-flow/      netlisting, flattening, sim runner signoff/  sign-off configuration, limits, pending
-doc/      design notes, review table
+flow/      netlisting, flattening, sim runner signoff/  sign-off configurations, limits, pending
+layout/    the core's layout script (Magic)   tests/    planted faults (tests/cases/faults)
+doc/       design notes, review table, crossings, the core's picture
 ```

@@ -180,6 +180,46 @@ corner unless said otherwise; the sign-off run is named where it is used).
   (signoff sim). The step spread over seeds for this count is in the sign-off run named
   in the README (rows step_max_mc and monotonic_mc).
 
+## Corners and start-up
+
+### Gain at each code's operating point
+The gain bench takes each code's gain as the small-signal gain at 100 MHz at the code's
+operating point, with the decoder's 16 patterns from one Icarus run altered into one
+ngspice process. It was compared once with a transient of 40 ns slots (benches/gain_tran.sp
+with ts = 40n, the decoder live, the input stepped by +-10 mV in each slot and sampled
+20 ns after each step, 3.6 thermal time constants), both on the schematic netlists through
+flow/sim.sh:
+
+| code | typ, AC 100 MHz | typ, 40 ns slots | fast_hot, AC 100 MHz | fast_hot, 40 ns slots |
+|---|---|---|---|---|
+| 0 | 0.48 dB | -0.29 dB | 1.24 dB | 0.56 dB |
+| 4 | 4.93 dB | 4.45 dB | 5.73 dB | 5.30 dB |
+| 8 | 9.41 dB | 9.18 dB | 10.14 dB | 9.91 dB |
+| 12 | 14.07 dB | 13.99 dB | 14.51 dB | 14.40 dB |
+| 15 | 17.38 dB | 17.36 dB | 17.41 dB | 17.34 dB |
+
+The slot transient reads lower at every code, by 0.77 dB at code 0 falling to 0.01 dB at
+code 15 (typ). This is not the code change's thermal tail: a DC sweep of the input by
++-2 mV at code 0 (fixed code, typ) gives -0.30 dB as well, so the slot transient sees the
+static gain, in which each HBT's self-heating follows the signal. The kit's npn13G2 card
+(VBIC with self-heating) does not give the same answer in ngspice's AC analysis: at code 0
+it reads 1.07 dB at 100 kHz, 1.01 dB at 10 MHz and 0.48 dB at 100 MHz, while a transient
+with a 2 mV sine at 100 MHz reads 0.38 dB. So the bench's 100 MHz figure is about 0.1 dB
+high at code 0 against a transient at the same frequency, and the gain below the thermal
+corner (about 30 MHz) lies 0.7 to 0.8 dB under it at code 0, 0.2 dB at code 8 and
+nothing at code 15. The locked rows hold either way (gain_min at most 2 dB, step_max
+at most 1.5 dB: 1.33 dB from the slot transient at fast_hot). The low-frequency droop at
+the low codes is listed on signoff/pending as a finding with no limit: it puts a
+slow tail of about 9 % on long runs of data at code 0.
+
+### Bias loop gain
+The bias loop closes only through the reference branch's cascode gate VSW.
+benches/bias_loop.sh breaks it there, holds the three gates that VSW drives at a test
+source, and takes the returned VSW's slope (flow/sim.sh command mode, bias block alone
+with an ideal 100 uA reference): +0.0078 (-42 dB) at slow_cold and -0.18 (-15 dB) at
+fast_hot, against VSW of 0.94 V and 0.75 V. The loop gain stays far from one, so the loop
+needs no phase margin row.
+
 ## Drawn core
 
 `layout/vga_core.tcl` draws the core from the kit's PCells, each written to its own GDS by
@@ -286,12 +326,33 @@ on, 0.042 GHz between them and 0.007 GHz on dp or dn.
   TopMetal2 along the collector bars, 0.25 um from the emitter bars. Fix: K1 and K2 on the axis, the twists' legs on metal3 2 um
   away, the straps 6.6 um apart over the collector pads, and the diodes tied at the inner
   ends through one stack per row.
-- Failed, open (attempt 3, the present layout): 3.99 GHz at slow_hot, 7.06 GHz at typ and
-  10.32 GHz at fast_cold (`signoff run signoff/vga_core.toml`). Cause: the devices' own
+- Failed (attempt 3, commit 62c4006): 3.99 GHz at slow_hot, 7.06 GHz at typ and
+  10.32 GHz at fast_cold (`signoff run signoff/vga_core.toml`), and the whole VGA with
+  this core 4.66 GHz at slow_hot against the specification's 5 GHz (ac bench, `signoff sim
+  signoff/celsiusflat_vga.toml ac --corner slow_hot --samples 0`). Cause: the devices' own
   metal sets a floor of 4.31 GHz at slow_hot before any wire is drawn (table above), and
   the wiring left (the straps, about 60 um for each output and 160 um plus a 37 um bridge
-  for each of dp and dn, and the twists) takes the rest. Not fixed in the layout: the
-  4.4 GHz row needs a change to the circuit or to the limit. Listed in signoff/pending.
+  for each of dp and dn, and the twists) takes the rest. No layout change reaches the row.
+- Fixed (attempt 4, a circuit change): the neutralising caps CN1 and CN2 set again on the
+  extracted core, where the added capacitance had also lowered the peaking. Whole VGA, ac
+  bench at code 15 on the extracted core (`signoff sim signoff/celsiusflat_vga.toml ac
+  --samples 0`, one layout per line):
+
+  | CE, CN (um) | slow_hot bw | fast_cold peaking | slow_cold peaking | typ peaking |
+  |---|---|---|---|---|
+  | 10.5, 5.1 (attempt 3) | 4.66 GHz | 1.12 dB | | |
+  | 10.5, 5.3 | 5.00 GHz | 1.59 dB | 2.48 dB | 0.99 dB |
+  | 10.5, 5.4 (kept) | 5.17 GHz | 1.87 dB | 2.76 dB | 1.21 dB |
+  | 10.5, 5.7 | 5.65 GHz | 2.85 dB | | 2.04 dB |
+  | 11.0, 5.3 | 5.13 GHz | 1.82 dB | 2.76 dB | 1.19 dB |
+  | 11.5, 5.1 | 4.93 GHz | 1.58 dB | | 0.99 dB |
+  | 11.5, 5.2 | 5.09 GHz | 1.81 dB | 2.78 dB | 1.19 dB |
+  | 11.5, 5.4 | 5.40 GHz | 2.34 dB | | 1.64 dB |
+
+  CN 5.4 um gives the locked bandwidth a 3 % margin at slow_hot; 5.3 um leaves none. The
+  core alone then gives 4.58 GHz at slow_hot against its 4.4 GHz row (`signoff run
+  signoff/vga_core.toml`). The price is peaking, which the project's 1 dB row misses at
+  slow_cold, fast_cold and typ; it stays on signoff/pending.
 
 ### Core-alone bench and its limit
 The core_ac bench holds vga_core alone with ideal tails at code 15's currents, the
