@@ -48,7 +48,7 @@ mm=${seed:+_mismatch}
         echo ".lib $models/corner${part%%:*}.lib ${part#*:}$mm"
     done
     echo ".lib $models/cornerDIO.lib dio_$dio"
-    echo ".option seed=${seed:-1}"
+    echo ".option seed=${seed:-1} rshunt=1e9"   # as the sign-off configuration
     echo ".temp $temp"
     echo ".param vdd=$vdd dvdd=$dvdd"
 } > "$run/header.spice"
