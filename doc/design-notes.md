@@ -104,8 +104,21 @@ corner unless said otherwise; the sign-off run is named where it is used).
   code 15 the quad's smallest VCE falls to 0.21 V at fast_hot and 0.18 V at slow_hot
   (vce bench), under the 0.3 V that design review DR7 asks. Clamps of Nx=4 (a lower VBE
   at the clamped current) took about 45 mV off the swing at slow_cold but cost about
-  0.9 GHz at slow_hot (both with CN 5.0 um; vce and ac benches). Open on
-  signoff/pending: the replica-referenced clamp of the plan is the next attempt.
+  0.9 GHz at slow_hot (both with CN 5.0 um; vce and ac benches).
+- Third attempt, the plan's clamp: catch clamps K3 and K4 (Nx=1, collectors on VCC) hold
+  each output at VK - VBE, where the bias block makes VK from a replica of the quad's
+  emitter node (a diode and a signal device at 50 uA each over a unit-style sink) raised
+  by 0.38 V in a 7.5 kohm margin resistor and one VBE; the differential pair K1/K2 stays
+  as the bound on the rising side. Under the 400 mVppd-in overdrive at code 15 the
+  quad's smallest VCE rose from 0.124 V (VK tied to VBB) to 0.187 V at slow_hot, and it
+  is 0.203 V at fast_hot, 0.35 V at typ and 0.42 to 0.52 V cold (vce bench, sign-off
+  run of 32bde20). Still under 0.3 V hot. The margin sets the trade: a smaller one
+  (l = 26 um) gave 0.17 V on the quad and 0.33 V on the light side's follower at
+  slow_hot, a larger one (32 um) 0.20 V and 0.30 V, since the rising output, one VBE
+  above the held one, climbs towards the followers' collector node. With the kept
+  29 um the followers' smallest VCE is 0.296 V at fast_hot, under the project's 0.3 V
+  (0.304 V with VK tied to VBB). The recovery after the burst is 0.07 to 0.12 ns at
+  every corner, against the project's 1 ns. Both misses stay on signoff/pending.
 
 ### Balance pair's VCE under overdrive
 - Failed: vce_balance_pair_v = 1.51 V at slow_cold (vce bench), over 1.5 V; later, in
@@ -219,6 +232,28 @@ source, and takes the returned VSW's slope (flow/sim.sh command mode, bias block
 with an ideal 100 uA reference): +0.0078 (-42 dB) at slow_cold and -0.18 (-15 dB) at
 fast_hot, against VSW of 0.94 V and 0.75 V. The loop gain stays far from one, so the loop
 needs no phase margin row.
+
+### Quad VCE at 400 mVppd out, found at the corner
+- Failed: the vce bench, now finding its drive for 400 mVppd out at each corner, reads
+  0.426 V at slow_hot, code 15, against the project's 0.45 V; the first cut read 0.466 V
+  with a bench that fell short of 400 mVppd at slow_hot (design review DR9).
+- Cause: the operating point did not move (an operating point at slow_hot, code 15,
+  through flow/sim.sh: 0.528 V on the balance pair and 0.552 V on the signal pair, against
+  0.526 and 0.550 V in the first cut); the full swing takes 0.10 V off the balance pair.
+- Not fixed: a lower VBB lifts the balance pair but raises its VCE under overdrive at
+  fast_cold, where vce_max has 0.05 V left (above, "Balance pair's VCE under overdrive").
+  Listed on signoff/pending.
+
+### Operating point of the extracted core with mismatch
+- Failed: in the first sign-off run with the drawn core, mc samples 10, 21 and 22 and gain
+  sample 22 (typ) ran for more than 20 minutes: gmin and source stepping failed and the
+  transient start crawled.
+- Cause: the extraction gives each resistor body a net of its own, held to ground only by
+  1e15 ohm, about a second of time constant against its fraction of a femtofarad. The
+  schematic converged on the same sample in 16 s.
+- Fix: rshunt = 1e9 in the runs' options (sign-off configurations and flow/sim.sh). Sample
+  10 then converges in 17 s, and its offset moves by 0.1 mV (-78.52 against -78.64 mV
+  from the slow start); on the schematic it moves by 0.02 mV.
 
 ## Drawn core
 
