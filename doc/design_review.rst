@@ -29,14 +29,14 @@ Review of the plan
        gains; the term in the gain law
      - bench ``loop`` (``loop_c0``, ``loop_c15``); rows ``gain_max``, ``gain_min`` at every
        corner
-     - @DR1@
+     - met: ``loop`` on the extracted core; ``gain_max``, ``gain_min`` met at every corner
    * - DR2
      - fast_hot, code 15 at k = 46 of 64: 15.9 dB
      - high
      - the table's top code set at the corner where code 15 is lowest, its bottom where
        code 0 is highest
      - rows ``gain_max``, ``gain_min`` at every corner; ``gain_max`` on the extracted core
-     - @DR2@
+     - met on the extracted core (16.79 dB worst, slow_cold)
    * - DR3
      - 100 uA units force a 3-unit step: 1.60 dB at slow_cold
      - high
@@ -48,20 +48,20 @@ Review of the plan
      - high
      - CE across the degeneration; cross-coupled neutralising caps
      - row ``bandwidth`` at every corner, on the extracted core; project row ``peaking``
-     - @DR4@
+     - ``bandwidth`` met on the extracted core (5.17 GHz, slow_hot) with CN at 5.4 um; ``peaking`` open (2.76 dB, slow_cold); both missed at crossings (``signoff/pending``)
    * - DR5
      - slow_hot, code 15, 400 mVppd out: quad VCE 0.43 to 0.48 V with the correction in RL
      - high
      - temperature correction in the degeneration (rhigh share); RL pure rppd
      - project row ``quad_vce`` (at least 0.45 V at 400 mVppd out found at each corner)
-     - @DR5@
+     - open: 0.426 V at slow_hot at the level found at the corner (``signoff/pending``)
    * - DR6
      - slow_cold, code 0, input common mode 0.1 V low: IB tail at 0.34 V
      - medium
      - one degeneration resistor between the emitters, two IB/2 tails
      - bench ``gain_lowcm`` at slow_cold, project rows ``gain_max_lowcm``,
        ``gain_min_lowcm``, ``step_max_lowcm``, ``monotonic_lowcm``
-     - @DR6@
+     - met (16.80 dB, -0.10 dB, 1.30 dB, 0.91 dB)
    * - DR7
      - code 15, 0.26 Vppd in or more: VCE 1.52 to 1.70 V, quad saturated at hot corners
      - high
@@ -69,7 +69,7 @@ Review of the plan
        pair kept as the bound on the rising side
      - row ``vce_max``; project rows ``quad_vce_overdrive``, ``follower_vce``,
        ``vce_recovery``
-     - @DR7@
+     - ``vce_max`` met; ``quad_vce_overdrive`` open after 3 attempts (0.187 V); ``vce_recovery`` met (0.12 ns); ``follower_vce`` open (0.296 V)
    * - DR8
      - code 7 to 8 with G3 early shows code 15 for the skew time
      - medium
@@ -81,14 +81,14 @@ Review of the plan
      - medium
      - each bench finds its drive for 400 mVppd out at its own corner
      - benches ``thd`` and ``vce`` print the level; project rows ``thd_level``, ``vce_level_c0``, ``vce_level_c15`` (within 2 %)
-     - @DR9@
+     - met: 398 to 401 mVppd at every corner
    * - DR10
      - code 15 at 5 GHz: +2.3 dB at slow_cold, -2.4 dB at slow_hot
      - medium
      - output nodes kept short in the layout; the load fix that tracks 2VBE comes after
        the brief
      - row ``bandwidth`` on the extracted core; the eye at each corner
-     - @DR10@
+     - ``bandwidth`` met on the extracted core; the eye waits for the model
    * - DR11
      - a code step 7 to 8 kicks the output common mode 0.1 to 0.28 V
      - medium
@@ -129,13 +129,13 @@ Review of the first cut
        clamps
      - bench ``vce``: ``vce_max_v``, ``quad_vce_min_overdrive_v``, the followers' smallest
        VCE
-     - @DR14@
+     - met: ``vce_max`` 1.45 V at fast_cold with the differential clamps kept; the followers' smallest VCE printed
    * - DR15
      - a second transient in one deck runs with the decoder stopped
      - medium
      - thd and vce run with the decoder's outputs fixed, one process per code
      - benches ``thd`` and ``vce`` print each code's steered-unit count and the level
-     - @DR15@
+     - met
    * - DR16
      - 0.1 ohm in a signal-pair emitter leg takes 0.08 dB off code 15, unseen by a
        capacitance-only extraction
@@ -144,7 +144,7 @@ Review of the first cut
        the layout script
      - bench ``loop`` on the extracted core with the legs added, project rows
        ``loop_shift_c0``, ``loop_shift_c15``
-     - @DR16@
+     - met: 0.002 dB (``loop_shift_c15``), every leg at most 0.010 ohm
    * - DR17
      - the model's benches would share no fit
      - medium
@@ -162,13 +162,13 @@ Review of the first cut
      - medium
      - each fault arrives with its part
      - the faults check of each configuration
-     - @DR19@
+     - circuit fault (followers' RC) caught by ``vce_max``; layout fault (RL drawn short) caught by ``core_gain``; the model and logic faults not built yet
    * - DR20
      - the bias latched off at slow_cold in its first cut; no bench shows start-up
      - high
      - bench ``startup``, row ``bias_startup``; the bias loop's DC loop gain shown once
      - row ``bias_startup`` at every corner
-     - @DR20@
+     - met: 0.15 us worst; bias loop gain -42 dB (slow_cold), -15 dB (fast_hot)
    * - DR21
      - the typical-corner and logic rows stood only in the project's configuration
      - low
@@ -180,7 +180,7 @@ Review of the first cut
      - medium
      - ``make crossings`` outside CI, its table in ``doc/crossings.md``
      - the committed table
-     - @DR22@
+     - table committed (``doc/crossings.md``); its misses listed on ``signoff/pending``
    * - DR23
      - an own script of two kit rules would copy a check that sign-off makes
      - low
@@ -193,7 +193,7 @@ Review of the first cut
      - a slip in the core goes into its schematic and its layout script together; the
        first circuit fault is in a block that stays schematic
      - the faults check
-     - @DR24@
+     - met
    * - DR25
      - the planned logic fault is caught by neither logic row
      - medium
@@ -205,7 +205,7 @@ Review of the first cut
      - high
      - IREF through a kit PMOS mirror from VCC; each supply order in its own process
      - row ``bias_startup``
-     - @DR26@
+     - met: VBN and IREF peak at 0.46 to 0.57 V (crossings)
    * - DR27
      - a reset from VCC leaves the code undefined when DVDD comes last
      - medium
@@ -217,7 +217,7 @@ Review of the first cut
      - low
      - each code's gain is its 100 MHz small-signal gain at its settled operating point
      - bench ``gain``; the once-only comparison in the design notes
-     - @DR28@
+     - met; the slot transient reads up to 0.77 dB lower at code 0 (thermal droop, listed)
 
 Second review of the plan
 -------------------------
@@ -250,4 +250,4 @@ Second review of the plan
      - wire loads split into inside and outside parts; only the inside part goes with
        the extracted core
      - the top netlist and the core's simulation netlist
-     - @C3@
+     - met: ``Cw_op``, ``Cw_on`` in the core's schematic, gone with its extraction; ``Cw_*_out`` in the top

@@ -254,6 +254,31 @@ needs no phase margin row.
 - Fix: rshunt = 1e9 in the runs' options (sign-off configurations and flow/sim.sh). Sample
   10 then converges in 17 s, and its offset moves by 0.1 mV (-78.52 against -78.64 mV
   from the slow start); on the schematic it moves by 0.02 mV.
+- Failed again: with the shunt, gain samples 7 and 10 (typ) still stalled, at codes 0
+  and 1 in the first try. ngspice reported "The temperature limiting function received
+  NaN": a self-heating node ran away in the first Newton steps. Removing the eight
+  grounded dummies let sample 7 converge, but only because every later instance then drew
+  other mismatch values; the schematic's own order converged in 6 s.
+- Fix: benches/gain.sh and benches/fixed_code.sh start the thermal node of every npn13G2
+  in the core at zero rise (.nodeset, written by flow/core_nodesets.sh from the netlist
+  that the run simulates, drawn or schematic). Samples 7 and 10 then run all 16 codes in
+  153 and 249 s, with no transient start. A gmin of 1e-10 alone mended code 0 but not
+  codes 2 and 5.
+
+### Crossings
+- Failed: `make crossings` (doc/crossings.md, schematic netlists of commit 0559870) finds
+  the gain, start-up and VCE limits held at all six crossings except these: peaking at
+  code 15 of 7.20 dB with fast MOS and HBT and slow passives at -40 C (the gain rises
+  from 17.7 dB at 100 MHz to 24.9 dB at 6.7 GHz), 3.28 dB slow at -40 C and 2.625 V, and
+  2.21 dB fast with slow passives at 125 C; a bandwidth of 4.82 GHz with slow HBTs and
+  fast passives at 125 C and 2.375 V; and, with fast HBTs and slow passives at 125 C, the
+  quad's VCE at 0.381 V and the followers' at 0.193 V.
+- Cause: the corners pair slow HBTs with slow passives, and the circuit sets its zero
+  (RE with CE) and its neutralisation (MIM against the signal pair's Cmu) from passives
+  that move apart from the HBTs. Slow (large) RL lowers the outputs, which takes the
+  VCE.
+- Not mended: each case is listed on signoff/pending (crossing_peaking,
+  crossing_bandwidth, crossing_vce) with the fix to try.
 
 ## Drawn core
 
