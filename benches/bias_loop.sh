@@ -24,9 +24,9 @@ sed -e 's/^\.subckt vga_bias iref /.subckt vga_bias_open vt iref /' \
 VCC vcc 0 {vdd}
 IREF1 vcc iref1 100u
 IREF2 vcc iref2 100u
-Xclosed iref1 vbn1 vsw1 vbb1 vbf1 vk1 vcc 0 vga_bias
+Xclosed iref1 vbn1 vsw1 vbb1 vbf1 vcc 0 vga_bias
 VT vt 0 dc 0
-Xopen vt iref2 vbn2 vsw2 vbb2 vbf2 vk2 vcc 0 vga_bias_open
+Xopen vt iref2 vbn2 vsw2 vbb2 vbf2 vcc 0 vga_bias_open
 .nodeset v(iref1)=0.5 v(vsw1)=0.8 v(iref2)=0.5 v(vsw2)=0.8
 .control
 set num_threads=1

@@ -64,7 +64,6 @@ grep -q "^\.include $run/therm.spice" "$run/$bench.in.sp" || fail "the deck does
     head -n 1 "$run/$bench.in.sp"
     cat "$SIGNOFF_HEADER"
     tclsh flow/flatten.tcl "$root" "$run/$bench.in.sp" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
-    bash flow/core_nodesets.sh "$SIGNOFF_NETLIST"
     echo ".end"
 } > "$run/$bench.run.sp"
 flow/run_ngspice.sh "$run/$bench.run.sp" || { cat "$run/$bench.run.log"; fail "the bench run failed"; }

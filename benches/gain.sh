@@ -58,7 +58,6 @@ sed -e "s|^\.include \$ROOT/spice/vga_decoder.spice|.include $run/codes.spice|" 
     tclsh flow/flatten.tcl "$root" "$run/gain.in.sp" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
     [ -z "$vdd" ] || echo ".param vdd=$vdd"
     [ -z "$vcm_off" ] || echo ".param vcm_off=$vcm_off"
-    bash flow/core_nodesets.sh "$SIGNOFF_NETLIST"
     echo ".end"
 } > "$run/gain.run.sp"
 flow/run_ngspice.sh "$run/gain.run.sp" || fail "the gain run failed"

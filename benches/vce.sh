@@ -69,7 +69,7 @@ for code in $codes; do
     grep -E '^source level' "$dir/vce.log" | sed "s/^/code $code: /"
     echo "code $code: ngspice took $(( $(date +%s) - start )) s"
     sed -n -E "s/^([a-z_0-9]+) = ([-+0-9.eE]+)\s*$/c${code}_\1 = \2/p" "$dir/vce.log" > "$dir/figures.txt"
-    [ "$(grep -c . "$dir/figures.txt")" = 20 ] || fail "code $code: the deck printed $(grep -c . "$dir/figures.txt") of 20 figures"
+    [ "$(grep -c . "$dir/figures.txt")" = 19 ] || fail "code $code: the deck printed $(grep -c . "$dir/figures.txt") of 19 figures"
     cat "$dir/figures.txt"
 done
 

@@ -22,10 +22,9 @@ BVD vd 0 v = (v(a)*v(w) + v(b)*v(e)) * sin(6.283185307e9*time)
 .option method=gear
 .control
 set num_threads=1
-save vcc outp outn xdut.op xdut.on xdut.ie xdut.ix xdut.ibp xdut.ibn xdut.vbb xdut.vk
+save vcc outp outn xdut.op xdut.on xdut.ie xdut.ix xdut.ibp xdut.ibn xdut.vbb
 + xdut.xcore.dp xdut.xcore.dn xdut.xfol.cf xdut.xctrl.dc xdut.xctrl.dump
 + xdut.xctrl.nfe xdut.xctrl.nfbp xdut.xctrl.nfx xdut.xctrl.nka
-+ xdut.xbias.rd xdut.xbias.rs xdut.xbias.rk
 
 * gain at this corner from a small level, then once more at the level found, since the
 * gain compresses by about 1 % at 400 mVppd out
@@ -75,11 +74,6 @@ let vq_c = ((v(vcc) - op) + (v(vcc) - on) + abs(op - on))/2
 let vq_f = ((cf - v(outp)) + (cf - v(outn)) + abs(v(outp) - v(outn)))/2
 let vq_dump = ((v(xdut.xctrl.dc) - v(xdut.xctrl.dump)) + (v(vcc) - v(xdut.xctrl.dc)) + abs((v(xdut.xctrl.dc) - v(xdut.xctrl.dump)) - (v(vcc) - v(xdut.xctrl.dc))))/2
 let vq_bb = v(vcc) - v(xdut.vbb)
-let rep1 = v(vcc) - v(xdut.xbias.rd)
-let rep2 = v(xdut.xbias.rd) - v(xdut.xbias.rs)
-let rep3 = v(xdut.vk) - v(xdut.xbias.rk)
-let rep12 = (rep1 + rep2 + abs(rep1 - rep2))/2
-let vq_rep = (rep12 + rep3 + abs(rep12 - rep3))/2
 
 * the smallest VCE of the quad and of the followers, the follower tails, the switches
 let qs_lo = ((op - v(xdut.ie)) + (on - v(xdut.ie)) - abs(op - on))/2
@@ -109,14 +103,13 @@ meas tran vce_catch_clamp_v max vq_c
 meas tran vce_follower_v max vq_f
 meas tran vce_dump_v max vq_dump
 meas tran vce_vbb_diode_v max vq_bb
-meas tran vce_replica_v max vq_rep
 meas tran quad_vce_min_v min quad_lo from=1.2n to=4.9n
 meas tran quad_vce_min_overdrive_v min quad_lo from=4.9n to=11n
 meas tran follower_vce_min_v min fol_lo
 meas tran tail_vds_min_v min tail_lo
 meas tran tail_vds_max_v max tail_hi
 meas tran switch_vds_max_v max sw_hi
-let every = vector(10)
+let every = vector(9)
 let every[0] = vce_input_pair_v
 let every[1] = vce_diode_pair_v
 let every[2] = vce_signal_pair_v
@@ -126,10 +119,9 @@ let every[5] = vce_catch_clamp_v
 let every[6] = vce_follower_v
 let every[7] = vce_dump_v
 let every[8] = vce_vbb_diode_v
-let every[9] = vce_replica_v
 let vce_max_v = vecmax(every)
 
-foreach f vce_input_pair_v vce_diode_pair_v vce_signal_pair_v vce_balance_pair_v vce_clamp_v vce_catch_clamp_v vce_follower_v vce_dump_v vce_vbb_diode_v vce_replica_v vce_max_v quad_vce_min_v quad_vce_min_overdrive_v follower_vce_min_v tail_vds_min_v tail_vds_max_v switch_vds_max_v
+foreach f vce_input_pair_v vce_diode_pair_v vce_signal_pair_v vce_balance_pair_v vce_clamp_v vce_catch_clamp_v vce_follower_v vce_dump_v vce_vbb_diode_v vce_max_v quad_vce_min_v quad_vce_min_overdrive_v follower_vce_min_v tail_vds_min_v tail_vds_max_v switch_vds_max_v
   let val = $f
   echo "$f = $&val"
 end

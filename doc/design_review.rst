@@ -29,14 +29,14 @@ Review of the plan
        gains; the term in the gain law
      - bench ``loop`` (``loop_c0``, ``loop_c15``); rows ``gain_max``, ``gain_min`` at every
        corner
-     - met: ``loop`` on the extracted core; ``gain_max``, ``gain_min`` met at every corner
+     - met: ``loop`` on the extracted core (the core's configuration); ``gain_max``, ``gain_min`` met at every corner
    * - DR2
      - fast_hot, code 15 at k = 46 of 64: 15.9 dB
      - high
      - the table's top code set at the corner where code 15 is lowest, its bottom where
        code 0 is highest
      - rows ``gain_max``, ``gain_min`` at every corner; ``gain_max`` on the extracted core
-     - met on the extracted core (16.79 dB worst, slow_cold)
+     - met; on the extracted core 16.79 dB worst (slow_cold, run of 0559870)
    * - DR3
      - 100 uA units force a 3-unit step: 1.60 dB at slow_cold
      - high
@@ -48,7 +48,7 @@ Review of the plan
      - high
      - CE across the degeneration; cross-coupled neutralising caps
      - row ``bandwidth`` at every corner, on the extracted core; project row ``peaking``
-     - ``bandwidth`` met on the extracted core (5.17 GHz, slow_hot) with CN at 5.4 um; ``peaking`` open (2.76 dB, slow_cold); both missed at crossings (``signoff/pending``)
+     - ``bandwidth`` met, on the extracted core 5.17 GHz (slow_hot, run of 0559870) with CN at 5.4 um; ``peaking`` open (2.76 dB, slow_cold); both missed at crossings (``signoff/pending``)
    * - DR5
      - slow_hot, code 15, 400 mVppd out: quad VCE 0.43 to 0.48 V with the correction in RL
      - high
@@ -88,7 +88,7 @@ Review of the plan
      - output nodes kept short in the layout; the load fix that tracks 2VBE comes after
        the brief
      - row ``bandwidth`` on the extracted core; the eye at each corner
-     - ``bandwidth`` met on the extracted core; the eye waits for the model
+     - ``bandwidth`` met on the extracted core (run of 0559870); the eye waits for the model
    * - DR11
      - a code step 7 to 8 kicks the output common mode 0.1 to 0.28 V
      - medium

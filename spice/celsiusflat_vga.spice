@@ -2,9 +2,9 @@
 * Leaf cells come from netlist/ (xschem); the converter from spice/vga_ctrl.spice.
 * LD, the load strobe, is not a port yet: the decoder is combinational.
 .subckt celsiusflat_vga inp inn outp outn g0 g1 g2 g3 iref vcc dvdd gnd
-Xbias iref vbn vsw vbb vbf vk vcc gnd vga_bias
+Xbias iref vbn vsw vbb vbf vcc gnd vga_bias
 Xctrl g0 g1 g2 g3 ie ibp ibn ix vbn vsw vbb vcc dvdd gnd vga_ctrl
-Xcore inp inn op on ie ibp ibn ix vbb vk vcc gnd vga_core
+Xcore inp inn op on ie ibp ibn ix vbb vbb vcc gnd vga_core ; catch clamps on VBB: off (design notes, "Catch clamps")
 Xfol op on outp outn vbf vcc gnd vga_follower
 * estimated wiring outside the core; the core's own wiring is in its schematic (Cw_op,
 * Cw_on) or, once drawn, in its extraction

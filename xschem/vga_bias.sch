@@ -8,14 +8,12 @@ T {vga_bias: bias tree of celsiusflat-vga, from 100 uA pushed into pin iref} -54
 T {vbn: low-voltage cascode reference (4 sink replicas under a 4x switch replica gated by vsw).
 vsw = VGS(switch, 25 uA) + 0.25 V, buffered by a matched hv follower and decoupled.
 vbb = vcc - VBE(npn13G2 Nx=8, about 100 uA).  vbf: hv diode, 1/20 of a follower tail, at 100 uA.
-vk, the catch clamps' level: a replica of the quad's emitter node raised by one VBE and a margin.
 The reference's cascode gate comes from its own output: the start-up branch (right) breaks the all-off state.} -540 -720 0 0 0.3 0.3 {}
 C {ipin.sym} -500 -400 0 0 {name=p1 lab=iref}
 C {opin.sym} -480 -360 0 0 {name=p2 lab=vbn}
 C {opin.sym} -480 -320 0 0 {name=p3 lab=vsw}
 C {opin.sym} -480 -280 0 0 {name=p4 lab=vbb}
 C {opin.sym} -480 -240 0 0 {name=p5 lab=vbf}
-C {opin.sym} -480 -120 0 0 {name=p8 lab=vk}
 C {iopin.sym} -500 -200 0 0 {name=p6 lab=vcc}
 C {iopin.sym} -500 -160 0 0 {name=p7 lab=gnd}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RVBN
@@ -320,108 +318,3 @@ VCE on the light side under overdrive stays under 1.5 V (vce bench: 1.52 V
 at fast_cold with Nx=1; a larger current, tried first, lowered VBB and made
 it 1.56 V); the signal pair, not the balance pair, sets the quad's smallest
 VCE at slow_hot (0.47 against 0.58 V), so the cost is small there} 1890 -60 0 0 0.2 0.2 {}
-T {clamp level vk} 4200 -420 0 0 0.35 0.35 {}
-C {sg13g2_pr/npn13G2.sym} 4200 -300 0 0 {name=QRD
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 4220 -330 0 1 {name=l81 lab=vcc}
-C {lab_pin.sym} 4180 -300 0 0 {name=l82 lab=vcc}
-C {lab_pin.sym} 4220 -270 0 1 {name=l83 lab=rd}
-C {lab_pin.sym} 4220 -300 0 1 {name=l84 lab=gnd}
-T {replica diode: Nx=1 at 50 uA, between the quad's
-diode density at code 15 (20 uA per emitter) and code 0 (107)} 4290 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 4200 0 0 0 {name=QRS
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 4220 -30 0 1 {name=l85 lab=rd}
-C {lab_pin.sym} 4180 0 0 0 {name=l86 lab=rd}
-C {lab_pin.sym} 4220 30 0 1 {name=l87 lab=rs}
-C {lab_pin.sym} 4220 0 0 1 {name=l88 lab=gnd}
-T {replica signal device: Nx=1 at 50 uA (the quad's
-signal pair: 140 uA per emitter at code 15, 52 at code 0);
-rs follows the quad's emitter node ie within 20 mV} 4290 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 200 0 0 {name=MKC
-l=0.13u
-w=2u
-ng=1
-m=4
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4220 170 0 1 {name=l89 lab=rs}
-C {lab_pin.sym} 4180 200 0 0 {name=l90 lab=vsw}
-C {lab_pin.sym} 4220 230 0 1 {name=l91 lab=kx}
-C {lab_pin.sym} 4220 200 0 1 {name=l92 lab=gnd}
-T {sink of the replica, 100 uA: 4 unit halves (switch
-over sink, as MAC/MAS), so it works down to rs at slow_cold
-and holds no more than a unit's switch at fast_hot} 4290 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 400 0 0 {name=MKS
-l=2u
-w=4u
-ng=1
-m=4
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4220 370 0 1 {name=l93 lab=kx}
-C {lab_pin.sym} 4180 400 0 0 {name=l94 lab=iref}
-C {lab_pin.sym} 4220 430 0 1 {name=l95 lab=gnd}
-C {lab_pin.sym} 4220 400 0 1 {name=l96 lab=gnd}
-T {as MRS} 4290 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4800 -300 0 0 {name=MPK
-l=1u
-w=4u
-ng=1
-m=2
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4820 -330 0 1 {name=l97 lab=vcc}
-C {lab_pin.sym} 4780 -300 0 0 {name=l98 lab=pd}
-C {lab_pin.sym} 4820 -270 0 1 {name=l99 lab=vk}
-C {lab_pin.sym} 4820 -300 0 1 {name=l100 lab=vcc}
-T {copy 50 uA (2 units) into the level shift;
-the sink takes it, so the replica keeps 50 uA} 4890 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 4800 0 0 0 {name=QRK
-model=npn13G2
-spiceprefix=X
-Nx=1
-}
-C {lab_pin.sym} 4820 -30 0 1 {name=l101 lab=vk}
-C {lab_pin.sym} 4780 0 0 0 {name=l102 lab=vk}
-C {lab_pin.sym} 4820 30 0 1 {name=l103 lab=rk}
-C {lab_pin.sym} 4820 0 0 1 {name=l104 lab=gnd}
-T {one VBE up: Nx=1 like the clamps K3/K4, so their
-VBE tracks it; at 50 uA against their 0.5-1 mA when holding} 4890 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4820 250 0 0 {name=RKM
-w=1u
-l=29u
-model=rppd
-body=gnd
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 4820 220 0 0 {name=l105 lab=rk}
-C {lab_pin.sym} 4820 280 0 0 {name=l106 lab=rs}
-T {margin, 7.5 kohm at 50 uA (0.38 V): the clamps start to hold the falling output
-about 0.2 V above the quad's emitter node at 125 C; higher, the rising output, one
-VBE (K1/K2) above it, saturates the light side's follower at slow_hot; lower, the
-quad saturates sooner (vce bench, slow_hot, code 15: l=26u 0.17 V quad, 0.33 V
-follower; l=32u 0.20 V, 0.30 V)} 4890 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4800 -550 0 0 {name=CK
-model=cap_cmim
-w=26u
-l=26u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 4800 -580 0 0 {name=l107 lab=vk}
-C {lab_pin.sym} 4800 -520 0 0 {name=l108 lab=vcc}
-T {1 pF (26u x 26u) to vcc: vk sits a fixed drop under vcc;
-with the margin resistor (9 ns) it gives the clamps' base
-current through a 3 ns overdrive burst with a few mV of sag} 4890 -580 0 0 0.2 0.2 {}

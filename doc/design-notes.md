@@ -112,13 +112,20 @@ corner unless said otherwise; the sign-off run is named where it is used).
   as the bound on the rising side. Under the 400 mVppd-in overdrive at code 15 the
   quad's smallest VCE rose from 0.124 V (VK tied to VBB) to 0.187 V at slow_hot, and it
   is 0.203 V at fast_hot, 0.35 V at typ and 0.42 to 0.52 V cold (vce bench, sign-off
-  run of 32bde20). Still under 0.3 V hot. The margin sets the trade: a smaller one
+  run of 0559870). Still under 0.3 V hot. The margin sets the trade: a smaller one
   (l = 26 um) gave 0.17 V on the quad and 0.33 V on the light side's follower at
   slow_hot, a larger one (32 um) 0.20 V and 0.30 V, since the rising output, one VBE
   above the held one, climbs towards the followers' collector node. With the kept
   29 um the followers' smallest VCE is 0.296 V at fast_hot, under the project's 0.3 V
   (0.304 V with VK tied to VBB). The recovery after the burst is 0.07 to 0.12 ns at
-  every corner, against the project's 1 ns. Both misses stay on signoff/pending.
+  every corner, against the project's 1 ns.
+- Taken out again: with the clamp level in place, gain samples 5 and 11 (typ, schematic)
+  found no operating point by gmin or source stepping, while with VK tied to VBB the same
+  decks converged in 9 s. Guesses for VK and the replica's nodes, or for the outputs, did
+  not help. A clamp that leaves the operating point this hard to find is not kept: the
+  bias block is back to its first cut, K3 and K4 stay drawn with their bases on VBB,
+  where they stay off, and quad_vce_overdrive stays on signoff/pending at 0.124 V
+  (slow_hot).
 
 ### Balance pair's VCE under overdrive
 - Failed: vce_balance_pair_v = 1.51 V at slow_cold (vce bench), over 1.5 V; later, in
@@ -259,11 +266,24 @@ needs no phase margin row.
   NaN": a self-heating node ran away in the first Newton steps. Removing the eight
   grounded dummies let sample 7 converge, but only because every later instance then drew
   other mismatch values; the schematic's own order converged in 6 s.
-- Fix: benches/gain.sh and benches/fixed_code.sh start the thermal node of every npn13G2
-  in the core at zero rise (.nodeset, written by flow/core_nodesets.sh from the netlist
-  that the run simulates, drawn or schematic). Samples 7 and 10 then run all 16 codes in
-  153 and 249 s, with no transient start. A gmin of 1e-10 alone mended code 0 but not
-  codes 2 and 5.
+- Third try: the thermal node of every npn13G2 in the core started at zero rise
+  (.nodeset). Gain samples 7 and 10 then ran all 16 codes (153 and 249 s), but in the
+  next sign-off run gain samples 11 and 12 and the drift bench at typ, 125 C, 2.5 V
+  stalled instead. A gmin of 1e-10 alone mended code 0 of sample 7 but not its code 5
+  nor code 2 of sample 10, and a shorter transient start (optran 10 ns steps over 3 us
+  with a 1 us supply ramp) finished, but at about a minute a code.
+- With the catch clamps off (above, "Catch clamps"), four of these five extracted decks
+  converge with no guesses, but gain sample 11 still stalls at code 2.
+- Not mended: the nodesets are taken out again, and the models configuration simulates
+  the core's schematic; the extraction is simulated by the core's own configuration and,
+  without mismatch, bench by bench (below). Listed on signoff/pending (core_in_models).
+- The whole VGA with the extracted core, in the sign-off run of 0559870 (stopped before
+  its mismatch and drift runs ended, so those rows have no figure): gain_max 16.79 dB
+  (slow_cold), gain_min 1.24 dB (fast_hot), step_max 1.30 dB, smallest step 0.88 dB,
+  bandwidth 5.17 GHz (slow_hot), THD -45.1 dB (slow_hot), noise 5.00 nV/rtHz, power
+  38.9 mW, largest VCE 1.45 V (fast_cold), start-up 0.15 us, the DR6 rows 16.80, -0.10,
+  1.30 and 0.91 dB at slow_cold, and 28 of the 30 gain samples at typ within 1.25 to
+  1.27 dB for the largest step.
 
 ### Crossings
 - Failed: `make crossings` (doc/crossings.md, schematic netlists of commit 0559870) finds
