@@ -69,7 +69,7 @@ Review of the plan
        pair kept as the bound on the rising side
      - row ``vce_max``; project rows ``quad_vce_overdrive``, ``follower_vce``,
        ``vce_recovery``
-     - ``vce_max`` met; ``quad_vce_overdrive`` open after 3 attempts (0.187 V); ``vce_recovery`` met (0.12 ns); ``follower_vce`` open (0.296 V)
+     - ``vce_max``, ``vce_recovery``, ``follower_vce`` met; ``quad_vce_overdrive`` open after 3 attempts (0.124 V; the replica-referenced clamp reached 0.187 V but was taken out)
    * - DR8
      - code 7 to 8 with G3 early shows code 15 for the skew time
      - medium
@@ -129,7 +129,7 @@ Review of the first cut
        clamps
      - bench ``vce``: ``vce_max_v``, ``quad_vce_min_overdrive_v``, the followers' smallest
        VCE
-     - met: ``vce_max`` 1.45 V at fast_cold with the differential clamps kept; the followers' smallest VCE printed
+     - met: the differential clamps kept as the rising side's bound; ``vce_max`` and ``follower_vce`` met
    * - DR15
      - a second transient in one deck runs with the decoder stopped
      - medium

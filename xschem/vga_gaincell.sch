@@ -356,5 +356,6 @@ C {lab_pin.sym} 270 470 0 1 {name=l168 lab=vcc}
 C {lab_pin.sym} 230 500 0 0 {name=l169 lab=vk}
 C {lab_pin.sym} 270 530 0 1 {name=l170 lab=on}
 C {lab_pin.sym} 270 500 0 1 {name=l171 lab=gnd}
-T {catch clamps K3, K4: base on VK, a replica of the quad's emitter node raised by one VBE
-and a margin, so the falling output stops with the quad's VCE above 0.3 V; Nx=1, least capacitance} 310 460 0 0 0.2 0.2 {}
+T {catch clamps K3, K4: base on VK, which the top ties to VBB, where they stay off;
+a VK from a replica of the quad's emitter node left some mismatch samples without
+an operating point (design notes, Catch clamps); Nx=1, least capacitance} 310 460 0 0 0.2 0.2 {}

@@ -29,17 +29,16 @@ registered decoder are not built yet.
  G[3:0] ─► decoder ─► 72-bit thermometer ─► converter: 128 main units (IE | IB/2, IB/2),
  (DVDD)   (SystemVerilog,                    86 replica units (IX | dump)
            d_cosim + Icarus)
- IREF ──► bias: VBN (unit sinks), VSW (switch level), VBB (balance pair, dump), VBF (followers),
-          VK (catch clamps)
+ IREF ──► bias: VBN (unit sinks), VSW (switch level), VBB (balance pair, dump), VBF (followers)
 ```
 
 | block | file | what |
 |---|---|---|
-| vga_core | xschem/vga_core.sch over vga_input.sch, vga_gaincell.sch; layout/vga_core.tcl | input pair (2 x Nx=4 per side) with one degeneration resistor (rppd + rhigh + rppd) and CE between the emitters; diode and signal pairs (4 x Nx=5 per side); balance pair; RL 220 Ω rppd; neutralising caps; differential clamps and catch clamps on the clamp level VK |
+| vga_core | xschem/vga_core.sch over vga_input.sch, vga_gaincell.sch; layout/vga_core.tcl | input pair (2 x Nx=4 per side) with one degeneration resistor (rppd + rhigh + rppd) and CE between the emitters; diode and signal pairs (4 x Nx=5 per side); balance pair; RL 220 Ω rppd; neutralising caps; differential clamps; catch clamps K3/K4 drawn with their bases on VBB, where they stay off |
 | vga_unit | xschem/vga_unit.sch | one 50 µA unit: two 25 µA halves, sink, switch pair and drivers on the VSW rail |
 | vga_ctrl | spice/vga_ctrl.spice (written by spice/vga_ctrl.tcl) | decoder instance, wired groups and the 144 steered unit instances |
 | vga_follower | xschem/vga_follower.sch | emitter followers (Nx=2), shared 200 Ω collector resistor, sg13_hv_nmos tails of 2 mA |
-| vga_bias | xschem/vga_bias.sch | from the 100 µA IREF: VBN, VSW, VBB, VBF, start-up, and VK from a replica of the quad's emitter node |
+| vga_bias | xschem/vga_bias.sch | from the 100 µA IREF: VBN, VSW, VBB, VBF, start-up |
 | vga_decoder | rtl/vga_decoder.sv | code to thermometer through a 16-entry table (synthesisable) |
 | top | spice/celsiusflat_vga.spice | the blocks and estimated wire loads, split inside/outside the core |
 
