@@ -100,14 +100,14 @@ Review of the plan
      - medium
      - D and QS as 4 instances per side (offset falls as the root of the count)
      - bench ``mc`` (row ``offset``), rows ``step_max_mc``
-     - @DR12@
+     - 4 x Nx=5 drawn: offset sigma 52.1 mV (78 before), largest step over 30 samples 1.25 to 1.27 dB (run of bd1fe9e)
    * - DR13
      - drift margin 0.07 dB; rhigh overcorrects the low codes
      - low
      - margin kept through the layout (resistors split across their width); a
        code-independent correction after the brief
      - row ``gain_drift`` at each process, on the extracted core
-     - @DR13@
+     - ``gain_drift`` 0.49 dB (typ) and 0.41 dB (fast_cold) on the schematic; slow_cold did not finish (listed); not run on the extracted core
 
 Review of the first cut
 -----------------------

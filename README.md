@@ -44,49 +44,73 @@ registered decoder are not built yet.
 
 ## Results
 
-From `signoff run signoff/celsiusflat_vga.toml` on commit 8bede1a (2026-12-25, started
-06:36 UTC, verdict SIGNOFF OPEN): its table `build/signoff/celsiusflat_vga/spec/table.md`, copied as it
-was written. Every figure is from the transistor-level schematic netlists (nothing is
-extracted yet); "Where" is the worst corner, or the worst of 30 mismatch samples at typ.
-The rows below the locked ones are the project's own (signoff/celsiusflat_vga.toml).
-Misses and unbuilt rows are on `signoff/pending` with their reasons.
+From `signoff run signoff/celsiusflat_vga.toml` in `.ci/run` on a clean clone of commit
+bd1fe9e (2026-12-25, 44 minutes on 8 cores, verdict SIGNOFF FAIL): its table
+`build/signoff/celsiusflat_vga/spec/table.md`, copied as it was written. In this run every
+block, the core too, is simulated from its schematic; "Where" is the worst corner, or the
+worst of 30 mismatch samples at typ. The run failed on one item: the drift bench at
+slow_cold did not finish in its 40 minutes (an operating point at 125 C and 2.625 V), so
+gain_drift has two of its three corners; it is listed on `signoff/pending` since. Misses
+and unbuilt rows are on `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain (highest code) | at least 16 | 16.817 | dB | slow_hot | 16.817 | 18.023 | met on the schematic |
-| Minimum gain (lowest code) | at most 2 | 1.1319 | dB | fast_hot | -0.24958 | 1.1319 | met on the schematic |
-| Largest step between adjacent codes | at most 1.5 | 1.301 | dB | slow_cold | 1.255 | 1.301 | met on the schematic |
-| Smallest step between adjacent codes (monotonic) | at least 0 | 0.88877 | dB | fast_hot | 0.88877 | 0.97819 | met on the schematic |
-| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 | 0.53448 | dB | slow_cold | 0.44945 | 0.53448 | met on the schematic |
-| -3 dB bandwidth at maximum gain | at least 5 | 5.523 | GHz | slow_hot | 5.523 | 14.727 | met on the schematic |
-| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -47.385 | dB | fast_hot | -51.008 | -47.385 | met on the schematic |
-| Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 5.0125 | nV/rtHz | slow_hot | 3.6045 | 5.0125 | met on the schematic |
-| Supply power at any code | at most 60 | 38.606 | mW | typ | 38.606 | 38.606 | met on the schematic |
-| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4649 | V | slow_cold | 1.1246 | 1.4649 | met on the schematic |
-| Maximum gain over mismatch | at least 16 | 17.073 | dB | typ sample 27 | 17.073 | 17.589 | met on the schematic |
-| Minimum gain over mismatch | at most 2 | 0.64383 | dB | typ sample 10 | -0.16746 | 0.64383 | met on the schematic |
-| Largest step over mismatch | at most 1.5 | 1.4829 | dB | typ sample 10 | 1.2525 | 1.4829 | met on the schematic |
-| Smallest step over mismatch (monotonic) | at least 0 | 0.94776 | dB | typ sample 21 | 0.94776 | 0.99383 | met on the schematic |
+| Maximum gain (highest code) | at least 16 | 16.788 | dB | slow_cold | 16.788 | 17.938 | met on the schematic |
+| Minimum gain (lowest code) | at most 2 | 1.2408 | dB | fast_hot | -0.12363 | 1.2408 | met on the schematic |
+| Largest step between adjacent codes | at most 1.5 | 1.2976 | dB | slow_cold | 1.2315 | 1.2976 | met on the schematic |
+| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87668 | dB | fast_hot | 0.87668 | 0.95129 | met on the schematic |
+| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 |  | dB |  |  |  | not measured |
+| -3 dB bandwidth at maximum gain | at least 5 | 6.0291 | GHz | slow_hot | 6.0291 | 15.238 | met on the schematic |
+| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -44.957 | dB | slow_hot | -54.224 | -44.957 | met on the schematic |
+| Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 5.008 | nV/rtHz | slow_hot | 3.6018 | 5.008 | met on the schematic |
+| Supply power at any code | at most 60 | 38.553 | mW | typ | 38.553 | 38.553 | met on the schematic |
+| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4536 | V | fast_cold | 1.0969 | 1.4536 | met on the schematic |
+| Maximum gain (highest code), typical corner | at least 16 | 17.374 | dB | typ | 17.374 | 17.374 | met on the schematic |
+| Minimum gain (lowest code), typical corner | at most 2 | 0.47424 | dB | typ | 0.47424 | 0.47424 | met on the schematic |
+| Largest step between adjacent codes, typical corner | at most 1.5 | 1.2551 | dB | typ | 1.2551 | 1.2551 | met on the schematic |
+| Smallest step between adjacent codes, typical corner | at least 0 | 0.94846 | dB | typ | 0.94846 | 0.94846 | met on the schematic |
+| Start-up of the bias and the output common mode after both supply orders | at most 10 | 0.14423 | us | typ | 0.10712 | 0.14423 | met on the schematic |
+| Maximum gain over mismatch | at least 16 | 17.143 | dB | typ sample 25 | 17.143 | 17.472 | met on the schematic |
+| Minimum gain over mismatch | at most 2 | 0.55577 | dB | typ sample 12 | 0.15515 | 0.55577 | met on the schematic |
+| Largest step over mismatch | at most 1.5 | 1.268 | dB | typ sample 23 | 1.2471 | 1.268 | met on the schematic |
+| Smallest step over mismatch (monotonic) | at least 0 | 0.94221 | dB | typ sample 10 | 0.94221 | 0.9559 | met on the schematic |
 | Verilog-A model against the transistors, gain at every code | at most 0.5 |  | dB |  |  |  | not measured |
 | Model alone: gain at every code, -40 to 125 C in 5 C steps, against its 27 C value | at most 0.6 |  | dB |  |  |  | not measured |
-| Output offset, untrimmed (sigma over mismatch) | no limit | 78.038 | mV | typ, sigma of 30 samples | 78.038 | 78.038 | measured on the schematic (stretch) |
+| Output offset, untrimmed (sigma over mismatch) | no limit | 52.136 | mV | typ, sigma of 30 samples | 52.136 | 52.136 | measured on the schematic (stretch) |
 | Area of the drawn gain-cell core | no limit |  | um2 |  |  |  | not measured (stretch) |
 | Model alone: eye height, 10 Gb/s PRBS7, maximum gain | no limit |  | mV |  |  |  | not measured (stretch) |
 | Model alone: eye width, 10 Gb/s PRBS7, maximum gain | no limit |  | UI |  |  |  | not measured (stretch) |
-| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 5.523 | GHz | slow_hot | 5.523 | 14.727 | missed on the schematic (stretch) |
-| Gain held within 0.3 dB over temperature and supply | at most 0.3 | 0.53448 | dB | slow_cold | 0.44945 | 0.53448 | missed on the schematic (stretch) |
-| Maximum gain (highest code), typical corner | at least 16 | 17.425 | dB | typ | 17.425 | 17.425 | met on the schematic |
-| Minimum gain (lowest code), typical corner | at most 2 | 0.36117 | dB | typ | 0.36117 | 0.36117 | met on the schematic |
-| Largest step between adjacent codes, typical corner | at most 1.5 | 1.2712 | dB | typ | 1.2712 | 1.2712 | met on the schematic |
-| Smallest step between adjacent codes, typical corner | at least 0 | 0.97001 | dB | typ | 0.97001 | 0.97001 | met on the schematic |
-| Gain codes whose 72 decoder outputs differ from the code map (d_cosim, Icarus) | at most 0 | 0 | codes | typ | 0 | 0 | met |
-| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.46583 | V | slow_hot | 0.46583 | 0.91491 | met on the schematic |
-| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.17464 | V | slow_hot | 0.17464 | 0.5032 | missed on the schematic |
-| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5841 | V | fast_hot | 1.1372 | 1.5841 | met on the schematic |
-| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.1712 | V | fast_hot | 0.59807 | 1.1712 | met on the schematic |
-| Peaking of the gain at the highest code | at most 1 | 2.4321 | dB | slow_cold | 0 | 2.4321 | missed on the schematic |
-| Gain cell's current gain against IE/IB, code 15 | no limit | -1.1595 | dB | typ | -1.7521 | -0.79826 | measured on the schematic (stretch) |
-| Gain cell's current gain against IE/IB, code 0 | no limit | 0.4055 | dB | typ | 0.21999 | 0.68814 | measured on the schematic (stretch) |
+| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 6.0291 | GHz | slow_hot | 6.0291 | 15.238 | missed on the schematic (stretch) |
+| Gain held within 0.3 dB over temperature and supply | at most 0.3 |  | dB |  |  |  | not measured (stretch) |
+| Codes loaded with LD through skewed G edges whose decoder outputs differ from the code map | at most 0 | 0 | codes | typ | 0 | 0 | met |
+| Decoder outputs that are X, Z or other than code 0's pattern after the power-on reset, before any LD edge | at most 0 |  | outputs |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and antenna violations of the routed logic | at most 0 |  | count |  |  |  | not measured |
+| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42756 | V | slow_hot | 0.42756 | 0.90628 | missed on the schematic |
+| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.65 | mVppd | slow_hot | 398.65 | 400.68 | met on the schematic |
+| Maximum gain (highest code), input common mode 0.1 V low | at least 16 | 16.799 | dB | slow_cold | 16.799 | 16.799 | met on the schematic |
+| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10501 | dB | slow_cold | -0.10501 | -0.10501 | met on the schematic |
+| Largest step between adjacent codes, input common mode 0.1 V low | at most 1.5 | 1.297 | dB | slow_cold | 1.297 | 1.297 | met on the schematic |
+| Smallest step between adjacent codes, input common mode 0.1 V low | at least 0 | 0.90816 | dB | slow_cold | 0.90816 | 0.90816 | met on the schematic |
+| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12376 | V | slow_hot | 0.12376 | 0.51642 | missed on the schematic |
+| Output level of the vce bench's 400 mVppd-out window, code 0 | at least 392, at most 408 | 399.87 | mV | fast_cold | 399.87 | 399.96 | met on the schematic |
+| Output level of the vce bench's 400 mVppd-out window, code 15 | at least 392, at most 408 | 399.96 | mV | slow_hot | 399.96 | 400.01 | met on the schematic |
+| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.30389 | V | fast_hot | 0.30389 | 0.44687 | met on the schematic |
+| Recovery after a 400 mVppd-in overdrive burst, to within 10 % of the small-signal output | at most 1 | 0.1 | ns | slow_cold | 0.05 | 0.1 | met on the schematic |
+| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5257 | V | fast_hot | 1.1231 | 1.5257 | met on the schematic |
+| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0582 | V | fast_hot | 0.50065 | 1.0582 | met on the schematic |
+| Peaking of the gain at the highest code | at most 1 | 3.2803 | dB | slow_cold | 0.13448 | 3.2803 | missed on the schematic |
+| Gain cell's current gain against IE/IB, code 15 | no limit |  | dB |  |  |  | not measured (stretch) |
+| Gain cell's current gain against IE/IB, code 0 | no limit |  | dB |  |  |  | not measured (stretch) |
+
+The drawn core alone, `signoff run signoff/vga_core.toml` in the same CI run: SIGNOFF PASS,
+with DRC clean, LVS matched and capacitance extraction; area 9,890 µm²; on the extracted
+core at typ, slow_hot and fast_cold, core_bandwidth 4.58 GHz worst (at least 4.4),
+core_gain 16.79 dB worst (at least 16.3), loop_shift_c15 0.002 dB and loop_shift_c0
+0.0002 dB (each at most 0.1). The whole VGA with the extracted core ran at the five
+corners without mismatch in the sign-off run of 0559870 (design notes, "Operating point
+of the extracted core with mismatch").
 
 ## Commands
 

@@ -286,13 +286,13 @@ needs no phase margin row.
   1.27 dB for the largest step.
 
 ### Crossings
-- Failed: `make crossings` (doc/crossings.md, schematic netlists of commit 0559870) finds
+- Failed: `make crossings` (doc/crossings.md, schematic netlists of commit bd1fe9e) finds
   the gain, start-up and VCE limits held at all six crossings except these: peaking at
-  code 15 of 7.20 dB with fast MOS and HBT and slow passives at -40 C (the gain rises
+  code 15 of 7.21 dB with fast MOS and HBT and slow passives at -40 C (the gain rises
   from 17.7 dB at 100 MHz to 24.9 dB at 6.7 GHz), 3.28 dB slow at -40 C and 2.625 V, and
   2.21 dB fast with slow passives at 125 C; a bandwidth of 4.82 GHz with slow HBTs and
   fast passives at 125 C and 2.375 V; and, with fast HBTs and slow passives at 125 C, the
-  quad's VCE at 0.381 V and the followers' at 0.193 V.
+  quad's VCE at 0.381 V, and 0.088 V under overdrive.
 - Cause: the corners pair slow HBTs with slow passives, and the circuit sets its zero
   (RE with CE) and its neutralisation (MIM against the signal pair's Cmu) from passives
   that move apart from the HBTs. Slow (large) RL lowers the outputs, which takes the
