@@ -274,6 +274,12 @@ needs no phase margin row.
   with a 1 us supply ramp) finished, but at about a minute a code.
 - With the catch clamps off (above, "Catch clamps"), four of these five extracted decks
   converge with no guesses, but gain sample 11 still stalls at code 2.
+- Failed, open: in the CI run of bd1fe9e (schematic core, clamps off) the drift bench at
+  slow_cold ran past its 40 minutes: at 125 C and 2.625 V the operating point of code 0
+  failed gmin and source stepping and the transient start did not end. The same deck
+  with the core's thermal nodes started at zero converged in 34 s for codes 0 and 1, but
+  that guess is not taken in, since it stalled other runs before. Listed on
+  signoff/pending (gain_drift).
 - Not mended: the nodesets are taken out again, and the models configuration simulates
   the core's schematic; the extraction is simulated by the core's own configuration and,
   without mismatch, bench by bench (below). Listed on signoff/pending (core_in_models).
