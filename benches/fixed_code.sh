@@ -8,7 +8,8 @@
 #     short transient; its 72 outputs are written as fixed sources into a subcircuit
 #     vga_decoder_cosim of the same ports (therm.spice);
 #  2. the bench deck with the kit's models and the cells from $SIGNOFF_HEADER and
-#     $SIGNOFF_NETLIST, and therm.spice in place of the decoder.
+#     $SIGNOFF_NETLIST, and therm.spice in place of the decoder; every npn13G2's
+#     thermal node starts at zero rise (flow/nodesets.sh).
 # Then each POST (a command; "$SIGNOFF_DIR" names the run folder) runs. It prints
 # ngspice's output and the POST's, and exits non-zero when a simulation or POST fails.
 set -eu -o pipefail
@@ -64,8 +65,9 @@ grep -q "^\.include $run/therm.spice" "$run/$bench.in.sp" || fail "the deck does
     head -n 1 "$run/$bench.in.sp"
     cat "$SIGNOFF_HEADER"
     tclsh flow/flatten.tcl "$root" "$run/$bench.in.sp" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
-    echo ".end"
-} > "$run/$bench.run.sp"
+} > "$run/$bench.body.sp"
+{ cat "$run/$bench.body.sp"; bash flow/nodesets.sh "$run/$bench.body.sp"; echo ".end"; } > "$run/$bench.run.sp" \
+    || fail "no thermal nodes to start"
 flow/run_ngspice.sh "$run/$bench.run.sp" || { cat "$run/$bench.run.log"; fail "the bench run failed"; }
 cat "$run/$bench.run.log"
 for post in "$@"; do bash -e -o pipefail -c "$post"; done

@@ -5,7 +5,8 @@
 # benches/gain.sp, which runs in one ngspice process with the corner's models
 # ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST). temp, vdd and vcm_off set the condition
 # in place of the corner's; dir is the run folder (default $SIGNOFF_DIR). Writes gain.dat
-# there and exits non-zero when a simulation fails.
+# there and exits non-zero when a simulation fails. Every npn13G2's thermal node starts at
+# zero rise (flow/nodesets.sh), without which some operating points stalled.
 set -eu -o pipefail
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 root=$(pwd)
@@ -58,8 +59,9 @@ sed -e "s|^\.include \$ROOT/spice/vga_decoder.spice|.include $run/codes.spice|" 
     tclsh flow/flatten.tcl "$root" "$run/gain.in.sp" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
     [ -z "$vdd" ] || echo ".param vdd=$vdd"
     [ -z "$vcm_off" ] || echo ".param vcm_off=$vcm_off"
-    echo ".end"
-} > "$run/gain.run.sp"
+} > "$run/gain.body.sp"
+{ cat "$run/gain.body.sp"; bash flow/nodesets.sh "$run/gain.body.sp"; echo ".end"; } > "$run/gain.run.sp" \
+    || fail "no thermal nodes to start"
 flow/run_ngspice.sh "$run/gain.run.sp" || fail "the gain run failed"
 [ -z "$temp" ] || grep -q "Doing analysis at TEMP = $temp" "$run/gain.run.log" || fail "the run did not run at $temp C"
 grep '^code [0-9]*:' "$run/gain.run.log"

@@ -2,7 +2,8 @@
 # benches/vce.sh: the vce bench as a sign-off command bench, run from the project root.
 # benches/vce.sp holds four transients, and d_cosim runs Icarus only once per ngspice
 # process, so the decoder runs alone at each code first and the deck then runs with its
-# outputs as fixed sources (as benches/fixed_code.sh does), one ngspice process per code.
+# outputs as fixed sources (as benches/fixed_code.sh does), one ngspice process per code,
+# with every npn13G2's thermal node started at zero rise (flow/nodesets.sh).
 # Each code's figures are printed with its code in front (c0_, c15_); then the figures of
 # both codes together, under the names that the rows judge.
 set -eu -o pipefail
@@ -62,8 +63,9 @@ for code in $codes; do
         head -n 1 "$dir/vce.in.sp"
         cat "$SIGNOFF_HEADER"
         tclsh flow/flatten.tcl "$root" "$dir/vce.in.sp" "$dir" | tail -n +2 | sed -e '/^\.end\s*$/Id'
-        echo ".end"
-    } > "$dir/vce.sp"
+    } > "$dir/vce.body.sp"
+    { cat "$dir/vce.body.sp"; bash flow/nodesets.sh "$dir/vce.body.sp"; echo ".end"; } > "$dir/vce.sp" \
+        || fail "code $code: no thermal nodes to start"
     start=$(date +%s)
     flow/run_ngspice.sh "$dir/vce.sp" || { tail -n 20 "$dir/vce.log"; fail "code $code: the bench run failed"; }
     grep -E '^source level' "$dir/vce.log" | sed "s/^/code $code: /"

@@ -200,7 +200,43 @@ C {lab_pin.sym} 2770 -130 0 1 {name=l964 lab=gnd}
 C {lab_pin.sym} 2730 -100 0 0 {name=l965 lab=gnd}
 C {lab_pin.sym} 2770 -70 0 1 {name=l966 lab=gnd}
 C {lab_pin.sym} 2770 -100 0 1 {name=l967 lab=gnd}
-T {SX1..SX4: Nx=1 dummies at the ends of the signal pair's two drawn rows, every terminal on gnd} 2000 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 50 0 0 {name=SX5
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2020 20 0 1 {name=l968 lab=gnd}
+C {lab_pin.sym} 1980 50 0 0 {name=l969 lab=gnd}
+C {lab_pin.sym} 2020 80 0 1 {name=l970 lab=gnd}
+C {lab_pin.sym} 2020 50 0 1 {name=l971 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2250 50 0 0 {name=SX6
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2270 20 0 1 {name=l972 lab=gnd}
+C {lab_pin.sym} 2230 50 0 0 {name=l973 lab=gnd}
+C {lab_pin.sym} 2270 80 0 1 {name=l974 lab=gnd}
+C {lab_pin.sym} 2270 50 0 1 {name=l975 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2500 50 0 0 {name=SX7
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2520 20 0 1 {name=l976 lab=gnd}
+C {lab_pin.sym} 2480 50 0 0 {name=l977 lab=gnd}
+C {lab_pin.sym} 2520 80 0 1 {name=l978 lab=gnd}
+C {lab_pin.sym} 2520 50 0 1 {name=l979 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 2750 50 0 0 {name=SX8
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {lab_pin.sym} 2770 20 0 1 {name=l980 lab=gnd}
+C {lab_pin.sym} 2730 50 0 0 {name=l981 lab=gnd}
+C {lab_pin.sym} 2770 80 0 1 {name=l982 lab=gnd}
+C {lab_pin.sym} 2770 50 0 1 {name=l983 lab=gnd}
+T {SX1..SX8: Nx=1 dummies at both ends of the signal pair's four drawn rows, every terminal on gnd} 2000 -180 0 0 0.2 0.2 {}
 T {signal pair QS1 = S1a..S1d, QS2 = S2a..S2d, tail IE (2.2..5.6 mA): 4 x Nx=5 per side, the
 same emitter area as 2 x Nx=10 (loop resistance unchanged); 3 x Nx=10 took 0.3 dB more gain but half the bandwidth} 0 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 100 0 0 {name=B1

@@ -8,11 +8,10 @@ resistor ratio times a current ratio, Av = (RL/(RE + re))·(IE/IB); a 4-bit code
 IE/IB as a ratio of 50 µA unit sinks.
 
 The whole VGA is at transistor level with its decoder, simulated at every corner of the
-specification. The gain-cell core (vga_core) is drawn, checked and extracted; its own
-sign-off configuration simulates the extraction, while the whole VGA's sign-off
-simulates every block from its schematic, because with the extracted core some mismatch
-samples find no operating point in time (see "Status"). The Verilog-A model and the
-registered decoder are not built yet.
+specification. The gain-cell core (vga_core) is drawn, checked and extracted; both
+sign-off configurations simulate its extraction (capacitance only), the whole VGA's with
+the other blocks from their schematics. The Verilog-A model and the registered decoder
+are not built yet.
 
 ## Block diagram
 

@@ -278,11 +278,11 @@ needs no phase margin row.
   slow_cold ran past its 40 minutes: at 125 C and 2.625 V the operating point of code 0
   failed gmin and source stepping and the transient start did not end. The same deck
   with the core's thermal nodes started at zero converged in 34 s for codes 0 and 1, but
-  that guess is not taken in, since it stalled other runs before. Listed on
-  signoff/pending (gain_drift).
-- Not mended: the nodesets are taken out again, and the models configuration simulates
-  the core's schematic; the extraction is simulated by the core's own configuration and,
-  without mismatch, bench by bench (below). Listed on signoff/pending (core_in_models).
+  that guess was not taken in then, since it stalled other runs before; it was listed on
+  signoff/pending (gain_drift) until the fix below.
+- Not mended then: the nodesets were taken out again, and the models configuration
+  simulated the core's schematic, with core_in_models on signoff/pending. Mended later
+  (below, "Operating point with self-heating").
 - The whole VGA with the extracted core, in the sign-off run of 0559870 (stopped before
   its mismatch and drift runs ended, so those rows have no figure): gain_max 16.79 dB
   (slow_cold), gain_min 1.24 dB (fast_hot), step_max 1.30 dB, smallest step 0.88 dB,
@@ -290,6 +290,31 @@ needs no phase margin row.
   38.9 mW, largest VCE 1.45 V (fast_cold), start-up 0.15 us, the DR6 rows 16.80, -0.10,
   1.30 and 0.91 dB at slow_cold, and 28 of the 30 gain samples at typ within 1.25 to
   1.27 dB for the largest step.
+
+### Operating point with self-heating
+- Failed: the drift bench at slow_cold ran past its 40 minutes in the CI run of bd1fe9e
+  (above), and the extracted core's mismatch samples stalled in the runs listed above.
+- Cause, found on one transistor: a single npn13G2 (Nx=4, 500 ohm load, base at 0.88 V,
+  typ) already fails ngspice's direct Newton start: "The temperature limiting function
+  received NaN", then gmin stepping finds the point in 148 iterations. With its thermal
+  node started at zero rise (.nodeset v(x1.t)=0) the direct start converges in 20. So the
+  kit's VBIC card with self-heating sends the thermal node to NaN in the first Newton
+  steps, and the whole VGA depends on gmin stepping to recover from it, which at some
+  corners and samples it does not.
+- Tried for speed, not taken: with every node of the whole VGA, internal nodes too, set
+  to its own converged solution, the direct start still fails and gmin stepping takes 869
+  iterations (code 0, slow, 125 C, 2.625 V); a gmin factor of 30 to 1000 saves at most a
+  third of the iterations. Each operating point stays at about 600 to 950 Newton
+  iterations, 6 to 9 s.
+- Fix: flow/nodesets.sh walks each run deck and starts the thermal node of every npn13G2
+  in it (39 in the whole VGA) at zero rise; the gain, drift,
+  mc, ac, thd, noise and vce benches use it. The stalled case (slow, 125 C, 2.625 V, code
+  0) then converges in 10 s, and in the working tree that brought it in, `signoff sim` of
+  the drift bench at slow_cold (schematic core) ran all nine conditions in 16 minutes
+  (0.539 dB), and a whole sign-off run with the extracted core ran every bench at every
+  corner, all 30 gain and 30 mc samples and all three drift benches without a stall
+  (spec check 29 minutes on 8 cores). The models configuration simulates the extracted
+  core since.
 
 ### Crossings
 - Failed: `make crossings` (doc/crossings.md, schematic netlists of commit bd1fe9e) finds
@@ -396,6 +421,10 @@ on, 0.042 GHz between them and 0.007 GHz on dp or dn.
 - Failed: LVS found the signal-pair dummies' emitters open. Cause: their metal2 reached the
   ring's inner edge, and the via1 beside it landed off the ring's metal1. Fix: the metal2
   runs 0.9 um into the ring.
+- Failed: the schematic held four signal-pair dummies (SX1 to SX4) after the floorplan
+  moved to four rows with eight; LVS matched, since netgen drops devices with every
+  terminal shorted, so nothing flagged it. Cause: the schematic was not brought along
+  with the floorplan. Fix: SX5 to SX8 in the gain cell's schematic.
 - Failed: Slt.c.TM2 on the vcc plate, 31.2 um across. Fix: 29.6 um, which needs no slits.
 - Failed (attempt 1, the first cut): 2.70 GHz at slow_hot and 4.27 GHz at typ (core_ac
   bench, `signoff run signoff/vga_core.toml`). Cause: op and on carried about 60 fF of
