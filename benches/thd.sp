@@ -16,6 +16,11 @@ VG1 g1 0 dc {dvdd}
 VG2 g2 0 dc {dvdd}
 VG3 g3 0 dc {dvdd}
 .option method=gear
+* KLU, whose fill-reducing order does not hang on pivot values: with Sparse 1.3 one
+* slow_hot transient of a faulty circuit spent 397 of its 461 s factoring, with the same
+* time points and iterations that took 34 s on the good circuit (design notes, "Matrix
+* fill-in of the transients")
+.option klu
 .control
 set num_threads=1
 save outp outn

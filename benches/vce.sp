@@ -20,6 +20,11 @@ VW w 0 pwl(0 0 0.9n 0 1n 1 4.9n 1 5n 0 7.9n 0 8n 1)
 VE e 0 pwl(0 0 4.9n 0 5n 1 7.9n 1 8n 0)
 BVD vd 0 v = (v(a)*v(w) + v(b)*v(e)) * sin(6.283185307e9*time)
 .option method=gear
+* KLU, whose fill-reducing order does not hang on pivot values: with Sparse 1.3 one
+* slow_hot transient of a faulty circuit spent 397 of its 461 s factoring, with the same
+* time points and iterations that took 34 s on the good circuit (design notes, "Matrix
+* fill-in of the transients")
+.option klu
 .control
 set num_threads=1
 save vcc outp outn xdut.op xdut.on xdut.ie xdut.ix xdut.ibp xdut.ibn xdut.vbb

@@ -316,6 +316,20 @@ needs no phase margin row.
   (spec check 29 minutes on 8 cores). The models configuration simulates the extracted
   core since.
 
+### Matrix fill-in of the transients
+- Failed: in a whole sign-off run with the extracted core (working tree of 29e44f7), the
+  planted follower fault's vce run at slow_hot did not finish in the bench's 20 minutes,
+  so the fault was not caught (no value, no failing row).
+- Cause: ngspice's default solver, Sparse 1.3, picks its pivot order from the matrix
+  values at the first factorisation. On that circuit the order it picked filled the
+  matrix in: the reference transient (11 ns) spent 397 of its 461 s factoring, with the
+  same 1126 time points and 3806 iterations that took 34 s on the good circuit. The same
+  deck without the thermal-node start happened to pick a good order and ran in 5
+  minutes, so the order hangs on values down at the solver's tolerance.
+- Fix: the vce and thd decks, the whole VGA's long transients, use KLU, whose order
+  is fill-reducing and set from the structure alone: 29 s for the faulty circuit, 28 s for
+  the good one, and the differential output the same within 1 nV on both.
+
 ### Crossings
 - Failed: `make crossings` (doc/crossings.md, schematic netlists of commit bd1fe9e) finds
   the gain, start-up and VCE limits held at all six crossings except these: peaking at
