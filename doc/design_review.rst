@@ -36,7 +36,7 @@ Review of the plan
      - the table's top code set at the corner where code 15 is lowest, its bottom where
        code 0 is highest
      - rows ``gain_max``, ``gain_min`` at every corner; ``gain_max`` on the extracted core
-     - met; on the extracted core 16.79 dB worst (slow_cold, run of 0559870)
+     - met; on the extracted core 16.79 dB worst (slow_cold, CI run of 57d036b)
    * - DR3
      - 100 uA units force a 3-unit step: 1.60 dB at slow_cold
      - high
@@ -48,7 +48,7 @@ Review of the plan
      - high
      - CE across the degeneration; cross-coupled neutralising caps
      - row ``bandwidth`` at every corner, on the extracted core; project row ``peaking``
-     - ``bandwidth`` met, on the extracted core 5.17 GHz (slow_hot, run of 0559870) with CN at 5.4 um; ``peaking`` open (2.76 dB, slow_cold); both missed at crossings (``signoff/pending``)
+     - ``bandwidth`` met, on the extracted core 5.17 GHz (slow_hot, CI run of 57d036b) with CN at 5.4 um; ``peaking`` open (2.76 dB, slow_cold); both missed at crossings (``signoff/pending``)
    * - DR5
      - slow_hot, code 15, 400 mVppd out: quad VCE 0.43 to 0.48 V with the correction in RL
      - high
@@ -88,7 +88,7 @@ Review of the plan
      - output nodes kept short in the layout; the load fix that tracks 2VBE comes after
        the brief
      - row ``bandwidth`` on the extracted core; the eye at each corner
-     - ``bandwidth`` met on the extracted core (run of 0559870); the eye waits for the model
+     - ``bandwidth`` met on the extracted core (5.17 GHz, CI run of 57d036b); the eye waits for the model
    * - DR11
      - a code step 7 to 8 kicks the output common mode 0.1 to 0.28 V
      - medium
@@ -100,14 +100,14 @@ Review of the plan
      - medium
      - D and QS as 4 instances per side (offset falls as the root of the count)
      - bench ``mc`` (row ``offset``), rows ``step_max_mc``
-     - 4 x Nx=5 drawn: offset sigma 52.1 mV (78 before), largest step over 30 samples 1.25 to 1.27 dB (run of bd1fe9e)
+     - 4 x Nx=5 drawn: offset sigma 54.2 mV on the extracted core (52.1 mV on the schematic, CI run of bd1fe9e; 78 before), largest step over 30 samples 1.25 to 1.27 dB (CI run of 57d036b)
    * - DR13
      - drift margin 0.07 dB; rhigh overcorrects the low codes
      - low
      - margin kept through the layout (resistors split across their width); a
        code-independent correction after the brief
      - row ``gain_drift`` at each process, on the extracted core
-     - ``gain_drift`` 0.49 dB (typ) and 0.41 dB (fast_cold) on the schematic; slow_cold did not finish (listed); not run on the extracted core
+     - met on the extracted core: ``gain_drift`` 0.54 dB worst (slow_cold), 0.49 dB (typ), 0.41 dB (fast_cold) (CI run of 57d036b)
 
 Review of the first cut
 -----------------------

@@ -44,72 +44,74 @@ are not built yet.
 ## Results
 
 From `signoff run signoff/celsiusflat_vga.toml` in `.ci/run` on a clean clone of commit
-bd1fe9e (2026-12-25, 44 minutes on 8 cores, verdict SIGNOFF FAIL): its table
-`build/signoff/celsiusflat_vga/spec/table.md`, copied as it was written. In this run every
-block, the core too, is simulated from its schematic; "Where" is the worst corner, or the
-worst of 30 mismatch samples at typ. The run failed on one item: the drift bench at
-slow_cold did not finish in its 40 minutes (an operating point at 125 C and 2.625 V), so
-gain_drift has two of its three corners; it is listed on `signoff/pending` since. Misses
-and unbuilt rows are on `signoff/pending` with their reasons.
+57d036b (2026-12-25), run with two cores (`taskset -c 0,1`): 82 minutes for the whole of
+CI, verdict SIGNOFF OPEN (every failure is on `signoff/pending`). The table is
+`build/signoff/celsiusflat_vga/spec/table.md` of that run, copied as it was written. The
+core (vga_core) is simulated from its extraction at every corner and sample, the other
+blocks from their schematics; sign-off writes "on the schematic" for any run that holds a
+schematic block. "Where" is the worst corner, or the worst of 30 mismatch samples at typ.
+Misses and unbuilt rows are on `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Maximum gain (highest code) | at least 16 | 16.788 | dB | slow_cold | 16.788 | 17.938 | met on the schematic |
-| Minimum gain (lowest code) | at most 2 | 1.2408 | dB | fast_hot | -0.12363 | 1.2408 | met on the schematic |
+| Minimum gain (lowest code) | at most 2 | 1.2403 | dB | fast_hot | -0.12401 | 1.2403 | met on the schematic |
 | Largest step between adjacent codes | at most 1.5 | 1.2976 | dB | slow_cold | 1.2315 | 1.2976 | met on the schematic |
-| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87668 | dB | fast_hot | 0.87668 | 0.95129 | met on the schematic |
-| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 |  | dB |  |  |  | not measured |
-| -3 dB bandwidth at maximum gain | at least 5 | 6.0291 | GHz | slow_hot | 6.0291 | 15.238 | met on the schematic |
-| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -44.957 | dB | slow_hot | -54.224 | -44.957 | met on the schematic |
-| Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 5.008 | nV/rtHz | slow_hot | 3.6018 | 5.008 | met on the schematic |
-| Supply power at any code | at most 60 | 38.553 | mW | typ | 38.553 | 38.553 | met on the schematic |
-| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4536 | V | fast_cold | 1.0969 | 1.4536 | met on the schematic |
+| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87666 | dB | fast_hot | 0.87666 | 0.95131 | met on the schematic |
+| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 | 0.53876 | dB | slow_cold | 0.40613 | 0.53876 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 5 | 5.1665 | GHz | slow_hot | 5.1665 | 12.527 | met on the schematic |
+| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -45.135 | dB | slow_hot | -53.073 | -45.135 | met on the schematic |
+| Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 4.9946 | nV/rtHz | slow_hot | 3.5928 | 4.9946 | met on the schematic |
+| Supply power at any code | at most 60 | 38.552 | mW | typ | 38.552 | 38.552 | met on the schematic |
+| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4512 | V | fast_cold | 1.0948 | 1.4512 | met on the schematic |
 | Maximum gain (highest code), typical corner | at least 16 | 17.374 | dB | typ | 17.374 | 17.374 | met on the schematic |
-| Minimum gain (lowest code), typical corner | at most 2 | 0.47424 | dB | typ | 0.47424 | 0.47424 | met on the schematic |
+| Minimum gain (lowest code), typical corner | at most 2 | 0.47374 | dB | typ | 0.47374 | 0.47374 | met on the schematic |
 | Largest step between adjacent codes, typical corner | at most 1.5 | 1.2551 | dB | typ | 1.2551 | 1.2551 | met on the schematic |
-| Smallest step between adjacent codes, typical corner | at least 0 | 0.94846 | dB | typ | 0.94846 | 0.94846 | met on the schematic |
-| Start-up of the bias and the output common mode after both supply orders | at most 10 | 0.14423 | us | typ | 0.10712 | 0.14423 | met on the schematic |
-| Maximum gain over mismatch | at least 16 | 17.143 | dB | typ sample 25 | 17.143 | 17.472 | met on the schematic |
-| Minimum gain over mismatch | at most 2 | 0.55577 | dB | typ sample 12 | 0.15515 | 0.55577 | met on the schematic |
-| Largest step over mismatch | at most 1.5 | 1.268 | dB | typ sample 23 | 1.2471 | 1.268 | met on the schematic |
-| Smallest step over mismatch (monotonic) | at least 0 | 0.94221 | dB | typ sample 10 | 0.94221 | 0.9559 | met on the schematic |
+| Smallest step between adjacent codes, typical corner | at least 0 | 0.94848 | dB | typ | 0.94848 | 0.94848 | met on the schematic |
+| Start-up of the bias and the output common mode after both supply orders | at most 10 | 0.1444 | us | slow_cold | 0.10707 | 0.1444 | met on the schematic |
+| Maximum gain over mismatch | at least 16 | 17.202 | dB | typ sample 20 | 17.202 | 17.423 | met on the schematic |
+| Minimum gain over mismatch | at most 2 | 0.53951 | dB | typ sample 17 | 0.24491 | 0.53951 | met on the schematic |
+| Largest step over mismatch | at most 1.5 | 1.2679 | dB | typ sample 2 | 1.2462 | 1.2679 | met on the schematic |
+| Smallest step over mismatch (monotonic) | at least 0 | 0.94208 | dB | typ sample 10 | 0.94208 | 0.95364 | met on the schematic |
 | Verilog-A model against the transistors, gain at every code | at most 0.5 |  | dB |  |  |  | not measured |
 | Model alone: gain at every code, -40 to 125 C in 5 C steps, against its 27 C value | at most 0.6 |  | dB |  |  |  | not measured |
-| Output offset, untrimmed (sigma over mismatch) | no limit | 52.136 | mV | typ, sigma of 30 samples | 52.136 | 52.136 | measured on the schematic (stretch) |
-| Area of the drawn gain-cell core | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Output offset, untrimmed (sigma over mismatch) | no limit | 54.22 | mV | typ, sigma of 30 samples | 54.22 | 54.22 | measured on the schematic (stretch) |
+| Area of the drawn gain-cell core | no limit | 9890.4 | um2 | the bounding box of vga_core | 9890.4 | 9890.4 | measured (stretch) |
 | Model alone: eye height, 10 Gb/s PRBS7, maximum gain | no limit |  | mV |  |  |  | not measured (stretch) |
 | Model alone: eye width, 10 Gb/s PRBS7, maximum gain | no limit |  | UI |  |  |  | not measured (stretch) |
-| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 6.0291 | GHz | slow_hot | 6.0291 | 15.238 | missed on the schematic (stretch) |
-| Gain held within 0.3 dB over temperature and supply | at most 0.3 |  | dB |  |  |  | not measured (stretch) |
+| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 5.1665 | GHz | slow_hot | 5.1665 | 12.527 | missed on the schematic (stretch) |
+| Gain held within 0.3 dB over temperature and supply | at most 0.3 | 0.53876 | dB | slow_cold | 0.40613 | 0.53876 | missed on the schematic (stretch) |
 | Codes loaded with LD through skewed G edges whose decoder outputs differ from the code map | at most 0 | 0 | codes | typ | 0 | 0 | met |
 | Decoder outputs that are X, Z or other than code 0's pattern after the power-on reset, before any LD edge | at most 0 |  | outputs |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and antenna violations of the routed logic | at most 0 |  | count |  |  |  | not measured |
-| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42756 | V | slow_hot | 0.42756 | 0.90628 | missed on the schematic |
-| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.65 | mVppd | slow_hot | 398.65 | 400.68 | met on the schematic |
-| Maximum gain (highest code), input common mode 0.1 V low | at least 16 | 16.799 | dB | slow_cold | 16.799 | 16.799 | met on the schematic |
-| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10501 | dB | slow_cold | -0.10501 | -0.10501 | met on the schematic |
+| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42751 | V | slow_hot | 0.42751 | 0.90635 | missed on the schematic |
+| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.56 | mVppd | slow_hot | 398.56 | 400.66 | met on the schematic |
+| Maximum gain (highest code), input common mode 0.1 V low | at least 16 | 16.798 | dB | slow_cold | 16.798 | 16.798 | met on the schematic |
+| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10538 | dB | slow_cold | -0.10538 | -0.10538 | met on the schematic |
 | Largest step between adjacent codes, input common mode 0.1 V low | at most 1.5 | 1.297 | dB | slow_cold | 1.297 | 1.297 | met on the schematic |
-| Smallest step between adjacent codes, input common mode 0.1 V low | at least 0 | 0.90816 | dB | slow_cold | 0.90816 | 0.90816 | met on the schematic |
-| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12376 | V | slow_hot | 0.12376 | 0.51642 | missed on the schematic |
-| Output level of the vce bench's 400 mVppd-out window, code 0 | at least 392, at most 408 | 399.87 | mV | fast_cold | 399.87 | 399.96 | met on the schematic |
-| Output level of the vce bench's 400 mVppd-out window, code 15 | at least 392, at most 408 | 399.96 | mV | slow_hot | 399.96 | 400.01 | met on the schematic |
-| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.30389 | V | fast_hot | 0.30389 | 0.44687 | met on the schematic |
-| Recovery after a 400 mVppd-in overdrive burst, to within 10 % of the small-signal output | at most 1 | 0.1 | ns | slow_cold | 0.05 | 0.1 | met on the schematic |
-| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5257 | V | fast_hot | 1.1231 | 1.5257 | met on the schematic |
-| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0582 | V | fast_hot | 0.50065 | 1.0582 | met on the schematic |
-| Peaking of the gain at the highest code | at most 1 | 3.2803 | dB | slow_cold | 0.13448 | 3.2803 | missed on the schematic |
-| Gain cell's current gain against IE/IB, code 15 | no limit |  | dB |  |  |  | not measured (stretch) |
-| Gain cell's current gain against IE/IB, code 0 | no limit |  | dB |  |  |  | not measured (stretch) |
+| Smallest step between adjacent codes, input common mode 0.1 V low | at least 0 | 0.90818 | dB | slow_cold | 0.90818 | 0.90818 | met on the schematic |
+| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12591 | V | slow_hot | 0.12591 | 0.52071 | missed on the schematic |
+| Output level of the vce bench's 400 mVppd-out window, code 0 | at least 392, at most 408 | 399.87 | mV | fast_cold | 399.87 | 399.95 | met on the schematic |
+| Output level of the vce bench's 400 mVppd-out window, code 15 | at least 392, at most 408 | 399.95 | mV | slow_hot | 399.95 | 400.01 | met on the schematic |
+| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.30788 | V | fast_hot | 0.30788 | 0.44974 | met on the schematic |
+| Recovery after a 400 mVppd-in overdrive burst, to within 10 % of the small-signal output | at most 1 | 0.12 | ns | slow_cold | 0.07 | 0.12 | met on the schematic |
+| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5236 | V | fast_hot | 1.1218 | 1.5236 | met on the schematic |
+| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0556 | V | fast_hot | 0.50072 | 1.0556 | met on the schematic |
+| Peaking of the gain at the highest code | at most 1 | 2.7631 | dB | slow_cold | 0.014102 | 2.7631 | missed on the schematic |
+| Gain cell's current gain against IE/IB, code 15 | no limit | -1.1843 | dB | typ | -1.7847 | -0.81373 | measured (stretch) |
+| Gain cell's current gain against IE/IB, code 0 | no limit | 0.41298 | dB | typ | 0.22711 | 0.69551 | measured (stretch) |
 
 The drawn core alone, `signoff run signoff/vga_core.toml` in the same CI run: SIGNOFF PASS,
 with DRC clean, LVS matched and capacitance extraction; area 9,890 µm²; on the extracted
 core at typ, slow_hot and fast_cold, core_bandwidth 4.58 GHz worst (at least 4.4),
-core_gain 16.79 dB worst (at least 16.3), loop_shift_c15 0.002 dB and loop_shift_c0
-0.0002 dB (each at most 0.1). The whole VGA with the extracted core ran at the five
-corners without mismatch in the sign-off run of 0559870 (design notes, "Operating point
-of the extracted core with mismatch").
+core_gain 16.79 dB worst (at least 16.3), loop_shift_c15 0.0020 dB and loop_shift_c0
+0.0002 dB (each at most 0.1). Both faults were caught in that run: the followers' collector
+resistor at its first-cut value by vce_max (models configuration), RL drawn short by
+core_gain (core configuration). On 8 cores, a whole run of the models configuration with
+the extracted core (before the vce and thd decks moved to KLU) spent 29 minutes on its
+benches (design notes, "Operating point with self-heating").
 
 ## Commands
 

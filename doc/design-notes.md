@@ -314,7 +314,9 @@ needs no phase margin row.
   (0.539 dB), and a whole sign-off run with the extracted core ran every bench at every
   corner, all 30 gain and 30 mc samples and all three drift benches without a stall
   (spec check 29 minutes on 8 cores). The models configuration simulates the extracted
-  core since.
+  core since; in the CI run of 57d036b (two cores, 82 minutes for the whole of CI) every
+  bench ran, gain_drift was met at its three corners (0.54 dB worst, slow_cold) and the
+  extracted core held gain_max (16.79 dB) and bandwidth (5.17 GHz).
 
 ### Matrix fill-in of the transients
 - Failed: in a whole sign-off run with the extracted core (working tree of 29e44f7), the
@@ -329,6 +331,8 @@ needs no phase margin row.
 - Fix: the vce and thd decks, the whole VGA's long transients, use KLU, whose order
   is fill-reducing and set from the structure alone: 29 s for the faulty circuit, 28 s for
   the good one, and the differential output the same within 1 nV on both.
+  In the CI run of 57d036b the fault's five vce runs took 498 s on two cores and the
+  fault was caught (vce_max 1.71 V at slow_cold).
 
 ### Crossings
 - Failed: `make crossings` (doc/crossings.md, schematic netlists of commit bd1fe9e) finds
