@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
 # flow/nodesets.sh DECK: prints one .nodeset line that starts the thermal node of every
 # npn13G2 in the flattened run deck DECK at zero rise (the kit's VBIC card has a thermal
-# node t in each instance). ngspice then solves the first operating point with every HBT at
-# the ambient temperature and releases the thermal nodes from there. Without it, the first
-# Newton steps at some corners and mismatch samples sent a self-heating temperature to NaN,
-# gmin and source stepping failed and ngspice's transient start ran for tens of minutes
-# (design notes, "Operating point with self-heating"). The deck's instances are walked from
-# its top level down; fails when it holds no npn13G2.
+# node t in each instance). A .nodeset holds a node only in ngspice's first iterations
+# and then lets it go. With it, every operating point of the sign-off runs converged by
+# gmin stepping; without it, some (slow, 125 C, 2.625 V; mismatch samples of the extracted
+# core) failed gmin and source stepping and ngspice's transient start ran for tens of
+# minutes (design notes, "Operating point with self-heating"). The deck's instances are
+# walked from its top level down; fails when it holds no npn13G2.
 set -eu -o pipefail
 deck=${1:?flow/nodesets.sh: name the run deck}
 # continuation lines (+) joined to their line first

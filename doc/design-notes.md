@@ -300,7 +300,9 @@ needs no phase margin row.
   node started at zero rise (.nodeset v(x1.t)=0) the direct start converges in 20. So the
   kit's VBIC card with self-heating sends the thermal node to NaN in the first Newton
   steps, and the whole VGA depends on gmin stepping to recover from it, which at some
-  corners and samples it does not.
+  corners and samples it does not. In the whole VGA the direct start fails and ngspice
+  reports the NaN with the fix as well; what the fix changes is that gmin stepping then
+  converges.
 - Tried for speed, not taken: with every node of the whole VGA, internal nodes too, set
   to its own converged solution, the direct start still fails and gmin stepping takes 869
   iterations (code 0, slow, 125 C, 2.625 V); a gmin factor of 30 to 1000 saves at most a
