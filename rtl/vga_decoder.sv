@@ -1,14 +1,17 @@
-// vga_decoder: gain code G[3:0] -> count of steered units k -> thermometer.
-// Combinational for now; the thermometer is not yet registered on the load strobe LD.
-// Runs inside ngspice through XSPICE d_cosim and Icarus (spice/vga_decoder.spice), which
-// maps g to one input vector and therm to one output vector (through vga_decoder_cosim
-// below, which only splits therm into 32-bit ports for ivlng).
+// vga_decoder: gain code G[3:0] -> count of steered units k -> thermometer, taken into a
+// register on the rising edge of the load strobe LD. por_n, low from power-up until DVDD
+// has been above its minimum for a while (the detector vga_por), presets the register to
+// code 0's pattern asynchronously. There are no initial values: synthesis drops them.
+// Runs inside ngspice through XSPICE d_cosim and Icarus (spice/vga_decoder.spice) by way
+// of vga_decoder_cosim below.
 `timescale 1ns/1ps
 
 module vga_decoder #(
     localparam int unsigned N_UNITS = 72    // steered main units: the width of therm
 ) (
     input  logic [3:0]         g,      // gain code, 0 = lowest gain
+    input  logic               ld,     // load strobe: g is taken on its rising edge
+    input  logic               por_n,  // power-on reset, active low, asynchronous
     output logic [N_UNITS-1:0] therm   // therm[i] = 1: main unit i is steered to IE
 );
 
@@ -37,28 +40,56 @@ module vga_decoder #(
             $error("vga_decoder: K_TABLE entries must not fall as the code rises");
     end
 
-    logic [K_BITS-1:0] k;   // steered-unit count of the present code
-
-    always_comb begin
-        k = K_TABLE[g*K_BITS +: K_BITS];
+    function automatic logic [N_UNITS-1:0] pattern(input logic [3:0] code);
+        logic [K_BITS-1:0] k;
+        k = K_TABLE[code*K_BITS +: K_BITS];
         for (int i = 0; i < N_UNITS; i++)
-            therm[i] = (i < k);   // thermometer: the lowest k units on IE
+            pattern[i] = (i < k);   // thermometer: the lowest k units on IE
+    endfunction
+
+    always_ff @(posedge ld or negedge por_n) begin
+        if (!por_n)
+            therm <= pattern(4'd0);
+        else
+            therm <= pattern(g);
     end
 
 endmodule
 
-// vga_decoder_cosim: simulation top for ngspice's d_cosim (Icarus, "ivlng"), compiled
-// only by Icarus (__ICARUS__), so synthesis sees vga_decoder alone. ivlng moves at most
-// 32 bits per Verilog port (one VPI vector word), so the 72-bit therm leaves in three ports
-// of at most 32 bits. ivlng concatenates the ports in order, MSB first, into the one d_cosim output
-// vector: therm[71] .. therm[0].
+// vga_decoder_cosim: simulation top for ngspice's d_cosim (Icarus, "ivlng"), compiled only
+// by Icarus (__ICARUS__), so synthesis sees vga_decoder alone. ivlng moves at most 32 bits
+// per port, so therm leaves in three ports, concatenated MSB first into the one d_cosim
+// output vector (therm[71] .. therm[0]); the input vector is g[3] .. g[0], ld, por_n,
+// dvdd_ok.
 `ifdef __ICARUS__
 module vga_decoder_cosim (
     input  logic [3:0]  g,
+    input  logic        ld,
+    input  logic        por_n,
+    input  logic        dvdd_ok,    // DVDD above the flops' working level
     output logic [7:0]  therm_hi,   // therm[71:64]
     output logic [31:0] therm_mid,  // therm[63:32]
     output logic [31:0] therm_lo    // therm[31:0]
 );
-    vga_decoder u_dec (.g(g), .therm({therm_hi, therm_mid, therm_lo}));
+    logic por_n_powered;
+
+    vga_decoder u_dec (.g(g), .ld(ld), .por_n(por_n_powered), .therm({therm_hi, therm_mid, therm_lo}));
+
+    // Unpowered flops hold no state: X while DVDD is down, and whatever they read after.
+    // The reset reaches the register only once it is powered, and after the release, so a
+    // reset already asserted when DVDD comes up still presets it (x to 0 is a negedge).
+    always @(dvdd_ok) begin
+        if (dvdd_ok !== 1'b1) begin
+            force u_dec.therm = 'x;
+            por_n_powered = 1'bx;
+        end else begin
+            release u_dec.therm;
+            por_n_powered = por_n;
+        end
+    end
+
+    always @(por_n)
+        if (dvdd_ok === 1'b1)
+            por_n_powered = por_n;
 endmodule
 `endif
