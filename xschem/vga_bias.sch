@@ -221,7 +221,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3000 0 0 0 {name=MF
 l=0.5u
 w=20u
 ng=1
-m=2
+m=8
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -229,13 +229,14 @@ C {lab_pin.sym} 3020 -30 0 1 {name=l55 lab=vcc}
 C {lab_pin.sym} 2980 0 0 0 {name=l56 lab=g}
 C {lab_pin.sym} 3020 30 0 1 {name=l57 lab=vsw}
 C {lab_pin.sym} 3020 0 0 1 {name=l58 lab=gnd}
-T {vsw follower: 2 x MFD at 50 uA, buffers the
-drivers' rail; hv, its drain is at vcc} 3090 -40 0 0 0.2 0.2 {}
+T {vsw follower: 8 x MFD at 200 uA, buffers the
+drivers' rail; hv, its drain is at vcc. At 2 x it
+took 5 ns to refill the rail after a 0-to-15 step} 3090 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MFC
 l=0.13u
 w=2u
 ng=1
-m=2
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -243,13 +244,13 @@ C {lab_pin.sym} 3020 170 0 1 {name=l59 lab=vsw}
 C {lab_pin.sym} 2980 200 0 0 {name=l60 lab=vsw}
 C {lab_pin.sym} 3020 230 0 1 {name=l61 lab=sf}
 C {lab_pin.sym} 3020 200 0 1 {name=l62 lab=gnd}
-T {follower load, 50 uA: two unit halves (switch replica
+T {follower load, 200 uA: eight unit halves (switch replica
 as a diode over sink replicas), so MF runs at MFD's density} 3090 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MFS
 l=2u
 w=4u
 ng=1
-m=2
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -257,18 +258,18 @@ C {lab_pin.sym} 3020 370 0 1 {name=l63 lab=sf}
 C {lab_pin.sym} 2980 400 0 0 {name=l64 lab=iref}
 C {lab_pin.sym} 3020 430 0 1 {name=l65 lab=gnd}
 C {lab_pin.sym} 3020 400 0 1 {name=l66 lab=gnd}
-T {as MRS, two of them} 3090 360 0 0 0.2 0.2 {}
+T {as MRS, eight of them} 3090 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 650 0 0 {name=CSW
 model=cap_cmim
 w=36.5u
 l=36.5u
-m=1
+m=3
 spiceprefix=X
 }
 C {lab_pin.sym} 3000 620 0 0 {name=l67 lab=vsw}
 C {lab_pin.sym} 3000 680 0 0 {name=l68 lab=gnd}
-T {2 pF (36.5u x 36.5u): gives the drivers'
-switching charge on the vsw rail} 3090 620 0 0 0.2 0.2 {}
+T {3 x 2 pF (36.5u x 36.5u): holds the rail while 134
+drivers switch on a 0-to-15 step (about 0.45 pC)} 3090 620 0 0 0.2 0.2 {}
 T {start-up} 3600 -420 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -300 0 0 {name=MSU1
 l=10u
