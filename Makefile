@@ -6,6 +6,7 @@
 #   make netlist rtl                            xschem netlists of the leaf cells; the decoder for Icarus
 #   make bench BENCH=vce CORNER=slow TEMP=125   one bench at one corner
 #   make layout drc lvs pex                     the drawn core, its PNG, and its checks
+#   make logic                                  the decoder through the OpenROAD flow (build/logic), its PNG
 #   make crossings                              gain, vce, ac and startup at the six crossings (doc/crossings.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -39,7 +40,7 @@ CELLS := vga_core vga_unit vga_follower vga_bias
 NETLISTS := $(CELLS:%=netlist/%.spice) netlist/vga_core.lvs.spice
 VVP := build/rtl/vga_decoder.vvp
 
-.PHONY: all tools netlist rtl sim bench mc crossings test signoff layout drc lvs pex model datasheet clean
+.PHONY: all tools netlist rtl sim bench mc crossings test signoff layout drc lvs pex logic model datasheet clean
 all: netlist spice/vga_ctrl.spice rtl
 
 netlist: $(NETLISTS)
@@ -130,6 +131,15 @@ drc lvs pex: | tools
 	@[ -s $(LAYOUT)/vga_core.gds ] || { echo "make $@: no $(LAYOUT)/vga_core.gds; run make layout first" >&2; exit 1; }
 	signoff run signoff/vga_core.toml --only $@ | tee build/$@.log
 	@if grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' build/$@.log; then echo "make $@: vga_core failed $@ (build/$@.log)" >&2; exit 1; fi
+
+# The decoder through the kit's OpenROAD flow, slow and fast with a 5 % derate, its routed
+# netlist against the RTL, then its picture.
+LOGIC := build/logic
+logic: | tools
+	@for t in yosys openroad klayout; do command -v $$t >/dev/null || { echo "make logic: $$t is needed" >&2; exit 1; }; done
+	@[ -n "$${FLOW_HOME:-}" ] || { echo "make logic: FLOW_HOME must name the OpenROAD flow" >&2; exit 1; }
+	bash flow/logic.sh $(LOGIC)
+	klayout -zz -r $(LAYOUT_PNG) -rd gds=$(LOGIC)/results/ihp-sg13g2/vga_decoder/base/6_final.gds -rd png=doc/vga_decoder_layout.png
 
 model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

@@ -13,10 +13,6 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(logic_dir)/make_tracks.tcl
 
-# The power ring's via stacks ended 0.2 um from the pins on the die's edge at the stock
-# margin of 17.5 um (Metal3 spacing left after 32 routing iterations), so the margin is wider.
-export CORE_MARGIN = 20
-
 # routing
 export FASTROUTE_TCL = $(logic_dir)/fastroute.tcl
 

@@ -1,5 +1,6 @@
-# Metal1 to Metal5 on the cells' grid (site 0.48 wide, rows of nine 0.42 tracks) in place
-# of the platform's pitches, which miss it and slow pin access.
+# Metal1 to Metal5 on the cells' grid (site 0.48 wide, rows of nine 0.42 tracks). On the
+# platform's 0.48 um Metal3 pitch, pins on the east edge landed 0.18 um from the power
+# ring's via stacks at the row ends, and detailed routing never cleared that spacing.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

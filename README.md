@@ -126,17 +126,60 @@ fast), `make mc` (output offset at code 15 over 30 fixed mismatch seeds),
 (xschem netlists of the leaf cells), `make rtl` (the decoder for Icarus),
 `make layout` (the drawn core from layout/vga_core.tcl in Magic, its loop-leg table in
 `build/layout/legs.txt` and its picture in `doc/vga_core_layout.png`), `make drc lvs pex`
-(the core's checks in its own sign-off configuration, `signoff/vga_core.toml`), and
-`make crossings` (the gain, vce, ac and startup benches at the six crossings of process,
+(the core's checks in its own sign-off configuration, `signoff/vga_core.toml`),
+`make logic` (the decoder through the OpenROAD flow into `build/logic`, its figures and its
+picture in `doc/vga_decoder_layout.png`; see "Logic"), and `make crossings` (the gain, vce, ac and startup benches at the six crossings of process,
 passives, temperature and supply that no corner covers, outside CI; its table is
 `doc/crossings.md`). `make model` and `make datasheet` are named by the specification and
 are not built yet: they stop with a message (see "Status").
+
+## Logic
+
+The decoder (`rtl/vga_decoder.sv`) is synthesised by yosys (read_slang) onto the kit's
+standard cells and placed and routed by the kit's stock OpenROAD flow ($FLOW_HOME,
+platform ihp-sg13g2), all by `flow/logic.sh OUT`, which writes every output of the flow
+into OUT. The design files are in `flow/logic/`: `config.mk`, `constraint.sdc`, and the
+routing tracks and layer adjustment (`make_tracks.tcl`, `fastroute.tcl`). Timing is
+repaired and reported at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+together, with a 5 % derate, early and late, on cells and nets. Sign-off runs the script as
+the bench `flow` (no corners, about 45 s on two cores); `make logic` runs it into
+`build/logic` and draws the routed block with KLayout.
+
+| pin | timing at the pins (constraint.sdc) |
+|---|---|
+| LD | clock, period 10 ns at least |
+| G[3:0] | stable from 1 ns before to 0.5 ns after LD rises (300 ps of bit skew and 700 ps spare), 100 ps edges |
+| por_n | asynchronous, released with LD low; the release reaches every register within 2 ns |
+| therm[71:0] | settled within 2 ns of LD's rising edge, 20 fF load each |
+
+Synthesis merges equal registers, so the 72 outputs come from 15 flops (sg13g2_dfrbpq_1),
+one per code threshold, with buffers for the fanout; the block is 124 cells on a die of
+102.75 µm square. The figures below are from `signoff sim signoff/celsiusflat_vga.toml flow`, read
+from the flow's own reports of the same run:
+
+| figure | value | read from |
+|---|---|---|
+| setup_slack_ns | 0.457 (slow) | finish__timing__setup__ws of `logs/.../6_report.json` (worst slack of both corners, extracted) |
+| hold_slack_ns | 0.323 (fast) | finish__timing__hold__ws of the same file |
+| violations | 0 | entries of `reports/.../5_route_drc.rpt`, plus the last "Found N net violations" of `logs/.../5_2_route.log` |
+| gate_mismatches | 0 | the gate-level run below |
+
+The flow's `make lvs` compares nothing on this platform: it exits 0 and writes "LVS not
+supported on this platform" into `results/.../6_lvs.lvsdb`, because the platform's
+`config.mk` leaves KLAYOUT_LVS_FILE unset. In its place the bench simulates the flow's final
+netlist (`6_final.v`) on the kit's standard-cell Verilog models against the RTL in Icarus
+(`benches/decoder_gates.sv`): the power-on reset, every code loaded with LD after every
+code, G moving without LD, and an LD edge while the reset is held. Every output that differs
+from the RTL or is unknown counts in gate_mismatches (row logic_gates, at most 0). This
+checks the netlist's function, not the layout against the netlist, so `logic_lvs` stays on
+`signoff/pending`.
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim), Icarus
 Verilog, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for the
-kit's PCells), Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+kit's PCells), the OpenROAD flow scripts with yosys (read_slang built in) and OpenROAD
+(`$FLOW_HOME`), Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. `make` and `.ci/run` stop with a message naming a
 missing tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; today
 `signoff/celsiusflat_vga.toml` ends SIGNOFF OPEN, with every open item on
@@ -156,6 +199,7 @@ xschem/    leaf schematics and symbols        netlist/  their netlists (make net
 spice/     converter and top (SPICE)          rtl/      the decoder (SystemVerilog)
 benches/   ngspice decks and bench scripts    meas/     Tcl measurement scripts, tests/
 flow/      netlisting, flattening, sim runner signoff/  sign-off configurations, limits, pending
+flow/logic the decoder's OpenROAD flow
 layout/    the core's layout script (Magic)   tests/    planted faults (tests/cases/faults)
-doc/       design notes, review table, crossings, the core's picture
+doc/       design notes, review table, crossings, the core's and the logic's pictures
 ```

@@ -184,6 +184,24 @@ corner unless said otherwise; the sign-off run is named where it is used).
   'vga_decoder' not found". Cause: read_slang takes the module that nothing instantiates
   as the top. Fix: the wrapper is inside `ifdef __ICARUS__`.
 
+### Logic flow
+- Failed: with the platform's routing tracks, detailed routing of the decoder left three
+  Metal3 spacing violations between VDD and output pins on the east edge (0.18 um, each
+  beside a row boundary) through 32 iterations, and took 154 s of the flow's 170 s.
+  Cause: the platform's Metal3 tracks have a 0.48 um pitch while rows are 3.78 um, so
+  the pin placer put pins just beside the power ring's via stacks at the row ends; with
+  those tracks the violations stayed at a layer adjustment of 0.3 too. Fix: Metal1 to
+  Metal5 tracks on the cells' grid, 0.48 um in x and 0.42 um in y
+  (`flow/logic/make_tracks.tcl`), with a layer adjustment of 0.3 and the stock die
+  margin; routing is clean after two iterations, and the whole flow takes about 45 s.
+- Seen: with G stable only 0.5 ns before LD at the pins, the setup slack at slow was
+  0.06 ns (input buffer and decode 0.56 ns against 0.31 ns of clock tree). The SDC asks
+  1 ns (300 ps of bit skew and 700 ps spare), which leaves 0.46 ns.
+- Failed: the first gate-level run counted 216 mismatching outputs, all in the three
+  checks before the first LD edge. Cause: the testbench set por_n low by its declaration,
+  which is no edge, so the RTL's register stayed X until LD while the gate models'
+  primitives took the reset level. Fix: por_n starts unknown and falls at 1 ns.
+
 ## Device list of the drawn core
 
 ### Instance count of the diode and signal pairs
