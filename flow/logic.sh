@@ -2,19 +2,19 @@
 # usage: flow/logic.sh OUT (the flow's folders and the gate-level run all go into OUT)
 set -eu -o pipefail
 
-root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd -P)
 [ $# -eq 1 ] || { echo "usage: flow/logic.sh OUT" >&2; exit 2; }
 : "${FLOW_HOME:?flow/logic.sh: FLOW_HOME must name the OpenROAD flow}"
 : "${PDK_ROOT:?flow/logic.sh: PDK_ROOT must name the kit}"
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow/logic.sh: no flow at $FLOW_HOME" >&2; exit 2; }
 
-mkdir -p "$1"
-out=$(cd "$1" && pwd -P)
-root=$(cd "$root" && pwd -P)
+out=$(realpath -m "$1")
 case "$out/" in
-    "$(cd "$FLOW_HOME" && pwd -P)"/*) echo "flow/logic.sh: $out lies in the flow" >&2; exit 2 ;;
+    "$(realpath "$FLOW_HOME")"/*) echo "flow/logic.sh: $out lies in the flow" >&2; exit 2 ;;
     "$root"/build/?*) ;;
     "$root"/*) echo "flow/logic.sh: $out lies among the sources; give a folder under build/" >&2; exit 2 ;;
 esac
+mkdir -p "$out"
 
 fail() { echo "flow/logic.sh: $*" >&2; exit 1; }
 

@@ -152,10 +152,15 @@ the bench `flow` (no corners, about 45 s on two cores); `make logic` runs it int
 | por_n | asynchronous, released with LD low; the release reaches every register within 2 ns |
 | therm[71:0] | settled within 2 ns of LD's rising edge, 20 fF load each |
 
+The block has no path from register to register, so its timing is these pin budgets and
+the period bounds nothing else. The least setup time of G that the routed block meets lies
+between 0.3 ns (setup slack -0.108 ns) and 0.5 ns (0.06 ns).
+
 Synthesis merges equal registers, so the 72 outputs come from 15 flops (sg13g2_dfrbpq_1),
-one per code threshold, with buffers for the fanout; the block is 124 cells on a die of
-102.75 µm square. The figures below are from `signoff sim signoff/celsiusflat_vga.toml flow`, read
-from the flow's own reports of the same run:
+one per code threshold, with buffers for the fanout. The block is 124 cells on a die of
+102.75 µm square (`doc/vga_decoder_layout.png`). The figures below are from
+`signoff sim signoff/celsiusflat_vga.toml flow`, read from the flow's own reports of that
+run:
 
 | figure | value | read from |
 |---|---|---|
