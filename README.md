@@ -154,7 +154,7 @@ the bench `flow` (no corners, about 45 s on two cores); `make logic` runs it int
 
 The block has no path from register to register, so its timing is these pin budgets and
 the period bounds nothing else. The least setup time of G that the routed block meets lies
-between 0.3 ns (setup slack -0.108 ns) and 0.5 ns (0.06 ns).
+between 0.3 ns (setup slack -0.108 ns) and 0.5 ns (0.046 ns).
 
 Synthesis merges equal registers, so the 72 outputs come from 15 flops (sg13g2_dfrbpq_1),
 one per code threshold, with buffers for the fanout. The block is 124 cells on a die of

@@ -195,8 +195,9 @@ corner unless said otherwise; the sign-off run is named where it is used).
   (`flow/logic/make_tracks.tcl`), with a layer adjustment of 0.3 and the stock die
   margin; routing is clean after two iterations, and the whole flow takes about 45 s.
 - Seen: with G stable only 0.5 ns before LD at the pins, the setup slack at slow was
-  0.06 ns (input buffer and decode 0.56 ns against 0.31 ns of clock tree). The SDC asks
-  1 ns (300 ps of bit skew and 700 ps spare), which leaves 0.46 ns.
+  0.06 ns (input buffer and decode 0.56 ns against 0.31 ns of clock tree; 0.046 ns with
+  the final tracks), and -0.108 ns at 0.3 ns. The SDC asks 1 ns (300 ps of bit skew and
+  700 ps spare), which leaves 0.46 ns.
 - Failed: the first gate-level run counted 216 mismatching outputs, all in the three
   checks before the first LD edge. Cause: the testbench set por_n low by its declaration,
   which is no edge, so the RTL's register stayed X until LD while the gate models'
