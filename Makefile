@@ -35,7 +35,7 @@ tools:
 	@if [ -n "$(missing)" ]; then echo "make: missing tool(s): $(missing) (see README, 'Tools')" >&2; exit 1; fi
 	@if [ -z "$${PDK_ROOT:-}" ] || [ ! -d "$$PDK_ROOT/ihp-sg13g2" ]; then echo "make: PDK_ROOT must name a folder holding ihp-sg13g2" >&2; exit 1; fi
 
-CELLS := vga_core vga_unit vga_follower vga_bias
+CELLS := vga_core vga_unit vga_follower vga_bias vga_por vga_pulldown
 NETLISTS := $(CELLS:%=netlist/%.spice) netlist/vga_core.lvs.spice
 VVP := build/rtl/vga_decoder.vvp
 
@@ -48,7 +48,7 @@ netlist/%.spice: xschem/%.sch flow/netlist.sh | tools
 netlist/%.lvs.spice: xschem/%.sch flow/netlist.sh | tools
 	sh flow/netlist.sh $* lvs
 netlist/vga_core.spice netlist/vga_core.lvs.spice: xschem/vga_input.sch xschem/vga_input.sym xschem/vga_gaincell.sch xschem/vga_gaincell.sym
-netlist/vga_unit.spice netlist/vga_follower.spice netlist/vga_bias.spice: netlist/%.spice: xschem/%.sym
+netlist/vga_unit.spice netlist/vga_follower.spice netlist/vga_bias.spice netlist/vga_por.spice netlist/vga_pulldown.spice: netlist/%.spice: xschem/%.sym
 
 spice/vga_ctrl.spice: spice/vga_ctrl.tcl
 	tclsh spice/vga_ctrl.tcl

@@ -5,3 +5,5 @@
 .include $ROOT/netlist/vga_unit.spice
 .include $ROOT/netlist/vga_follower.spice
 .include $ROOT/netlist/vga_bias.spice
+.include $ROOT/netlist/vga_por.spice
+.include $ROOT/netlist/vga_pulldown.spice

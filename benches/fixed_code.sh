@@ -4,9 +4,9 @@
 # The decoder runs in Icarus through d_cosim, which moves its outputs only as transient
 # time advances (its outputs are 0 at an operating point) and runs once per ngspice
 # process. So this runs ngspice twice, from the project root, as a sign-off command bench:
-#  1. the decoder alone (spice/vga_decoder.spice, d_cosim and Icarus) at CODE, in a
-#     short transient; its 72 outputs are written as fixed sources into a subcircuit
-#     vga_decoder_cosim of the same ports (therm.spice);
+#  1. the decoder alone (spice/vga_decoder.spice, d_cosim and Icarus) at CODE, loaded by
+#     an LD edge after a power-on reset in a short transient; its 72 outputs are written
+#     as fixed sources into a subcircuit vga_decoder_cosim of the same ports (therm.spice);
 #  2. the bench deck with the kit's models and the cells from $SIGNOFF_HEADER and
 #     $SIGNOFF_NETLIST, and therm.spice in place of the decoder; every npn13G2's
 #     thermal node starts at zero rise (flow/nodesets.sh).
@@ -28,8 +28,11 @@ for b in 0 1 2 3; do bits="$bits VG$b g$b 0 dc {$(( (code >> b) & 1 ))*dvdd}"$'\
     echo "decoder at code $code through d_cosim"
     echo ".param dvdd=$dvdd"
     echo ".include $root/spice/vga_decoder.spice"
+    echo "VDVDD dvdd 0 {dvdd}"
+    echo "VPOR por_n 0 pwl(0 0 0.1n 0 0.15n {dvdd})"
     printf '%s' "$bits" | sed 's/^ //'
-    echo "Xdec g0 g1 g2 g3 $(seq -s ' ' -f 't%g' 0 71) 0 vga_decoder_cosim"
+    echo "VLD ld 0 pulse(0 {dvdd} 0.3n 50p 50p 0.4n)"
+    echo "Xdec g0 g1 g2 g3 ld por_n dvdd $(seq -s ' ' -f 't%g' 0 71) 0 vga_decoder_cosim"
     echo ".control"
     echo "set num_threads=1"
     echo "tran 10p 1n"
@@ -49,7 +52,7 @@ n=$(grep -c '^bit ' "$run/decoder/run.log" || true)
 [ "$n" = 72 ] || fail "the decoder run printed $n of 72 outputs"
 {
     echo "* The decoder's outputs at code $code, as d_cosim (Icarus) gave them; written by benches/fixed_code.sh"
-    echo ".subckt vga_decoder_cosim g0 g1 g2 g3 $(seq -s ' ' -f 't%g' 0 71) gnd"
+    echo ".subckt vga_decoder_cosim g0 g1 g2 g3 ld por_n dvdd $(seq -s ' ' -f 't%g' 0 71) gnd"
     awk -v dv="$dvdd" '/^bit /{ lvl = ($3 > 0.9*dv) ? "{dvdd}" : (($3 < 0.1*dv) ? "0" : "bad");
         if (lvl == "bad") { print "decoder output " $2 " at " $3 " V is not a logic level" > "/dev/stderr"; exit 1 }
         print "Vt" $2 " t" $2 " gnd dc " lvl }' "$run/decoder/run.log"

@@ -45,7 +45,7 @@ flow/run_ngspice.sh "$run/decoder/run.sp" || fail "the decoder run failed"
         }
         END { if (n != 16) { print n " of 16 codes from the decoder" > "/dev/stderr"; exit 1 } }'
     echo ".endc"
-    echo ".subckt vga_decoder_cosim g0 g1 g2 g3 $(seq -s ' ' -f 't%g' 0 71) gnd"
+    echo ".subckt vga_decoder_cosim g0 g1 g2 g3 ld por_n dvdd $(seq -s ' ' -f 't%g' 0 71) gnd"
     for i in $(seq 0 71); do echo "Vt$i t$i gnd dc 0"; done
     echo ".ends vga_decoder_cosim"
 } > "$run/codes.spice" || fail "the decoder's patterns are not usable"

@@ -15,6 +15,9 @@ VG0 g0 0 dc 0
 VG1 g1 0 dc 0
 VG2 g2 0 dc 0
 VG3 g3 0 dc 0
+* LD loaded each code in the decoder's own run (benches/decoder_codes.sp); with the outputs
+* fixed here it only needs a level
+VLD ld 0 dc 0
 * The direct Newton start of the operating point fails at every code and gmin stepping
 * finds it, so the direct start is skipped. KLU, twice as fast, failed at typ, code 13.
 .option noopiter

@@ -10,6 +10,8 @@ VG0 g0 0 dc {dvdd}
 VG1 g1 0 dc {dvdd}
 VG2 g2 0 dc {dvdd}
 VG3 g3 0 dc {dvdd}
+* load strobe, as in the decoder run that fixed the outputs (benches/fixed_code.sh)
+VLD ld 0 pulse(0 {dvdd} 0.3n 50p 50p 0.4n)
 .control
 set num_threads=1
 op

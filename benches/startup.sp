@@ -34,7 +34,8 @@ VG0 g0 0 dc 0
 VG1 g1 0 dc 0
 VG2 g2 0 dc 0
 VG3 g3 0 dc 0
-XDUT inp inn outp outn g0 g1 g2 g3 iref vcc dvdd 0 celsiusflat_vga
+VLD ld 0 dc 0
+XDUT inp inn outp outn g0 g1 g2 g3 ld iref vcc dvdd 0 celsiusflat_vga
 CLP outp 0 50f
 CLN outn 0 50f
 .option method=gear

@@ -15,6 +15,8 @@ VG0 g0 0 dc {dvdd}
 VG1 g1 0 dc {dvdd}
 VG2 g2 0 dc {dvdd}
 VG3 g3 0 dc {dvdd}
+* load strobe, as in the decoder run that fixed the outputs (benches/fixed_code.sh)
+VLD ld 0 pulse(0 {dvdd} 0.3n 50p 50p 0.4n)
 .option method=gear
 * KLU, whose fill-reducing order does not hang on pivot values: with Sparse 1.3 one
 * slow_hot transient of a faulty circuit spent 397 of its 461 s factoring, with the same

@@ -18,13 +18,16 @@ for code in $codes; do
     dir=$run/c$code
     mkdir -p "$dir/decoder"
 
-    # decoder alone at the code
+    # decoder alone at the code, loaded by LD after a power-on reset
     {
         echo "decoder at code $code through d_cosim"
         echo ".param dvdd=$dvdd"
         echo ".include $root/spice/vga_decoder.spice"
+        echo "VDVDD dvdd 0 {dvdd}"
+        echo "VPOR por_n 0 pwl(0 0 0.1n 0 0.15n {dvdd})"
         for b in 0 1 2 3; do echo "VG$b g$b 0 dc {$(( (code >> b) & 1 ))*dvdd}"; done
-        echo "Xdec g0 g1 g2 g3 $(seq -s ' ' -f 't%g' 0 71) 0 vga_decoder_cosim"
+        echo "VLD ld 0 pulse(0 {dvdd} 0.3n 50p 50p 0.4n)"
+        echo "Xdec g0 g1 g2 g3 ld por_n dvdd $(seq -s ' ' -f 't%g' 0 71) 0 vga_decoder_cosim"
         echo ".control"
         echo "set num_threads=1"
         echo "tran 10p 1n"
@@ -43,11 +46,12 @@ for code in $codes; do
     n=$(grep -c '^bit ' "$dir/decoder/run.log" || true)
     [ "$n" = 72 ] || fail "code $code: the decoder run printed $n of 72 outputs"
 
-    # its outputs as fixed sources, with the code's pins
+    # its outputs as fixed sources, with the code's pins and LD
     {
         echo "* The decoder's outputs at code $code, as d_cosim (Icarus) gave them; written by benches/vce.sh"
         for b in 0 1 2 3; do echo "VG$b g$b 0 dc {$(( (code >> b) & 1 ))*dvdd}"; done
-        echo ".subckt vga_decoder_cosim g0 g1 g2 g3 $(seq -s ' ' -f 't%g' 0 71) gnd"
+        echo "VLD ld 0 pulse(0 {dvdd} 0.3n 50p 50p 0.4n)"
+        echo ".subckt vga_decoder_cosim g0 g1 g2 g3 ld por_n dvdd $(seq -s ' ' -f 't%g' 0 71) gnd"
         awk -v dv="$dvdd" '/^bit /{ lvl = ($3 > 0.9*dv) ? "{dvdd}" : (($3 < 0.1*dv) ? "0" : "bad");
             if (lvl == "bad") { print "decoder output " $2 " at " $3 " V is not a logic level" > "/dev/stderr"; exit 1 }
             print "Vt" $2 " t" $2 " gnd dc " lvl }' "$dir/decoder/run.log"

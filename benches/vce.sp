@@ -1,7 +1,7 @@
 celsiusflat-vga vce bench: VCE of every npn13G2 at 400 mVppd out and under 400 mVppd-in overdrive, one gain code
-* Run by benches/vce.sh, one ngspice process per code: the script puts the code's pins and
-* the decoder's outputs, fixed at that code, in place of the decoder's include, so the deck
-* can hold four transients. A 1 GHz sine from the 50 ohm source:
+* Run by benches/vce.sh, one ngspice process per code: the script puts the code's pins, LD
+* and the decoder's outputs, fixed at that code, in place of the decoder's include, so the
+* deck can hold four transients. A 1 GHz sine from the 50 ohm source:
 *   1. level a at 5 mV peak open-circuit (0 to 3 ns) gives the gain at this corner, and a
 *      second short run at the level found corrects it for compression;
 *   2. a reference run at the level for 400 mVppd out, 1 to 11 ns;

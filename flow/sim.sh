@@ -52,7 +52,7 @@ mm=${seed:+_mismatch}
     echo ".temp $temp"
     echo ".param vdd=$vdd dvdd=$dvdd"
 } > "$run/header.spice"
-cat netlist/vga_core.spice netlist/vga_unit.spice netlist/vga_follower.spice netlist/vga_bias.spice > "$run/cells.spice"
+cat netlist/vga_core.spice netlist/vga_unit.spice netlist/vga_follower.spice netlist/vga_bias.spice netlist/vga_por.spice netlist/vga_pulldown.spice > "$run/cells.spice"
 export SPICE_USERINIT_DIR=$run SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice
 export SIGNOFF_CORNER=$corner SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd SIGNOFF_DVDD=$dvdd SIGNOFF_SEED=$seed
 case $mode in

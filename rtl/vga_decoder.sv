@@ -67,29 +67,35 @@ module vga_decoder_cosim (
     input  logic        ld,
     input  logic        por_n,
     input  logic        dvdd_ok,    // DVDD above the flops' working level
-    output logic [7:0]  therm_hi,   // therm[71:64]
-    output logic [31:0] therm_mid,  // therm[63:32]
-    output logic [31:0] therm_lo    // therm[31:0]
+    output wire  [7:0]  therm_hi,   // therm[71:64]
+    output wire  [31:0] therm_mid,  // therm[63:32]
+    output wire  [31:0] therm_lo    // therm[31:0]
 );
-    logic por_n_powered;
+    // The outputs are nets, not variables: a net starts at z, so an X at time 0 is a
+    // change, which ivlng passes to ngspice. A variable starts at X, and ngspice would read
+    // 0 until the first change.
+    wire [71:0] therm;
+    logic       por_n_powered;
 
-    vga_decoder u_dec (.g(g), .ld(ld), .por_n(por_n_powered), .therm({therm_hi, therm_mid, therm_lo}));
+    vga_decoder u_dec (.g(g), .ld(ld), .por_n(por_n_powered), .therm(therm));
+
+    // Unpowered output drivers leave their lines at 0 V, whatever the register holds.
+    assign {therm_hi, therm_mid, therm_lo} = (dvdd_ok === 1'b1) ? therm : '0;
 
     // Unpowered flops hold no state: X while DVDD is down, and whatever they read after.
-    // The reset reaches the register only once it is powered, and after the release, so a
-    // reset already asserted when DVDD comes up still presets it (x to 0 is a negedge).
-    always @(dvdd_ok) begin
+    // The reset reaches the register only while it is powered, so a reset already
+    // asserted when DVDD comes up still presets it (x to 0 is a negedge). ivlng sets the
+    // inputs before any process starts, so this runs once at time 0 as well, and updates
+    // por_n_powered without blocking so that the register sees a por_n low from time 0.
+    always begin
         if (dvdd_ok !== 1'b1) begin
             force u_dec.therm = 'x;
-            por_n_powered = 1'bx;
+            por_n_powered <= 1'bx;
         end else begin
             release u_dec.therm;
-            por_n_powered = por_n;
+            por_n_powered <= por_n;
         end
+        @(dvdd_ok or por_n);
     end
-
-    always @(por_n)
-        if (dvdd_ok === 1'b1)
-            por_n_powered = por_n;
 endmodule
 `endif
