@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
 # benches/startup.sh: the startup bench, a sign-off command bench run from the project
-# root. Runs benches/startup.sp twice, VCC first and DVDD first, each in its own ngspice
-# process (d_cosim runs Icarus once per process), one at a time, with the corner's models
-# ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST). Prints each order's figures and settle_us,
-# the later of the two. Fails when a run fails, when a log does not show the decoder's
-# outputs from Icarus, or when the two orders end in different states (a latch in one).
+# root. Runs benches/startup.sp three times, each in its own ngspice process (d_cosim runs
+# Icarus once per process), one at a time, with the corner's models ($SIGNOFF_HEADER) and
+# cells ($SIGNOFF_NETLIST): VCC first, DVDD first (both 1 us ramps, 10 us apart), and VCC
+# first with DVDD ramped over 100 us. Prints each run's figures; settle_us, the later of the
+# two orders; and vce_max_v, the largest of the three. Fails when a run fails, when no
+# decoder output came up (Icarus did not run), or when the runs end in different states
+# (a latch in one).
 set -eu -o pipefail
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 root=$(pwd)
@@ -12,39 +14,53 @@ run=$SIGNOFF_DIR
 fail() { echo "startup.sh: $*" >&2; exit 1; }
 sed -e "s|^\.include \$ROOT/benches/cells.spice|.include $SIGNOFF_NETLIST|" benches/startup.sp > "$run/startup.in.sp"
 
-for order in vcc_first dvdd_first; do
+# case: name and its parameters
+cases=(
+    "vcc_first|vcc_first=1"
+    "dvdd_first|vcc_first=0"
+    "dvdd_slow|vcc_first=1 dvdd_ramp=100u tstop=125u tmax=100n"
+)
+for entry in "${cases[@]}"; do
+    order=${entry%%|*}; params=${entry#*|}
     dir=$run/$order
     mkdir -p "$dir"
     {
         head -n 1 "$run/startup.in.sp"
         cat "$SIGNOFF_HEADER"
         tclsh flow/flatten.tcl "$root" "$run/startup.in.sp" "$dir" | tail -n +2 | sed -e '/^\.end\s*$/Id'
-        echo ".param vcc_first=$([ $order = vcc_first ] && echo 1 || echo 0)"
+        echo ".param $params"
         echo ".end"
     } > "$dir/startup.sp"
     flow/run_ngspice.sh "$dir/startup.sp" || fail "the $order run failed"
     log=$dir/startup.log
-    grep -E '^(end:|decoder|reference)' "$log" | sed "s/^/$order: /"
-    units=$(sed -n 's/^decoder (Icarus): \([0-9]*\) of 72.*/\1/p' "$log")
-    [ -n "$units" ] && [ "$units" -gt 0 ] || fail "$order: no decoder output came up; Icarus did not run"
-    for figure in settle_us vbn_peak_v iref_peak_v; do
+    grep -E '^(end:|decoder|reset|reference|vce peak)' "$log" | sed "s/^/$order: /"
+    for figure in settle_us vbn_peak_v iref_peak_v vce_max_v; do
         value=$(sed -n "s/^$figure = //p" "$log")
         [ -n "$value" ] || fail "$order: $figure missing from $log"
-        echo "${figure%_*}_${order}_${figure##*_} = $value"
+        if [ "$order" != dvdd_slow ] || [ "$figure" = vce_max_v ]; then
+            echo "${figure%_*}_${order}_${figure##*_} = $value"
+        fi
     done
+    units=$(sed -n "s/^units = //p" "$log")
+    [ -n "$units" ] || fail "$order: units missing from $log"
+    [ "$units" -gt 0 ] || fail "$order: no decoder output came up; Icarus did not run"
+    echo "units_$order = $units"
 done
 
-# a latch in one order shows as different end states
-awk '/^end: / { v[FILENAME, $2] = $3; names[$2] }
-     END {
-         for (n in names) {
-             a = v[ARGV[1], n]; b = v[ARGV[2], n]
-             d = a > b ? a - b : b - a
-             if (d > 0.02*(a > 0 ? a : -a)) {
-                 print "startup.sh: " n " ends at " a " V after VCC first and " b " V after DVDD first" > "/dev/stderr"
-                 bad = 1
+# a latch in one run shows as different end states
+for other in dvdd_first dvdd_slow; do
+    awk '/^end: / { v[FILENAME, $2] = $3; names[$2] }
+         END {
+             for (n in names) {
+                 a = v[ARGV[1], n]; b = v[ARGV[2], n]
+                 d = a > b ? a - b : b - a
+                 if (d > 0.02*(a > 0 ? a : -a)) {
+                     print "startup.sh: " n " ends at " a " V in " ARGV[1] " and " b " V in " ARGV[2] > "/dev/stderr"
+                     bad = 1
+                 }
              }
-         }
-         exit bad
-     }' "$run/vcc_first/startup.log" "$run/dvdd_first/startup.log"
+             exit bad
+         }' "$run/vcc_first/startup.log" "$run/$other/startup.log"
+done
 awk '/^settle_us = / { if ($3 > s) s = $3 } END { print "settle_us = " s }' "$run/vcc_first/startup.log" "$run/dvdd_first/startup.log"
+awk '/^vce_max_v = / { if ($3 > s) s = $3 } END { print "vce_max_v = " s }' "$run"/*/startup.log

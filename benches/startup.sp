@@ -1,24 +1,30 @@
-celsiusflat-vga startup bench: the bias and the output common mode from both supplies at zero
-* The whole VGA at transistor level with the decoder live (d_cosim, Icarus), code 0. VCC
-* and DVDD each ramp from zero in 1 us, 10 us apart: VCC first when vcc_first = 1, DVDD
-* first when 0 (benches/startup.sh runs each order in its own ngspice process). Every
-* node starts at zero (uic, no operating point, since a failed one silently becomes a
-* transient and would hide a latch-off). The reference current comes through a PMOS
-* mirror from VCC, so it follows VCC as the chip's reference does. The input common mode
-* follows VCC at (vdd - 0.85)/vdd of it.
+celsiusflat-vga startup bench: the bias, the output common mode and the code register from both supplies at zero
+* The whole VGA at transistor level with the decoder live (d_cosim, Icarus). VCC and DVDD
+* each ramp from zero, 10 us apart: VCC first when vcc_first = 1, DVDD first when 0; DVDD
+* takes dvdd_ramp, VCC 1 us (benches/startup.sh runs each case in its own ngspice process).
+* Every node starts at zero (uic, no operating point, since a failed one silently becomes a
+* transient and would hide a latch-off). G0..G3 and LD float, held only by the pull-downs,
+* and the register starts unknown: the co-simulation holds it at X until DVDD passes the
+* flops' working level (its outputs at 0 V until then), and only vga_por's reset gives it
+* code 0. The reference current
+* comes through a PMOS mirror from VCC, so it follows VCC as the chip's reference does.
+* The input common mode follows VCC at (vdd - 0.85)/vdd of it.
 * Prints the time from VCC at 90 % until VSW, VBN, VBB, VBF and the output common mode lie,
 * and stay, within 2 % of their values at the end of the run, the peaks of VBN and of the
-* IREF pin, the end values, and the decoder's steered-unit count at the end.
+* IREF pin, the end values, the steered-unit count at the end (main units whose switch to
+* IE is on), the DVDD level at the reset's release, and the largest VCE of any npn13G2 over
+* the run.
 .include $ROOT/benches/cells.spice
 .include $ROOT/spice/vga_decoder.spice
 .include $ROOT/spice/vga_ctrl.spice
 .include $ROOT/spice/celsiusflat_vga.spice
-.param vcc_first=1 tstop=25u
+.param vcc_first=1 dvdd_ramp=1u tstop=25u tmax=20n
 .csparam vcc_first={vcc_first}
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .csparam dvdd_level={dvdd}
 VCC vcc 0 pulse(0 {vdd} {10u*(1 - vcc_first)} 1u 1u 1 2)
-VDVDD dvdd 0 pulse(0 {dvdd} {10u*vcc_first} 1u 1u 1 2)
+VDVDD dvdd 0 pulse(0 {dvdd} {10u*vcc_first} {dvdd_ramp} 1u 1 2)
 
 * reference: 100 uA at typ through a kit PMOS mirror from VCC
 XMPR pr pr vcc vcc sg13_hv_pmos w=4u l=1u ng=1 m=4
@@ -30,11 +36,7 @@ VIREF ir iref dc 0
 ECM cm 0 vcc 0 {(vdd - 0.85)/vdd}
 RSP cm inp 50
 RSN cm inn 50
-VG0 g0 0 dc 0
-VG1 g1 0 dc 0
-VG2 g2 0 dc 0
-VG3 g3 0 dc 0
-VLD ld 0 dc 0
+* g0..g3 and ld: no source
 XDUT inp inn outp outn g0 g1 g2 g3 ld iref vcc dvdd 0 celsiusflat_vga
 CLP outp 0 50f
 CLN outn 0 50f
@@ -42,6 +44,9 @@ CLN outn 0 50f
 .control
 set num_threads=1
 save vcc dvdd iref outp outn xdut.vsw xdut.vbn xdut.vbb xdut.vbf viref#branch
++ g0 g1 g2 g3 ld xdut.por_n
++ xdut.op xdut.on xdut.ie xdut.ix xdut.ibp xdut.ibn xdut.xcore.dp xdut.xcore.dn
++ xdut.xfol.cf xdut.xctrl.dc xdut.xctrl.dump
 + xdut.xctrl.t0 xdut.xctrl.t1 xdut.xctrl.t2 xdut.xctrl.t3 xdut.xctrl.t4 xdut.xctrl.t5
 + xdut.xctrl.t6 xdut.xctrl.t7 xdut.xctrl.t8 xdut.xctrl.t9 xdut.xctrl.t10 xdut.xctrl.t11
 + xdut.xctrl.t12 xdut.xctrl.t13 xdut.xctrl.t14 xdut.xctrl.t15 xdut.xctrl.t16 xdut.xctrl.t17
@@ -54,7 +59,22 @@ save vcc dvdd iref outp outn xdut.vsw xdut.vbn xdut.vbb xdut.vbf viref#branch
 + xdut.xctrl.t54 xdut.xctrl.t55 xdut.xctrl.t56 xdut.xctrl.t57 xdut.xctrl.t58 xdut.xctrl.t59
 + xdut.xctrl.t60 xdut.xctrl.t61 xdut.xctrl.t62 xdut.xctrl.t63 xdut.xctrl.t64 xdut.xctrl.t65
 + xdut.xctrl.t66 xdut.xctrl.t67 xdut.xctrl.t68 xdut.xctrl.t69 xdut.xctrl.t70 xdut.xctrl.t71
-tran 20n $&tstop 0 20n uic
++ xdut.xctrl.xm0.ga xdut.xctrl.xm1.ga xdut.xctrl.xm2.ga xdut.xctrl.xm3.ga xdut.xctrl.xm4.ga
++ xdut.xctrl.xm5.ga xdut.xctrl.xm6.ga xdut.xctrl.xm7.ga xdut.xctrl.xm8.ga xdut.xctrl.xm9.ga
++ xdut.xctrl.xm10.ga xdut.xctrl.xm11.ga xdut.xctrl.xm12.ga xdut.xctrl.xm13.ga xdut.xctrl.xm14.ga
++ xdut.xctrl.xm15.ga xdut.xctrl.xm16.ga xdut.xctrl.xm17.ga xdut.xctrl.xm18.ga xdut.xctrl.xm19.ga
++ xdut.xctrl.xm20.ga xdut.xctrl.xm21.ga xdut.xctrl.xm22.ga xdut.xctrl.xm23.ga xdut.xctrl.xm24.ga
++ xdut.xctrl.xm25.ga xdut.xctrl.xm26.ga xdut.xctrl.xm27.ga xdut.xctrl.xm28.ga xdut.xctrl.xm29.ga
++ xdut.xctrl.xm30.ga xdut.xctrl.xm31.ga xdut.xctrl.xm32.ga xdut.xctrl.xm33.ga xdut.xctrl.xm34.ga
++ xdut.xctrl.xm35.ga xdut.xctrl.xm36.ga xdut.xctrl.xm37.ga xdut.xctrl.xm38.ga xdut.xctrl.xm39.ga
++ xdut.xctrl.xm40.ga xdut.xctrl.xm41.ga xdut.xctrl.xm42.ga xdut.xctrl.xm43.ga xdut.xctrl.xm44.ga
++ xdut.xctrl.xm45.ga xdut.xctrl.xm46.ga xdut.xctrl.xm47.ga xdut.xctrl.xm48.ga xdut.xctrl.xm49.ga
++ xdut.xctrl.xm50.ga xdut.xctrl.xm51.ga xdut.xctrl.xm52.ga xdut.xctrl.xm53.ga xdut.xctrl.xm54.ga
++ xdut.xctrl.xm55.ga xdut.xctrl.xm56.ga xdut.xctrl.xm57.ga xdut.xctrl.xm58.ga xdut.xctrl.xm59.ga
++ xdut.xctrl.xm60.ga xdut.xctrl.xm61.ga xdut.xctrl.xm62.ga xdut.xctrl.xm63.ga xdut.xctrl.xm64.ga
++ xdut.xctrl.xm65.ga xdut.xctrl.xm66.ga xdut.xctrl.xm67.ga xdut.xctrl.xm68.ga xdut.xctrl.xm69.ga
++ xdut.xctrl.xm70.ga xdut.xctrl.xm71.ga
+tran 20n $&tstop 0 $&tmax uic
 rusage time
 
 let last = length(time) - 1
@@ -81,20 +101,73 @@ end
 meas tran vbn_peak max v(xdut.vbn)
 meas tran iref_peak max v(iref)
 let iref_end = i(viref)[last]
+
+* steered units: main units whose switch to IE is on at the end
 let units = 0
+let clean = 0
 let i = 0
 while i < 72
-  set node = "xdut.xctrl.t$&i"
-  if v($node)[last] > 0.5*dvdd_level
+  set k = "$&i"
+  set node = "xdut.xctrl.xm{$k}.ga"
+  if v($node)[last] > 0.5*v(xdut.vsw)[last]
     let units = units + 1
+  end
+  set node = "xdut.xctrl.t$&i"
+  let level = v($node)[last]
+  if level > 0.9*dvdd_level
+    let clean = clean + 1
+  end
+  if level < 0.1*dvdd_level
+    let clean = clean + 1
   end
   let i = i + 1
 end
+
+* reset release: DVDD where por_n passes half of DVDD
+let half = v(dvdd)/2
+meas tran t_release when v(xdut.por_n)=half rise=last
+meas tran por_release_v find v(dvdd) at=t_release
+let floating_max = 0
+foreach pin g0 g1 g2 g3 ld
+  let peak = vecmax(v($pin))
+  if peak > floating_max
+    let floating_max = peak
+  end
+end
+
+* VCE of every npn13G2 class over the run, as the vce bench takes it: both devices of a pair
+* in one vector, (a + b + |a - b|)/2 the larger
+let op = v(xdut.op)
+let on = v(xdut.on)
+let dp = v(xdut.xcore.dp)
+let dn = v(xdut.xcore.dn)
+let cf = v(xdut.xfol.cf)
+let vq_in = ((dp - v(xdut.ibp)) + (dn - v(xdut.ibn)) + abs((dp - v(xdut.ibp)) - (dn - v(xdut.ibn))))/2
+let vq_d = ((v(vcc) - dp) + (v(vcc) - dn) + abs(dp - dn))/2
+let vq_s = ((op - v(xdut.ie)) + (on - v(xdut.ie)) + abs(op - on))/2
+let vq_b = ((op - v(xdut.ix)) + (on - v(xdut.ix)) + abs(op - on))/2
+let vq_k = abs(op - on)
+let vq_c = ((v(vcc) - op) + (v(vcc) - on) + abs(op - on))/2
+let vq_f = ((cf - v(outp)) + (cf - v(outn)) + abs(v(outp) - v(outn)))/2
+let vq_dump = ((v(xdut.xctrl.dc) - v(xdut.xctrl.dump)) + (v(vcc) - v(xdut.xctrl.dc)) + abs((v(xdut.xctrl.dc) - v(xdut.xctrl.dump)) - (v(vcc) - v(xdut.xctrl.dc))))/2
+let vq_bb = v(vcc) - v(xdut.vbb)
+let vce_max = 0
+foreach class vq_in vq_d vq_s vq_b vq_k vq_c vq_f vq_dump vq_bb
+  let peak = vecmax($class)
+  echo "vce peak: $class $&peak V"
+  if peak > vce_max
+    let vce_max = peak
+  end
+end
+
 let settle_us = settle*1e6
-echo "decoder (Icarus): $&units of 72 steered units on IE at the end"
+echo "decoder (Icarus): $&units of 72 steered units on IE at the end, $&clean of 72 outputs at a logic level"
+echo "reset released at DVDD = $&por_release_v V; G and LD peaked at $&floating_max V"
 echo "reference current at the end: $&iref_end A"
 echo "settle_us = $&settle_us"
 echo "vbn_peak_v = $&vbn_peak"
 echo "iref_peak_v = $&iref_peak"
+echo "units = $&units"
+echo "vce_max_v = $&vce_max"
 .endc
 .end
