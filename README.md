@@ -10,8 +10,9 @@ IE/IB as a ratio of 50 µA unit sinks.
 The whole VGA is at transistor level with its decoder, simulated at every corner of the
 specification. The gain-cell core (vga_core) is drawn, checked and extracted; both
 sign-off configurations simulate its extraction (capacitance only), the whole VGA's with
-the other blocks from their schematics. The Verilog-A model and the registered decoder
-are not built yet.
+the other blocks from their schematics. The gain code is registered on the rising edge of
+the load strobe LD, and a power-on reset on DVDD presets it to code 0. The Verilog-A model
+is not built yet.
 
 ## Block diagram
 
@@ -25,9 +26,9 @@ are not built yet.
         emitters, two
         IB/2 tails
            ▲                  ▲                    ▲
- G[3:0] ─► decoder ─► 72-bit thermometer ─► converter: 128 main units (IE | IB/2, IB/2),
- (DVDD)   (SystemVerilog,                    86 replica units (IX | dump)
-           d_cosim + Icarus)
+ G[3:0], LD ─► code register ─► 72-bit thermometer ─► converter: 128 main units (IE | IB/2, IB/2),
+ (DVDD)       (SystemVerilog,                          86 replica units (IX | dump)
+ POR ───────►  d_cosim + Icarus)
  IREF ──► bias: VBN (unit sinks), VSW (switch level), VBB (balance pair, dump), VBF (followers)
 ```
 
@@ -38,8 +39,26 @@ are not built yet.
 | vga_ctrl | spice/vga_ctrl.spice (written by spice/vga_ctrl.tcl) | decoder instance, wired groups and the 144 steered unit instances |
 | vga_follower | xschem/vga_follower.sch | emitter followers (Nx=2), shared 200 Ω collector resistor, sg13_hv_nmos tails of 2 mA |
 | vga_bias | xschem/vga_bias.sch | from the 100 µA IREF: VBN, VSW, VBB, VBF, start-up |
-| vga_decoder | rtl/vga_decoder.sv | code to thermometer through a 16-entry table (synthesisable) |
+| vga_decoder | rtl/vga_decoder.sv | code to thermometer through a 16-entry table, registered on LD's rising edge, preset to code 0 by por_n (synthesisable) |
+| vga_por | xschem/vga_por.sch | power-on reset on DVDD: por_n low until DVDD passes 0.76 to 0.90 V (over the corners), then for 130 to 450 ns; about 2 µA once released |
+| vga_pulldown | xschem/vga_pulldown.sch | 1 MΩ rhigh pull-downs on G0..G3 and LD |
 | top | spice/celsiusflat_vga.spice | the blocks and estimated wire loads, split inside/outside the core |
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| VCC, GND | supply | 2.5 V ±5 % analog supply; ground and substrate |
+| DVDD | supply | 1.2 V ±10 % for the gain-code register and its power-on reset; either supply may come up first |
+| INP, INN | in | DC-coupled from the TIA; common mode VCC - 0.85 V ± 0.1 V |
+| OUTP, OUTN | out | emitter followers, for the limiting stage's input (bench: 50 fF per leg) |
+| G0..G3 | in | gain code, DVDD levels, G0 the LSB, 0 the lowest gain; 1 MΩ pull-down |
+| LD | in | load strobe, DVDD levels: G is taken on the rising edge; 1 MΩ pull-down |
+| IREF | in | 100 µA sunk into the pin, constant over temperature |
+
+G may change in any order and with any skew while LD is low; the code reaches every unit
+on the next rising edge of LD. From power-up until the first LD edge the code is 0,
+whether G and LD are driven or left floating.
 
 ## Results
 

@@ -503,3 +503,70 @@ schematic 4.73 GHz. The core_gain row (16.3 dB, the architecture's code-15 budge
 core) holds at every corner (16.79 dB worst, at slow_hot) and catches the planted layout
 fault: RL segments drawn 2.5 um long instead of 3.15 um pass LVS, which compares no
 resistor body, and give 14.92 to 16.12 dB.
+
+## Gain-code register and power-on reset
+
+### Reset trip over the corners
+- Failed: with the detector's load in rhigh (350 um) and a 0.5u/16u sense device, the
+  DC trip of vga_por ran from 0.60 to 1.26 V over the five corners and the crossed
+  passives (DC sweeps of the cell alone), against a window of 0.6 V (where the kit's
+  sg13g2_dfrbp_1 still resets and clocks at ss, -40 C, so the co-simulation's DVDD-good
+  level) to 1.08 V (DVDD's minimum).
+- Cause: rhigh's -2200 ppm/K raises the load current by 46 % from -40 to 125 C, so the
+  trip rose at hot, and its 25 % corners moved it by another 0.2 V.
+- Fix: the load in rppd (170 kohm, +170 ppm/K, 10 % corners) and a 1.5u/4.5u sense
+  device at the 2.5 uA of the trip, where the fall of VT and of mobility with temperature
+  nearly cancel: 0.76 to 0.90 V at the five corners, 0.68 to 0.99 V with the passives'
+  corners crossed. The spread left is the MOS process.
+
+### Reset delay held by its clearing device
+- Failed: an nmos from the delay capacitor to ground, gated by the detector node to clear
+  the capacitor on a brown-out, kept por_n low for 37 to 50 us past the trip at ff,
+  125 C on a 1 ms DVDD ramp.
+- Cause: near the trip the detector node falls slowly, and at 0.3 V the device still
+  conducted at ff, 125 C, against the 450 kohm that charges the capacitor.
+- Fix: the device was taken out; on a brown-out the capacitor discharges through RD.
+
+### Reset detector's static current
+- Failed: with a fixed load the detector drew 6 to 10 uA from DVDD once released.
+- Cause: the released detector holds its node near ground across the whole load.
+- Fix: MB shorts a second load resistor (RLB, 450 kohm) only until the release: 1.6 to
+  3.9 uA once released, and the trip down lies 0.2 to 0.3 V below the trip up.
+
+### Pull-downs kicked by DVDD
+- Failed: with long nmos pull-downs (w=0.15u l=20u, gate on DVDD), G and LD left floating
+  rose to 0.59 and 0.60 V as DVDD ramped in 1 us (startup bench, typ), at the bridges'
+  0.6 V threshold.
+- Cause: the 20 um gate's charge couples into a floating drain until the channel forms.
+- Fix: 1 Mohm rhigh resistors, which hold a floating pin at 0 V whether DVDD is up or
+  not: 0.8 to 2.3 uA from a pin driven high.
+
+### Co-simulation at time 0
+- Failed: the decoder bench's first read, before any LD edge, found 3 outputs off code
+  0's pattern, with DVDD up from time 0 and por_n low for the first 0.2 ns.
+- Cause: ivlng sets the inputs before any process starts, so the wrapper's
+  `always @(dvdd_ok)` never saw DVDD come up and the register was never powered.
+- Fix: the wrapper's process runs once at time 0 and updates the register's reset
+  without blocking, so the register sees the negedge.
+- Also: the wrapper's outputs were variables, which start at X; ivlng reports only
+  changes from its own initial 0, so ngspice read an unknown register as 0 V. They are
+  nets now, which start at z. While DVDD is down the outputs are 0 V (unpowered drivers)
+  and the register is X.
+
+### Start-up with the register loaded from DVDD
+- Seen: the startup bench's VCC-first order settles at 9.57 to 9.67 us from VCC at 90 %
+  over the five corners, against 0.11 to 0.14 us before the register, and the row
+  bias_startup (at most 10 us) is met by 0.33 to 0.43 us.
+- Cause: the bias settles in 0.14 us as before; the output common mode is kicked when
+  DVDD passes 0.6 V, 10 us after VCC, and code 0's three units move from IB to IE: 26 mV
+  (2.9 %) for about 0.3 ns at typ. The time follows the bench's 10 us between the supplies.
+- Not changed: the code can be defined only once DVDD is up.
+
+### Start-up VCE at the cold corners
+- Failed: the largest VCE during start-up is 1.598 V at slow_cold and 1.570 V at
+  fast_cold (1.418 V at typ, 1.19 V at slow_hot, 1.14 V at fast_hot), in all three supply
+  cases, against the project's 1.5 V.
+- Cause: the balance pair at 0.68 us, with VCC at 1.6 V on its way up: the outputs follow
+  VCC through RL while IX is still near 0 V, before the bias holds the tails.
+- Not mended: it lies in the core and the bias, not in the logic; listed on
+  signoff/pending.
