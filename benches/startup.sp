@@ -123,10 +123,10 @@ while i < 72
   let i = i + 1
 end
 
-* reset release: DVDD where por_n passes half of DVDD
-let half = v(dvdd)/2
-meas tran t_release when v(xdut.por_n)=half rise=last
-meas tran por_release_v find v(dvdd) at=t_release
+* reset release: the lowest DVDD at which por_n is above half of dvdd; no measure, so that
+* a reset that never releases, or never holds, still gives the count
+let high = v(xdut.por_n) gt 0.5*dvdd_level
+let por_release_v = vecmin(v(dvdd) + 10*(1 - high))
 let floating_max = 0
 foreach pin g0 g1 g2 g3 ld
   let peak = vecmax(v($pin))
@@ -162,7 +162,11 @@ end
 
 let settle_us = settle*1e6
 echo "decoder (Icarus): $&units of 72 steered units on IE at the end, $&clean of 72 outputs at a logic level"
-echo "reset released at DVDD = $&por_release_v V; G and LD peaked at $&floating_max V"
+if por_release_v < 5
+  echo "reset released at DVDD = $&por_release_v V; G and LD peaked at $&floating_max V"
+else
+  echo "reset never released; G and LD peaked at $&floating_max V"
+end
 echo "reference current at the end: $&iref_end A"
 echo "settle_us = $&settle_us"
 echo "vbn_peak_v = $&vbn_peak"
