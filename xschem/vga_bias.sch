@@ -268,6 +268,18 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3000 620 0 0 {name=l67 lab=vsw}
 C {lab_pin.sym} 3000 680 0 0 {name=l68 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 3300 650 0 0 {name=CG
+model=cap_cmim
+w=40u
+l=40u
+m=2
+spiceprefix=X
+}
+C {lab_pin.sym} 3300 620 0 0 {name=l90 lab=g}
+C {lab_pin.sym} 3300 680 0 0 {name=l91 lab=gnd}
+T {4.8 pF on MF's gate: without it MF's Cgs pulled g
+down with the rail, and g (about 20 kohm) held vsw low
+for 3.5 ns after a 0-to-15 step at fast_hot} 3390 620 0 0 0.2 0.2 {}
 T {3 x 2 pF (36.5u x 36.5u): holds the rail while 134
 drivers switch on a 0-to-15 step (about 0.45 pC)} 3090 620 0 0 0.2 0.2 {}
 T {start-up} 3600 -420 0 0 0.35 0.35 {}

@@ -589,3 +589,39 @@ resistor body, and give 14.92 to 16.12 dB.
   VCC through RL while IX is still near 0 V, before the bias holds the tails.
 - Not mended: it lies in the core and the bias, not in the logic; listed on
   signoff/pending.
+
+## Code steps
+
+### Output common mode and settling on a code step
+
+The code-step bench (`benches/code_step.sh`) loads codes on LD with the decoder live, with
+a 1 GHz signal at 400 mVppd out at the higher code of each pair. The first runs, at typ
+with the thermometer's bits stepped together in a deck of fixed sources and no signal,
+showed on a step from code 0 to 15 an output common-mode spike of +476 mV for about
+0.3 ns and a tail still 47 mV high 5 ns later, with VSW 204 mV down.
+
+- Tail, first cause: the drivers of every unit take their switching charge from the VSW
+  rail (about 0.45 pC for the 134 drivers of a 0-to-15 step), and its follower MF (hv,
+  50 µA) refilled the 2 pF rail in about 5 ns; a dip of VSW lowers the on-switches'
+  gates, the sinks' drains follow, and the sinks lose current. With VSW held by an ideal
+  source the tail was gone (-1.6 mV at 5 ns). Fix: MF, its load and its sink at four
+  times their size (200 µA) and the rail's cap at three times (6 pF): VSW dipped 93 mV,
+  and the common mode's one-period mean was 4.7 mV off 5 ns after the step.
+- Tail, second cause: at fast_hot the tail came back (settling to 0.1 dB 5.25 ns after
+  the step, against 5 ns; VSW recovering with a 3.5 ns time constant). MF's gate node g
+  sits on a diode of about 20 kohm, and MF's Cgs pulled it down with the rail. Fix: 4.8 pF
+  from g to ground: g moves 3 mV, VSW recovers with 1.7 ns, settling is 3.2 ns at
+  fast_hot and 1.9 ns at typ (code-step runs of the merged logic and bias).
+- Spike: not mended. An ammeter in IE and IX (VSW and VBN held ideal) shows IX falling
+  from 4.2 to 0.8 mA within 150 ps while IE first dips (2.28 to 1.5 mA, the switches'
+  gate charge coupling into the emitter node) and then overshoots to 9.5 mA before it
+  settles at 5.6 mA: the replica units leave IX on their first inverter's edge, the
+  main units reach IE on their second, and the low gate overdrive of the switches (VSW
+  about 0.85 V) makes each switch turn off early in its gate's fall and on late in its
+  rise. The load current IE + IX is short for 100 to 200 ps. Drivers four and eight
+  times wider cut the spike only to 370 and 340 mV (no signal, typ). The fix is to drive
+  the replicas from the complementary phase (the register's QN), so that the IX switch
+  and the IE switch change on the same stage, or switch gates of reduced swing; neither
+  is built. Steps between adjacent codes (7 to 8, 5 units) move the common mode by 4 to
+  8 mV; steps from 0 to 15 and back by 79 to 164 mV over the corners, against the
+  project's 50 mV (`signoff/pending`).
