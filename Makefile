@@ -7,6 +7,7 @@
 #   make bench BENCH=vce CORNER=slow TEMP=125   one bench at one corner
 #   make layout drc lvs pex                     the drawn core, its PNG, and its checks
 #   make logic                                  the decoder through the OpenROAD flow (build/logic), its PNG
+#   make datasheet                              doc/datasheet.md and its plots from the last sign-off run
 #   make crossings                              gain, vce, ac and startup at the six crossings (doc/crossings.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -141,8 +142,13 @@ logic: | tools
 	bash flow/logic.sh $(LOGIC)
 	klayout -zz -r $(LAYOUT_PNG) -rd gds=$(LOGIC)/results/ihp-sg13g2/vga_decoder/base/6_final.gds -rd png=doc/vga_decoder_layout.png
 
-model datasheet:
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+# The datasheet from the last sign-off run of both configurations (build/signoff).
+datasheet: | tools
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is needed for the plots" >&2; exit 1; }
+	tclsh flow/datasheet.tcl $(CURDIR)
 
 clean:
 	rm -rf build
