@@ -7,6 +7,7 @@
 #   make bench BENCH=vce CORNER=slow TEMP=125   one bench at one corner
 #   make layout drc lvs pex                     the drawn core, its PNG, and its checks
 #   make crossings                              gain, vce, ac and startup at the six crossings (doc/crossings.md)
+#   make model CORNER=slow                      fit the Verilog-A model and compare it with the transistors
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -29,7 +30,7 @@ SIM := CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) DVDD=$(DVDD) flow/sim.sh
 GAIN_CMD := 'bash benches/gain.sh && tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"'
 AC_CMD = "bash benches/fixed_code.sh ac $(1) 'tclsh meas/bandwidth.tcl \"\$$SIGNOFF_DIR/ac.dat\"'"
 
-TOOLS := ngspice iverilog xschem tclsh signoff
+TOOLS := ngspice iverilog xschem tclsh signoff openvaf
 missing := $(strip $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
 tools:
 	@if [ -n "$(missing)" ]; then echo "make: missing tool(s): $(missing) (see README, 'Tools')" >&2; exit 1; fi
@@ -38,9 +39,10 @@ tools:
 CELLS := vga_core vga_unit vga_follower vga_bias
 NETLISTS := $(CELLS:%=netlist/%.spice) netlist/vga_core.lvs.spice
 VVP := build/rtl/vga_decoder.vvp
+OSDI := build/model/celsiusflat_vga.osdi
 
 .PHONY: all tools netlist rtl sim bench mc crossings test signoff layout drc lvs pex model datasheet clean
-all: netlist spice/vga_ctrl.spice rtl
+all: netlist spice/vga_ctrl.spice rtl $(OSDI) benches/prbs7.spice tests/cases/eye/prbs7_ideal.dat
 
 netlist: $(NETLISTS)
 netlist/%.spice: xschem/%.sch flow/netlist.sh | tools
@@ -131,7 +133,19 @@ drc lvs pex: | tools
 	signoff run signoff/vga_core.toml --only $@ | tee build/$@.log
 	@if grep -q '^SIGNOFF FAIL\|^SIGNOFF ERROR' build/$@.log; then echo "make $@: vga_core failed $@ (build/$@.log)" >&2; exit 1; fi
 
-model datasheet:
+# The Verilog-A model (OpenVAF) and the eye benches' PRBS7 source; make model fits the
+# model at the corner and compares it with the transistors at -40, 27 and 125 C.
+$(OSDI): model/celsiusflat_vga.va | tools
+	mkdir -p build/model
+	openvaf $< -o $@
+benches/prbs7.spice: benches/prbs7.tcl
+	tclsh $< spice > $@
+tests/cases/eye/prbs7_ideal.dat: benches/prbs7.tcl
+	tclsh $< case > $@
+model: all
+	$(SIM) command model 'bash benches/model.sh gain'
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

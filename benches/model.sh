@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# benches/model.sh gain|temp|eye: the model's command benches, run from the project root.
+# Each fits the model in its own run folder first (model/fit.tcl), since benches share no
+# results; exits non-zero when a simulation or the fit fails.
+set -eu -o pipefail
+mode=${1:?"benches/model.sh: name gain, temp or eye"}
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+root=$(pwd)
+run=$SIGNOFF_DIR
+fail() { echo "model.sh: $mode: $*" >&2; exit 1; }
+[ -s build/model/celsiusflat_vga.osdi ] || fail "no build/model/celsiusflat_vga.osdi (make all builds it)"
+
+tclsh model/fit.tcl "$run/fit" > "$run/fit.out" || fail "the fit failed (see $run/fit.out)"
+
+# a model deck with this corner's card
+model_deck() {
+    local name=$1
+    rm -f "$run/$name.dat"
+    {
+        head -n 1 "benches/$name.sp"
+        cat "$SIGNOFF_HEADER"
+        echo ".include $run/fit/model.spice"
+        tclsh flow/flatten.tcl "$root" "benches/$name.sp" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
+        echo ".end"
+    } > "$run/$name.run.sp"
+    flow/run_ngspice.sh "$run/$name.run.sp" || fail "the $name run failed"
+    [ -s "$run/$name.dat" ] || fail "the $name run wrote no $name.dat"
+}
+
+case $mode in
+gain)
+    model_deck model_gain
+    for temp in -40 27 125; do
+        bash benches/gain.sh temp=$temp dir="$run/t$temp" > "$run/t$temp.log" ||
+            fail "the gain bench at $temp C failed (see $run/t$temp.log)"
+        awk -v t=$temp '{ printf "%d %s %s\n", $1, t, $2 }' "$run/t$temp/gain.dat"
+    done > "$run/transistors.dat"
+    awk 'NR == FNR { model[$2 " " $1] = $3; next }
+         { key = $1 " " $2; if (!(key in model)) { print "no model gain for code " $1 " at " $2 " C" > "/dev/stderr"; exit 1 }
+           print $1, $2, $3, model[key] }' "$run/model_gain.dat" "$run/transistors.dat" > "$run/model_error.dat" ||
+        fail "the model and the transistors do not cover the same points"
+    awk '{ printf "code %d at %s C: transistors %.3f dB, model %.3f dB, difference %+.3f dB\n", $1, $2, $3, $4, $4 - $3 }' \
+        "$run/model_error.dat"
+    tclsh meas/model_error.tcl "$run/model_error.dat" ;;
+temp)
+    model_deck model_temp
+    tclsh meas/drift.tcl "$run/model_temp.dat" ;;
+*)
+    fail "no mode '$mode'" ;;
+esac

@@ -1,0 +1,151 @@
+// celsiusflat_vga: behavioural model of the whole VGA, Av = (RL/(RE + re))(IE/IB) with the
+// kit's terms. Parameters come from model/fit.tcl at each corner; the defaults only make
+// the module compile and run.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+`define TC(p, tc1, tc2) ((p)*(1 + (tc1)*dt + (tc2)*dt*dt))
+`define MIX(b, x, y) ((1 - (b))*(x) + (b)*(y))
+
+module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gnd);
+    inout inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gnd;
+    electrical inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gnd;
+    electrical e, d, op, on, ep, en;
+
+    // unit table: steered units on IE at each code, and the units on IE and IB at k = 0
+    parameter real k0 = 0, k1 = 0, k2 = 0, k3 = 0, k4 = 0, k5 = 0, k6 = 0, k7 = 0;
+    parameter real k8 = 0, k9 = 0, k10 = 0, k11 = 0, k12 = 0, k13 = 0, k14 = 0, k15 = 0;
+    parameter real ne = 1 from (0:inf);
+    parameter real nb = 1 from (0:inf);
+    parameter real vsharp = 0.01 from (0:inf);
+
+    // units and reference
+    parameter real iue = 50e-6 from (0:inf);
+    parameter real iue_tc1 = 0, iue_tc2 = 0;
+    parameter real iub = 50e-6 from (0:inf);
+    parameter real iub_tc1 = 0, iub_tc2 = 0;
+    parameter real iref0 = 100e-6 from (0:inf);
+    parameter real riref = 5e3 from (0:inf);
+
+    // resistors
+    parameter real rl = 221 from (0:inf);
+    parameter real rl_tc1 = 0, rl_tc2 = 0;
+    parameter real rdeg = 208 from (0:inf);
+    parameter real rdeg_tc1 = 0, rdeg_tc2 = 0;
+
+    // input pair: re multiplier, excess emitter resistance, beta, pin capacitance
+    parameter real eta = 1 from (0:inf);
+    parameter real eta_tc1 = 0, eta_tc2 = 0;
+    parameter real rex = 5 from [0:inf);
+    parameter real rex_tc1 = 0, rex_tc2 = 0;
+    parameter real beta = 800 from (0:inf);
+    parameter real beta_tc1 = 0, beta_tc2 = 0;
+    parameter real cin = 30e-15 from [0:inf);
+    parameter real cin_tc1 = 0, cin_tc2 = 0;
+
+    // diode-signal loop: ohmic emitter resistance per side of D and QS (design review DR1)
+    parameter real rdl = 2 from [0:inf);
+    parameter real rdl_tc1 = 0, rdl_tc2 = 0;
+    parameter real rsl = 2 from [0:inf);
+    parameter real rsl_tc1 = 0, rsl_tc2 = 0;
+
+    // poles and the zero: degeneration capacitance, diode node, output node
+    parameter real ce = 175e-15 from [0:inf);
+    parameter real ce_tc1 = 0, ce_tc2 = 0;
+    parameter real cd = 330e-15 from [0:inf);
+    parameter real cd_tc1 = 0, cd_tc2 = 0;
+    parameter real cout = 105e-15 from [0:inf);
+    parameter real cout_tc1 = 0, cout_tc2 = 0;
+    parameter real gout = 0;
+    parameter real gout_tc1 = 0, gout_tc2 = 0;
+
+    // followers
+    parameter real itail = 2e-3 from (0:inf);
+    parameter real itail_tc1 = 0, itail_tc2 = 0;
+    parameter real vbef = 0.88 from (0:inf);
+    parameter real vbef_tc1 = 0, vbef_tc2 = 0;
+    parameter real ref = 19 from [0:inf);
+    parameter real ref_tc1 = 0, ref_tc2 = 0;
+    parameter real gt = 1e-4 from [0:inf);
+    parameter real gt_tc1 = 0, gt_tc2 = 0;
+    parameter real vout0 = 0.91;
+    parameter real vout0_tc1 = 0, vout0_tc2 = 0;
+    parameter real cof = 60e-15 from [0:inf);
+    parameter real cof_tc1 = 0, cof_tc2 = 0;
+
+    parameter real tnom = 300.15 from (0:inf);
+
+    real dt, vt, b0, b1, b2, b3, k, scale, ie, ib, ix, rs, ir, gd, gs, is, vbe, iep, ien;
+    real r_l, r_deg, i_f, v_bef, r_ef, bf;
+
+    analog begin
+        dt = $temperature - tnom;
+        vt = `P_K*$temperature/`P_Q;
+
+        // code: each G pin against half of DVDD, the table interpolated between its entries
+        b0 = 0.5*(1 + tanh((V(g0, gnd) - 0.5*V(dvdd, gnd))/vsharp));
+        b1 = 0.5*(1 + tanh((V(g1, gnd) - 0.5*V(dvdd, gnd))/vsharp));
+        b2 = 0.5*(1 + tanh((V(g2, gnd) - 0.5*V(dvdd, gnd))/vsharp));
+        b3 = 0.5*(1 + tanh((V(g3, gnd) - 0.5*V(dvdd, gnd))/vsharp));
+        k = `MIX(b3,
+                `MIX(b2, `MIX(b1, `MIX(b0, k0, k1), `MIX(b0, k2, k3)),
+                         `MIX(b1, `MIX(b0, k4, k5), `MIX(b0, k6, k7))),
+                `MIX(b2, `MIX(b1, `MIX(b0, k8, k9), `MIX(b0, k10, k11)),
+                         `MIX(b1, `MIX(b0, k12, k13), `MIX(b0, k14, k15))));
+
+        // tail currents: units of the converter, scaled by IREF; the floor keeps re finite
+        // while the solver starts from zero volts
+        I(iref, gnd) <+ V(iref, gnd)/riref;
+        scale = max(V(iref, gnd)/(riref*iref0), 0.01);
+        ie = (ne + k)*`TC(iue, iue_tc1, iue_tc2)*scale;
+        ib = (nb - k)*`TC(iub, iub_tc1, iub_tc2)*scale;
+        ix = ib;
+        bf = `TC(beta, beta_tc1, beta_tc2);
+
+        // input pair: V(e) is the emitter difference across rdeg || ce, re = 2 VT/IB per
+        // side, and each side's current stays within its IB/2 tail (tanh)
+        r_deg = `TC(rdeg, rdeg_tc1, rdeg_tc2);
+        rs = `TC(eta, eta_tc1, eta_tc2)*2*vt/ib + `TC(rex, rex_tc1, rex_tc2);
+        ir = 0.5*ib*tanh((V(inp, inn) - V(e))/(rs*ib));
+        I(e) <+ V(e)/r_deg + ddt(`TC(ce, ce_tc1, ce_tc2)*V(e)) - ir;
+        I(inp, gnd) <+ (0.5*ib + ir)/(bf + 1) + ddt(`TC(cin, cin_tc1, cin_tc2)*V(inp, gnd));
+        I(inn, gnd) <+ (0.5*ib - ir)/(bf + 1) + ddt(`TC(cin, cin_tc1, cin_tc2)*V(inn, gnd));
+
+        // diode pair and signal pair: V(d) is the diode-node difference; the current gain is
+        // (VT/ID + rD)/(VT/IS + rS) with ID = IB/2 and IS = IE/2 per side
+        gd = 1/(2*vt/ib + `TC(rdl, rdl_tc1, rdl_tc2));
+        gs = 1/(2*vt/ie + `TC(rsl, rsl_tc1, rsl_tc2));
+        I(d) <+ gd*V(d) + ddt(`TC(cd, cd_tc1, cd_tc2)*V(d)) - 2*ir;
+        is = gs*V(d);
+
+        // loads, quad and balance pair (IE + IX at every code), output nodes
+        r_l = `TC(rl, rl_tc1, rl_tc2);
+        I(vcc, op) <+ V(vcc, op)/r_l;
+        I(vcc, on) <+ V(vcc, on)/r_l;
+        I(op, gnd) <+ 0.5*(ie + ix - is) + ddt(`TC(cout, cout_tc1, cout_tc2)*V(op, gnd));
+        I(on, gnd) <+ 0.5*(ie + ix + is) + ddt(`TC(cout, cout_tc1, cout_tc2)*V(on, gnd));
+        I(op, on) <+ 0.5*(gout + gout_tc1*dt + gout_tc2*dt*dt)*V(op, on);
+
+        // differential clamps K1 and K2 (Nx=1, half a follower's Is)
+        i_f = `TC(itail, itail_tc1, itail_tc2);
+        v_bef = `TC(vbef, vbef_tc1, vbef_tc2);
+        I(op, on) <+ 0.5*i_f*(limexp((V(op, on) - v_bef)/vt) - limexp((V(on, op) - v_bef)/vt));
+
+        // followers: VBE behind the emitter resistance, tails with their output conductance
+        r_ef = `TC(ref, ref_tc1, ref_tc2);
+        vbe = v_bef - i_f*r_ef;
+        iep = i_f*limexp((V(op, ep) - vbe)/vt);
+        ien = i_f*limexp((V(on, en) - vbe)/vt);
+        I(vcc, ep) <+ iep*bf/(bf + 1);
+        I(op, ep) <+ iep/(bf + 1);
+        I(vcc, en) <+ ien*bf/(bf + 1);
+        I(on, en) <+ ien/(bf + 1);
+        I(ep, outp) <+ V(ep, outp)/r_ef;
+        I(en, outn) <+ V(en, outn)/r_ef;
+        I(outp, gnd) <+ i_f + `TC(gt, gt_tc1, gt_tc2)*(V(outp, gnd) - `TC(vout0, vout0_tc1, vout0_tc2))
+            + ddt(`TC(cof, cof_tc1, cof_tc2)*V(outp, gnd));
+        I(outn, gnd) <+ i_f + `TC(gt, gt_tc1, gt_tc2)*(V(outn, gnd) - `TC(vout0, vout0_tc1, vout0_tc2))
+            + ddt(`TC(cof, cof_tc1, cof_tc2)*V(outn, gnd));
+    end
+endmodule
