@@ -45,6 +45,9 @@ gain)
 temp)
     model_deck model_temp
     tclsh meas/drift.tcl "$run/model_temp.dat" ;;
+eye)
+    model_deck model_eye
+    tclsh meas/eye.tcl "$run/model_eye.dat" 100e-12 16 ;;
 *)
     fail "no mode '$mode'" ;;
 esac

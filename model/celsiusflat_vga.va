@@ -77,7 +77,7 @@ module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gn
     parameter real tnom = 300.15 from (0:inf);
 
     real dt, vt, b0, b1, b2, b3, k, scale, ie, ib, ix, rs, ir, gd, gs, is, vbe, iep, ien;
-    real r_l, r_deg, i_f, v_bef, r_ef, bf;
+    real r_l, r_deg, i_f, v_bef, r_ef, bf, vcrit, vbep, vben;
 
     analog begin
         dt = $temperature - tnom;
@@ -132,11 +132,16 @@ module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gn
         v_bef = `TC(vbef, vbef_tc1, vbef_tc2);
         I(op, on) <+ 0.5*i_f*(limexp((V(op, on) - v_bef)/vt) - limexp((V(on, op) - v_bef)/vt));
 
-        // followers: VBE behind the emitter resistance, tails with their output conductance
+        // followers: VBE behind the emitter resistance, tails with their output conductance;
+        // the junctions are limited as the solver steps (pnjlim), since from zero volts the
+        // exponential left the first Newton steps singular
         r_ef = `TC(ref, ref_tc1, ref_tc2);
         vbe = v_bef - i_f*r_ef;
-        iep = i_f*limexp((V(op, ep) - vbe)/vt);
-        ien = i_f*limexp((V(on, en) - vbe)/vt);
+        vcrit = vbe + vt*ln(vt/(sqrt(2)*i_f));
+        vbep = $limit(V(op, ep), "pnjlim", vt, vcrit);
+        vben = $limit(V(on, en), "pnjlim", vt, vcrit);
+        iep = i_f*exp((vbep - vbe)/vt);
+        ien = i_f*exp((vben - vbe)/vt);
         I(vcc, ep) <+ iep*bf/(bf + 1);
         I(op, ep) <+ iep/(bf + 1);
         I(vcc, en) <+ ien*bf/(bf + 1);

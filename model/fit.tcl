@@ -8,6 +8,7 @@ set fit_codes {0 8 15}
 set tnom 27
 set source_ohms 50
 set load_farads 50e-15
+set follower_source 200
 set sweep "100meg 16g"
 
 proc fail {message} {
@@ -132,107 +133,168 @@ foreach role {qp qn sp sn} {
     if {![info exists probe($role)]} { fail "no ammeter for $role" }
 }
 
-# one deck per temperature: resistors, units, and the core at three codes with ideal
-# tails at 50 uA a unit, its followers and its share of the bias
+proc read_blocks {path} {
+    if {[catch {open $path} f]} { fail "no results in $path" }
+    set data [dict create]
+    while {[gets $f line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            dc { dict set data [lrange $fields 1 end-1] [lindex $fields end] }
+            ac {
+                lassign $fields - freq where name re im
+                dict lappend data "ac $where $name" [list $freq $re $im]
+            }
+        }
+    }
+    close $f
+    foreach value [dict values $data] {
+        foreach x [string map {\{ "" \} ""} $value] {
+            if {![string is double -strict $x] || $x ne $x} { fail "$path holds '$x', not a number" }
+        }
+    }
+    return $data
+}
+
+proc get {data args} {
+    if {![dict exists $data $args]} { fail "the block run did not give '$args'" }
+    dict get $data $args
+}
+
+# decks at one temperature, each block in its own ngspice run, every result appended to
+# blocks.txt as "dc NAME VALUE" or "ac FREQ WHERE NAME RE IM"
 set header [slurp $env(SIGNOFF_HEADER)]
-proc deck {temp} {
-    global header out k_table units_ie units_ib fit_codes wire_loads probe source_ohms load_farads sweep
-    set d "model fit blocks at $temp C; written by model/fit.tcl\n"
-    append d [regsub -line -all {^\.temp .*$} $header ".temp $temp"] \n
-    append d [slurp $out/cells.spice] \n [slurp $out/resistors.spice] \n
-    append d "VCC vcc 0 {vdd}\nVCM cm 0 {vdd-0.85}\nVON ton 0 {dvdd}\n"
+if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.]+)} $header -> vdd]} { fail "no .param vdd in $env(SIGNOFF_HEADER)" }
+set cells "[slurp $out/cells.spice]\n[slurp $out/resistors.spice]\n"
 
-    append d "* load and degeneration\n"
-    append d "VRC rvcc 0 {vdd}\nVRO rop 0 {vdd-0.7}\nVRP ribp 0 0.85\nVRN ribn 0 0.8\n"
-    append d "Xr rinp rinn rop ron rie ribp ribn rix rvbb rvk rvcc 0 vga_core_r\n"
+proc echo_dc {name expr} { return "let x = $expr\necho \"dc $name \$&x\" >> blocks.txt\n" }
 
-    append d "* units at the tails' voltages of code 8\n"
-    append d "IREFu vcc irefu 100u\nXbu irefu vbnu vswu vbbu vbfu vcc 0 vga_bias\n"
-    append d "XuE ton ue uef1 uef2 vbnu vswu 0 vga_unit\nEue ue 0 ie8 0 1\nEuf1 uef1 0 ibp8 0 1\nEuf2 uef2 0 ibn8 0 1\n"
-    append d "XuB 0 ubf ub1 ub2 vbnu vswu 0 vga_unit\nEubf ubf 0 ie8 0 1\nEub1 ub1 0 ibp8 0 1\nEub2 ub2 0 ibn8 0 1\n"
-    set nodesets "v(irefu)=0.5 v(vbnu)=0.5 v(vswu)=0.8 v(vbfu)=1.18"
-
-    foreach c $fit_codes {
-        set k [lindex $k_table $c]
-        set ib [expr {($units_ib - $k)*50e-6}]
-        set ie [expr {($units_ie + $k)*50e-6}]
-        append d "* code $c: k = $k\n"
-        append d "IREF$c vcc iref$c 100u\nXb$c iref$c vbn$c vsw$c vbb$c vbf$c vcc 0 vga_bias\n"
-        append d "VD$c vd$c 0 dc 0 ac 1\nESP$c sp$c cm vd$c 0 0.5\nESN$c sn$c cm vd$c 0 -0.5\n"
-        append d "RSP$c sp$c pp$c $source_ohms noisy=0\nRSN$c sn$c pn$c $source_ohms noisy=0\n"
-        append d "VBP$c pp$c inp$c 0\nVBN$c pn$c inn$c 0\n"
-        append d "IB1$c ibp$c 0 [expr {$ib/2}]\nIB2$c ibn$c 0 [expr {$ib/2}]\nIE$c ie$c 0 $ie\nIX$c ix$c 0 $ib\n"
-        append d "Xc$c inp$c inn$c op$c on$c ie$c ibp$c ibn$c ix$c vbb$c vbb$c vcc 0 vga_core\n"
-        append d "VCF$c vcf$c 0 {vdd}\nXf$c op$c on$c outp$c outn$c vbf$c vcf$c 0 vga_follower\n"
-        append d "CLP$c outp$c 0 $load_farads\nCLN$c outn$c 0 $load_farads\n"
-        set i 0
-        foreach {node value} $wire_loads { append d "CW$c.[incr i] $node$c 0 $value\n" }
-        append nodesets " v(iref$c)=0.5 v(vbn$c)=0.5 v(vsw$c)=0.8 v(vbf$c)=1.18"
-    }
-    append d "* followers alone: gain (fa) and output impedance (fz)\n"
-    foreach f {a z} {
-        append d "IREF$f vcc iref$f 100u\nXb$f iref$f vbn$f vsw$f vbb$f vbf$f vcc 0 vga_bias\n"
-        append nodesets " v(iref$f)=0.5 v(vbn$f)=0.5 v(vsw$f)=0.8 v(vbf$f)=1.18"
-    }
-    append d "VCFA vcfa 0 {vdd}\nVFA opa 0 dc {vdd-0.7} ac 0.5\nVFAN ona 0 dc {vdd-0.7} ac -0.5\n"
-    append d "Xfa opa ona outpa outna vbfa vcfa 0 vga_follower\n"
-    append d "VCFZ vcfz 0 {vdd}\nVFZ opz 0 dc {vdd-0.7}\nVFZN onz 0 dc {vdd-0.7}\nIFZ 0 outpz dc 0 ac 0.5\nIFZN outnz 0 dc 0 ac 0.5\n"
-    append d "Xfz opz onz outpz outnz vbfz vcfz 0 vga_follower\n"
-    append d ".nodeset $nodesets\n"
-    append d ".option noopiter\n"
-
-    append d ".control\nset num_threads=1\nop\n"
-    append d "let rl = 0.7/abs(i(vro))\nlet rdeg = 0.05/abs(i(vrp))\n"
-    append d "let iue = abs(i(eue))\nlet iub = abs(i(eub1)) + abs(i(eub2))\n"
-    append d "echo \"dc rl \$&rl\" >> blocks.txt\necho \"dc rdeg \$&rdeg\" >> blocks.txt\n"
-    append d "echo \"dc iue \$&iue\" >> blocks.txt\necho \"dc iub \$&iub\" >> blocks.txt\n"
-    foreach c $fit_codes {
-        foreach {name expr} [list \
-                ib_dc "i(vbp$c) + i(vbn$c)" \
-                ic_dc "i(v.xc$c$probe(qp).vam_qp) + i(v.xc$c$probe(qn).vam_qn)" \
-                vop "v(op$c)" vout "v(outp$c)" itail "-i(vcf$c)/2" vie "v(ie$c)" vibp "v(ibp$c)" vix "v(ix$c)"] {
-            append d "let x = $expr\necho \"dc c$c $name \$&x\" >> blocks.txt\n"
-        }
-    }
-    append d "let x = v(opa) - v(outpa)\necho \"dc vbef \$&x\" >> blocks.txt\n"
-    append d "let x = -i(vcfa)/2\necho \"dc itail \$&x\" >> blocks.txt\n"
-    append d "ac dec 10 $sweep\n"
-    set names {}
-    foreach {name expr} {fa "v(outpa) - v(outna)" fz "v(outpz) - v(outnz)"} {
-        append d "let $name = $expr\n"
-        lappend names "" $name
-    }
-    foreach c $fit_codes {
-        foreach {name expr} [list \
-                vid "v(inp$c) - v(inn$c)" \
-                ib "i(vbp$c) - i(vbn$c)" \
-                iq "i(v.xc$c$probe(qp).vam_qp) - i(v.xc$c$probe(qn).vam_qn)" \
-                is "i(v.xc$c$probe(sp).vam_sp) - i(v.xc$c$probe(sn).vam_sn)" \
-                vod "v(op$c) - v(on$c)" \
-                vout "v(outp$c) - v(outn$c)"] {
-            append d "let c${c}_$name = $expr\n"
-            lappend names c$c $name
-        }
-    }
+# ac results: vectors given as where name expression
+proc echo_ac {vectors} {
+    set d ""
+    foreach {where name expr} $vectors { append d "let ${where}_$name = $expr\n" }
     append d "let n = length(frequency)\nlet j = 0\nwhile j < n\n  let f = real(frequency\[j\])\n"
-    foreach {c name} $names {
-        set vector [string trimleft ${c}_$name _]
-        append d "  let xr = real($vector\[j\])\n  let xi = imag($vector\[j\])\n"
-        append d "  echo \"ac \$&f [expr {$c eq {} ? {f} : $c}] $name \$&xr \$&xi\" >> blocks.txt\n"
+    foreach {where name expr} $vectors {
+        append d "  let xr = real(${where}_$name\[j\])\n  let xi = imag(${where}_$name\[j\])\n"
+        append d "  echo \"ac \$&f $where $name \$&xr \$&xi\" >> blocks.txt\n"
     }
     append d "  let j = j + 1\nend\n"
+}
+
+# a bias block from the bench's 100 uA reference, with the fixture's starting guesses
+proc bias {tag} {
+    list "IREF$tag vcc iref$tag 100u\nXb$tag iref$tag vbn$tag vsw$tag vbb$tag vbf$tag vcc 0 vga_bias\n" \
+        "v(iref$tag)=0.5 v(vbn$tag)=0.5 v(vsw$tag)=0.8 v(vbf$tag)=1.18"
+}
+
+# the load and the degeneration from the resistors alone; the followers alone, their gain
+# (fa) and output impedance (fz)
+proc deck_parts {} {
+    global sweep
+    lassign [bias a] da na
+    lassign [bias z] dz nz
+    set d "* load and degeneration\n"
+    append d "VRC rvcc 0 {vdd}\nVRO rop 0 {vdd-0.7}\nVRP ribp 0 0.85\nVRN ribn 0 0.8\n"
+    append d "Xr rinp rinn rop ron rie ribp ribn rix rvbb rvk rvcc 0 vga_core_r\n"
+    # fed through about RL, since from an ideal source the first Newton steps overheated the
+    # followers at fast_hot; fa is taken against the bases, fz with the bases held by 1 nF
+    append d "* followers alone\n$da$dz"
+    append d "VCFA vcfa 0 {vdd}\nVFA opa0 0 dc {vdd-0.7} ac 0.5\nVFAN ona0 0 dc {vdd-0.7} ac -0.5\n"
+    append d "RFA opa0 opa $::follower_source\nRFAN ona0 ona $::follower_source\n"
+    append d "Xfa opa ona outpa outna vbfa vcfa 0 vga_follower\n"
+    append d "VCFZ vcfz 0 {vdd}\nVFZ opz0 0 dc {vdd-0.7}\nVFZN onz0 0 dc {vdd-0.7}\n"
+    append d "RFZ opz0 opz $::follower_source\nRFZN onz0 onz $::follower_source\nCFZ opz 0 1n\nCFZN onz 0 1n\n"
+    append d "IFZ 0 outpz dc 0 ac 0.5\nIFZN outnz 0 dc 0 ac 0.5\n"
+    append d "Xfz opz onz outpz outnz vbfz vcfz 0 vga_follower\n"
+    append d ".nodeset $na $nz v(outpa)=1 v(outna)=1 v(outpz)=1 v(outnz)=1\n"
+    append d ".control\nset num_threads=1\nop\n"
+    append d [echo_dc rl "0.7/abs(i(vro))"] [echo_dc rdeg "0.05/abs(i(vrp))"]
+    append d [echo_dc vbef "v(opa) - v(outpa)"] [echo_dc itail "-i(vcfa)/2"]
+    append d "ac dec 10 $sweep\n"
+    append d [echo_ac {f fa "(v(outpa) - v(outna))/(v(opa) - v(ona))" f fz "v(outpz) - v(outnz)"}]
     append d ".endc\n"
-    return $d
+}
+
+# the core at code c, ideal tails at 50 uA a unit, its followers and its own bias
+proc deck_core {c} {
+    global k_table units_ie units_ib wire_loads probe source_ohms load_farads sweep
+    set k [lindex $k_table $c]
+    set ib [expr {($units_ib - $k)*50e-6}]
+    set ie [expr {($units_ie + $k)*50e-6}]
+    lassign [bias ""] db nb
+    set d "* code $c: k = $k\n$db"
+    append d "VCM cm 0 {vdd-0.85}\nVD vd 0 dc 0 ac 1\nESP sp cm vd 0 0.5\nESN sn cm vd 0 -0.5\n"
+    append d "RSP sp pp $source_ohms noisy=0\nRSN sn pn $source_ohms noisy=0\nVBP pp inp 0\nVBN pn inn 0\n"
+    # tails: ideal sinks that give way below 0.1 V, as a transistor would, since fixed
+    # currents pulled the nodes far below ground in the solver's first steps (fast_hot)
+    foreach {name node current} [list IB1 ibp [expr {$ib/2}] IB2 ibn [expr {$ib/2}] IE ie $ie IX ix $ib] {
+        append d "B$name $node 0 I = $current*tanh(v($node)/0.05)\n"
+    }
+    append d "Xc inp inn op on ie ibp ibn ix vbb vbb vcc 0 vga_core\n"
+    append d "VCF vcf 0 {vdd}\nXf op on outp outn vbf vcf 0 vga_follower\n"
+    append d "CLP outp 0 $load_farads\nCLN outn 0 $load_farads\n"
+    set i 0
+    foreach {node value} $wire_loads { append d "CW[incr i] $node 0 $value\n" }
+    # guesses one VBE (0.8 V) apart, since ideal tails drove the first Newton steps into a
+    # thermal runaway at fast_hot
+    set guess {}
+    foreach {node drop} {inp 0.85 inn 0.85 ibp 1.65 ibn 1.65 xc.dp 0.8 xc.dn 0.8 ie 1.6 ix 1.6 op 0.7 on 0.7 outp 1.5 outn 1.5} {
+        lappend guess "v($node)=[format %.3f [expr {$::vdd - $drop}]]"
+    }
+    append d ".nodeset $nb [join $guess]\n"
+    append d ".control\nset num_threads=1\nop\n"
+    foreach {name expr} [list \
+            ib_dc "i(vbp) + i(vbn)" \
+            ic_dc "i(v.xc$probe(qp).vam_qp) + i(v.xc$probe(qn).vam_qn)" \
+            vie "v(ie)" vibp "v(ibp)" vibn "v(ibn)" vop "v(op)" vout "v(outp)"] {
+        append d [echo_dc "c$c $name" $expr]
+    }
+    append d "ac dec 10 $sweep\n"
+    append d [echo_ac [list \
+            c$c vid "v(inp) - v(inn)" \
+            c$c ib "i(vbp) - i(vbn)" \
+            c$c iq "i(v.xc$probe(qp).vam_qp) - i(v.xc$probe(qn).vam_qn)" \
+            c$c is "i(v.xc$probe(sp).vam_sp) - i(v.xc$probe(sn).vam_sn)" \
+            c$c vod "v(op) - v(on)" \
+            c$c vout "v(outp) - v(outn)"]]
+    append d ".endc\n"
+}
+
+# two units from a bias block, held at the tails' voltages that the core gave: one on IE,
+# one on IB
+proc deck_units {vie vibp vibn} {
+    lassign [bias ""] db nb
+    set d "$db\nVON ton 0 {dvdd}\n"
+    foreach unit {E B} t {ton 0} {
+        append d "VIE$unit ie$unit 0 $vie\nVIBP$unit ibp$unit 0 $vibp\nVIBN$unit ibn$unit 0 $vibn\n"
+        append d "Xu$unit $t ie$unit ibp$unit ibn$unit vbn vsw 0 vga_unit\n"
+    }
+    append d ".nodeset $nb\n"
+    append d ".control\nset num_threads=1\nop\n"
+    append d [echo_dc iue "abs(i(viee))"] [echo_dc iub "abs(i(vibpb)) + abs(i(vibnb))"]
+    append d ".endc\n"
+}
+
+proc run_deck {dir name temp body} {
+    global header cells root
+    set deck "model fit, $name at $temp C; written by model/fit.tcl\n"
+    append deck [regsub -line -all {^\.temp .*$} $header ".temp $temp"] \n $cells
+    # gmin 1e-10: at the default the core's first steps ran away at fast_hot (as the design
+    # notes record for mismatch samples of the gain bench)
+    append deck "VCC vcc 0 {vdd}\n.option noopiter gmin=1e-10\n$body"
+    spit $dir/$name.body.sp $deck
+    if {[catch {exec bash $root/flow/nodesets.sh $dir/$name.body.sp} nodeset]} { fail "$name: no thermal nodes: $nodeset" }
+    spit $dir/$name.sp "$deck$nodeset\n.end\n"
+    if {[catch {exec bash $root/flow/run_ngspice.sh $dir/$name.sp} message]} { fail "$name at $temp C failed: $message" }
 }
 
 foreach temp $temps {
     set dir $out/t$temp
     file mkdir $dir
-    spit $dir/body.sp [deck $temp]
-    if {[catch {exec bash $root/flow/nodesets.sh $dir/body.sp} nodeset]} { fail "no thermal nodes: $nodeset" }
-    spit $dir/run.sp "[slurp $dir/body.sp]$nodeset\n.end\n"
     file delete $dir/blocks.txt
-    if {[catch {exec bash $root/flow/run_ngspice.sh $dir/run.sp} message]} { fail "the block run at $temp C failed: $message" }
+    run_deck $dir parts $temp [deck_parts]
+    foreach c $fit_codes { run_deck $dir core$c $temp [deck_core $c] }
+    set tails [read_blocks $dir/blocks.txt]
+    run_deck $dir units $temp [deck_units [get $tails c8 vie] [get $tails c8 vibp] [get $tails c8 vibn]]
 }
 
 # --- fit ---
@@ -280,33 +342,6 @@ proc log_search {cost lo hi} {
     set x [expr {exp(($a + $b)/2)}]
     if {$x < 1.01*$lo || $x > 0.99*$hi} { fail "the fit of a capacitance ran to its bound ([format %.3g $x] F)" }
     return $x
-}
-
-proc read_blocks {path} {
-    if {[catch {open $path} f]} { fail "no results in $path" }
-    set data [dict create]
-    while {[gets $f line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        switch -- [lindex $fields 0] {
-            dc { dict set data [lrange $fields 1 end-1] [lindex $fields end] }
-            ac {
-                lassign $fields - freq where name re im
-                dict lappend data "ac $where $name" [list $freq $re $im]
-            }
-        }
-    }
-    close $f
-    foreach value [dict values $data] {
-        foreach x [string map {\{ "" \} ""} $value] {
-            if {![string is double -strict $x] || $x ne $x} { fail "$path holds '$x', not a number" }
-        }
-    }
-    return $data
-}
-
-proc get {data args} {
-    if {![dict exists $data $args]} { fail "the block run did not give '$args'" }
-    dict get $data $args
 }
 
 # response as {freq {re im}} pairs, and its value at the lowest frequency

@@ -1,0 +1,33 @@
+celsiusflat-vga eye bench: the whole VGA at code 15, 10 Gb/s PRBS7
+* The transistors with the decoder's outputs fixed at code 15 (benches/fixed_code.sh), the
+* same PRBS7 source as the model's eye. The drive is set for 400 mVppd out from the gain at
+* 100 MHz at this corner (taken with the data source at zero), then the transient writes
+* eye.dat (time, data, output) for meas/eye.tcl, which prints the settled level reached.
+.include $ROOT/benches/cells.spice
+.include $ROOT/spice/vga_decoder.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/prbs7.spice
+VAC vd vdata dc 0 ac 1
+EVD vdata 0 prbs 0 0
+VG0 g0 0 dc {dvdd}
+VG1 g1 0 dc {dvdd}
+VG2 g2 0 dc {dvdd}
+VG3 g3 0 dc {dvdd}
+.option method=gear
+* KLU, as the thd and vce decks (design notes, "Matrix fill-in of the transients")
+.option klu
+.control
+set num_threads=1
+save outp outn prbs
+ac lin 1 100meg 100meg
+let gain = mag(v(outp) - v(outn))
+let drive = 0.4/gain
+echo "gain at 100 MHz $&gain, drive $&drive V per V of data for 400 mVppd out"
+alter @evd[gain] = $&drive
+tran 5p 14.3n 0 5p
+let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames=false
+wrdata eye.dat v(prbs) vod
+.endc
+.end

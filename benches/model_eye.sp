@@ -1,0 +1,28 @@
+celsiusflat-vga model eye: the model alone at code 15, 10 Gb/s PRBS7
+* The drive is set for 400 mVppd out from the model's gain at 100 MHz (taken with the data
+* source at zero), then the transient
+* writes model_eye.dat (time, data, output) for meas/eye.tcl.
+.include $ROOT/benches/model_fixture.spice
+.include $ROOT/benches/prbs7.spice
+VAC vd vdata dc 0 ac 1
+EVD vdata 0 prbs 0 0
+VG0 g0 0 dc {dvdd}
+VG1 g1 0 dc {dvdd}
+VG2 g2 0 dc {dvdd}
+VG3 g3 0 dc {dvdd}
+.control
+pre_osdi $ROOT/build/model/celsiusflat_vga.osdi
+set num_threads=1
+ac lin 1 100meg 100meg
+let gain = mag(v(outp) - v(outn))
+let drive = 0.4/gain
+echo "model gain at 100 MHz $&gain, drive $&drive V per V of data for 400 mVppd out"
+alter @evd[gain] = $&drive
+save prbs outp outn
+tran 5p 14.3n 0 5p
+let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames=false
+wrdata model_eye.dat v(prbs) vod
+.endc
+.end
