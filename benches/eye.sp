@@ -1,7 +1,8 @@
 celsiusflat-vga eye bench: the whole VGA at code 15, 10 Gb/s PRBS7
 * The transistors with the decoder's outputs fixed at code 15 (benches/fixed_code.sh), the
 * same PRBS7 source as the model's eye. The drive is set for 400 mVppd out from the gain at
-* 100 MHz at this corner (taken with the data source at zero), then the transient writes
+* 100 MHz at this corner (taken with the data source at zero) and corrected for the
+* compression of the settled levels, then the transient writes
 * eye.dat (time, data, output) for meas/eye.tcl, which prints the settled level reached.
 .include $ROOT/benches/cells.spice
 .include $ROOT/spice/vga_decoder.spice
@@ -22,7 +23,17 @@ save outp outn prbs
 ac lin 1 100meg 100meg
 let gain = mag(v(outp) - v(outn))
 let drive = 0.4/gain
+set drive = "$&drive"
 echo "gain at 100 MHz $&gain, drive $&drive V per V of data for 400 mVppd out"
+alter @evd[gain] = $drive
+* the settled levels: a DC sweep of the series source from the data's first bit to its
+* other level, and the drive scaled once for the compression that the sweep shows
+dc vac 0 $drive $drive
+let vdc = v(outp) - v(outn)
+let level = vdc[1] - vdc[0]
+let drive = $drive*0.4/level
+echo "settled level $&level V at the small-signal drive, drive $&drive V per V of data"
+alter vac dc = 0
 alter @evd[gain] = $&drive
 tran 5p 14.3n 0 5p
 let vod = v(outp) - v(outn)

@@ -503,3 +503,47 @@ schematic 4.73 GHz. The core_gain row (16.3 dB, the architecture's code-15 budge
 core) holds at every corner (16.79 dB worst, at slow_hot) and catches the planted layout
 fault: RL segments drawn 2.5 um long instead of 3.15 um pass LVS, which compares no
 resistor body, and give 14.92 to 16.12 dB.
+
+## Model
+
+`model/celsiusflat_vga.va` is the whole VGA as its law: the input pair's current
+through the degeneration (rdeg || ce) with re = 2VT/IB and an excess emitter resistance,
+limited by tanh to each tail's IB/2; the diode node and the signal pair with the loop's
+ohmic emitter resistances (design review DR1), a pole at the diode node; the loads RL,
+the quad and balance currents IE + IX, the output node; the differential clamps; the
+followers with their tails. `model/fit.tcl` takes every parameter from block runs at
+-40, 27 and 125 C of the corner's process: the netlist's resistors alone, two units from
+a bias block at the tails' voltages, the followers alone, and the core at codes 0, 8 and
+15 with ideal tails, its followers and the outside wire loads. Each parameter then gets
+a quadratic temperature law through the three points. The code's unit counts come from
+the decoder's K_TABLE and the converter's generator.
+
+### Model fit: failures met
+- Failed: parsed results were garbled at fast_hot. Cause: the kit's resistor card writes
+  OSDI warnings to the same log, which split the deck's echoed lines. Fix: the decks
+  append their results to a file of their own (`echo ... >> blocks.txt`).
+- Failed: the fit took 76 s of CPU at typ. Cause: one `ac lin 1` run per frequency, each
+  solving the operating point again. Fix: one `ac dec` sweep per run (16 s).
+- Failed: the followers' gain alone read 0.90 (0.996 in the core). Cause: the output
+  impedance test, 1 A AC into a follower's output in the same run, reached the gain test
+  through the shared VBF. Fix: each test has its own bias block and a differential drive.
+- Failed: at fast_hot, 125 C, no operating point ("The temperature limiting function
+  received NaN", gmin and source stepping failed), first of the one-run deck, then of
+  the core alone. Cause: ideal tail sinks and an ideal source on the followers' bases
+  drove the first Newton steps far from the solution, and in one run any block's failure
+  stopped all. Fix: one ngspice run per block, tails that give way below 0.1 V, the
+  followers fed through 200 ohm, `gmin=1e-10` in the fit's runs (10 s at typ, 15 s at
+  fast_hot for the three temperatures).
+- Failed: the model's first Newton steps were singular at its output nodes, and the eye
+  deck found no operating point. Cause: the followers' exponential from zero volts, and
+  re infinite while the IREF pin is at zero. Fix: the junctions are limited (`$limit`,
+  pnjlim) and the unit currents' IREF scale has a floor of 1 %.
+- Failed: the model eye's drive came out at 1e5 V per volt. Cause: the AC run that sets
+  the drive took its operating point with the data source at its first bit, 0.5 V in, so
+  the input pair sat in its tanh limit. Fix: the data source's gain is zero for that run.
+
+### Eye fold
+- Failed: an eye of ideal edges with 10 ps of data-dependent delay read 1 UI wide.
+  Cause: the fold took the best bit alignment at each phase, and at every phase but the
+  crossing some alignment is open. Fix: one alignment, with the phase unwrapped across the
+  bit's ends (meas/tests/eye.test, 0.9 UI).
