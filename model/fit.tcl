@@ -234,6 +234,9 @@ proc deck_core {c} {
     append d "CLP outp 0 $load_farads\nCLN outn 0 $load_farads\n"
     set i 0
     foreach {node value} $wire_loads { append d "CW[incr i] $node 0 $value\n" }
+    # every unit's IB/2 half hangs on a tail, on or off: a capacitance akin to CE's
+    set ctail [expr {($units_ib - $k)*$::c_on + $k*$::c_off}]
+    append d "CTP ibp 0 $ctail\nCTN ibn 0 $ctail\n"
     # guesses one VBE (0.8 V) apart, since ideal tails drove the first Newton steps into a
     # thermal runaway at fast_hot
     set guess {}
@@ -259,18 +262,20 @@ proc deck_core {c} {
     append d ".endc\n"
 }
 
-# two units from a bias block, held at the tails' voltages that the core gave: one on IE,
-# one on IB
+# two units from a bias block, held at the tails' voltages: one on IE, one on IB; their
+# currents, and the capacitance of an IB/2 half's drain when on and when off
 proc deck_units {vie vibp vibn} {
     lassign [bias ""] db nb
     set d "$db\nVON ton 0 {dvdd}\n"
     foreach unit {E B} t {ton 0} {
-        append d "VIE$unit ie$unit 0 $vie\nVIBP$unit ibp$unit 0 $vibp\nVIBN$unit ibn$unit 0 $vibn\n"
+        append d "VIE$unit ie$unit 0 $vie\nVIBP$unit ibp$unit 0 dc $vibp ac 1\nVIBN$unit ibn$unit 0 $vibn\n"
         append d "Xu$unit $t ie$unit ibp$unit ibn$unit vbn vsw 0 vga_unit\n"
     }
     append d ".nodeset $nb\n"
     append d ".control\nset num_threads=1\nop\n"
     append d [echo_dc iue "abs(i(viee))"] [echo_dc iub "abs(i(vibpb)) + abs(i(vibnb))"]
+    append d "ac lin 1 1g 1g\n"
+    append d [echo_dc c_off "abs(imag(i(vibpe)))/(2*pi*1e9)"] [echo_dc c_on "abs(imag(i(vibpb)))/(2*pi*1e9)"]
     append d ".endc\n"
 }
 
@@ -290,6 +295,11 @@ proc run_deck {dir name temp body} {
 foreach temp $temps {
     set dir $out/t$temp
     file mkdir $dir
+    file delete $dir/blocks.txt
+    set guess [expr {$vdd - 1.65}]
+    run_deck $dir tails $temp [deck_units [expr {$vdd - 1.6}] $guess $guess]
+    set tails [read_blocks $dir/blocks.txt]
+    set c_on [get $tails c_on]; set c_off [get $tails c_off]
     file delete $dir/blocks.txt
     run_deck $dir parts $temp [deck_parts]
     foreach c $fit_codes { run_deck $dir core$c $temp [deck_core $c] }
@@ -387,6 +397,13 @@ proc ai_model {p vt ib ie c w} {
 proc zo_model {p c w} {
     expr {1/hypot(1/[dict get $p rl] + [dict get $p gout], $w*[dict get $p cout])}
 }
+proc af_model {p vt w} {
+    set gf [expr {1/($vt/[dict get $p itail] + [dict get $p ref])}]
+    expr {$gf/hypot($gf + [dict get $p gt], $w*($::load_farads + [dict get $p cof]))}
+}
+proc h_model {p vt ib ie c w} {
+    expr {[ge_model $p $vt $ib $c $w]*[ai_model $p $vt $ib $ie $c $w]*[zo_model $p $c $w]*[af_model $p $vt $w]}
+}
 
 # costs of one capacitance, the others held, at the temperature in hand
 proc ge_cost {ce} {
@@ -400,6 +417,20 @@ proc ai_cost {cd} {
 proc zo_cost {cout} {
     upvar #0 p p data data
     misfit $data vod is 1 [list zo_model [dict replace $p cout $cout]]
+}
+# the whole response's misfit at a few frequencies, in dB, for the log
+proc h_table {p vt ib ie data} {
+    set out {}
+    foreach c $::fit_codes {
+        set vid [response $data c$c vid]
+        foreach {f y} [response $data c$c vout] {
+            if {abs(log10($f/1e9)) > 0.02 && abs(log10($f/4e9)) > 0.02 && abs(log10($f/8e9)) > 0.02} continue
+            set meas [cabs [c/ $y [dict get $vid $f]]]
+            lappend out [format "code %d %.1f GHz %+.2f dB" $c [expr {$f/1e9}] \
+                [expr {20*log10([h_model $p $vt $ib $ie $c [expr {2*$::pi*$f}]]/$meas)}]]
+        }
+    }
+    join $out ", "
 }
 
 set log [open $out/fit.log w]
@@ -458,6 +489,7 @@ foreach temp $temps {
     dict set p ce [log_search ge_cost 1e-15 1e-11]
     dict set p cd [log_search ai_cost 1e-15 1e-11]
     dict set p cout [log_search zo_cost 1e-15 1e-11]
+    puts $log "$temp C, the model's whole response against the blocks': [h_table $p $vt $ib $ie $data]"
 
     set at($temp) $p
     puts $log "$temp C: [join [lmap {name value} $p {format "%s %.5g" $name $value}] {, }]"
