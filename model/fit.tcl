@@ -115,8 +115,8 @@ foreach line $netlist {
         lappend resistors [join $fields " "]
         if {$cell in {vga_core vga_input vga_gaincell}} { incr kept }
     } elseif {$model in $defined} {
-        set at [lsearch -exact [string tolower $fields] $model]
-        lappend resistors [join [lreplace $fields $at $at ${model}_r] " "]
+        set position [lsearch -exact [string tolower $fields] $model]
+        lappend resistors [join [lreplace $fields $position $position ${model}_r] " "]
     }
 }
 if {$kept == 0} { fail "no kit resistor in the core of $env(SIGNOFF_NETLIST)" }

@@ -538,6 +538,12 @@ the decoder's K_TABLE and the converter's generator.
   deck found no operating point. Cause: the followers' exponential from zero volts, and
   re infinite while the IREF pin is at zero. Fix: the junctions are limited (`$limit`,
   pnjlim) and the unit currents' IREF scale has a floor of 1 %.
+- Failed: the model's bandwidth at code 15, slow_hot, was 4.27 GHz against the whole
+  VGA's 5.17 GHz (ac bench). Cause: the core's block run had ideal tails, while in the VGA
+  every unit's IB/2 half hangs on a tail, on or off (3.35 fF on, 1.78 fF off at slow_hot,
+  125 C, about 180 fF a side at code 15), which acts as degeneration capacitance. Fix: the
+  fit takes the two capacitances from the unit run and puts the converter's count of them
+  on the tails; the model's bandwidth there is then 5.51 GHz with 0.23 dB of peaking.
 - Failed: the model eye's drive came out at 1e5 V per volt. Cause: the AC run that sets
   the drive took its operating point with the data source at its first bit, 0.5 V in, so
   the input pair sat in its tanh limit. Fix: the data source's gain is zero for that run.
@@ -547,3 +553,7 @@ the decoder's K_TABLE and the converter's generator.
   Cause: the fold took the best bit alignment at each phase, and at every phase but the
   crossing some alignment is open. Fix: one alignment, with the phase unwrapped across the
   bit's ends (meas/tests/eye.test, 0.9 UI).
+- Failed: the transistors' eye at slow_hot settled at 392.4 mVppd, 1.9 % under the
+  400 mVppd that the drive was set for. Cause: the drive came from the small-signal gain
+  at 100 MHz, and the levels compress. Fix: both eye decks sweep the data source between
+  its two levels at DC and scale the drive once (399.9 mVppd at slow_hot).
