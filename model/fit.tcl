@@ -9,6 +9,7 @@ set tnom 27
 set source_ohms 50
 set load_farads 50e-15
 set follower_source 200
+set unit_nominal 50e-6
 set sweep "100meg 16g"
 
 proc fail {message} {
@@ -218,8 +219,8 @@ proc deck_parts {} {
 proc deck_core {c} {
     global k_table units_ie units_ib wire_loads probe source_ohms load_farads sweep
     set k [lindex $k_table $c]
-    set ib [expr {($units_ib - $k)*50e-6}]
-    set ie [expr {($units_ie + $k)*50e-6}]
+    set ib [expr {($units_ib - $k)*$::unit_nominal}]
+    set ie [expr {($units_ie + $k)*$::unit_nominal}]
     lassign [bias ""] db nb
     set d "* code $c: k = $k\n$db"
     append d "VCM cm 0 {vdd-0.85}\nVD vd 0 dc 0 ac 1\nESP sp cm vd 0 0.5\nESN sn cm vd 0 -0.5\n"
@@ -453,8 +454,8 @@ foreach temp $temps {
     set xs {}; set rs {}; set us {}; set vs {}; set ws {}; set gouts {}; set cins {}
     foreach c $fit_codes {
         set k [lindex $k_table $c]
-        dict set ib $c [expr {($units_ib - $k)*50e-6}]
-        dict set ie $c [expr {($units_ie + $k)*50e-6}]
+        dict set ib $c [expr {($units_ib - $k)*$::unit_nominal}]
+        dict set ie $c [expr {($units_ie + $k)*$::unit_nominal}]
         set ge [expr {[cabs [c/ [at_low $data c$c iq] [at_low $data c$c vid]]]/$alpha}]
         lappend xs [expr {2*$vt/[dict get $ib $c]}]
         lappend rs [expr {1/$ge - $rdeg/2}]

@@ -518,6 +518,22 @@ a bias block at the tails' voltages, the followers alone, and the core at codes 
 a quadratic temperature law through the three points. The code's unit counts come from
 the decoder's K_TABLE and the converter's generator.
 
+The model's figures from `signoff sim signoff/celsiusflat_vga.toml` on the extracted core
+(model_error_db against the gain bench at -40, 27 and 125 C; the transistors' eye beside
+the model's, both at code 15 and 400 mVppd out):
+
+| corner | model_error_db | model_temp drift | model eye | transistors' eye |
+|---|---|---|---|---|
+| typ | 0.080 | 0.450 dB | 400 mV, 0.973 UI | 400 mV, 0.962 UI |
+| slow_cold | 0.113 | 0.523 dB | 400 mV, 0.956 UI | 400 mV, 0.940 UI |
+| slow_hot | 0.113 (as slow_cold) | 0.523 dB | 380 mV, 0.965 UI | 365 mV, 0.968 UI |
+| fast_cold | 0.054 (as fast_hot) | 0.375 dB | 400 mV, 0.990 UI | 392 mV, 0.981 UI |
+| fast_hot | 0.054 | 0.375 dB | 400 mV, 0.987 UI | 403 mV, 0.983 UI |
+
+The worst model error is code 9 at 125 C (slow), where the model reads low. The bench
+`model` takes about 6 minutes of CPU a corner, `model_temp` and `model_eye` under a
+minute, the transistors' eye about 80 s.
+
 ### Model fit: failures met
 - Failed: parsed results were garbled at fast_hot. Cause: the kit's resistor card writes
   OSDI warnings to the same log, which split the deck's echoed lines. Fix: the decks
