@@ -9,6 +9,7 @@
 #   make logic                                  the decoder through the OpenROAD flow (build/logic), its PNG
 #   make datasheet                              doc/datasheet.md and its plots from the last sign-off run
 #   make crossings                              gain, vce, ac and startup at the six crossings (doc/crossings.md)
+#   make model CORNER=slow                      fit the Verilog-A model and compare it with the transistors
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -31,7 +32,7 @@ SIM := CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) DVDD=$(DVDD) flow/sim.sh
 GAIN_CMD := 'bash benches/gain.sh && tclsh meas/steps.tcl "$$SIGNOFF_DIR/gain.dat"'
 AC_CMD = "bash benches/fixed_code.sh ac $(1) 'tclsh meas/bandwidth.tcl \"\$$SIGNOFF_DIR/ac.dat\"'"
 
-TOOLS := ngspice iverilog xschem tclsh signoff
+TOOLS := ngspice iverilog xschem tclsh signoff openvaf
 missing := $(strip $(foreach t,$(TOOLS),$(if $(shell command -v $(t) 2>/dev/null),,$(t))))
 tools:
 	@if [ -n "$(missing)" ]; then echo "make: missing tool(s): $(missing) (see README, 'Tools')" >&2; exit 1; fi
@@ -40,9 +41,10 @@ tools:
 CELLS := vga_core vga_unit vga_follower vga_bias vga_por vga_pulldown
 NETLISTS := $(CELLS:%=netlist/%.spice) netlist/vga_core.lvs.spice
 VVP := build/rtl/vga_decoder.vvp
+OSDI := build/model/celsiusflat_vga.osdi
 
 .PHONY: all tools netlist rtl sim bench mc crossings test signoff layout drc lvs pex logic model datasheet clean
-all: netlist spice/vga_ctrl.spice rtl
+all: netlist spice/vga_ctrl.spice rtl $(OSDI) benches/prbs7.spice tests/cases/eye/prbs7_ideal.dat
 
 netlist: $(NETLISTS)
 netlist/%.spice: xschem/%.sch flow/netlist.sh | tools
@@ -142,8 +144,17 @@ logic: | tools
 	bash flow/logic.sh $(LOGIC)
 	klayout -zz -r $(LAYOUT_PNG) -rd gds=$(LOGIC)/results/ihp-sg13g2/vga_decoder/base/6_final.gds -rd png=doc/vga_decoder_layout.png
 
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# The Verilog-A model (OpenVAF) and the eye benches' PRBS7 source; make model fits the
+# model at the corner and compares it with the transistors at -40, 27 and 125 C.
+$(OSDI): model/celsiusflat_vga.va | tools
+	mkdir -p build/model
+	openvaf $< -o $@
+benches/prbs7.spice: benches/prbs7.tcl
+	tclsh $< spice > $@
+tests/cases/eye/prbs7_ideal.dat: benches/prbs7.tcl
+	tclsh $< case > $@
+model: all
+	$(SIM) command model 'bash benches/model.sh gain'
 
 # The datasheet from the last sign-off run of both configurations (build/signoff).
 datasheet: | tools

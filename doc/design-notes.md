@@ -625,3 +625,73 @@ showed on a step from code 0 to 15 an output common-mode spike of +476 mV for ab
   is built. Steps between adjacent codes (7 to 8, 5 units) move the common mode by 4 to
   8 mV; steps from 0 to 15 and back by 79 to 164 mV over the corners, against the
   project's 50 mV (`signoff/pending`).
+
+## Model
+
+`model/celsiusflat_vga.va` is the whole VGA as its law: the input pair's current
+through the degeneration (rdeg || ce) with re = 2VT/IB and an excess emitter resistance,
+limited by tanh to each tail's IB/2; the diode node and the signal pair with the loop's
+ohmic emitter resistances (design review DR1), a pole at the diode node; the loads RL,
+the quad and balance currents IE + IX, the output node; the differential clamps; the
+followers with their tails. `model/fit.tcl` takes every parameter from block runs at
+-40, 27 and 125 C of the corner's process: the netlist's resistors alone, two units from
+a bias block at the tails' voltages, the followers alone, and the core at codes 0, 8 and
+15 with ideal tails, its followers and the outside wire loads. Each parameter then gets
+a quadratic temperature law through the three points. The code's unit counts come from
+the decoder's K_TABLE and the converter's generator.
+
+The model's figures from `signoff sim signoff/celsiusflat_vga.toml` on the extracted core
+(model_error_db against the gain bench at -40, 27 and 125 C; the transistors' eye beside
+the model's, both at code 15 and 400 mVppd out):
+
+| corner | model_error_db | model_temp drift | model eye | transistors' eye |
+|---|---|---|---|---|
+| typ | 0.080 | 0.450 dB | 400 mV, 0.973 UI | 400 mV, 0.962 UI |
+| slow_cold | 0.113 | 0.523 dB | 400 mV, 0.956 UI | 400 mV, 0.940 UI |
+| slow_hot | 0.113 (as slow_cold) | 0.523 dB | 380 mV, 0.965 UI | 365 mV, 0.968 UI |
+| fast_cold | 0.054 (as fast_hot) | 0.375 dB | 400 mV, 0.990 UI | 392 mV, 0.981 UI |
+| fast_hot | 0.054 | 0.375 dB | 400 mV, 0.987 UI | 403 mV, 0.983 UI |
+
+The worst model error is code 9 at 125 C (slow), where the model reads low. The bench
+`model` takes about 6 minutes of CPU a corner, `model_temp` and `model_eye` under a
+minute, the transistors' eye about 80 s.
+
+### Model fit: failures met
+- Failed: parsed results were garbled at fast_hot. Cause: the kit's resistor card writes
+  OSDI warnings to the same log, which split the deck's echoed lines. Fix: the decks
+  append their results to a file of their own (`echo ... >> blocks.txt`).
+- Failed: the fit took 76 s of CPU at typ. Cause: one `ac lin 1` run per frequency, each
+  solving the operating point again. Fix: one `ac dec` sweep per run (16 s).
+- Failed: the followers' gain alone read 0.90 (0.996 in the core). Cause: the output
+  impedance test, 1 A AC into a follower's output in the same run, reached the gain test
+  through the shared VBF. Fix: each test has its own bias block and a differential drive.
+- Failed: at fast_hot, 125 C, no operating point ("The temperature limiting function
+  received NaN", gmin and source stepping failed), first of the one-run deck, then of
+  the core alone. Cause: ideal tail sinks and an ideal source on the followers' bases
+  drove the first Newton steps far from the solution, and in one run any block's failure
+  stopped all. Fix: one ngspice run per block, tails that give way below 0.1 V, the
+  followers fed through 200 ohm, `gmin=1e-10` in the fit's runs (10 s at typ, 15 s at
+  fast_hot for the three temperatures).
+- Failed: the model's first Newton steps were singular at its output nodes, and the eye
+  deck found no operating point. Cause: the followers' exponential from zero volts, and
+  re infinite while the IREF pin is at zero. Fix: the junctions are limited (`$limit`,
+  pnjlim) and the unit currents' IREF scale has a floor of 1 %.
+- Failed: the model's bandwidth at code 15, slow_hot, was 4.27 GHz against the whole
+  VGA's 5.17 GHz (ac bench). Cause: the core's block run had ideal tails, while in the VGA
+  every unit's IB/2 half hangs on a tail, on or off (3.35 fF on, 1.78 fF off at slow_hot,
+  125 C, about 180 fF a side at code 15), which acts as degeneration capacitance. Fix: the
+  fit takes the two capacitances from the unit run and puts the converter's count of them
+  on the tails; the model's bandwidth there is then 5.51 GHz with 0.23 dB of peaking.
+- Failed: the model eye's drive came out at 1e5 V per volt. Cause: the AC run that sets
+  the drive took its operating point with the data source at its first bit, 0.5 V in, so
+  the input pair sat in its tanh limit. Fix: the data source's gain is zero for that run.
+
+### Eye fold
+- Failed: an eye of ideal edges with 10 ps of data-dependent delay read 1 UI wide.
+  Cause: the fold took the best bit alignment at each phase, and at every phase but the
+  crossing some alignment is open. Fix: one alignment, with the phase unwrapped across the
+  bit's ends (meas/tests/eye.test, 0.9 UI).
+- Failed: the transistors' eye at slow_hot settled at 392.4 mVppd, 1.9 % under the
+  400 mVppd that the drive was set for. Cause: the drive came from the small-signal gain
+  at 100 MHz, and the levels compress. Fix: both eye decks sweep the data source between
+  its two levels at DC and scale the drive once (399.9 mVppd at slow_hot).
