@@ -137,17 +137,20 @@ gnuplot "$term; $note; set output '$doc/datasheet_ac.png'
 set logscale x; set xlabel 'frequency (GHz)'; set ylabel 'gain, code 15 (dB)'
 plot [join $plot ,]"
 
-# eyes: the model's and the transistors' at typ, two unit intervals wide
+# eyes: the model's and the transistors' at typ, two unit intervals wide, after the
+# 16 unit intervals that meas/eye.tcl also leaves out
 set eyes {}
-foreach {bench file label} {model_eye eye.dat model eye eye.dat transistors} {
+foreach {bench file label} {model_eye model_eye.dat model eye eye.dat transistors} {
     set path $spec/$bench/typ/$file
-    columns $path 2
-    lappend eyes "'$path' using (fmod(\$1, 200e-12)*1e12):(\$2*1e3) with dots title '$label'"
+    columns $path 3
+    lappend eyes "'$path' using (\$1 > 1.6e-9 ? fmod(\$1, 200e-12)*1e12 : 1/0):(\$3*1e3) with dots notitle"
 }
 gnuplot "$term; $note; set output '$doc/datasheet_eye.png'
 set xlabel 'time (ps), two unit intervals'; set ylabel 'differential output (mV)'
 set multiplot layout 1,2
+set title 'model'
 plot [lindex $eyes 0]
+set title 'transistors'
 plot [lindex $eyes 1]
 unset multiplot"
 

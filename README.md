@@ -11,8 +11,9 @@ The whole VGA is at transistor level with its decoder, simulated at every corner
 specification. The gain-cell core (vga_core) is drawn, checked and extracted; both
 sign-off configurations simulate its extraction (capacitance only), the whole VGA's with
 the other blocks from their schematics. The gain code is registered on the rising edge of
-the load strobe LD, and a power-on reset on DVDD presets it to code 0. The Verilog-A model
-is not built yet.
+the load strobe LD, and a power-on reset on DVDD presets it to code 0. A Verilog-A model,
+fitted at each corner to block simulations, carries the fine temperature sweep and the
+10 Gb/s eye. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -149,8 +150,10 @@ fast), `make mc` (output offset at code 15 over 30 fixed mismatch seeds),
 `make logic` (the decoder through the OpenROAD flow into `build/logic`, its figures and its
 picture in `doc/vga_decoder_layout.png`; see "Logic"), and `make crossings` (the gain, vce, ac and startup benches at the six crossings of process,
 passives, temperature and supply that no corner covers, outside CI; its table is
-`doc/crossings.md`). `make model` and `make datasheet` are named by the specification and
-are not built yet: they stop with a message (see "Status").
+`doc/crossings.md`), `make model` (the model fitted at one corner, `CORNER` and `TEMP` as
+for `make sim`, and its gain at every code beside the transistors' at -40, 27 and 125 C;
+see "Model"), and `make datasheet` (`doc/datasheet.md` and its plots from the last
+sign-off run in `build/signoff`, so after `make test`).
 
 ## Logic
 
@@ -198,12 +201,32 @@ from the RTL or is unknown counts in gate_mismatches (row logic_gates, at most 0
 checks the netlist's function, not the layout against the netlist, so `logic_lvs` stays on
 `signoff/pending`.
 
+## Model
+
+`model/celsiusflat_vga.va` is the whole VGA as its gain law, Av = (RL/(RE + re))·(IE/IB)
+with re = 2VT/IB, the diode-signal loop's emitter resistances, β, the resistors'
+temperature coefficients, the input and output poles and CE's zero, tanh limiting of the
+input pair, the clamps, the followers and the output common mode; the code enters as the
+four G pin voltages with the unit table that `model/fit.tcl` reads from the RTL. OpenVAF
+compiles it into `build/model/` as part of `make all`. Each of the model benches
+(`model`, `model_temp`, `model_eye`) first runs `model/fit.tcl` in its own run folder: it
+simulates the resistors (read from the netlist that sign-off gives, so the extracted
+core's), a unit's currents and drain capacitance, the followers and the core at codes 0,
+8 and 15 at -40, 27 and 125 C of the corner's process, and writes one parameter set with
+its temperature coefficients. `model` then compares the model's gain at every code with
+the gain bench's at those three temperatures (row model_gain), `model_temp` sweeps the
+model alone from -40 to 125 C in 5 C steps at three supplies (row model_drift), and
+`model_eye` drives it with a 10 Gb/s PRBS7 at code 15 for 400 mVppd out
+(`benches/prbs7.tcl`, folded by `meas/eye.tcl`). The bench `eye` drives the same PRBS7
+through the transistors at each corner.
+
 ## Tools
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation (d_cosim), Icarus
 Verilog, xschem, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, for the
 kit's PCells), the OpenROAD flow scripts with yosys (read_slang built in) and OpenROAD
-(`$FLOW_HOME`), Tcl 8.6 with tcltest, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and
+(`$FLOW_HOME`), OpenVAF (the model), Tcl 8.6 with tcltest, GNU make, gnuplot and
+tcllib (only for `make datasheet`), the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool. `make` and `.ci/run` stop with a message naming a
 missing tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; today
 `signoff/celsiusflat_vga.toml` ends SIGNOFF OPEN, with every open item on
@@ -221,6 +244,7 @@ The crossings' table is `doc/crossings.md`.
 ```
 xschem/    leaf schematics and symbols        netlist/  their netlists (make netlist)
 spice/     converter and top (SPICE)          rtl/      the decoder (SystemVerilog)
+model/     Verilog-A model and its fit
 benches/   ngspice decks and bench scripts    meas/     Tcl measurement scripts, tests/
 flow/      netlisting, flattening, sim runner signoff/  sign-off configurations, limits, pending
 flow/logic the decoder's OpenROAD flow
