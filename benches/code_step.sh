@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # benches/code_step.sh: the code-step bench, a sign-off command bench run from the project
-# root. First the drive for 400 mVppd out at 1 GHz at codes 8 and 15, each in its own
-# process with the decoder's outputs fixed (benches/code_step_level.sp through
+# root. First the drive for 400 mVppd out at 1 GHz at codes 8 and 15 from the AC gain,
+# each in its own process with the decoder's outputs fixed (benches/code_step_level.sp through
 # benches/fixed_code.sh); then benches/code_step.sp with the decoder live, in one process.
 # Prints the steps' figures (meas/code_step.tcl) and fails when a run fails or a hold does
 # not show the code that LD should have loaded.
@@ -45,4 +45,4 @@ mapfile -t held < <(sed -n 's/^hold ending .*: \([0-9]*\) of 72 steered units$/\
 [ "${held[3]}" = "${held[5]}" ] && [ "${held[3]}" -lt "${units[8]}" ] || fail "code 7's holds have ${held[3]} and ${held[5]} units"
 [ "${held[0]}" = "${held[2]}" ] && [ "${held[0]}" -lt "${held[3]}" ] || fail "code 0's holds have ${held[0]} and ${held[2]} units"
 
-(cd "$run" && tclsh "$root/meas/code_step.tcl" step.dat 1e9 20e-9 32e-9 32e-9 44e-9 56e-9 68e-9 68e-9 80e-9)
+(cd "$run" && tclsh "$root/meas/code_step.tcl" step.dat 1e9 15e-9 25e-9 25e-9 35e-9 45e-9 55e-9 55e-9 65e-9)

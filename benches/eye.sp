@@ -35,7 +35,9 @@ let drive = $drive*0.4/level
 echo "settled level $&level V at the small-signal drive, drive $&drive V per V of data"
 alter vac dc = 0
 alter @evd[gain] = $&drive
-tran 5p 14.3n 0 5p
+* steps of at most 10 ps, half of an edge: 5 ps moved the typ eye by 0.3 mV and 0.003 UI
+* at twice the time
+tran 5p 14.3n 0 10p
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames=false
