@@ -53,7 +53,7 @@ proc tables {path} {
             lappend out [dict create kind $kind]
             continue
         }
-        if {$kind ne "" && [regexp {^(name|figure|about|deck|command) *= *["'](.*)["'] *(#.*)?$} $line -> key value]} {
+        if {$kind ne "" && [regexp {^(name|figure|about|deck|command|unit) *= *["'](.*)["'] *(#.*)?$} $line -> key value]} {
             lset out end [dict replace [lindex $out end] $key $value]
         } elseif {$kind ne "" && [regexp {^cell *= *\[(.*)\]} $line -> cells]} {
             lset out end [dict replace [lindex $out end] cell [regsub -all {[",]} $cells " "]]
@@ -143,10 +143,10 @@ set eyes {}
 foreach {bench file label} {model_eye model_eye.dat model eye eye.dat transistors} {
     set path $spec/$bench/typ/$file
     columns $path 3
-    lappend eyes "'$path' using (\$1 > 1.6e-9 ? fmod(\$1, 200e-12)*1e12 : 1/0):(\$3*1e3) with dots notitle"
+    lappend eyes "'$path' using (\$1 > 1.6e-9 ? (\$1 - 200e-12*floor(\$1/200e-12))*1e12 : 1/0):(\$3*1e3) with points pt 7 ps 0.15 notitle"
 }
 gnuplot "$term; $note; set output '$doc/datasheet_eye.png'
-set xlabel 'time (ps), two unit intervals'; set ylabel 'differential output (mV)'
+set xlabel 'time (ps), two unit intervals'; set ylabel 'differential output (mV)'; set xrange \[0:200\]
 set multiplot layout 1,2
 set title 'model'
 plot [lindex $eyes 0]
@@ -155,6 +155,10 @@ plot [lindex $eyes 1]
 unset multiplot"
 
 # --- figures ---
+set items {}
+foreach item [dict get $report checks spec items] {
+    dict set items [dict get $item name] $item
+}
 set rows {}
 foreach t $limits {
     if {[dict get $t kind] ne "spec" || ![dict exists $t figure]} {
@@ -162,9 +166,19 @@ foreach t $limits {
     }
     set name [dict get $t name]
     set bench [lindex [split [dict get $t figure] .] 0]
-    set key spec.$name
-    set value [expr {[dict exists $report figures $key] ? [dict get $report figures $key] : ""}]
-    lappend rows [list $name [dict get $t about] $value [source_of $bench]]
+    set unit [expr {[dict exists $t unit] ? [dict get $t unit] : ""}]
+    if {[dict exists $items $name]} {
+        set item [dict get $items $name]
+        set seen [lindex [split [dict get $item text] ";"] 0]
+        set status [dict get $item status]
+        if {$status eq "fail" && [dict exists $item pending]} {
+            set status "open (signoff/pending)"
+        }
+    } else {
+        set seen "not measured"
+        set status "not run"
+    }
+    lappend rows [list $name [dict get $t about] $seen $status [source_of $bench]]
 }
 
 # offset at the output and at the input, through code 15's gain at typ
@@ -219,12 +233,12 @@ foreach {c p v t} {typ tt 2.5 27 slow_cold ss 2.375 -40 slow_hot ss 2.375 125 fa
 }
 lappend md "" "## Figures" ""
 lappend md "Each row's worst value over the corners (or over 30 mismatch samples at typ, for the\
-rows that say so), as the sign-off report gives it; \"Source\" says what was simulated." ""
-lappend md "| Row | What | Value | Source |" "|---|---|---|---|"
+rows that say so), with its limit and where it was found, as the sign-off report gives\
+it; a row without a limit is reported only. \"Source\" says what was simulated." ""
+lappend md "| Row | What | Worst, limit, where | Status | Source |" "|---|---|---|---|---|"
 foreach r $rows {
-    lassign $r name about value source
-    set v [expr {$value eq "" ? "not measured" : [format %.4g $value]}]
-    lappend md "| $name | $about | $v | $source |"
+    lassign $r name about seen status source
+    lappend md "| $name | $about | $seen | $status | $source |"
 }
 lappend md "" "The full table with limits, corners and status is build/signoff/celsiusflat_vga/spec/table.md\
 of the same run; rows not met are listed in signoff/pending with their reasons." ""
@@ -236,13 +250,13 @@ lappend md "| The same referred to the input (through [format %.2f $gain15] dB a
 lappend md "" "Output common mode at the end of the start-up run (VCC first), code 0, no signal:" ""
 lappend md "| Corner | Output common mode (V) |" "|---|---|"
 lappend md {*}$ocm
-lappend md "" "## Gain against code" "" "![Gain against code at the five corners](datasheet_gain.png)" ""
-lappend md "## AC response at code 15" "" "![AC response at code 15 at the five corners](datasheet_ac.png)" ""
+lappend md "" "## Gain against code" "" "!\[Gain against code at the five corners\](datasheet_gain.png)" ""
+lappend md "## AC response at code 15" "" "!\[AC response at code 15 at the five corners\](datasheet_ac.png)" ""
 lappend md "## Eye at code 15, 10 Gb/s PRBS7, 400 mVppd out" ""
 lappend md "The model's eye (left) and the transistors' (right) at typ. The model leaves out the\
 response's change with temperature and the HBTs' self-heating tail (design review DR10)." ""
-lappend md "![Eyes of the model and of the transistors](datasheet_eye.png)" ""
-lappend md "## Layout" "" "![The drawn core](vga_core_layout.png)" "" "![The routed decoder](vga_decoder_layout.png)" ""
+lappend md "!\[Eyes of the model and of the transistors\](datasheet_eye.png)" ""
+lappend md "## Layout" "" "!\[The drawn core\](vga_core_layout.png)" "" "!\[The routed decoder\](vga_decoder_layout.png)" ""
 lappend md "## Planted faults" "" "| Fault | Status | Seen |" "|---|---|---|" {*}$faults ""
 
 set ch [open $doc/datasheet.md w]
