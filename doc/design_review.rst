@@ -73,9 +73,13 @@ Review of the plan
    * - DR8
      - code 7 to 8 with G3 early shows code 15 for the skew time
      - medium
-     - code registered on LD, matched drivers, weak pull-downs
-     - code-step bench, power-up run
-     - not built yet
+     - code registered on LD (``rtl/vga_decoder.sv``), main and replica unit j on the
+       same bit, weak rhigh pull-downs on G and LD (``vga_pulldown``)
+     - bench ``decoder`` (row ``logic_bench``, G skewed 0 to 300 ps); bench ``code_step``
+       (rows ``code_step_settle``, ``code_step_cm``); bench ``startup`` with G and LD
+       floating (rows ``startup_code_*``)
+     - ``logic_bench`` 0 codes; the start-up lands at code 0 (3 units) at every corner; code
+       steps settle in 3.15 ns worst (CI run of 06eb7cf)
    * - DR9
      - thd judged at 370 mVppd at slow_hot and 452 mVppd at fast_cold
      - medium
@@ -87,14 +91,21 @@ Review of the plan
      - medium
      - output nodes kept short in the layout; the load fix that tracks 2VBE comes after
        the brief
-     - row ``bandwidth`` on the extracted core; the eye at each corner
-     - ``bandwidth`` met on the extracted core (5.17 GHz, CI run of 57d036b); the eye waits for the model
+     - row ``bandwidth`` on the extracted core; bench ``eye`` (transistors) beside
+       ``model_eye`` at each corner
+     - ``bandwidth`` met on the extracted core (5.17 GHz at slow_hot); transistors' eye
+       365 to 402 mV high and 0.94 to 0.98 UI wide over the corners, the model's 380 to
+       400 mV and 0.96 to 0.99 UI (CI run of 06eb7cf)
    * - DR11
      - a code step 7 to 8 kicks the output common mode 0.1 to 0.28 V
      - medium
-     - at its cause, with the code registered on LD
-     - code-step bench
-     - not built yet
+     - code on LD; the VSW follower at four times its current with three times the
+       rail cap, and a cap on its gate (the tail); the spike of the 0-to-15 step is not
+       mended
+     - bench ``code_step``: rows ``code_step_settle`` (at most 5 ns), ``code_step_cm``
+       (at most 50 mV)
+     - settling met (3.15 ns worst); common-mode excursion open, 149.5 mV worst on
+       the 0-15 steps, 3 to 12 mV on 7-8 (CI run of 06eb7cf; ``signoff/pending``)
    * - DR12
      - offset sigma 78 mV at code 15; largest step 1.48 dB over 30 seeds
      - medium
@@ -148,21 +159,28 @@ Review of the first cut
    * - DR17
      - the model's benches would share no fit
      - medium
-     - one fit script run by each model bench
-     - not built yet
-     - not built yet
+     - ``model/fit.tcl`` run first by each model bench in its own run folder
+     - benches ``model``, ``model_temp``, ``model_eye``: rows ``model_gain``,
+       ``model_drift``; each run folder holds its own ``fit/``
+     - met: ``model_gain`` 0.112 dB worst, ``model_drift`` 0.523 dB worst, differing between
+       processes (0.523 dB on ss, 0.375 dB on ff) (CI run of 06eb7cf)
    * - DR18
      - the registered thermometer powers up anywhere from k = 0 to 72
      - medium
-     - power-on reset to code 0's pattern
-     - not built yet
-     - not built yet
+     - asynchronous preset to code 0's pattern from ``por_n``; no initial values in the
+       RTL
+     - bench ``decoder`` (row ``logic_reset``); bench ``startup`` with the register
+       starting at X
+     - met: ``reset_wrong_outputs`` 0; code 0 (3 units) after both supply orders and a
+       slow DVDD ramp at every corner (CI run of 06eb7cf)
    * - DR19
      - no planted fault, none on the open list
      - medium
      - each fault arrives with its part
      - the faults check of each configuration
-     - circuit fault (followers' RC) caught by ``vce_max``; layout fault (RL drawn short) caught by ``core_gain``; the model and logic faults not built yet
+     - all four caught (CI run of 06eb7cf): followers' RC by ``vce_max``; RL drawn short by
+       ``core_gain``; RL in rsil by ``model_drift``; the reset preset to code 15 by
+       ``logic_reset``
    * - DR20
      - the bias latched off at slow_cold in its first cut; no bench shows start-up
      - high
@@ -174,7 +192,8 @@ Review of the first cut
      - low
      - the rows moved into the locked limits
      - the lock check
-     - done
+     - done; the logic rows are met: ``logic_bench`` and ``logic_reset`` 0, setup slack
+       0.457 ns, hold slack 0.323 ns, 0 violations (CI run of 06eb7cf)
    * - DR22
      - the crossings were not planned
      - medium
@@ -193,13 +212,14 @@ Review of the first cut
      - a slip in the core goes into its schematic and its layout script together; the
        first circuit fault is in a block that stays schematic
      - the faults check
-     - met
+     - met: the model fault (RL in rsil) is in the schematic and the layout script,
+       LVS matches, and ``model_drift`` catches it on the copy's extracted core (CI run of 06eb7cf)
    * - DR25
      - the planned logic fault is caught by neither logic row
      - medium
      - ``logic_reset`` counts outputs other than code 0's pattern
-     - not built yet
-     - not built yet
+     - the faults check: the preset patch against ``logic_reset``
+     - met: the patch turns ``reset_wrong_outputs`` from 0 to 201 (CI run of 06eb7cf)
    * - DR26
      - an ideal IREF charges its pin to several volts with VCC at zero
      - high
@@ -209,9 +229,11 @@ Review of the first cut
    * - DR27
      - a reset from VCC leaves the code undefined when DVDD comes last
      - medium
-     - a detector on DVDD
-     - not built yet
-     - not built yet
+     - ``vga_por``: a detector on DVDD, trip 0.76 to 0.90 V, held 130 to 450 ns; the
+       co-simulation holds the register at X while DVDD is below 0.6 V
+     - bench ``startup``: the steered-unit count after the later supply (rows
+       ``startup_code_vcc_first``, ``startup_code_dvdd_first``, ``startup_code_dvdd_slow``)
+     - met: 3 units in every order at every corner (CI run of 06eb7cf)
    * - DR28
      - a gain transient sampled 1 ns after a code change reads 0.07 to 0.12 dB low
      - low

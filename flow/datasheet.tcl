@@ -77,7 +77,7 @@ dict for {file hash} [dict get $report inputs] {
     }
 }
 if {[llength $changed] == 0} {
-    set run "the sign-off run of $stamp on commit $commit"
+    set run "the sign-off run of $stamp, whose inputs are the files of commit $commit"
 } else {
     set run "the sign-off run of $stamp; [llength $changed] of its inputs differ from commit $commit ([join $changed {, }])"
 }

@@ -44,6 +44,7 @@ fitted at each corner to block simulations, carries the fine temperature sweep a
 | vga_por | xschem/vga_por.sch | power-on reset on DVDD: por_n low until DVDD passes 0.76 to 0.90 V (over the corners), then for 130 to 450 ns; about 2 µA once released |
 | vga_pulldown | xschem/vga_pulldown.sch | 1 MΩ rhigh pull-downs on G0..G3 and LD |
 | top | spice/celsiusflat_vga.spice | the blocks and estimated wire loads, split inside/outside the core |
+| model | model/celsiusflat_vga.va, model/fit.tcl | the whole VGA as its gain law in Verilog-A, its parameters fitted at each corner from block runs (see "Model") |
 
 ## Ports
 

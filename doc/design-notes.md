@@ -611,7 +611,9 @@ showed on a step from code 0 to 15 an output common-mode spike of +476 mV for ab
   the step, against 5 ns; VSW recovering with a 3.5 ns time constant). MF's gate node g
   sits on a diode of about 20 kohm, and MF's Cgs pulled it down with the rail. Fix: 4.8 pF
   from g to ground: g moves 3 mV, VSW recovers with 1.7 ns, settling is 3.2 ns at
-  fast_hot and 1.9 ns at typ (code-step runs of the merged logic and bias).
+  fast_hot and 1.9 ns at typ (code-step runs of the merged logic and bias). The cap also
+  slows the bias's start-up enough that the start-up VCE at slow_cold fell from 1.598 V
+  to 1.449 V; fast_cold stays at 1.574 V (`signoff/pending`).
 - Spike: not mended. An ammeter in IE and IX (VSW and VBN held ideal) shows IX falling
   from 4.2 to 0.8 mA within 150 ps while IE first dips (2.28 to 1.5 mA, the switches'
   gate charge coupling into the emitter node) and then overshoots to 9.5 mA before it
@@ -622,9 +624,10 @@ showed on a step from code 0 to 15 an output common-mode spike of +476 mV for ab
   times wider cut the spike only to 370 and 340 mV (no signal, typ). The fix is to drive
   the replicas from the complementary phase (the register's QN), so that the IX switch
   and the IE switch change on the same stage, or switch gates of reduced swing; neither
-  is built. Steps between adjacent codes (7 to 8, 5 units) move the common mode by 4 to
-  8 mV; steps from 0 to 15 and back by 79 to 164 mV over the corners, against the
-  project's 50 mV (`signoff/pending`).
+  is built. In the CI run of 06eb7cf, steps between adjacent codes (7 to 8, 5 units)
+  move the common mode by 3 to 12 mV, and steps from 0 to 15 and back by 61 to 150 mV
+  over the corners, against the project's 50 mV (`signoff/pending`); settling is 1.7 to
+  3.15 ns.
 
 ## Model
 
