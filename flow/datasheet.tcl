@@ -71,13 +71,17 @@ set stamp [clock format [file mtime $runs/celsiusflat_vga/report.json] -format "
 set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set changed {}
 dict for {file hash} [dict get $report inputs] {
+    # build products (the core's GDS, the Icarus image) differ between clones
+    if {[string match build/* $file]} {
+        continue
+    }
     set path [expr {[file pathtype $file] eq "absolute" ? $file : "$root/$file"}]
     if {![file exists $path] || [lindex [exec sha256sum $path] 0] ne $hash} {
         lappend changed $file
     }
 }
 if {[llength $changed] == 0} {
-    set run "the sign-off run of $stamp, whose inputs are the files of commit $commit"
+    set run "the sign-off run of $stamp, whose source inputs are the files of commit $commit"
 } else {
     set run "the sign-off run of $stamp; [llength $changed] of its inputs differ from commit $commit ([join $changed {, }])"
 }
@@ -159,6 +163,15 @@ set items {}
 foreach item [dict get $report checks spec items] {
     dict set items [dict get $item name] $item
 }
+# the report's table: row, limit, worst, unit, where, least, greatest, status
+set table {}
+foreach line [lrange [split [slurp $spec/table.md] "\n"] 2 end] {
+    set cells [lmap c [lrange [split $line |] 1 end-1] {string trim $c}]
+    if {[llength $cells] == 8} {
+        lassign $cells about limit worst unit where least greatest status
+        dict set table $about [list $limit $worst $unit $where $status $least $greatest]
+    }
+}
 set rows {}
 foreach t $limits {
     if {[dict get $t kind] ne "spec" || ![dict exists $t figure]} {
@@ -174,6 +187,10 @@ foreach t $limits {
         if {$status eq "fail" && [dict exists $item pending]} {
             set status "open (signoff/pending)"
         }
+    } elseif {[dict exists $table [dict get $t about]]} {
+        # rows with no limit: the table's worst value, unit and where
+        lassign [dict get $table [dict get $t about]] limit worst unit where status least greatest
+        set seen "$worst $unit at $where ($limit; $least to $greatest over the runs)"
     } else {
         set seen "not measured"
         set status "not run"
