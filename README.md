@@ -64,75 +64,95 @@ whether G and LD are driven or left floating.
 
 ## Results
 
-From `signoff run signoff/celsiusflat_vga.toml` in `.ci/run` on a clean clone of commit
-57d036b (2026-12-25), run with two cores (`taskset -c 0,1`): 82 minutes for the whole of
-CI, verdict SIGNOFF OPEN (every failure is on `signoff/pending`). The table is
-`build/signoff/celsiusflat_vga/spec/table.md` of that run, copied as it was written. The
-core (vga_core) is simulated from its extraction at every corner and sample, the other
-blocks from their schematics; sign-off writes "on the schematic" for any run that holds a
-schematic block. "Where" is the worst corner, or the worst of 30 mismatch samples at typ.
-Misses and unbuilt rows are on `signoff/pending` with their reasons.
+From `.ci/run` on a clean clone of commit 06eb7cf (2026-12-26), run on six of this
+machine's eight cores (`taskset -c 0-5`) while another CI run used the other two: 44
+minutes for the whole of CI, 228 CPU-minutes, exit 0. `signoff run
+signoff/celsiusflat_vga.toml` ended SIGNOFF OPEN, every failure on `signoff/pending`, and
+its faults check caught all three of its planted faults; `signoff/vga_core.toml` ended
+SIGNOFF PASS. The table is `build/signoff/celsiusflat_vga/spec/table.md` of that run,
+copied as it was written. The core (vga_core) is simulated from its extraction at every
+corner and sample, the other blocks from their schematics; sign-off writes "on the
+schematic" for any run that holds a schematic block. "Where" is the worst corner, or the
+worst of 30 mismatch samples at typ. The datasheet, `doc/datasheet.md`, is written from the
+same run by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Maximum gain (highest code) | at least 16 | 16.788 | dB | slow_cold | 16.788 | 17.938 | met on the schematic |
-| Minimum gain (lowest code) | at most 2 | 1.2403 | dB | fast_hot | -0.12401 | 1.2403 | met on the schematic |
-| Largest step between adjacent codes | at most 1.5 | 1.2976 | dB | slow_cold | 1.2315 | 1.2976 | met on the schematic |
-| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87666 | dB | fast_hot | 0.87666 | 0.95131 | met on the schematic |
-| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 | 0.53876 | dB | slow_cold | 0.40613 | 0.53876 | met on the schematic |
-| -3 dB bandwidth at maximum gain | at least 5 | 5.1665 | GHz | slow_hot | 5.1665 | 12.527 | met on the schematic |
-| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -45.135 | dB | slow_hot | -53.073 | -45.135 | met on the schematic |
+| Minimum gain (lowest code) | at most 2 | 1.2371 | dB | fast_hot | -0.12408 | 1.2371 | met on the schematic |
+| Largest step between adjacent codes | at most 1.5 | 1.2976 | dB | slow_cold | 1.2316 | 1.2976 | met on the schematic |
+| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87669 | dB | fast_hot | 0.87669 | 0.95132 | met on the schematic |
+| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 | 0.53793 | dB | slow_cold | 0.40308 | 0.53793 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 5 | 5.1666 | GHz | slow_hot | 5.1666 | 12.527 | met on the schematic |
+| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -45.185 | dB | slow_hot | -53.137 | -45.185 | met on the schematic |
 | Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 4.9946 | nV/rtHz | slow_hot | 3.5928 | 4.9946 | met on the schematic |
-| Supply power at any code | at most 60 | 38.552 | mW | typ | 38.552 | 38.552 | met on the schematic |
-| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4512 | V | fast_cold | 1.0948 | 1.4512 | met on the schematic |
+| Supply power at any code | at most 60 | 39.003 | mW | typ | 39.003 | 39.003 | met on the schematic |
+| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4522 | V | fast_cold | 1.0916 | 1.4522 | met on the schematic |
 | Maximum gain (highest code), typical corner | at least 16 | 17.374 | dB | typ | 17.374 | 17.374 | met on the schematic |
-| Minimum gain (lowest code), typical corner | at most 2 | 0.47374 | dB | typ | 0.47374 | 0.47374 | met on the schematic |
-| Largest step between adjacent codes, typical corner | at most 1.5 | 1.2551 | dB | typ | 1.2551 | 1.2551 | met on the schematic |
-| Smallest step between adjacent codes, typical corner | at least 0 | 0.94848 | dB | typ | 0.94848 | 0.94848 | met on the schematic |
-| Start-up of the bias and the output common mode after both supply orders | at most 10 | 0.1444 | us | slow_cold | 0.10707 | 0.1444 | met on the schematic |
-| Maximum gain over mismatch | at least 16 | 17.202 | dB | typ sample 20 | 17.202 | 17.423 | met on the schematic |
-| Minimum gain over mismatch | at most 2 | 0.53951 | dB | typ sample 17 | 0.24491 | 0.53951 | met on the schematic |
-| Largest step over mismatch | at most 1.5 | 1.2679 | dB | typ sample 2 | 1.2462 | 1.2679 | met on the schematic |
-| Smallest step over mismatch (monotonic) | at least 0 | 0.94208 | dB | typ sample 10 | 0.94208 | 0.95364 | met on the schematic |
-| Verilog-A model against the transistors, gain at every code | at most 0.5 |  | dB |  |  |  | not measured |
-| Model alone: gain at every code, -40 to 125 C in 5 C steps, against its 27 C value | at most 0.6 |  | dB |  |  |  | not measured |
-| Output offset, untrimmed (sigma over mismatch) | no limit | 54.22 | mV | typ, sigma of 30 samples | 54.22 | 54.22 | measured on the schematic (stretch) |
+| Minimum gain (lowest code), typical corner | at most 2 | 0.47332 | dB | typ | 0.47332 | 0.47332 | met on the schematic |
+| Largest step between adjacent codes, typical corner | at most 1.5 | 1.2552 | dB | typ | 1.2552 | 1.2552 | met on the schematic |
+| Smallest step between adjacent codes, typical corner | at least 0 | 0.94851 | dB | typ | 0.94851 | 0.94851 | met on the schematic |
+| Start-up of the bias and the output common mode after both supply orders | at most 10 | 9.6705 | us | slow_hot | 9.5691 | 9.6705 | met on the schematic |
+| Maximum gain over mismatch | at least 16 | 17.179 | dB | typ sample 24 | 17.179 | 17.47 | met on the schematic |
+| Minimum gain over mismatch | at most 2 | 0.51025 | dB | typ sample 23 | 0.19605 | 0.51025 | met on the schematic |
+| Largest step over mismatch | at most 1.5 | 1.2669 | dB | typ sample 1 | 1.2487 | 1.2669 | met on the schematic |
+| Smallest step over mismatch (monotonic) | at least 0 | 0.94255 | dB | typ sample 20 | 0.94255 | 0.95658 | met on the schematic |
+| Verilog-A model against the transistors, gain at every code | at most 0.5 | 0.11219 | dB | slow_cold | 0.051775 | 0.11219 | met on the schematic |
+| Model alone: gain at every code, -40 to 125 C in 5 C steps, against its 27 C value | at most 0.6 | 0.52302 | dB | slow_cold | 0.3745 | 0.52302 | met on the schematic |
+| Output offset, untrimmed (sigma over mismatch) | no limit | 69.672 | mV | typ, sigma of 30 samples | 69.672 | 69.672 | measured on the schematic (stretch) |
 | Area of the drawn gain-cell core | no limit | 9890.4 | um2 | the bounding box of vga_core | 9890.4 | 9890.4 | measured (stretch) |
-| Model alone: eye height, 10 Gb/s PRBS7, maximum gain | no limit |  | mV |  |  |  | not measured (stretch) |
-| Model alone: eye width, 10 Gb/s PRBS7, maximum gain | no limit |  | UI |  |  |  | not measured (stretch) |
-| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 5.1665 | GHz | slow_hot | 5.1665 | 12.527 | missed on the schematic (stretch) |
-| Gain held within 0.3 dB over temperature and supply | at most 0.3 | 0.53876 | dB | slow_cold | 0.40613 | 0.53876 | missed on the schematic (stretch) |
+| Model alone: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 399.98 | mV | typ | 379.61 | 399.98 | measured on the schematic (stretch) |
+| Model alone: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.97271 | UI | typ | 0.95615 | 0.99002 | measured on the schematic (stretch) |
+| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 5.1666 | GHz | slow_hot | 5.1666 | 12.527 | missed on the schematic (stretch) |
+| Gain held within 0.3 dB over temperature and supply | at most 0.3 | 0.53793 | dB | slow_cold | 0.40308 | 0.53793 | missed on the schematic (stretch) |
 | Codes loaded with LD through skewed G edges whose decoder outputs differ from the code map | at most 0 | 0 | codes | typ | 0 | 0 | met |
-| Decoder outputs that are X, Z or other than code 0's pattern after the power-on reset, before any LD edge | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  | count |  |  |  | not measured |
-| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42751 | V | slow_hot | 0.42751 | 0.90635 | missed on the schematic |
-| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.56 | mVppd | slow_hot | 398.56 | 400.66 | met on the schematic |
+| Decoder outputs that are X, Z or other than code 0's pattern after the power-on reset, before any LD edge | at most 0 | 0 | outputs | typ | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.45713 | ns | typ | 0.45713 | 0.45713 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.32342 | ns | typ | 0.32342 | 0.32342 | met |
+| Routing and antenna violations of the routed logic | at most 0 | 0 | count | typ | 0 | 0 | met |
+| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42765 | V | slow_hot | 0.42765 | 0.9064 | missed on the schematic |
+| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.58 | mVppd | slow_hot | 398.58 | 400.67 | met on the schematic |
 | Maximum gain (highest code), input common mode 0.1 V low | at least 16 | 16.798 | dB | slow_cold | 16.798 | 16.798 | met on the schematic |
-| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10538 | dB | slow_cold | -0.10538 | -0.10538 | met on the schematic |
+| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10549 | dB | slow_cold | -0.10549 | -0.10549 | met on the schematic |
 | Largest step between adjacent codes, input common mode 0.1 V low | at most 1.5 | 1.297 | dB | slow_cold | 1.297 | 1.297 | met on the schematic |
 | Smallest step between adjacent codes, input common mode 0.1 V low | at least 0 | 0.90818 | dB | slow_cold | 0.90818 | 0.90818 | met on the schematic |
-| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12591 | V | slow_hot | 0.12591 | 0.52071 | missed on the schematic |
+| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12689 | V | slow_hot | 0.12689 | 0.5223 | missed on the schematic |
 | Output level of the vce bench's 400 mVppd-out window, code 0 | at least 392, at most 408 | 399.87 | mV | fast_cold | 399.87 | 399.95 | met on the schematic |
 | Output level of the vce bench's 400 mVppd-out window, code 15 | at least 392, at most 408 | 399.95 | mV | slow_hot | 399.95 | 400.01 | met on the schematic |
-| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.30788 | V | fast_hot | 0.30788 | 0.44974 | met on the schematic |
+| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.30588 | V | fast_hot | 0.30588 | 0.44888 | met on the schematic |
 | Recovery after a 400 mVppd-in overdrive burst, to within 10 % of the small-signal output | at most 1 | 0.12 | ns | slow_cold | 0.07 | 0.12 | met on the schematic |
-| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5236 | V | fast_hot | 1.1218 | 1.5236 | met on the schematic |
-| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0556 | V | fast_hot | 0.50072 | 1.0556 | met on the schematic |
-| Peaking of the gain at the highest code | at most 1 | 2.7631 | dB | slow_cold | 0.014102 | 2.7631 | missed on the schematic |
+| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5264 | V | fast_hot | 1.123 | 1.5264 | met on the schematic |
+| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0582 | V | fast_hot | 0.5018 | 1.0582 | met on the schematic |
+| Peaking of the gain at the highest code | at most 1 | 2.7631 | dB | slow_cold | 0.014068 | 2.7631 | missed on the schematic |
+| Steered units after start-up with G and LD floating, VCC first (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
+| Steered units after start-up with G and LD floating, DVDD first (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
+| Steered units after start-up with G and LD floating, DVDD ramped over 100 us (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
+| Largest VCE of any npn13G2 during start-up, both supply orders and the slow DVDD ramp | at most 1.5 | 1.5744 | V | fast_cold | 1.1717 | 1.5744 | missed on the schematic |
 | Gain cell's current gain against IE/IB, code 15 | no limit | -1.1843 | dB | typ | -1.7847 | -0.81373 | measured (stretch) |
 | Gain cell's current gain against IE/IB, code 0 | no limit | 0.41298 | dB | typ | 0.22711 | 0.69551 | measured (stretch) |
+| Outputs of the routed logic's netlist that differ from the RTL or are unknown, every code loaded with LD after every code, and the power-on reset | at most 0 | 0 | outputs | typ | 0 | 0 | met |
+| Gain settling to 0.1 dB after a code step loaded on LD (0-15-0, 7-8-7), 1 GHz at 400 mVppd out | at most 5 | 3.15 | ns | fast_hot | 1.7 | 3.15 | met on the schematic |
+| Largest excursion of the output common mode (one-period mean) after a code step loaded on LD | at most 50 | 149.48 | mV | slow_hot | 93.965 | 149.48 | missed on the schematic |
+| Output level of the code-step run at code 15, 400 mVppd within 2 % | at least 392, at most 408 | 397 | mV | slow_hot | 397 | 401.67 | met on the schematic |
+| Output level of the code-step run at code 8, 400 mVppd within 2 % | at least 392, at most 408 | 401.18 | mV | slow_cold | 399.52 | 401.18 | met on the schematic |
+| Transistors: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 399.54 | mV | typ | 365.06 | 402.49 | measured on the schematic (stretch) |
+| Transistors: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.9588 | UI | typ | 0.93681 | 0.98145 | measured on the schematic (stretch) |
+| Settled level of the transistors' eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 394.04 | mVppd | fast_cold | 394.04 | 403.5 | met on the schematic |
+| Settled level of the model's eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 395.5 | mVppd | slow_hot | 395.5 | 400.03 | met on the schematic |
 
 The drawn core alone, `signoff run signoff/vga_core.toml` in the same CI run: SIGNOFF PASS,
-with DRC clean, LVS matched and capacitance extraction; area 9,890 µm²; on the extracted
-core at typ, slow_hot and fast_cold, core_bandwidth 4.58 GHz worst (at least 4.4),
-core_gain 16.79 dB worst (at least 16.3), loop_shift_c15 0.0020 dB and loop_shift_c0
-0.0002 dB (each at most 0.1). Both faults were caught in that run: the followers' collector
-resistor at its first-cut value by vce_max (models configuration), RL drawn short by
-core_gain (core configuration). On 8 cores, a whole run of the models configuration with
-the extracted core (before the vce and thd decks moved to KLU) spent 29 minutes on its
-benches (design notes, "Operating point with self-heating").
+with DRC clean, LVS matched and capacitance extraction; area 9,890 µm². Its planted fault
+and the models configuration's three were caught: the followers' collector
+resistor at its first-cut value by vce_max, RL in rsil by model_drift, the power-on reset
+preset to code 15 by logic_reset, and RL drawn short by core_gain.
+
+CI time on two cores was not measured on this commit. The sign-off benches of the run
+above took 12,991 s in all, measured from each run folder's first and last file (6,500 s
+on two cores); the faults check took 466 s on six cores. A run of the previous commit
+(899cd44, with about 650 CPU-seconds more in the code-step and eye benches) was started on
+the other two cores (`taskset -c 6,7`) at the same time as the CI runs of 899cd44 and
+06eb7cf, which slowed it; how long it took is in the design notes ("CI time"). The last
+CI measured on two cores alone (57d036b) took 82 minutes with 8,741 s of benches.
 
 ## Commands
 

@@ -698,3 +698,21 @@ minute, the transistors' eye about 80 s.
   400 mVppd that the drive was set for. Cause: the drive came from the small-signal gain
   at 100 MHz, and the levels compress. Fix: both eye decks sweep the data source between
   its two levels at DC and scale the drive once (399.9 mVppd at slow_hot).
+
+## CI time
+
+The third issue's benches (model, model_temp, model_eye, eye, code_step, the start-up's
+third process) and its two faults brought the sign-off benches from 8,741 s (CI run of
+57d036b, two cores) to 12,991 s (CI run of 06eb7cf, six cores beside another run on two),
+and the faults check from one fault to three. The gain bench's operating points are most
+of it: the gain, drift and model benches run benches/gain.sh 77 times, about 110 s each,
+almost all in ngspice's dynamic gmin stepping (about 540 Newton iterations an operating
+point, 80 % of it in the devices' load). Tried and not adopted on one gain run at typ:
+gminfactor 20, 30 and 50 (84, 82 and 120 s against 89 s), gminsteps 1 (80 s, one op
+more iterations) and 0 (source stepping, stopped after several minutes), rshunt 1e12 or
+none and gmin 1e-10 (no change in iterations), every node's operating point as
+nodesets (761 iterations), KLU (92 s against 73 s uncontended). Cut instead: the
+code-step bench takes its drive from the AC gain at 1 GHz in place of two transients per
+code and holds each code 10 ns in place of 12, and the transistors' eye steps at most
+10 ps (the typ eye moved by 0.3 mV and 0.003 UI), about 650 CPU-seconds over the five
+corners.
