@@ -42,6 +42,8 @@ mm=${seed:+_mismatch}
     echo "set num_threads=1"
     echo "set ng_nomodcheck"
     for f in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi '$osdi/$f.osdi'"; done
+    # the project's model, as sign-off loads it from [spice] osdi (make all builds it)
+    [ ! -s "$root/build/model/celsiusflat_vga.osdi" ] || echo "osdi '$root/build/model/celsiusflat_vga.osdi'"
 } > "$run/.spiceinit"
 {
     for part in MOSlv:mos_$mos MOShv:mos_$mos RES:res_$pas CAP:cap_$pas HBT:hbt_$hbt; do
