@@ -699,6 +699,12 @@ minute, the transistors' eye about 80 s.
   at 100 MHz, and the levels compress. Fix: both eye decks sweep the data source between
   its two levels at DC and scale the drive once (399.9 mVppd at slow_hot).
 
+### make model outside sign-off
+- Failed: `make model` stopped with "Unable to find definition of model vga_model".
+  Cause: flow/sim.sh wrote its ngspice start-up file with the kit's OSDI models only;
+  sign-off loads the project's from `[spice] osdi`. Fix: flow/sim.sh loads
+  build/model/celsiusflat_vga.osdi too (make model at typ on the schematic: 0.079 dB).
+
 ## CI time
 
 The third issue's benches (model, model_temp, model_eye, eye, code_step, the start-up's
@@ -708,8 +714,8 @@ and the faults check from one fault to three. The gain bench's operating points 
 of it: the gain, drift and model benches run benches/gain.sh 77 times, about 110 s each,
 almost all in ngspice's dynamic gmin stepping (about 540 Newton iterations an operating
 point, 80 % of it in the devices' load). Tried and not adopted on one gain run at typ:
-gminfactor 20, 30 and 50 (84, 82 and 120 s against 89 s), gminsteps 1 (80 s, one op
-more iterations) and 0 (source stepping, stopped after several minutes), rshunt 1e12 or
+gminfactor 20, 30 and 50 (84, 82 and 120 s against 89 s), gminsteps 1 (80 s against
+73 s) and 0 (source stepping, stopped after several minutes), rshunt 1e12 or
 none and gmin 1e-10 (no change in iterations), every node's operating point as
 nodesets (761 iterations), KLU (92 s against 73 s uncontended). Cut instead: the
 code-step bench takes its drive from the AC gain at 1 GHz in place of two transients per
