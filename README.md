@@ -146,13 +146,13 @@ and the models configuration's three were caught: the followers' collector
 resistor at its first-cut value by vce_max, RL in rsil by model_drift, the power-on reset
 preset to code 15 by logic_reset, and RL drawn short by core_gain.
 
-CI time on two cores was not measured on this commit. The sign-off benches of the run
-above took 12,991 s in all, measured from each run folder's first and last file (6,500 s
-on two cores); the faults check took 466 s on six cores. A run of the previous commit
-(899cd44, with about 650 CPU-seconds more in the code-step and eye benches) was started on
-the other two cores (`taskset -c 6,7`) at the same time as the CI runs of 899cd44 and
-06eb7cf, which slowed it; how long it took is in the design notes ("CI time"). The last
-CI measured on two cores alone (57d036b) took 82 minutes with 8,741 s of benches.
+CI time on two cores was not measured on this commit. `.ci/run` of the previous commit
+(899cd44, about 650 CPU-seconds more in the code-step and eye benches) on two cores
+(`taskset -c 6,7`) took 123 minutes (exit 0, SIGNOFF OPEN as above, all faults caught),
+against CI's 120-minute limit, while the other six cores ran the CI runs of 899cd44 and
+06eb7cf for about 90 of those minutes. A two-core run on an otherwise idle machine was not
+made; the item stays on `signoff/pending` (ci_time_two_cores), and the design notes ("CI
+time") say where the time goes.
 
 ## Commands
 

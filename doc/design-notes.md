@@ -721,4 +721,6 @@ nodesets (761 iterations), KLU (92 s against 73 s uncontended). Cut instead: the
 code-step bench takes its drive from the AC gain at 1 GHz in place of two transients per
 code and holds each code 10 ns in place of 12, and the transistors' eye steps at most
 10 ps (the typ eye moved by 0.3 mV and 0.003 UI), about 650 CPU-seconds over the five
-corners.
+corners. `.ci/run` of 899cd44, before that cut, took 123 minutes on two cores
+(`taskset -c 6,7`) with the other six cores busy for about 90 of them; a two-core run on
+an idle machine was not made (`signoff/pending`, ci_time_two_cores).
