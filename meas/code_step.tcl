@@ -41,22 +41,8 @@ meas::main {
     }
     set rows [meas::read_table $path 3]
     set n [llength $rows]
-    if {$n < 2} {
-        meas::fail $path "too few points ($n)"
-    }
-
-    # uniform grid, as thd.tcl
     set tfirst [lindex $rows 0 0]
-    set dt [expr {([lindex $rows end 0] - $tfirst) / ($n - 1)}]
-    if {!($dt > 0)} {
-        meas::fail $path "time does not increase"
-    }
-    for {set i 1} {$i < $n} {incr i} {
-        set step [expr {[lindex $rows $i 0] - [lindex $rows $i-1 0]}]
-        if {abs($step - $dt) > 1e-6 * $dt + 1e-8 * abs([lindex $rows $i 0])} {
-            meas::fail $path "time step not uniform at row [expr {$i + 1}]"
-        }
-    }
+    set dt [meas::uniform_step $path $rows]
     set spp [expr {round(1.0 / ($f0 * $dt))}]
     if {$spp < 20} {
         meas::fail $path "$spp samples a period, fewer than 20"

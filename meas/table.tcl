@@ -1,6 +1,6 @@
 # table.tcl -- shared reader and reporting for the measurement scripts in meas/.
 #
-# Sourced by bandwidth.tcl, thd.tcl, steps.tcl and drift.tcl; it defines procs and
+# Sourced by the measurement scripts; it defines procs and
 # runs nothing by itself.
 #
 # The data files are those of ngspice `wrdata FILE vec ...`: one point a line, numbers
@@ -79,6 +79,33 @@ proc meas::read_table {path ncols} {
 # True if v is an integer code to within rounding.
 proc meas::is_code {v} {
     expr {abs($v - round($v)) < 1e-9}
+}
+
+# The uniform time step of rows (time in the first column), or an error naming the first
+# point off the grid. wrdata prints 9 significant digits, so a printed time carries a
+# rounding of up to 0.5e-8 of itself; a step between two printed times may thus differ
+# from the true one by 1e-8 |t| on top of the 1e-6 relative tolerance. (ngspice's own
+# adaptive steps differ by far more than either.)
+proc meas::uniform_step {path rows} {
+    set n [llength $rows]
+    if {$n < 2} {
+        fail $path "too few points ($n)"
+    }
+    set dt [expr {([lindex $rows end 0] - [lindex $rows 0 0]) / ($n - 1)}]
+    if {!($dt > 0)} {
+        fail $path "time does not increase"
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set ta [lindex $rows [expr {$i - 1}] 0]
+        set tb [lindex $rows $i 0]
+        set tol [expr {1e-6 * $dt + 1e-8 * max(abs($ta), abs($tb))}]
+        if {abs(($tb - $ta) - $dt) > $tol} {
+            fail $path "time step not uniform at point [expr {$i + 1}]\
+                (step [format %.6g [expr {$tb - $ta}]] s, mean [format %.6g $dt] s):\
+                linearize before wrdata"
+        }
+    }
+    return $dt
 }
 
 # Print figures given as name value pairs, as `name = number`. Every value is checked

@@ -44,29 +44,7 @@ meas::main {
     set nper [scan $nper %d]
     set rows [meas::read_table $path 2]
     set n [llength $rows]
-    if {$n < 2} {
-        meas::fail $path "too few points ($n)"
-    }
-
-    # Uniform step. wrdata prints 9 significant digits, so a printed time carries a
-    # rounding of up to 0.5e-8 of itself; a step between two printed times may thus
-    # differ from the true one by 1e-8 |t| on top of the 1e-6 relative tolerance.
-    # (ngspice's own adaptive steps differ by far more than either.)
-    set t0 [lindex $rows 0 0]
-    set dt [expr {([lindex $rows end 0] - $t0) / ($n - 1)}]
-    if {!($dt > 0)} {
-        meas::fail $path "time does not increase"
-    }
-    for {set i 1} {$i < $n} {incr i} {
-        set ta [lindex $rows [expr {$i - 1}] 0]
-        set tb [lindex $rows $i 0]
-        set tol [expr {1e-6 * $dt + 1e-8 * max(abs($ta), abs($tb))}]
-        if {abs(($tb - $ta) - $dt) > $tol} {
-            meas::fail $path "time step not uniform at point [expr {$i + 1}]\
-                (step [format %.6g [expr {$tb - $ta}]] s, mean [format %.6g $dt] s):\
-                linearize before wrdata"
-        }
-    }
+    set dt [meas::uniform_step $path $rows]
 
     set spp [expr {1.0 / ($f0 * $dt)}]
     if {$spp < 20 * (1 - 1e-9)} {
