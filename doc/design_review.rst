@@ -264,8 +264,9 @@ Second review of the plan
      - the model's temperature behaviour is never checked against the transistors
      - medium
      - one parameter set per process, compared without refitting at -40, 27 and 125 C
-     - the model bench
-     - not built yet
+     - bench ``model`` (row ``model_gain``): the fit at the corner's process, then every
+       code at -40, 27 and 125 C beside the gain bench's figures
+     - met: 0.112 dB worst (slow_cold, code 9 at 125 C), 0.052 dB on ff (CI run of 06eb7cf)
    * - 3
      - extracted-core runs would drop the wiring outside the core
      - medium
