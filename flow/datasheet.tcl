@@ -43,8 +43,8 @@ proc columns {path n} {
     return $rows
 }
 
-# [[bench]] and [[spec]] tables of a configuration (name, figure, cell, about): the few
-# keys the datasheet reads, one `key = value` a line
+# the tables of a configuration ([[spec]], [[bench]], ...) with the few keys the
+# datasheet reads (name, figure, about, unit), one `key = value` a line
 proc tables {path} {
     set out {}
     set kind ""
@@ -53,10 +53,8 @@ proc tables {path} {
             lappend out [dict create kind $kind]
             continue
         }
-        if {$kind ne "" && [regexp {^(name|figure|about|deck|command|unit) *= *["'](.*)["'] *(#.*)?$} $line -> key value]} {
+        if {$kind ne "" && [regexp {^(name|figure|about|unit) *= *["'](.*)["'] *(#.*)?$} $line -> key value]} {
             lset out end [dict replace [lindex $out end] $key $value]
-        } elseif {$kind ne "" && [regexp {^cell *= *\[(.*)\]} $line -> cells]} {
-            lset out end [dict replace [lindex $out end] cell [regsub -all {[",]} $cells " "]]
         }
     }
     return $out
@@ -87,14 +85,7 @@ if {[llength $changed] == 0} {
 }
 
 # source of each bench's figures
-set benches {}
-foreach t $limits {
-    if {[dict get $t kind] eq "bench"} {
-        dict set benches [dict get $t name] $t
-    }
-}
 proc source_of {bench} {
-    global benches
     switch -glob -- $bench {
         model { return "model against transistors (core extracted)" }
         model_* { return "model" }
