@@ -2,6 +2,141 @@
 
 set build build/layout
 
+# DC connections of the core: name, class, the schematic terminals whose currents flow
+# through it, current in mA, the code and corner where it is largest, and the run that gave
+# it. "design" figures are the code map's currents (IE + IB = 6.4 mA, IX = IB; code 0
+# IB 4.15 mA, IE 2.25 mA; code 15 IB 0.8 mA, IE 5.6 mA) with 25 % added for the corners.
+# Base currents are bounded at a current gain of 50. RE and the clamps carry signal only.
+# Every via array holds at least two cuts and twice the kit's limit in hand at these currents.
+set connections {
+    {s1a_emitter   leg     xgc.XS1a.e  0.875 15 all design}
+    {s1b_emitter   leg     xgc.XS1b.e  0.875 15 all design}
+    {s1c_emitter   leg     xgc.XS1c.e  0.875 15 all design}
+    {s1d_emitter   leg     xgc.XS1d.e  0.875 15 all design}
+    {s2a_emitter   leg     xgc.XS2a.e  0.875 15 all design}
+    {s2b_emitter   leg     xgc.XS2b.e  0.875 15 all design}
+    {s2c_emitter   leg     xgc.XS2c.e  0.875 15 all design}
+    {s2d_emitter   leg     xgc.XS2d.e  0.875 15 all design}
+    {s1a_base      leg     xgc.XS1a.b  0.018 15 all design}
+    {s1b_base      leg     xgc.XS1b.b  0.018 15 all design}
+    {s1c_base      leg     xgc.XS1c.b  0.018 15 all design}
+    {s1d_base      leg     xgc.XS1d.b  0.018 15 all design}
+    {s2a_base      leg     xgc.XS2a.b  0.018 15 all design}
+    {s2b_base      leg     xgc.XS2b.b  0.018 15 all design}
+    {s2c_base      leg     xgc.XS2c.b  0.018 15 all design}
+    {s2d_base      leg     xgc.XS2d.b  0.018 15 all design}
+    {s1a_collector dc      xgc.XS1a.c  0.875 15 all design}
+    {s1b_collector dc      xgc.XS1b.c  0.875 15 all design}
+    {s1c_collector dc      xgc.XS1c.c  0.875 15 all design}
+    {s1d_collector dc      xgc.XS1d.c  0.875 15 all design}
+    {s2a_collector dc      xgc.XS2a.c  0.875 15 all design}
+    {s2b_collector dc      xgc.XS2b.c  0.875 15 all design}
+    {s2c_collector dc      xgc.XS2c.c  0.875 15 all design}
+    {s2d_collector dc      xgc.XS2d.c  0.875 15 all design}
+    {ie_left       dc      xgc.XS1a.e,xgc.XS2b.e,xgc.XS2c.e,xgc.XS1d.e  3.5 15 all design}
+    {ie_right      dc      xgc.XS2a.e,xgc.XS1b.e,xgc.XS1c.e,xgc.XS2d.e  3.5 15 all design}
+    {d1a_base      leg     xgc.XD1a.b  0.013 0 all design}
+    {d1b_base      leg     xgc.XD1b.b  0.013 0 all design}
+    {d1c_base      leg     xgc.XD1c.b  0.013 0 all design}
+    {d1d_base      leg     xgc.XD1d.b  0.013 0 all design}
+    {d2a_base      leg     xgc.XD2a.b  0.013 0 all design}
+    {d2b_base      leg     xgc.XD2b.b  0.013 0 all design}
+    {d2c_base      leg     xgc.XD2c.b  0.013 0 all design}
+    {d2d_base      leg     xgc.XD2d.b  0.013 0 all design}
+    {d_base_star   dc      xgc.XD1a.b,xgc.XD1b.b,xgc.XD1c.b,xgc.XD1d.b,xgc.XD2a.b,xgc.XD2b.b,xgc.XD2c.b,xgc.XD2d.b  0.104 0 all design}
+    {d1a_emitter   dc      xgc.XD1a.e  0.65 0 all design}
+    {d1b_emitter   dc      xgc.XD1b.e  0.65 0 all design}
+    {d1c_emitter   dc      xgc.XD1c.e  0.65 0 all design}
+    {d1d_emitter   dc      xgc.XD1d.e  0.65 0 all design}
+    {d2a_emitter   dc      xgc.XD2a.e  0.65 0 all design}
+    {d2b_emitter   dc      xgc.XD2b.e  0.65 0 all design}
+    {d2c_emitter   dc      xgc.XD2c.e  0.65 0 all design}
+    {d2d_emitter   dc      xgc.XD2d.e  0.65 0 all design}
+    {d1a_collector dc      xgc.XD1a.c  0.65 0 all design}
+    {d1b_collector dc      xgc.XD1b.c  0.65 0 all design}
+    {d1c_collector dc      xgc.XD1c.c  0.65 0 all design}
+    {d1d_collector dc      xgc.XD1d.c  0.65 0 all design}
+    {d2a_collector dc      xgc.XD2a.c  0.65 0 all design}
+    {d2b_collector dc      xgc.XD2b.c  0.65 0 all design}
+    {d2c_collector dc      xgc.XD2c.c  0.65 0 all design}
+    {d2d_collector dc      xgc.XD2d.c  0.65 0 all design}
+    {d_row1_vcc    dc      xgc.XD1a.c,xgc.XD2c.c  1.3 0 all design}
+    {d_row2_vcc    dc      xgc.XD2a.c,xgc.XD1c.c  1.3 0 all design}
+    {d_row3_vcc    dc      xgc.XD2b.c,xgc.XD1d.c  1.3 0 all design}
+    {d_row4_vcc    dc      xgc.XD1b.c,xgc.XD2d.c  1.3 0 all design}
+    {dp_left       dc      xgc.XD1a.e,xgc.XD1b.e  1.3 0 all design}
+    {dp_right      dc      xgc.XD1c.e,xgc.XD1d.e  1.3 0 all design}
+    {dn_left       dc      xgc.XD2a.e,xgc.XD2b.e  1.3 0 all design}
+    {dn_right      dc      xgc.XD2c.e,xgc.XD2d.e  1.3 0 all design}
+    {dp_bridge     dc      xin.XQ1a.c,xgc.XD1a.e,xgc.XD1b.e  0 0 all design}
+    {dn_bridge     dc      xin.XQ2b.c,xgc.XD2a.e,xgc.XD2b.e  0 0 all design}
+    {q1a_collector dc      xin.XQ1a.c  1.3 0 all design}
+    {q1b_collector dc      xin.XQ1b.c  1.3 0 all design}
+    {q2a_collector dc      xin.XQ2a.c  1.3 0 all design}
+    {q2b_collector dc      xin.XQ2b.c  1.3 0 all design}
+    {q1a_emitter   dc      xin.XQ1a.e  1.3 0 all design}
+    {q1b_emitter   dc      xin.XQ1b.e  1.3 0 all design}
+    {q2a_emitter   dc      xin.XQ2a.e  1.3 0 all design}
+    {q2b_emitter   dc      xin.XQ2b.e  1.3 0 all design}
+    {q1a_base      dc      xin.XQ1a.b  0.026 0 all design}
+    {q1b_base      dc      xin.XQ1b.b  0.026 0 all design}
+    {q2a_base      dc      xin.XQ2a.b  0.026 0 all design}
+    {q2b_base      dc      xin.XQ2b.b  0.026 0 all design}
+    {rd1a_ibp      re_head xin.XRD1a.1 0 - all design}
+    {rd1a_md1      re_head xin.XRD1a.2 0 - all design}
+    {rd1b_ibp      re_head xin.XRD1b.1 0 - all design}
+    {rd1b_md1      re_head xin.XRD1b.2 0 - all design}
+    {rd2a_md1      re_head xin.XRD2a.1 0 - all design}
+    {rd2a_md2      re_head xin.XRD2a.2 0 - all design}
+    {rd2b_md1      re_head xin.XRD2b.1 0 - all design}
+    {rd2b_md2      re_head xin.XRD2b.2 0 - all design}
+    {rd2c_md1      re_head xin.XRD2c.1 0 - all design}
+    {rd2c_md2      re_head xin.XRD2c.2 0 - all design}
+    {rd2d_md1      re_head xin.XRD2d.1 0 - all design}
+    {rd2d_md2      re_head xin.XRD2d.2 0 - all design}
+    {rd3a_md2      re_head xin.XRD3a.1 0 - all design}
+    {rd3a_ibn      re_head xin.XRD3a.2 0 - all design}
+    {rd3b_md2      re_head xin.XRD3b.1 0 - all design}
+    {rd3b_ibn      re_head xin.XRD3b.2 0 - all design}
+    {re_ibp        dc      xin.XRD1a.1,xin.XRD1b.1  0 - all design}
+    {re_ibn        dc      xin.XRD3a.2,xin.XRD3b.2  0 - all design}
+    {rl_feed       feed    xgc.XRL1a.1,xgc.XRL1b.1,xgc.XRL2a.1,xgc.XRL2b.1  8.0 - all design}
+    {rl1a_vcc      rl_tap  xgc.XRL1a.1 2.0 - all design}
+    {rl1b_vcc      rl_tap  xgc.XRL1b.1 2.0 - all design}
+    {rl2a_vcc      rl_tap  xgc.XRL2a.1 2.0 - all design}
+    {rl2b_vcc      rl_tap  xgc.XRL2b.1 2.0 - all design}
+    {rl1a_op       rl_tap  xgc.XRL1a.2 2.0 - all design}
+    {rl1b_op       rl_tap  xgc.XRL1b.2 2.0 - all design}
+    {rl2a_on       rl_tap  xgc.XRL2a.2 2.0 - all design}
+    {rl2b_on       rl_tap  xgc.XRL2b.2 2.0 - all design}
+    {op_strap_1    dc      xgc.XRL1a.2,xgc.XRL1b.2  4.0 - all design}
+    {op_strap_2    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c  3.3 0 all design}
+    {op_strap_3    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c  2.95 0 all design}
+    {op_strap_4    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c,xgc.XS1d.c,xgc.XB1.c  0 - all design}
+    {on_strap_1    dc      xgc.XRL2a.2,xgc.XRL2b.2  4.0 - all design}
+    {on_strap_2    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c  3.3 0 all design}
+    {on_strap_3    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c  2.95 0 all design}
+    {on_strap_4    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c,xgc.XS2d.c,xgc.XB2.c  0 - all design}
+    {b1_collector  dc      xgc.XB1.c   2.6 0 all design}
+    {b2_collector  dc      xgc.XB2.c   2.6 0 all design}
+    {b1_emitter    dc      xgc.XB1.e   2.6 0 all design}
+    {b2_emitter    dc      xgc.XB2.e   2.6 0 all design}
+    {b1_base       dc      xgc.XB1.b   0.052 0 all design}
+    {b2_base       dc      xgc.XB2.b   0.052 0 all design}
+    {k1_collector  dc      xgc.XK1.c   0 - all design}
+    {k1_base       dc      xgc.XK1.b   0 - all design}
+    {k1_emitter    dc      xgc.XK1.e   0 - all design}
+    {k2_collector  dc      xgc.XK2.c   0 - all design}
+    {k2_base       dc      xgc.XK2.b   0 - all design}
+    {k2_emitter    dc      xgc.XK2.e   0 - all design}
+    {k3_collector  dc      xgc.XK3.c   0 - all design}
+    {k3_base       dc      xgc.XK3.b   0 - all design}
+    {k3_emitter    dc      xgc.XK3.e   0 - all design}
+    {k4_collector  dc      xgc.XK4.c   0 - all design}
+    {k4_base       dc      xgc.XK4.b   0 - all design}
+    {k4_emitter    dc      xgc.XK4.e   0 - all design}
+}
+
 # device sizes (as the schematic)
 set nx(q) 4
 set nx(d) 5
@@ -26,13 +161,11 @@ set tap_h 1.0
 set ring_w 1.2
 set ring_x 31.1
 set chan 3.0
-set x_out 3.3
+set chan_s 9.6
 set x_in 16.5
 set x_far 20.5
-set strap_w 0.6
-
-# wcs sheet resistance of the straps, ohm/sq (the kit LEF's maxima)
-set rsq(tm2) 0.0145
+set strap_w 1.4
+set op_in 2.7
 
 # kit PCells, one GDS each, read as they are
 proc pcell {cell device args} {
@@ -68,9 +201,117 @@ proc place {cell x y {orient ""}} {
     }
 }
 
-# HBT: cell origin at the first emitter; flip puts the collector bar below.
-# wire lists the bars that get metal3 along their length (C, E)
-proc hbt {name n cx y flip {wire {}}} {
+# connection table and the drawn pieces
+foreach row $connections {
+    lassign $row name class terms amps
+    if {[info exists conn($name,class)]} { error "connection $name listed twice" }
+    set conn($name,class) $class
+    set conn($name,terms) $terms
+    set conn($name,amps) $amps
+    set conn($name,pieces) {}
+    lappend conn_names $name
+}
+
+# kit limits: mA a cut, mA per um; cut size, border, spacing and large-array spacing (Magic's
+# cut rules); names in the wiring file
+array set cut_limit {via1 0.4 via2 0.4 via3 0.4 via4 0.4 via5 1.4 via6 10.0}
+array set cut_rule {
+    via1 {0.19 0.005 0.22 0.29} via2 {0.19 0.005 0.22 0.29} via3 {0.19 0.005 0.22 0.29}
+    via4 {0.19 0.005 0.22 0.29} via5 {0.42 0.1 0.42 0.42} via6 {0.9 0.5 1.06 1.06}
+}
+array set width_limit {m1 1.0 m2 2.0 m3 2.0 m4 2.0 m5 2.0 m6 15.0 m7 16.0}
+array set file_layer {
+    m1 m1 m2 m2 m3 m3 m4 m4 m5 m5 m6 tm1 m7 tm2
+    via1 via1 via2 via2 via3 via3 via4 via4 via5 topvia1 via6 topvia2
+}
+
+# cuts Magic draws in a via area w x h; arrays over 1.42 um both ways take the wider spacing
+proc cuts {layer w h} {
+    global cut_rule
+    lassign $cut_rule($layer) size border space wide
+    if {$w > 1.42 && $h > 1.42} { set space $wide }
+    set pitch [expr {$size + $space}]
+    set nx [expr {int(floor(($w - 2 * $border + $space) / $pitch + 1e-6))}]
+    set ny [expr {int(floor(($h - 2 * $border + $space) / $pitch + 1e-6))}]
+    return [expr {max(0, $nx) * max(0, $ny)}]
+}
+
+# side of a via area holding n cuts in a row (small arrays)
+proc via_len {layer n} {
+    global cut_rule
+    lassign $cut_rule($layer) size border space
+    return [expr {$n * ($size + $space) - $space + 2 * $border + 0.02}]
+}
+
+proc need_cuts {name layer} {
+    global conn cut_limit
+    return [expr {max(2, int(ceil($conn($name,amps) / ($cut_limit($layer) / 2.0) - 1e-9)))}]
+}
+
+proc need_width {name layer} {
+    global conn width_limit
+    return [expr {$conn($name,amps) / ($width_limit($layer) / 2.0)}]
+}
+
+proc piece {name layer x1 y1 x2 y2 dir} {
+    global conn file_layer
+    if {![info exists conn($name,class)]} { error "piece for unlisted connection $name" }
+    lappend conn($name,pieces) [list $file_layer($layer) \
+        [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}] $dir]
+}
+
+# a via array of one connection, checked against its current
+proc via {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    set n [cuts $layer [expr {abs($x2 - $x1)}] [expr {abs($y2 - $y1)}]]
+    set want [need_cuts $name $layer]
+    if {$n < $want} { error "$name: $layer area [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2] holds $n cuts, needs $want" }
+    piece $name $layer $x1 $y1 $x2 $y2 -
+    return $n
+}
+
+# a metal run of one connection, checked against its current
+proc wire {name layer x1 y1 x2 y2 dir} {
+    rect $layer $x1 $y1 $x2 $y2
+    set w [expr {$dir eq "x" ? abs($y2 - $y1) : abs($x2 - $x1)}]
+    set want [need_width $name $layer]
+    if {$w < $want - 1e-6} { error "$name: $layer run [format {%.3f %.3f %.3f %.3f} $x1 $y1 $x2 $y2] is $w um wide, needs $want" }
+    piece $name $layer $x1 $y1 $x2 $y2 $dir
+}
+
+# stacked via arrays over one area, metal lo to metal hi (at most metal5)
+proc stack {name x1 y1 x2 y2 lo hi} {
+    for {set k $lo} {$k <= $hi} {incr k} {
+        rect m$k [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
+    }
+    for {set k $lo} {$k < $hi} {incr k} {
+        via $name via$k $x1 $y1 $x2 $y2
+    }
+}
+
+# a stack of n-cut arrays (n for the connection's current) centred at x y
+proc drop {name x y lo hi} {
+    set n 2
+    for {set k $lo} {$k < $hi} {incr k} { set n [expr {max($n, [need_cuts $name via$k])}] }
+    lassign [array_box $n] w h
+    stack $name [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}] $lo $hi
+    return [list $w $h]
+}
+
+# via area for n cuts of via1..via4: two or three rows at the small spacing, else square
+proc array_box {n} {
+    if {$n <= 2} { return [list [via_len via1 2] [via_len via1 1]] }
+    foreach rows {2 3} {
+        set cols [expr {int(ceil($n / double($rows)))}]
+        if {$cols <= 3 || $rows == 3} {
+            return [list [via_len via1 $cols] [via_len via1 $rows]]
+        }
+    }
+}
+
+# HBT: cell origin at the first emitter; flip puts the collector bar below. Pins are the
+# bars' spans in y (C, B, E), the bar ends in x (x1, x2).
+proc hbt {name n cx y flip} {
     global pin
     set len [expr {1.85 * ($n - 1)}]
     set x0 [expr {$cx - $len / 2.0}]
@@ -78,113 +319,116 @@ proc hbt {name n cx y flip {wire {}}} {
     set s [expr {$flip ? -1 : 1}]
     set c2 [expr {$n == 1 ? 1.25 : 1.46}]
     set c1 [expr {$n == 1 ? 1.01 : 1.02}]
+    set pin($name,n) $n
     set pin($name,x1) [expr {$x0 - 0.925}]
     set pin($name,x2) [expr {$x0 + $len + 0.925}]
     set pin($name,cx) $cx
     set pin($name,y) $y
-    set pin($name,C) [list [expr {$y + $s * $c1}] [expr {$y + $s * $c2}]]
-    set pin($name,B) [list [expr {$y - $s * 1.26}] [expr {$y - $s * 1.02}]]
-    set pin($name,E) [list [expr {$y - 0.4}] [expr {$y + 0.4}]]
-    set pin($name,flip) $flip
-    # the base bar is reached only at a pad beyond its end, since metal2 or metal3 along it
-    # would sit 0.235 um from the emitter bar (M2.e)
-    if {"C" in $wire} {
-        lassign $pin($name,C) ya yb
-        rect m2 $pin($name,x1) $ya $pin($name,x2) $yb
-        rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
-        rect via1 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
-        rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
-    }
-    if {"E" in $wire} {
-        lassign $pin($name,E) ya yb
-        rect m3 [expr {$pin($name,x1) + 0.6}] $ya [expr {$pin($name,x2) - 0.6}] $yb
-        rect via2 [expr {$pin($name,x1) + 0.75}] $ya [expr {$pin($name,x2) - 0.75}] $yb
-    }
+    set pin($name,s) $s
+    set pin($name,C) [lsort -real [list [expr {$y + $s * $c1}] [expr {$y + $s * $c2}]]]
+    set pin($name,B) [lsort -real [list [expr {$y - $s * 1.26}] [expr {$y - $s * 1.02}]]]
+    set pin($name,E) [lsort -real [list [expr {$y - $s * 0.785}] [expr {$y + $s * 0.77}]]]
 }
 
-# pad beyond one end (r or l) of the base or collector bar, metal1 to metal3,
-# reaching 0.8 um out from the bar's inner edge
-proc end_pad {name p side} {
+# metal3 over the emitter bar, fed by via2 along it (three rows, kept under the wide-array size)
+proc emitter_bar {name conn {x1 ""} {x2 ""}} {
     global pin
-    lassign $pin($name,$p) ya yb
-    set s [expr {$pin($name,flip) ? -1 : 1}]
-    if {$p eq "C"} { set s [expr {-$s}] }
-    set yi [expr {$s > 0 ? max($ya,$yb) : min($ya,$yb)}]
+    lassign $pin($name,E) ea eb
+    if {$x1 eq ""} { set x1 $pin($name,x1) }
+    if {$x2 eq ""} { set x2 $pin($name,x2) }
+    set ym [expr {($ea + $eb) / 2.0}]
+    rect m3 $x1 $ea $x2 $eb
+    via $conn via2 [expr {$x1 + 0.05}] [expr {$ym - 0.7075}] [expr {$x2 - 0.05}] [expr {$ym + 0.7075}]
+}
+
+# collector pad over the end of the bar (side l or r), metal1 to metal3, sized for the
+# connection's current and reaching out from the bar, away from the emitter; its metal2
+# and metal3 start 0.55 um from the emitter bar to keep the collector-emitter coupling down
+proc cpad {name conn side} {
+    global pin
+    set n [expr {max([need_cuts $conn via1], [need_cuts $conn via2])}]
+    set rows [expr {max(2, int(ceil($n / 2.0)))}]
+    set plen [expr {[via_len via1 $rows] + 0.1}]
+    set s $pin($name,s)
+    lassign $pin($name,C) ca cb
+    set y0 [expr {$s > 0 ? $ca : $cb}]
+    set yi [expr {$y0 + $s * 0.3}]
+    set yf [expr {$yi + $s * $plen}]
+    if {$side eq "r"} {
+        set xa [expr {$pin($name,x2) - 0.6}]
+        set xb [expr {$pin($name,x2) + 0.5}]
+    } else {
+        set xa [expr {$pin($name,x1) - 0.5}]
+        set xb [expr {$pin($name,x1) + 0.6}]
+    }
+    rect m1 $xa $y0 $xb $yf
+    foreach layer {m2 m3} { rect $layer $xa $yi $xb $yf }
+    foreach layer {via1 via2} {
+        via $conn $layer [expr {$xa + 0.05}] [expr {$yi + $s * 0.05}] [expr {$xb - 0.05}] [expr {$yf - $s * 0.05}]
+    }
+    set pin($name,Cpad) [list $xa [expr {min($yi,$yf)}] $xb [expr {max($yi,$yf)}]]
+}
+
+# base pad beyond the end of the bar (side l or r), metal1 to metal3; metal2 or metal3
+# along the base bar would sit 0.235 um from the emitter bar (M2.e)
+proc bpad {name conn side} {
+    global pin
+    set s $pin($name,s)
+    lassign $pin($name,B) ya yb
+    set yi [expr {$s > 0 ? $yb : $ya}]
     set yf [expr {$yi - $s * 0.8}]
     if {$side eq "r"} {
         set xa [expr {$pin($name,x2) + 0.25}]
         set xb [expr {$xa + 0.8}]
-        rect m1 [expr {$pin($name,x2) - 0.1}] $ya $xb $yb
+        set xl [expr {$pin($name,x2) - 0.1}]
+        rect m1 $xl $ya $xb $yb
+        piece $conn m1 [expr {$pin($name,x2) + 0.05}] $ya $xa $yb x
     } else {
         set xb [expr {$pin($name,x1) - 0.25}]
         set xa [expr {$xb - 0.8}]
-        rect m1 $xa $ya [expr {$pin($name,x1) + 0.1}] $yb
+        set xl [expr {$pin($name,x1) + 0.1}]
+        rect m1 $xa $ya $xl $yb
+        piece $conn m1 $xb $ya [expr {$pin($name,x1) - 0.05}] $yb x
     }
-    rect m1 $xa $yi $xb $yf
-    rect m2 $xa $yi $xb $yf
-    rect m3 $xa $yi $xb $yf
-    rect via1 [expr {$xa + 0.1}] $yi [expr {$xb - 0.1}] $yf
-    rect via2 [expr {$xa + 0.1}] $yi [expr {$xb - 0.1}] $yf
-    set pin($name,${p}pad) [list [expr {min($yi,$yf)}] [expr {max($yi,$yf)}]]
-    set pin($name,${p}x) [expr {($xa + $xb) / 2.0}]
-    set pin($name,${p}y) [expr {($yi + $yf) / 2.0}]
+    foreach layer {m1 m2 m3} { rect $layer $xa $yi $xb $yf }
+    foreach layer {via1 via2} {
+        via $conn $layer [expr {$xa + 0.05}] [expr {$yi - $s * 0.05}] [expr {$xb - 0.05}] [expr {$yf + $s * 0.05}]
+    }
+    set pin($name,Bpad) [list $xa [expr {min($yi,$yf)}] $xb [expr {max($yi,$yf)}]]
 }
 
-# via stack at a point, from metal lo up to metal hi
-proc drop {x y lo hi} {
-    for {set k $lo} {$k <= $hi} {incr k} {
-        rect m$k [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    }
-    for {set k $lo} {$k < $hi} {incr k} {
-        rect via$k [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-}
-proc hline {layer x1 x2 y w} {
-    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
-}
-proc vline {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+# TopVia1 area with its TopMetal1 cover
+proc topvia1 {name x1 y1 x2 y2} {
+    rect m5 $x1 $y1 $x2 $y2
+    rect m6 [expr {$x1 - 0.35}] [expr {$y1 - 0.35}] [expr {$x2 + 0.35}] [expr {$y2 + 0.35}]
+    if {$name eq ""} { rect via5 $x1 $y1 $x2 $y2 } else { via $name via5 $x1 $y1 $x2 $y2 }
 }
 
-# a pad's metal3 carried sideways to x, then up to metal5
-proc pad_to {name p x} {
-    global pin
-    lassign $pin($name,${p}pad) ya yb
-    set xp $pin($name,${p}x)
-    rect m3 [expr {min($xp - 0.4, $x - 0.3)}] $ya [expr {max($xp + 0.4, $x + 0.3)}] $yb
-    drop $x $pin($name,${p}y) 3 5
-}
-# TopVia1 with its TopMetal1 cover, and TopVia2 where the area allows
-proc top_stack {x1 y1 x2 y2 {top 1}} {
-    rect via5 $x1 $y1 $x2 $y2
-    rect m6 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    if {$top} { rect via6 $x1 $y1 $x2 $y2 }
-}
-
-# resistor segment: heads to metal3
+# resistor segment
 proc res {name cell w l x y} {
     global pin
     place $cell $x $y
     set pin($name,x1) [expr {$x + 0.02}]
     set pin($name,x2) [expr {$x + $w - 0.02}]
-    set pin($name,lo) [list [expr {$y - 0.43}] [expr {$y - 0.13}]]
-    set pin($name,hi) [list [expr {$y + $l + 0.13}] [expr {$y + $l + 0.43}]]
-    set pin($name,top) [expr {$y + $l + 0.61}]
-    set pin($name,bot) [expr {$y - 0.61}]
+    set pin($name,bot) $y
+    set pin($name,top) [expr {$y + $l}]
 }
 
-proc res_heads {name} {
-    global pin
-    foreach p {lo hi} {
-        lassign $pin($name,$p) ya yb
-        rect m2 $pin($name,x1) $ya $pin($name,x2) $yb
-        rect m3 $pin($name,x1) $ya $pin($name,x2) $yb
-        rect via1 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
-        rect via2 [expr {$pin($name,x1) + 0.15}] $ya [expr {$pin($name,x2) - 0.15}] $yb
-    }
+proc portlabel {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make
 }
 
-# lanes: horizontal metal5 lines; a stub is a metal4 drop from a metal3 pin to a lane
+# ptap strips across the core, joined by the ring
+set strips {}
+proc strip {y} {
+    global strips
+    lappend strips $y
+}
+
+# small lanes on metal5 for the signal-free nets: a stub is a metal4 drop from a metal3 pin
 set lanes {}
 proc lane {net y} {
     global lane lanes
@@ -192,28 +436,16 @@ proc lane {net y} {
     lappend lanes [list $net $y]
     return $y
 }
-proc stub {net ylane x ya yb} {
-    global lane stub_w lane_w
-    set x1 [expr {$x - $stub_w / 2.0}]
-    set x2 [expr {$x + $stub_w / 2.0}]
+proc stub {name net ylane x ya yb {w 0.5}} {
+    global lane lane_w
+    set x1 [expr {$x - $w / 2.0}]
+    set x2 [expr {$x + $w / 2.0}]
     set yl1 [expr {$ylane - $lane_w / 2.0}]
     set yl2 [expr {$ylane + $lane_w / 2.0}]
     rect m4 $x1 [expr {min($ya, $yl1) - 0.1}] $x2 [expr {max($yb, $yl2) + 0.1}]
-    rect via3 [expr {$x1 + 0.05}] $ya [expr {$x2 - 0.05}] $yb
-    rect via4 [expr {$x1 + 0.05}] $yl1 [expr {$x2 - 0.05}] $yl2
-    lappend lane($net,$ylane) $x1 $x2
-}
-proc pinstub {net ylane dev p x} {
-    global pin
-    if {$p eq "B"} {
-        set x $pin($dev,Bx)
-        set p Bpad
-    }
-    lassign $pin($dev,$p) ya yb
-    stub $net $ylane $x [expr {min($ya,$yb)}] [expr {max($ya,$yb)}]
-}
-proc lane_reach {net ylane x1 x2} {
-    global lane
+    via $name via3 [expr {$x1 + 0.05}] [expr {$ya + 0.05}] [expr {$x2 - 0.05}] [expr {$yb - 0.05}]
+    via $name via4 [expr {$x1 + 0.05}] [expr {$yl1 + 0.05}] [expr {$x2 - 0.05}] [expr {$yl2 - 0.05}]
+    piece $name m4 $x1 [expr {min($yb, $yl2)}] $x2 [expr {max($ya, $yl1)}] y
     lappend lane($net,$ylane) $x1 $x2
 }
 proc draw_lanes {} {
@@ -227,43 +459,15 @@ proc draw_lanes {} {
         rect m5 [expr {$x1 - 0.2}] [expr {$y - $lane_w / 2.0}] [expr {$x2 + 0.2}] [expr {$y + $lane_w / 2.0}]
     }
 }
-# vertical metal4 trunk joining lanes of one net
-proc trunk {net x ys} {
-    global stub_w lane_w
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $lane_w / 2.0}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $lane_w / 2.0}]
-    set x1 [expr {$x - $stub_w / 2.0}]
-    set x2 [expr {$x + $stub_w / 2.0}]
-    rect m4 $x1 [expr {$y1 - 0.1}] $x2 [expr {$y2 + 0.1}]
-    foreach y $ys {
-        rect via4 [expr {$x1 + 0.05}] [expr {$y - $lane_w / 2.0}] [expr {$x2 - 0.05}] [expr {$y + $lane_w / 2.0}]
-        lane_reach $net $y $x1 $x2
-    }
-}
+proc side {x} { return [expr {$x < 0 ? "l" : "r"}] }
 
-proc portlabel {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
-}
-
-
-# ptap strips across the core, joined by the ring
-set strips {}
-proc strip {y} {
-    global strips
-    lappend strips $y
-}
-
-# columns of the 2-wide arrays: a 3 um channel on the axis carries op and on
-proc col {n} {
-    global chan
-    return [expr {$chan / 2.0 + (1.85 * ($n - 1) + 6.7) / 2.0}]
-}
-set c5 [col $nx(s)]
-set c4 [col $nx(q)]
-set edge5 [expr {$c5 + (1.85 * ($nx(s) - 1) + 6.7) / 2.0}]
+# columns of the 2-wide arrays, with a channel of width w on the axis
+proc col {n w} { return [expr {$w / 2.0 + (1.85 * ($n - 1) + 6.7) / 2.0}] }
+set c5 [col $nx(d) $chan]
+set c4 [col $nx(q) $chan]
+set c5s [col $nx(s) $chan_s]
+set edge5 [expr {$c5 + (1.85 * ($nx(d) - 1) + 6.7) / 2.0}]
+set edge5s [expr {$c5s + (1.85 * ($nx(s) - 1) + 6.7) / 2.0}]
 
 # side straps, metal5: dp outside and dn inside on the left, mirrored on the right
 set strap(dp,l) [expr {-$x_far}]
@@ -275,261 +479,381 @@ proc to_strap {net side y} {
     global reach
     lappend reach($net,$side) $y
 }
-proc side {x} { return [expr {$x < 0 ? "l" : "r"}] }
+# a strap section between two heights, as a piece of one connection
+proc strap_piece {name net sd y1 y2} {
+    global strap strap_w
+    piece $name m5 [expr {$strap($net,$sd) - $strap_w / 2.0}] [expr {min($y1,$y2)}] \
+        [expr {$strap($net,$sd) + $strap_w / 2.0}] [expr {max($y1,$y2)}] y
+}
 
 # CE at the top: top plate ibp, bottom plate ibn
 set yce [expr {-2.0 - $ce_side}]
 set xce [expr {-$ce_side / 2.0}]
 place ce $xce $yce
-set ylane(re_ibn) [lane ibn [expr {$yce - 1.6}]]
-set ylane(re_md1) [lane md1 [expr {$yce - 3.4}]]
-rect m5 -1.0 [expr {$yce + 0.5}] 1.0 [expr {$ylane(re_ibn) - 0.4}]
-lane_reach ibn $ylane(re_ibn) -1.0 1.0
+set y_re_ibn [expr {$yce - 1.6}]
+rect m5 -1.0 [expr {$yce + 0.5}] 1.0 [expr {$y_re_ibn - 0.4}]
 
-# degeneration: RDX1 RD1a RD1b RD2a..RD2d RD3a RD3b RDX2, each segment w = 5u
-set yre [expr {$ylane(re_md1) - 1.8 - 0.43 - $rp_l}]
+# degeneration: RDX1 RD1a RD1b RD2a..RD2d RD3a RD3b RDX2 in one row, w = 5u
+set yre [expr {$y_re_ibn - 1.0 - 3.0 - 0.43 - $rp_l}]
 set re_names {RDX1 RD1a RD1b RD2a RD2b RD2c RD2d RD3a RD3b RDX2}
 set re_pitch [expr {$rp_w + 1.0}]
 set i 0
 foreach name $re_names {
     set x [expr {($i - 4.5) * $re_pitch - $rp_w / 2.0}]
     if {[string match RD2* $name]} {
-        res $name rh $rh_w $rh_l [expr {$x}] [expr {$yre + $rp_l - $rh_l}]
+        res $name rh $rh_w $rh_l $x [expr {$yre + $rp_l - $rh_l}]
     } else {
         res $name rp $rp_w $rp_l $x $yre
     }
     incr i
 }
-set ylane(q_md2) [lane md2 [expr {$yre - 1.8}]]
-set ylane(q_ibp) [lane ibp [expr {$yre - 3.6}]]
-set ylane(q_ibn) [lane ibn [expr {$yre - 5.4}]]
-strip [expr {$yre - 7.2}]
-foreach name [lrange $re_names 1 end-1] {
-    res_heads $name
+# md1 along the tops of RD1 and RD2, ibn on the tops of RD3, md2 along the bottoms of RD2
+# and RD3, ibp on the bottoms of RD1: metal1 bars 3 um deep on the heads, so no via sits
+# in series with a segment. Each head's run is counted to the point where its group's
+# current meets the other group's.
+set re_top1 [expr {$yre + $rp_l + 0.13}]
+set re_top2 [expr {$re_top1 + 3.0}]
+set re_bot2 [expr {$yre - 0.13}]
+set re_bot1 [expr {$re_bot2 - 3.0}]
+rect m1 $pin(RD1a,x1) $re_top1 $pin(RD2d,x2) $re_top2
+rect m1 $pin(RD3a,x1) $re_top1 $pin(RD3b,x2) $re_top2
+rect m1 $pin(RD2a,x1) $re_bot1 $pin(RD3b,x2) $re_bot2
+rect m1 $pin(RD1a,x1) $re_bot1 $pin(RD1b,x2) $re_bot2
+foreach name {RD2a RD2b RD2c RD2d} {
+    rect m1 $pin($name,x1) [expr {$re_bot2 - 0.01}] $pin($name,x2) [expr {$pin($name,bot) - 0.15}]
+}
+set x_md1 [expr {($pin(RD1b,x2) + $pin(RD2a,x1)) / 2.0}]
+set x_md2 [expr {($pin(RD2d,x2) + $pin(RD3a,x1)) / 2.0}]
+proc re_head {name conn edge ya yb xj} {
+    global pin
     set xm [expr {($pin($name,x1) + $pin($name,x2)) / 2.0}]
-    switch -glob $name {
-        RD1* { set hi md1; set lo ibp }
-        RD2* { set hi md1; set lo md2 }
-        RD3* { set hi ibn; set lo md2 }
+    set yh [expr {$edge eq "top" ? $pin($name,top) + 0.13 : $pin($name,bot) - 0.13}]
+    piece $conn m1 $pin($name,x1) [expr {min($yh, ($ya + $yb) / 2.0)}] $pin($name,x2) [expr {max($yh, ($ya + $yb) / 2.0)}] y
+    if {$xj ne ""} {
+        piece $conn m1 [expr {min($xm, $xj)}] $ya [expr {max($xm, $xj)}] $yb x
     }
-    pinstub $hi $ylane(re_$hi) $name hi $xm
-    pinstub $lo $ylane(q_$lo) $name lo $xm
 }
+foreach name {RD1a RD1b} n {rd1a rd1b} {
+    re_head $name ${n}_md1 top $re_top1 $re_top2 $x_md1
+    re_head $name ${n}_ibp bot $re_bot1 $re_bot2 ""
+}
+foreach name {RD2a RD2b RD2c RD2d} n {rd2a rd2b rd2c rd2d} {
+    re_head $name ${n}_md1 top $re_top1 $re_top2 $x_md1
+    re_head $name ${n}_md2 bot $re_bot1 $re_bot2 $x_md2
+}
+foreach name {RD3a RD3b} n {rd3a rd3b} {
+    re_head $name ${n}_md2 bot $re_bot1 $re_bot2 $x_md2
+    re_head $name ${n}_ibn top $re_top1 $re_top2 ""
+}
+# ibn and ibp bars stacked to metal5 over their whole length
+stack re_ibn [expr {$pin(RD3a,x1) + 0.1}] [expr {$re_top1 + 0.1}] [expr {$pin(RD3b,x2) - 0.1}] [expr {$re_top2 - 0.1}] 1 5
+rect m5 $pin(RD3a,x1) $re_top1 [expr {$pin(RD3a,x1) + 2.0}] [expr {$y_re_ibn + 0.4}]
+stack re_ibp [expr {$pin(RD1a,x1) + 0.1}] [expr {$re_bot1 + 0.1}] [expr {$pin(RD1b,x2) - 0.1}] [expr {$re_bot2 - 0.1}] 1 5
+
+# ibp and ibn lanes under RE; the tail ports on the axis
+set y_ibp [expr {$re_bot1 - 1.2}]
+set y_ibn [expr {$y_ibp - 2.2}]
+set w_tail 1.4
+rect m5 $pin(RD1a,x1) [expr {$re_bot1 + 0.3}] $pin(RD1b,x2) [expr {$y_ibp - $w_tail / 2.0}]
 foreach name {RDX1 RDX2} {
-    lassign $pin($name,hi) ha hb
-    rect m1 $pin($name,x1) [expr {$yre - 7.2}] $pin($name,x2) $hb
+    rect m1 $pin($name,x1) [expr {$y_ibn - 2.0}] $pin($name,x2) [expr {$pin($name,top) + 0.43}]
 }
+strip [expr {$y_ibn - 2.0}]
+
 # CE top plate down to the ibp lane beside the degeneration
 set xcet [expr {$ce_side / 2.0 + 3.0}]
 rect m6 [expr {$ce_side / 2.0 - 1.0}] [expr {$yce + 2.0}] [expr {$xcet + 1.0}] [expr {$yce + 4.0}]
-rect m6 [expr {$xcet - 1.0}] [expr {$yce + 4.0}] [expr {$xcet + 1.0}] [expr {$ylane(q_ibp) - 0.9}]
-top_stack [expr {$xcet - 0.4}] [expr {$ylane(q_ibp) - 0.4}] [expr {$xcet + 0.4}] [expr {$ylane(q_ibp) + 0.4}] 0
-rect m5 [expr {$xcet - 0.8}] [expr {$ylane(q_ibp) - 0.8}] [expr {$xcet + 0.8}] [expr {$ylane(q_ibp) + 0.8}]
-lane_reach ibp $ylane(q_ibp) [expr {$xcet - 0.8}] [expr {$xcet + 0.8}]
+rect m6 [expr {$xcet - 1.0}] [expr {$yce + 4.0}] [expr {$xcet + 1.0}] [expr {$y_ibp - 0.9}]
+topvia1 "" [expr {$xcet - 0.4}] [expr {$y_ibp - 0.4}] [expr {$xcet + 0.4}] [expr {$y_ibp + 0.4}]
 
 # input quad: Q1a Q2a over Q2b Q1b, bases facing across the inp/inn lanes
-set yqa [expr {$yre - 7.2 - 1.1 - 3.78}]
+set yqa [expr {$y_ibn - 2.0 - 1.1 - 3.78}]
 set yqb [expr {$yqa - 7.4}]
-hbt Q1a $nx(q) [expr {-$c4}] $yqa 0 E
-hbt Q2a $nx(q) $c4 $yqa 0 E
-hbt Q2b $nx(q) [expr {-$c4}] $yqb 1 E
-hbt Q1b $nx(q) $c4 $yqb 1 E
+hbt Q1a $nx(q) [expr {-$c4}] $yqa 0
+hbt Q2a $nx(q) $c4 $yqa 0
+hbt Q2b $nx(q) [expr {-$c4}] $yqb 1
+hbt Q1b $nx(q) $c4 $yqb 1
 set ylane(q_inp) [lane inp [expr {$yqa - 2.6}]]
 set ylane(q_inn) [lane inn [expr {$yqb + 2.6}]]
-foreach {name bside nb eb dx} {Q1a r inp ibp -1.0 Q2a l inn ibn -1.0 Q2b l inn ibn 1.0 Q1b r inp ibp 1.0} {
-    end_pad $name B $bside
-    pinstub $nb $ylane(q_$nb) $name B 0
-    pinstub $eb $ylane(q_$eb) $name E [expr {$pin($name,cx) + $dx}]
+set tail_x(ibp) {}
+set tail_x(ibn) {}
+foreach {name bside nb enet dx} {Q1a r inp ibp -1.0 Q2a l inn ibn -1.0 Q2b l inn ibn 1.0 Q1b r inp ibp 1.0} {
+    set q [string tolower $name]
+    bpad $name ${q}_base $bside
+    lassign $pin($name,Bpad) bx1 by1 bx2 by2
+    stub ${q}_base $nb $ylane(q_$nb) [expr {($bx1 + $bx2) / 2.0}] $by1 $by2
+    # emitter: metal3 along the bar, a 1.6 um metal4 stub up to its tail lane
+    emitter_bar $name ${q}_emitter
+    lassign $pin($name,E) ea eb
+    set xs [expr {$pin($name,cx) + $dx}]
+    set ylt [set y_$enet]
+    rect m4 [expr {$xs - 0.8}] $ea [expr {$xs + 0.8}] [expr {$ylt + $w_tail / 2.0}]
+    via ${q}_emitter via3 [expr {$xs - 0.75}] [expr {$ea + 0.05}] [expr {$xs + 0.75}] [expr {$eb - 0.05}]
+    piece ${q}_emitter m4 [expr {$xs - 0.8}] $eb [expr {$xs + 0.8}] [expr {$ylt - $w_tail / 2.0}] y
+    via ${q}_emitter via4 [expr {$xs - 0.75}] [expr {$ylt - $w_tail / 2.0 + 0.05}] [expr {$xs + 0.75}] [expr {$ylt + $w_tail / 2.0 - 0.05}]
+    piece ${q}_emitter m5 [expr {min($xs, 0.0)}] [expr {$ylt - $w_tail / 2.0}] [expr {max($xs, 0.0)}] [expr {$ylt + $w_tail / 2.0}] x
+    lappend tail_x($enet) $xs
+    # collector: pad at the outer end, metal3 out to its side strap
     set net [expr {[string index $name 1] eq "1" ? "dp" : "dn"}]
-    set out [expr {$pin($name,cx) < 0 ? "l" : "r"}]
-    end_pad $name C $out
-    pad_to $name C $strap($net,$out)
-    to_strap $net $out $pin($name,Cy)
+    set out [side $pin($name,cx)]
+    cpad $name ${q}_collector $out
+    lassign $pin($name,Cpad) px1 py1 px2 py2
+    set xst $strap($net,$out)
+    set yc [expr {($py1 + $py2) / 2.0}]
+    rect m3 [expr {min($px1, $xst - 0.7)}] $py1 [expr {max($px2, $xst + 0.7)}] $py2
+    wire ${q}_collector m3 [expr {min($px2, $xst + 0.6)}] $py1 [expr {max($px1, $xst - 0.6)}] $py2 x
+    drop ${q}_collector $xst $yc 3 5
+    to_strap $net $out $yc
+    set qtap($name) $yc
 }
+foreach net {ibp ibn} {
+    set xs $tail_x($net)
+    rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[set y_$net] - $w_tail / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {[set y_$net] + $w_tail / 2.0}]
+}
+rect m5 $pin(RD1a,x1) [expr {$y_ibp - $w_tail / 2.0}] 0 [expr {$y_ibp + $w_tail / 2.0}]
+rect m5 [expr {$xcet - 0.8}] [expr {$y_ibp - 0.8}] [expr {$xcet + 0.8}] [expr {$y_ibp + 0.8}]
+# RD3 reaches the ibn lane through the upper lane and a trunk beside it
+set x_trunk $x_md2
+rect m5 -1.0 [expr {$y_re_ibn - $lane_w / 2.0}] [expr {$pin(RD3a,x1) + 2.0}] [expr {$y_re_ibn + $lane_w / 2.0}]
+rect m4 [expr {$x_trunk - 0.3}] [expr {$y_ibn - 0.7}] [expr {$x_trunk + 0.3}] [expr {$y_re_ibn + 0.4}]
+via re_ibn via4 [expr {$x_trunk - 0.25}] [expr {$y_re_ibn - 0.35}] [expr {$x_trunk + 0.25}] [expr {$y_re_ibn + 0.35}]
+piece re_ibn m4 [expr {$x_trunk - 0.3}] [expr {$y_ibn + 0.7}] [expr {$x_trunk + 0.3}] [expr {$y_re_ibn - 0.4}] y
+via re_ibn via4 [expr {$x_trunk - 0.25}] [expr {$y_ibn - 0.6}] [expr {$x_trunk + 0.25}] [expr {$y_ibn + 0.6}]
+rect m5 0 [expr {$y_ibn - $w_tail / 2.0}] [expr {$x_trunk + 0.4}] [expr {$y_ibn + $w_tail / 2.0}]
+piece re_ibp m5 $pin(RD1a,x1) [expr {$y_ibp + $w_tail / 2.0}] $pin(RD1b,x2) $re_bot1 y
+piece re_ibp m5 $pin(RD1b,x2) [expr {$y_ibp - $w_tail / 2.0}] [expr {[tcl::mathfunc::min {*}$tail_x(ibp)] - 0.8}] [expr {$y_ibp + $w_tail / 2.0}] x
+piece re_ibn m5 $pin(RD3a,x1) $re_top2 [expr {$pin(RD3a,x1) + 2.0}] [expr {$y_re_ibn - $lane_w / 2.0}] y
+piece re_ibn m5 [expr {[tcl::mathfunc::max {*}$tail_x(ibn)] + 0.8}] [expr {$y_ibn - $w_tail / 2.0}] [expr {$x_trunk - 0.3}] [expr {$y_ibn + $w_tail / 2.0}] x
 
 # dp and dn bridges, metal4 under the side straps, with a ptap strip between them
 set ybr(dp) [expr {$yqb - 3.78 - 1.0}]
 set ybr(dn) [expr {$ybr(dp) - 3.6}]
 foreach net {dp dn} {
-    hline m4 $strap($net,l) $strap($net,r) $ybr($net) $strap_w
+    rect m4 $strap($net,l) [expr {$ybr($net) - 0.3}] $strap($net,r) [expr {$ybr($net) + 0.3}]
+    piece ${net}_bridge m4 [expr {$strap($net,l) + 0.5}] [expr {$ybr($net) - 0.3}] [expr {$strap($net,r) - 0.5}] [expr {$ybr($net) + 0.3}] x
     foreach sd {l r} {
-        drop $strap($net,$sd) $ybr($net) 4 5
+        drop ${net}_bridge $strap($net,$sd) $ybr($net) 4 5
         to_strap $net $sd $ybr($net)
     }
 }
 strip [expr {$ybr(dp) - 1.8}]
 
-# diode pair: four rows, collector and base at the inner ends, emitters to the side straps
+# diode pair: four rows, collector and base at the inner ends, emitters to the side straps.
+# Each diode's emitter bar also takes the Kelvin tap of the signal device of its own row and
+# side, on a line of its own outside the straps.
 set pattern_d {{D1a D2c} {D2a D1c} {D2b D1d} {D1b D2d}}
+set pattern_s {{S1a S2a} {S2b S1b} {S2c S1c} {S1d S2d}}
 set yd(1) [expr {$ybr(dn) - 2.4 - 3.84}]
 set yd(2) [expr {$yd(1) - 7.26}]
 set yd(3) [expr {$yd(2) - 8.16}]
 set yd(4) [expr {$yd(3) - 7.26}]
-set vcc_pads {}
-set dnames {}
-foreach row {1 2 3 4} pair $pattern_d {
+# tap lines, metal4: rows 2 and 3 inside, rows 1 and 4 outside, so each pair holds one net,
+# with the clamps' vcc line between the pairs as a shield (dp and dn lines side by side
+# made 19 fF between them)
+proc tap_x {sd row} {
+    set x [lindex {25.2 22.0 22.8 26.0} [expr {$row - 1}]]
+    return [expr {($sd eq "l" ? -1 : 1) * $x}]
+}
+foreach row {1 2 3 4} pair $pattern_d spair $pattern_s {
     set flip [expr {$row % 2 == 0}]
     set y $yd($row)
-    foreach name $pair x [list [expr {-$c5}] $c5] {
+    foreach name $pair sname $spair x [list [expr {-$c5}] $c5] {
+        set d [string tolower $name]
+        set s [string tolower $sname]
         hbt $name $nx(d) $x $y $flip
-        lappend dnames $name
         set in [expr {$x < 0 ? "r" : "l"}]
-        end_pad $name C $in
-        end_pad $name B $in
+        set sd [side $x]
+        cpad $name ${d}_collector $in
+        bpad $name ${d}_base $in
+        set partner($name) $sname
         # emitter: metal2 from the outer end to its strap
         set net [expr {[string index $name 1] eq "1" ? "dp" : "dn"}]
-        set sd [side $x]
-        set xe [expr {$x < 0 ? $pin($name,x1) + 0.1 : $pin($name,x2) - 0.1}]
-        rect m2 $xe [expr {$y - 0.35}] $strap($net,$sd) [expr {$y + 0.35}]
-        drop $strap($net,$sd) $y 2 5
-        to_strap $net $sd $y
+        lassign $pin($name,E) ea eb
+        set ye [expr {($ea + $eb) / 2.0}]
+        set xo [expr {$x < 0 ? $pin($name,x1) : $pin($name,x2)}]
+        set xst $strap($net,$sd)
+        rect m2 [expr {$x < 0 ? $xo + 0.1 : $xo - 0.1}] [expr {$ye - 0.4}] $xst [expr {$ye + 0.4}]
+        lassign [drop ${d}_emitter $xst $ye 2 5] dw
+        set xe [expr {$x < 0 ? $xst + $dw / 2.0 + 0.06 : $xst - $dw / 2.0 - 0.06}]
+        piece ${d}_emitter m2 [expr {min($xo, $xe)}] [expr {$ye - 0.4}] [expr {max($xo, $xe)}] [expr {$ye + 0.4}] x
+        to_strap $net $sd $ye
+        set dtap($name) $ye
+        # Kelvin tap landing: two via2 cuts on the bar, clear of the strap's run
+        set g [expr {$x < 0 ? 1 : -1}]
+        set xa [expr {$xo + $g * 0.7}]
+        set xb [expr {$xo + $g * 1.33}]
+        via ${s}_base via2 $xa [expr {$ye - 0.21}] $xb [expr {$ye + 0.21}]
+        rect m3 [expr {$xa - $g * 0.06}] [expr {$ye - 0.27}] [expr {$xb + $g * 0.06}] [expr {$ye + 1.1}]
+        set xt [tap_x $sd $row]
+        rect m3 [expr {$xb + $g * 0.06}] [expr {$ye + 0.8}] $xt [expr {$ye + 1.1}]
+        piece ${s}_base m3 $xb [expr {$ye + 0.8}] [expr {$xt + $g * 0.27}] [expr {$ye + 1.1}] x
+        rect m3 [expr {$xt - 0.27}] [expr {$ye + 0.56}] [expr {$xt + 0.27}] [expr {$ye + 1.31}]
+        rect m4 [expr {$xt - 0.27}] [expr {$ye + 0.56}] [expr {$xt + 0.27}] [expr {$ye + 1.31}]
+        via ${s}_base via3 [expr {$xt - 0.21}] [expr {$ye + 0.62}] [expr {$xt + 0.21}] [expr {$ye + 1.25}]
+        set tap_top($sname) [expr {$ye + 0.935}]
     }
-    # the row's collector and base pads share one metal3 plate across the channel and one
-    # stack to TopMetal2. Nothing above metal1 runs along the collector bars, which keeps
-    # vcc off the emitter bars.
     lassign $pair left right
-    rect m3 [expr {$pin($left,Cx) - 0.4}] [expr {$y - 1.82}] [expr {$pin($right,Cx) + 0.4}] [expr {$y + 1.82}]
-    rect via3 -1.2 [expr {$y - 1.2}] 1.2 [expr {$y + 1.2}]
-    rect via4 -1.2 [expr {$y - 1.2}] 1.2 [expr {$y + 1.2}]
-    rect m5 -1.4 [expr {$y - 1.4}] 1.4 [expr {$y + 1.4}]
-    top_stack -1.05 [expr {$y - 1.05}] 1.05 [expr {$y + 1.05}]
-    lappend vcc_pads [list -1.05 [expr {$y - 1.05}] 1.05 [expr {$y + 1.05}]] [list -1.05 [expr {$y - 1.05}] 1.05 [expr {$y + 1.05}]]
+    # collectors: one metal3 plate across the channel, stacked to TopMetal2 in its middle
+    lassign $pin($left,Cpad) lx1 py1 lx2 py2
+    lassign $pin($right,Cpad) rx1 py1 rx2 py2
+    set yc [expr {($py1 + $py2) / 2.0}]
+    rect m3 $lx1 $py1 $rx2 $py2
+    piece [string tolower $left]_collector m3 -2.3 $py1 $lx2 $py2 x
+    piece [string tolower $right]_collector m3 $rx1 $py1 2.3 $py2 x
+    stack d_row${row}_vcc -2.3 [expr {$py1 + 0.05}] 2.3 [expr {$py2 - 0.05}] 3 5
+    topvia1 d_row${row}_vcc -2.3 [expr {$yc - 0.31}] 2.3 [expr {$yc + 0.31}]
+    rect m6 -2.7 [expr {$yc - 1.2}] 2.7 [expr {$yc + 1.2}]
+    via d_row${row}_vcc via6 -1.95 [expr {$yc - 0.975}] 1.95 [expr {$yc + 0.975}]
+    set ycol($row) $yc
 }
-# vcc star: one TopMetal2 plate over the diodes
-set d_top [expr {$yd(1) + 2.0}]
-set d_bot [expr {$yd(4) - 2.0}]
-# under 30 um across, so the plate needs no slits (Slt.c.TM2)
+# bases: the pads of rows 1 and 2, and of rows 3 and 4, share a metal3 plate across the
+# channel; a metal2 line on the axis joins the two plates at the star, between rows 2 and 3,
+# which is tied to the row 2 and row 3 collector plates. No collector current flows in it.
+set ystar [expr {($yd(2) + $yd(3)) / 2.0}]
+foreach {ra rb} {1 2 3 4} {
+    set names [concat [lindex $pattern_d [expr {$ra - 1}]] [lindex $pattern_d [expr {$rb - 1}]]]
+    set ys {}
+    foreach name $names { lappend ys {*}[lrange $pin($name,Bpad) 1 1] {*}[lrange $pin($name,Bpad) 3 3] }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    set xr [lindex $pin([lindex $names 1],Bpad) 2]
+    rect m3 [expr {-$xr}] $y1 $xr $y2
+    set ym [expr {($y1 + $y2) / 2.0}]
+    set yplate($ra) $ym
+    rect m2 -0.3 [expr {$ym - 0.4}] 0.3 [expr {$ym + 0.4}]
+    foreach name $names {
+        set d [string tolower $name]
+        lassign $pin($name,Bpad) bx1 by1 bx2 by2
+        piece ${d}_base m3 [expr {$bx1 < 0 ? $bx2 : 0.0}] $by1 [expr {$bx1 < 0 ? 0.0 : $bx1}] $by2 x
+        via ${d}_base via2 -0.21 [expr {$ym - 0.315}] 0.21 [expr {$ym + 0.315}]
+        piece ${d}_base m2 -0.3 [expr {min($ym, $ystar)}] 0.3 [expr {max($ym, $ystar)}] y
+    }
+}
+rect m2 -0.3 [expr {$yplate(3) - 0.4}] 0.3 [expr {$yplate(1) + 0.4}]
+rect m3 -0.3 [expr {$ycol(3)}] 0.3 [expr {$ycol(2)}]
+via d_base_star via2 -0.21 [expr {$ystar - 0.315}] 0.21 [expr {$ystar + 0.315}]
+piece d_base_star m3 -0.3 [expr {$ystar + 0.4}] 0.3 [expr {$ycol(2) - 0.3}] y
+
+# side-strap sections
+foreach {net sd qname d1 d2 conn2} {
+    dp l Q1a D1a D1b dp_left  dn l Q2b D2a D2b dn_left
+    dp r Q1b D1c D1d dp_right dn r Q2a D2c D2d dn_right} {
+    strap_piece [string tolower $qname]_collector $net $sd $qtap($qname) [expr {$ybr($net) + 0.45}]
+    strap_piece $conn2 $net $sd [expr {$ybr($net) - 0.45}] [expr {$dtap($d1) + 0.45}]
+    strap_piece [string tolower $d2]_emitter $net $sd [expr {$dtap($d1) - 0.45}] [expr {$dtap($d2) + 0.45}]
+}
+
+# vcc: a TopMetal2 plate over the diodes and the load feed; under 30 um across, so it
+# needs no slits (Slt.c.TM2)
+set ystrip_d [expr {$yd(4) - 3.78 - 0.9}]
+strip $ystrip_d
+set yf_top [expr {$ystrip_d - 0.5 - 0.6}]
+set yf_bot [expr {$yf_top - 7.0}]
 set d_half [expr {$edge5 - 0.8}]
-rect m7 [expr {-$d_half}] $d_bot $d_half $d_top
-set vcc_star [list 0 [expr {($d_top + $d_bot) / 2.0}]]
+rect m7 [expr {-$d_half}] $yf_bot $d_half [expr {$yd(1) + 2.0}]
 
-# vcc down the axis from the lowest diode stack, and out to the sides for the clamps, metal4
-set yvs [expr {$yd(4) - 3.78 - 0.9}]
-set x_vcc [expr {$x_far + 5.0}]
-vline m4 0 [expr {$yvs - 0.3}] $yd(4) 0.6
-hline m4 [expr {-$x_vcc - 0.3}] [expr {$x_vcc + 0.3}] $yvs 0.6
-strip [expr {$yvs - 1.3}]
-
-# band of RL and CN: CN1 RLX1 RL1a RL1b | RL2b RL2a RLX2 CN2
-set yrl_top [expr {$yvs - 2.6}]
-set yrl [expr {$yrl_top - 0.43 - $rl_l}]
-set rl_pitch [expr {$rl_w + 1.0}]
+# load feed: RL's tops on one metal1 plate, stacked to the vcc plate over its whole area
+set rl_top [expr {$yf_bot - 0.13}]
+set yrl [expr {$rl_top - $rl_l}]
 set rl_names {RLX1 RL1a RL1b RL2b RL2a RLX2}
-set i 0
-foreach name $rl_names {
-    set x [expr {($i - 2.5) * $rl_pitch - $rl_w / 2.0}]
+foreach name $rl_names x {-11.0 -8.0 -5.0 3.0 6.0 9.0} {
     res $name rl $rl_w $rl_l $x $yrl
-    incr i
 }
-foreach name {RL1a RL1b RL2a RL2b} { res_heads $name }
-# tops: one metal3 bar, up the axis to vcc
-lassign $pin(RL1a,hi) ha hb
-rect m3 $pin(RL1a,x1) $ha $pin(RL2a,x2) $hb
-drop 0 [expr {($ha + $hb) / 2.0}] 3 4
-vline m4 0 [expr {($ha + $hb) / 2.0}] $yvs 0.6
-# bottoms: one metal3 bar a side, up to the output strap
-lassign $pin(RL1a,lo) la lb
-set yrl_lo [expr {($la + $lb) / 2.0}]
-rect m3 $pin(RL1a,x1) $la $pin(RL1b,x2) $lb
-rect m3 $pin(RL2b,x1) $la $pin(RL2a,x2) $lb
-drop [expr {-$x_out}] $yrl_lo 3 5
-drop $x_out $yrl_lo 3 5
-set top(op) $yrl_lo
-set top(on) $yrl_lo
-# neutralising caps: bottom plate to the inner strap, top plate in TopMetal1 to the output
-set ycn [expr {$yrl_top + 0.2 - $cn_side}]
+rect m1 -8.0 $yf_bot 8.0 $yf_top
+stack rl_feed -7.9 [expr {$yf_bot + 0.1}] 7.9 [expr {$yf_top - 0.1}] 1 5
+topvia1 rl_feed -7.5 [expr {$yf_bot + 0.45}] 7.5 [expr {$yf_top - 0.45}]
+via rl_feed via6 -7.5 [expr {$yf_bot + 0.45}] 7.5 [expr {$yf_top - 0.45}]
+piece rl_feed m1 -8.0 $yf_bot 8.0 [expr {$yf_bot + 0.3}] y
+foreach name {RL1a RL1b RL2b RL2a} {
+    set r [string tolower $name]
+    piece ${r}_vcc m1 $pin($name,x1) [expr {$rl_top + 0.13}] $pin($name,x2) [expr {$rl_top + 0.43}] y
+}
+# clamp collectors to vcc: metal3 out of the feed plate, metal4 down the sides
+set x_vcc 24.0
+set y_kv [expr {$yf_bot + 1.0}]
+rect m3 [expr {-$x_vcc - 0.4}] [expr {$y_kv - 0.3}] [expr {$x_vcc + 0.4}] [expr {$y_kv + 0.3}]
+
+# RL bottoms: a metal1 to metal5 plate a side under the two segments, each segment on its
+# own half, joined to the output strap
+set tap_bot [expr {$yrl - 0.43 - 5.0}]
+foreach {sgn names} {-1 {RL1a RL1b} 1 {RL2b RL2a}} {
+    set xa [expr {$sgn * 8.0}]
+    set xb [expr {$sgn * 3.0}]
+    foreach k {1 2 3 4 5} { rect m$k $xa $tap_bot $xb [expr {$yrl - 0.13}] }
+    foreach name $names {
+        set r [string tolower $name]
+        set tconn [expr {$sgn < 0 ? "${r}_op" : "${r}_on"}]
+        piece $tconn m1 $pin($name,x1) [expr {$yrl - 0.43}] $pin($name,x2) [expr {$yrl - 0.13}] y
+        set xm [expr {($pin($name,x1) + $pin($name,x2)) / 2.0}]
+        set h1 [expr {$xm < $sgn * 5.5 ? min($xa,$xb) + 0.1 : $sgn * 5.5 + 0.2}]
+        set h2 [expr {$xm < $sgn * 5.5 ? $sgn * 5.5 - 0.2 : max($xa,$xb) - 0.1}]
+        foreach k {1 2 3 4} {
+            via $tconn via$k $h1 [expr {$tap_bot + 0.1}] $h2 [expr {$yrl - 0.53}]
+        }
+    }
+}
+
+# neutralising caps beside RL: bottom plate on the inner side strap, top plate in TopMetal1 to
+# the output's tap plate
+set ycn $tap_bot
 foreach {sgn topnet botnet} {-1 op dn 1 on dp} {
-    set xnear [expr {$sgn * ($x_in - 0.6 - 0.3)}]
-    set x1 [expr {$sgn > 0 ? $xnear - $cn_side : $xnear}]
+    set x1 [expr {$sgn < 0 ? -17.4 : 12.0}]
     place cn $x1 $ycn
     set sd [side $sgn]
-    set xs $strap($botnet,$sd)
     set ym [expr {$ycn + $cn_side / 2.0}]
-    rect m5 $xs [expr {$ym - 1.0}] [expr {$xnear - $sgn * 0.3}] [expr {$ym + 1.0}]
     to_strap $botnet $sd $ym
-    set xo [expr {$sgn * $x_out}]
-    set xin_cap [expr {$sgn > 0 ? $x1 + 0.5 : $x1 + $cn_side - 0.5}]
-    rect m6 $xin_cap [expr {$ym - 0.9}] $xo [expr {$ym + 0.9}]
-    top_stack [expr {$xo - 0.4}] [expr {$ym - 0.4}] [expr {$xo + 0.4}] [expr {$ym + 0.4}] 0
-    rect m5 [expr {$xo - 0.8}] [expr {$ym - 0.8}] [expr {$xo + 0.8}] [expr {$ym + 0.8}]
-    set top($topnet) [expr {max($top($topnet), $ym + 0.8)}]
+    set xi [expr {$sgn < 0 ? $x1 + $cn_side - 0.5 : $x1 + 0.5}]
+    rect m6 $xi [expr {$ym - 0.9}] [expr {$sgn * 3.2}] [expr {$ym + 0.9}]
+    topvia1 "" [expr {$sgn * 4.1 - 0.4}] [expr {$ym - 0.4}] [expr {$sgn * 4.1 + 0.4}] [expr {$ym + 0.4}]
 }
-set ystrip_rl [expr {min($ycn - 0.9, $yrl - 0.61) - 1.0}]
+set ystrip_rl [expr {$tap_bot - 1.3}]
 strip $ystrip_rl
 foreach name {RLX1 RLX2} {
-    lassign $pin($name,hi) ha hb
-    rect m1 $pin($name,x1) $ystrip_rl $pin($name,x2) $hb
+    rect m1 $pin($name,x1) $ystrip_rl $pin($name,x2) [expr {$rl_top + 0.43}]
 }
 
-# signal pair: four rows, collectors tapped at the channel, bases at the outer ends
-set pattern_s {{S1a S2a} {S2b S1b} {S2c S1c} {S1d S2d}}
+# signal pair: four rows, collectors at the inner ends, bases at the outer ends, in a channel
+# wide enough that the output straps stay off the emitters' metal3
 set yrow(1) [expr {$ystrip_rl - 0.5 - 0.6 - 3.33}]
-set yrow(2) [expr {$yrow(1) - 9.16}]
-set yrow(3) [expr {$yrow(2) - 7.26}]
-set yrow(4) [expr {$yrow(3) - 9.16}]
-set xdum [expr {$edge5 + $gap_x + 3.35}]
-set ie_pads {}
-set snames {}
-set out_taps(op) {}
-set out_taps(on) {}
+set yrow(2) [expr {$yrow(1) - 10.0}]
+set yrow(3) [expr {$yrow(2) - 7.6}]
+set yrow(4) [expr {$yrow(3) - 10.0}]
+set xdum [expr {$edge5s + $gap_x + 3.35}]
 foreach row {1 2 3 4} pair $pattern_s {
     set flip [expr {$row % 2 == 1}]
-    foreach name $pair x [list [expr {-$c5}] $c5] {
-        hbt $name $nx(s) $x $yrow($row) $flip E
-        lappend snames $name
-        set k [string index $name 1]
+    foreach name $pair x [list [expr {-$c5s}] $c5s] {
+        set s [string tolower $name]
+        hbt $name $nx(s) $x $yrow($row) $flip
         set sd [side $x]
         set in [expr {$x < 0 ? "r" : "l"}]
-        end_pad $name C $in
-        end_pad $name B $sd
-        set bnet [expr {$k eq "1" ? "dp" : "dn"}]
-        pad_to $name B $strap($bnet,$sd)
-        to_strap $bnet $sd $pin($name,By)
-        lappend out_taps([expr {$k eq "1" ? "op" : "on"}]) $name
-        # emitter: metal3 to TopMetal2 over the middle of the bar
-        set xa [expr {$pin($name,x1) + 1.2}]
-        set xb [expr {$pin($name,x2) - 1.2}]
-        lassign $pin($name,E) ea eb
-        set e1 [expr {min($ea,$eb)}]
-        set e2 [expr {max($ea,$eb)}]
-        rect via3 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
-        rect via4 [expr {$xa + 0.1}] $e1 [expr {$xb - 0.1}] $e2
-        rect m5 $xa $e1 $xb $e2
-        top_stack [expr {$xa + 0.2}] [expr {$e1 + 0.05}] [expr {$xb - 0.2}] [expr {$e2 - 0.05}] 0
-        rect via6 [expr {$xa + 0.2}] [expr {$yrow($row) - 1.0}] [expr {$xb - 0.2}] [expr {$yrow($row) + 1.0}]
-        lappend ie_pads [list $name $xa $e1 $xb $e2]
+        if {$x < 0} {
+            emitter_bar $name ${s}_emitter $pin($name,x1) [expr {$pin($name,x2) - 0.85}]
+        } else {
+            emitter_bar $name ${s}_emitter [expr {$pin($name,x1) + 0.85}] $pin($name,x2)
+        }
+        cpad $name ${s}_collector $in
+        bpad $name ${s}_base $sd
+        # Kelvin tap: metal5 out to the tap line, metal4 up to the diode of this row and side
+        lassign $pin($name,Bpad) bx1 by1 bx2 by2
+        set xp [expr {($bx1 + $bx2) / 2.0}]
+        set yp [expr {($by1 + $by2) / 2.0}]
+        rect m4 $bx1 $by1 $bx2 $by2
+        rect m5 $bx1 $by1 $bx2 $by2
+        via ${s}_base via3 [expr {$xp - 0.315}] [expr {$yp - 0.315}] [expr {$xp + 0.315}] [expr {$yp + 0.315}]
+        via ${s}_base via4 [expr {$xp - 0.315}] [expr {$yp - 0.315}] [expr {$xp + 0.315}] [expr {$yp + 0.315}]
+        set xt [tap_x $sd $row]
+        set g [expr {$x < 0 ? -1 : 1}]
+        rect m5 $xp [expr {$yp - 0.15}] $xt [expr {$yp + 0.15}]
+        piece ${s}_base m5 [expr {$xp + $g * 0.4}] [expr {$yp - 0.15}] [expr {$xt - $g * 0.27}] [expr {$yp + 0.15}] x
+        rect m5 [expr {$xt - 0.27}] [expr {$yp - 0.375}] [expr {$xt + 0.27}] [expr {$yp + 0.375}]
+        rect m4 [expr {$xt - 0.27}] [expr {$yp - 0.375}] [expr {$xt + 0.27}] [expr {$yp + 0.375}]
+        via ${s}_base via4 [expr {$xt - 0.21}] [expr {$yp - 0.315}] [expr {$xt + 0.21}] [expr {$yp + 0.315}]
+        rect m4 [expr {$xt - 0.15}] $yp [expr {$xt + 0.15}] $tap_top($name)
+        piece ${s}_base m4 [expr {$xt - 0.15}] [expr {$yp + 0.375}] [expr {$xt + 0.15}] [expr {$tap_top($name) - 0.375}] y
     }
     hbt SX[expr {2 * $row - 1}] $nx(dummy) [expr {-$xdum}] $yrow($row) $flip
     hbt SX[expr {2 * $row}] $nx(dummy) $xdum $yrow($row) $flip
-}
-
-# outputs: op at -x_out and on at +x_out from the loads down to gap A, where they
-# change sides, down to gap B, where they change back. At each crossing the net coming
-# from the right dips to metal3 (on at gap A, op at gap B); its legs run 2 um above and
-# below the metal5 crossover, two layers down, to keep op-on coupling small
-set dip 2.0
-proc cross {ymid} {
-    global x_out dip
-    set xs [expr {-$x_out}]
-    hline m5 [expr {-$x_out - 0.3}] [expr {$x_out + 0.3}] $ymid 0.6
-    drop [expr {-$xs}] [expr {$ymid + $dip}] 3 5
-    hline m3 [expr {-$xs}] 0 [expr {$ymid + $dip}] 0.6
-    vline m3 0 [expr {$ymid - $dip - 0.3}] [expr {$ymid + $dip + 0.3}] 0.6
-    hline m3 0 $xs [expr {$ymid - $dip}] 0.6
-    drop $xs [expr {$ymid - $dip}] 3 5
-}
-set gap_a [expr {($yrow(1) + $yrow(2)) / 2.0}]
-set gap_b [expr {($yrow(3) + $yrow(4)) / 2.0}]
-cross $gap_a
-cross $gap_b
-foreach name $snames {
-    set k [string index $name 1]
-    set net [expr {$k eq "1" ? "op" : "on"}]
-    set y $pin($name,Cy)
-    # the strap's side at this height
-    set left [expr {$net eq "op"}]
-    if {$y < $gap_a && $y > $gap_b} { set left [expr {!$left}] }
-    pad_to $name C [expr {$left ? -$x_out : $x_out}]
 }
 foreach name {SX1 SX2 SX3 SX4 SX5 SX6 SX7 SX8} {
     set ringx [expr {$pin($name,x1) < 0 ? -1 : 1}]
@@ -543,11 +867,83 @@ foreach name {SX1 SX2 SX3 SX4 SX5 SX6 SX7 SX8} {
     set xv [expr {$out < 0 ? $out + 0.15 : $out - 0.75}]
     rect via1 $xv $ya [expr {$xv + 0.6}] $yb
 }
-# ie star: one TopMetal2 plate over the signal pair
-set s_top [expr {$yrow(1) + 1.1}]
-set s_bot [expr {$yrow(4) - 1.1}]
-rect m7 [expr {-$edge5}] $s_bot $edge5 $s_top
-set ie_star [list 0 [expr {($s_top + $s_bot) / 2.0}]]
+
+# ie star: a metal3 plate over each column's emitters, the two joined across the channel
+# between rows 2 and 3, where the ie port sits. A device's own emitter path ends where its
+# current meets that of the opposite side: at once for rows 2 and 3, at the next row for
+# rows 1 and 4.
+set xpl_in [expr {$pin(S1b,x1) + 0.85}]
+set xpl_out [expr {$pin(S1b,x2) - 0.1}]
+set ypl_top [lindex $pin(S1a,E) 1]
+set ypl_bot [lindex $pin(S1d,E) 0]
+foreach sgn {-1 1} {
+    rect m3 [expr {$sgn * $xpl_in}] $ypl_bot [expr {$sgn * $xpl_out}] $ypl_top
+}
+foreach {name other} {S1a S2b S2a S1b S1d S2c S2d S1c} {
+    set ya [expr {([lindex $pin($name,E) 0] + [lindex $pin($name,E) 1]) / 2.0}]
+    set yb [expr {([lindex $pin($other,E) 0] + [lindex $pin($other,E) 1]) / 2.0}]
+    set sgn [expr {$pin($name,cx) < 0 ? -1 : 1}]
+    piece [string tolower $name]_emitter m3 [expr {$sgn * $xpl_in}] [expr {min($ya,$yb)}] [expr {$sgn * $xpl_out}] [expr {max($ya,$yb)}] y
+}
+set y23 [expr {($yrow(2) + $yrow(3)) / 2.0}]
+set ie_half 1.8
+rect m3 [expr {-$xpl_in - 0.2}] [expr {$y23 - $ie_half}] [expr {$xpl_in + 0.2}] [expr {$y23 + $ie_half}]
+piece ie_left m3 [expr {-$xpl_in}] [expr {$y23 - $ie_half}] 0 [expr {$y23 + $ie_half}] x
+piece ie_right m3 0 [expr {$y23 - $ie_half}] $xpl_in [expr {$y23 + $ie_half}] x
+
+# collectors to the output straps. In each gap between facing collector rows one device a
+# side reaches its own strap at once; the two others cross the channel in metal3 at heights
+# 1.8 um apart, each straight to the inner edge of its strap.
+set x_near [expr {$op_in + 2.5}]
+set x_far_tap [expr {$op_in + 0.6}]
+proc ctap {name conn x y} {
+    global pin
+    lassign $pin($name,Cpad) px1 py1 px2 py2
+    lassign [array_box [need_cuts $conn via3]] w h
+    set xs [expr {$x < 0 ? $x - $w / 2.0 - 0.06 : $x + $w / 2.0 + 0.06}]
+    set xp [expr {$px1 < 0 ? $px2 : $px1}]
+    drop $conn $x $y 3 5
+    return [list $xp $xs]
+}
+foreach {upper lower} {1 2 3 4} {
+    foreach {name sgn} [list [lindex $pattern_s [expr {$upper - 1}] 0] -1 [lindex $pattern_s [expr {$upper - 1}] 1] 1 \
+                             [lindex $pattern_s [expr {$lower - 1}] 0] -1 [lindex $pattern_s [expr {$lower - 1}] 1] 1] {
+        set s [string tolower $name]
+        set out [expr {[string index $name 1] eq "1" ? "op" : "on"}]
+        set dir [expr {$out eq "op" ? -1 : 1}]
+        lassign $pin($name,Cpad) px1 py1 px2 py2
+        set yc [expr {($py1 + $py2) / 2.0}]
+        if {$sgn == $dir} {
+            # own side, next to the pad
+            set x [expr {$dir * $x_near}]
+            lassign [ctap $name ${s}_collector $x $yc] xp xs
+            rect m3 $xp $py1 $xs $py2
+            piece ${s}_collector m3 [expr {min($xp,$xs)}] $py1 [expr {max($xp,$xs)}] $py2 x
+            set tapy($name) $yc
+        } elseif {($name eq [lindex $pattern_s [expr {$lower - 1}] 1] && $upper == 1) || \
+                  ($name eq [lindex $pattern_s [expr {$upper - 1}] 1] && $upper == 3)} {
+            # across at the pad's own height
+            set x [expr {$dir * $x_far_tap}]
+            lassign [ctap $name ${s}_collector $x $yc] xp xs
+            rect m3 $xp $py1 $xs $py2
+            piece ${s}_collector m3 [expr {min($xp,$xs)}] $py1 [expr {max($xp,$xs)}] $py2 x
+            set tapy($name) $yc
+        } else {
+            # up or down into the gap first, then across
+            set toward [expr {$upper == 1 ? 1 : -1}]
+            set yr [expr {$toward > 0 ? $py2 + 1.84 + 0.5 : $py1 - 1.84 - 0.5}]
+            set y1 [expr {$yr - 0.5}]
+            set y2 [expr {$yr + 0.5}]
+            rect m3 $px1 [expr {min($py1, $y1)}] $px2 [expr {max($py2, $y2)}]
+            piece ${s}_collector m3 $px1 [expr {$toward > 0 ? $py2 : $y2}] $px2 [expr {$toward > 0 ? $y1 : $py1}] y
+            set x [expr {$dir * $x_far_tap}]
+            lassign [ctap $name ${s}_collector $x $yr] xp xs
+            rect m3 $xp $y1 $xs $y2
+            piece ${s}_collector m3 [expr {min($xp,$xs)}] $y1 [expr {max($xp,$xs)}] $y2 x
+            set tapy($name) $yr
+        }
+    }
+}
 set ystrip_s [expr {$yrow(4) - 3.33 - 1.1}]
 strip $ystrip_s
 
@@ -561,70 +957,136 @@ set xk3 [expr {$wk + $gap_x}]
 set xb1 [expr {$wk / 2.0 + $gap_x + $wb / 2.0}]
 hbt K1 $nx(k) 0 $yka 0
 hbt K2 $nx(k) 0 $ykb 0
-hbt B1 $nx(b) [expr {-$xb1}] $yka 0 E
-hbt B2 $nx(b) $xb1 $yka 0 E
+hbt B1 $nx(b) [expr {-$xb1}] $yka 0
+hbt B2 $nx(b) $xb1 $yka 0
 hbt K3 $nx(k) [expr {-$xk3}] $ykb 0
 hbt K4 $nx(k) $xk3 $ykb 0
-foreach {name own other sgn} {K1 op on -1 K2 on op 1} {
-    set side [expr {$sgn < 0 ? "l" : "r"}]
+set x_clamp [expr {$op_in + 0.6}]
+# K1: collector and base to op at the left end, emitter to on from the right end; K2 mirrored
+foreach {name own sgn} {K1 op -1 K2 on 1} {
+    set k [string tolower $name]
+    set sd [side $sgn]
     set y $pin($name,y)
-    end_pad $name C $side
-    end_pad $name B $side
-    pad_to $name C [expr {$sgn * $x_out}]
-    pad_to $name B [expr {$sgn * $x_out}]
-    # emitter from the other end of the bar to the other output
+    cpad $name ${k}_collector $sd
+    bpad $name ${k}_base $sd
+    lassign $pin($name,Cpad) px1 py1 px2 py2
+    set xp [expr {$sgn < 0 ? $px1 : $px2}]
+    rect m3 $xp $py1 [expr {$sgn * ($x_clamp + 0.3)}] $py2
+    piece ${k}_collector m3 [expr {min($xp, $sgn * $x_clamp)}] $py1 [expr {max($xp, $sgn * $x_clamp)}] $py2 x
+    if {$name eq "K2"} {
+        drop ${k}_collector [expr {$sgn * $x_clamp}] [expr {($py1 + $py2) / 2.0}] 3 5
+    } else {
+        # K1's collector joins B1's collector run, which sits beside it
+        rect m3 [expr {$sgn * ($op_in + 0.3)}] $py1 [expr {$sgn * ($op_in + 2.3)}] [expr {$py2 + 0.5}]
+    }
+    lassign $pin($name,Bpad) bx1 by1 bx2 by2
+    set xq [expr {$sgn < 0 ? $bx1 : $bx2}]
+    rect m3 $xq $by1 [expr {$sgn * $x_clamp}] $by2
+    piece ${k}_base m3 [expr {min($xq, $sgn * $x_clamp)}] $by1 [expr {max($xq, $sgn * $x_clamp)}] $by2 x
+    drop ${k}_base [expr {$sgn * $x_clamp}] [expr {($by1 + $by2) / 2.0}] 3 5
+    lassign $pin($name,E) ea eb
+    set ye [expr {($ea + $eb) / 2.0}]
     set xe [expr {$sgn < 0 ? $pin($name,x2) - 0.1 : $pin($name,x1) + 0.1}]
-    rect m2 $xe [expr {$y - 0.25}] [expr {-$sgn * ($x_out + 0.3)}] [expr {$y + 0.25}]
-    drop [expr {-$sgn * $x_out}] $y 2 5
+    rect m2 $xe [expr {$ye - 0.3}] [expr {-$sgn * $x_clamp}] [expr {$ye + 0.3}]
+    piece ${k}_emitter m2 [expr {min($xe, -$sgn * $x_clamp)}] [expr {$ye - 0.3}] [expr {max($xe, -$sgn * $x_clamp)}] [expr {$ye + 0.3}] x
+    drop ${k}_emitter [expr {-$sgn * $x_clamp}] $ye 2 5
+    set ktap($name) $ye
 }
-# K3/K4 emitters to the outputs in metal2, B1/B2 collectors in metal3
+# B1/B2 collectors to the outputs, K3/K4 emitters to the outputs, K3/K4 collectors to vcc
+set x_bc [expr {$op_in + 1.3}]
 foreach {kname bname sgn} {K3 B1 -1 K4 B2 1} {
+    set k [string tolower $kname]
+    set b [string tolower $bname]
+    set in [expr {$sgn < 0 ? "r" : "l"}]
+    set out [expr {$sgn < 0 ? "l" : "r"}]
+    cpad $bname ${b}_collector $in
+    lassign $pin($bname,Cpad) px1 py1 px2 py2
+    set xp [expr {$sgn < 0 ? $px1 : $px2}]
+    lassign [array_box [need_cuts ${b}_collector via3]] w h
+    set xs [expr {$sgn * ($x_bc + $w / 2.0 + 0.06)}]
+    rect m3 $xp $py1 $xs $py2
+    piece ${b}_collector m3 [expr {min($xp,$xs)}] $py1 [expr {max($xp,$xs)}] $py2 x
+    drop ${b}_collector [expr {$sgn * $x_bc}] [expr {($py1 + $py2) / 2.0}] 3 5
+    set btap($bname) [expr {($py1 + $py2) / 2.0}]
+    # emitter from the inner end to the output
+    lassign $pin($kname,E) ea eb
+    set ye [expr {($ea + $eb) / 2.0}]
     set xe [expr {$sgn < 0 ? $pin($kname,x2) - 0.1 : $pin($kname,x1) + 0.1}]
-    rect m2 $xe [expr {$ykb - 0.25}] [expr {$sgn * ($x_out - 0.3)}] [expr {$ykb + 0.25}]
-    drop [expr {$sgn * $x_out}] $ykb 2 5
-    end_pad $bname C [expr {$sgn < 0 ? "r" : "l"}]
-    pad_to $bname C [expr {$sgn * $x_out}]
-    # clamp collector to vcc in metal3, under the balance pair's stubs
-    end_pad $kname C [expr {$sgn < 0 ? "l" : "r"}]
-    set xc $pin($kname,Cx)
-    set yc $pin($kname,Cy)
-    hline m3 $xc [expr {$sgn * ($x_vcc + 0.3)}] $yc 0.6
-    drop [expr {$sgn * $x_vcc}] $yc 3 4
-    vline m4 [expr {$sgn * $x_vcc}] [expr {$yc - 0.3}] [expr {$yvs + 0.3}] 0.6
-    end_pad $kname B [expr {$sgn < 0 ? "l" : "r"}]
-    end_pad $bname B [expr {$sgn < 0 ? "l" : "r"}]
+    rect m2 $xe [expr {$ye - 0.3}] [expr {$sgn * $x_clamp}] [expr {$ye + 0.3}]
+    piece ${k}_emitter m2 [expr {min($xe, $sgn * $x_clamp)}] [expr {$ye - 0.3}] [expr {max($xe, $sgn * $x_clamp)}] [expr {$ye + 0.3}] x
+    drop ${k}_emitter [expr {$sgn * $x_clamp}] $ye 2 5
+    set ktap($kname) $ye
+    # collector to vcc: metal3 out to the side, metal4 up to the feed's metal3
+    cpad $kname ${k}_collector $out
+    lassign $pin($kname,Cpad) px1 py1 px2 py2
+    set yc [expr {($py1 + $py2) / 2.0}]
+    set xv [expr {$sgn * $x_vcc}]
+    rect m3 [expr {$sgn < 0 ? $xv - 0.4 : $px1}] $py1 [expr {$sgn < 0 ? $px2 : $xv + 0.4}] $py2
+    piece ${k}_collector m3 [expr {min($px1, $xv)}] $py1 [expr {max($px2, $xv)}] $py2 x
+    foreach yv [list $yc $y_kv] {
+        rect m4 [expr {$xv - 0.4}] [expr {$yv - 0.37}] [expr {$xv + 0.4}] [expr {$yv + 0.37}]
+        via ${k}_collector via3 [expr {$xv - 0.315}] [expr {$yv - 0.21}] [expr {$xv + 0.315}] [expr {$yv + 0.21}]
+    }
+    rect m4 [expr {$xv - 0.3}] $yc [expr {$xv + 0.3}] [expr {$yd(1) + 2.0}]
+    piece ${k}_collector m4 [expr {$xv - 0.3}] [expr {$yc + 0.4}] [expr {$xv + 0.3}] [expr {$y_kv - 0.4}] y
+    piece ${k}_collector m3 [expr {min($xv, -$sgn * 8.0)}] [expr {$y_kv - 0.3}] [expr {max($xv, -$sgn * 8.0)}] [expr {$y_kv + 0.3}] x
+    bpad $kname ${k}_base $out
+    bpad $bname ${b}_base $out
+    if {$sgn < 0} {
+        emitter_bar $bname ${b}_emitter $pin($bname,x1) [expr {$pin($bname,x2) - 0.85}]
+    } else {
+        emitter_bar $bname ${b}_emitter [expr {$pin($bname,x1) + 0.85}] $pin($bname,x2)
+    }
 }
-set bot(op) [expr {$pin(K2,By) - 0.3}]
-set bot(on) $bot(op)
 set ylane(k_vbb) [lane vbb [expr {$ykb - 3.33 - 1.0}]]
-set ylane(k_ix) [lane ix [expr {$ykb - 3.33 - 2.8}]]
-set ylane(k_vk) [lane vk [expr {$ykb - 3.33 - 4.6}]]
-# balance-pair stubs pass outside K3 and K4, over the outer part of the emitter bar
+set y_ix [expr {$ylane(k_vbb) - 0.4 - 0.4 - 1.4}]
+set ylane(k_vk) [lane vk [expr {$y_ix - 1.4 - 0.4 - 0.4}]]
+# balance emitters: 2.6 um metal4 stubs outside K3 and K4 down to the ix lane
+set xix {}
 foreach {name sgn} {B1 -1 B2 1} {
-    pinstub vbb $ylane(k_vbb) $name B 0
-    pinstub ix $ylane(k_ix) $name E [expr {$sgn < 0 ? $pin($name,x1) + 1.1 : $pin($name,x2) - 1.1}]
+    set b [string tolower $name]
+    lassign $pin($name,Bpad) bx1 by1 bx2 by2
+    stub ${b}_base vbb $ylane(k_vbb) [expr {($bx1 + $bx2) / 2.0}] $by1 $by2
+    lassign $pin($name,E) ea eb
+    set xs [expr {$sgn < 0 ? $pin($name,x1) + 1.6 : $pin($name,x2) - 1.6}]
+    rect m4 [expr {$xs - 1.3}] [expr {$y_ix - 1.4}] [expr {$xs + 1.3}] $eb
+    via ${b}_emitter via3 [expr {$xs - 1.25}] [expr {$ea + 0.05}] [expr {$xs + 1.25}] [expr {$eb - 0.05}]
+    piece ${b}_emitter m4 [expr {$xs - 1.3}] [expr {$y_ix + 1.4}] [expr {$xs + 1.3}] $ea y
+    via ${b}_emitter via4 [expr {$xs - 1.25}] [expr {$y_ix - 1.35}] [expr {$xs + 1.25}] [expr {$y_ix + 1.35}]
+    piece ${b}_emitter m5 [expr {min($xs + $sgn * 1.3, 0)}] [expr {$y_ix - 1.4}] [expr {max($xs + $sgn * 1.3, 0)}] [expr {$y_ix + 1.4}] x
+    lappend xix [expr {$xs - 1.3}] [expr {$xs + 1.3}]
 }
-foreach name {K3 K4} { pinstub vk $ylane(k_vk) $name B 0 }
+rect m5 [tcl::mathfunc::min {*}$xix] [expr {$y_ix - 1.4}] [tcl::mathfunc::max {*}$xix] [expr {$y_ix + 1.4}]
+foreach name {K3 K4} {
+    set k [string tolower $name]
+    lassign $pin($name,Bpad) bx1 by1 bx2 by2
+    stub ${k}_base vk $ylane(k_vk) [expr {($bx1 + $bx2) / 2.0}] $by1 $by2
+}
 set core_bot [expr {$ylane(k_vk) - 2.6}]
 strip [expr {$core_bot + 1.1}]
 
-# output straps and side straps
-foreach {net sgn dips} {op -1 b on 1 a} {
-    set x0 [expr {$sgn * $x_out}]
-    set x1 [expr {-$x0}]
-    set da [expr {$dips eq "a" ? $dip : 0.0}]
-    set db [expr {$dips eq "b" ? $dip : 0.0}]
-    vline m5 $x0 [expr {$gap_a + $da}] $top($net) $strap_w
-    vline m5 $x1 [expr {$gap_b + $db}] [expr {$gap_a - $da}] $strap_w
-    vline m5 $x0 $bot($net) [expr {$gap_b - $db}] $strap_w
+# output straps, metal5, each section as wide as its current asks; op on the left of the
+# channel and on on the right, 5.4 um apart
+set strap_bot [expr {[lindex $pin(K2,Bpad) 1] - 0.5}]
+foreach {net sgn taps} {op -1 {S1a S1b S1c S1d B1} on 1 {S2a S2b S2c S2d B2}} {
+    lassign $taps ta tb tc td tbal
+    set sections [list \
+        1 [expr {$yrl - 0.13}] [expr {$tapy($tb) - 0.6}] 4.0 \
+        2 [expr {$tapy($tb) + 0.6}] [expr {$tapy($tc) - 0.6}] 3.3 \
+        3 [expr {$tapy($tc) + 0.6}] [expr {$btap($tbal) - 0.6}] 3.0 \
+        4 [expr {$btap($tbal) + 0.6}] $strap_bot 1.0]
+    foreach {k ya yb w} $sections {
+        set xa [expr {$sgn * $op_in}]
+        set xb [expr {$sgn * ($op_in + $w)}]
+        rect m5 $xa $ya $xb $yb
+        piece ${net}_strap_$k m5 [expr {min($xa,$xb)}] [expr {min($ya,$yb) + 0.7}] [expr {max($xa,$xb)}] [expr {max($ya,$yb) - 0.7}] y
+    }
 }
 foreach key [array names strap] {
     set ys_all $reach($key)
-    vline m5 $strap($key) [expr {[tcl::mathfunc::min {*}$ys_all] - 0.3}] [expr {[tcl::mathfunc::max {*}$ys_all] + 0.3}] $strap_w
+    rect m5 [expr {$strap($key) - $strap_w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys_all] - 0.45}] \
+        [expr {$strap($key) + $strap_w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys_all] + 0.45}]
 }
-
-# ibn lanes joined at the right
-trunk ibn [expr {$ce_side / 2.0 + 6.0}] [list $ylane(re_ibn) $ylane(q_ibn)]
 draw_lanes
 
 # substrate ring and strips, ptap
@@ -663,42 +1125,32 @@ proc lane_port {name key} {
 }
 lane_port inp q_inp
 lane_port inn q_inn
-lane_port ibp q_ibp
-lane_port ibn q_ibn
-lane_port ix k_ix
 lane_port vbb k_vbb
 lane_port vk k_vk
-foreach {net sgn} {op -1 on 1} {
-    set x0 [expr {$sgn * $x_out}]
-    portlabel $net m5 [expr {$x0 - 0.3}] [expr {$gap_a + 1.8}] [expr {$x0 + 0.3}] [expr {$gap_a + 2.3}]
-}
-lassign $ie_star xs ys
-portlabel ie m7 [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]
-lassign $vcc_star xs ys
-portlabel vcc m7 [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]
+portlabel ibp m5 -0.5 [expr {$y_ibp - 0.5}] 0.5 [expr {$y_ibp + 0.5}]
+portlabel ibn m5 -0.5 [expr {$y_ibn - 0.5}] 0.5 [expr {$y_ibn + 0.5}]
+portlabel ix m5 -0.5 [expr {$y_ix - 0.5}] 0.5 [expr {$y_ix + 0.5}]
+portlabel ie m3 -0.5 [expr {$y23 - 0.5}] 0.5 [expr {$y23 + 0.5}]
+portlabel op m5 -6.0 [expr {$tap_bot + 0.5}] -5.0 [expr {$tap_bot + 1.5}]
+portlabel on m5 5.0 [expr {$tap_bot + 0.5}] 6.0 [expr {$tap_bot + 1.5}]
+portlabel vcc m7 -1.0 [expr {($yf_bot + $yf_top) / 2.0 - 1.0}] 1.0 [expr {($yf_bot + $yf_top) / 2.0 + 1.0}]
 portlabel gnd m1 [expr {-$ring_outer}] [expr {$core_top}] [expr {-$xr}] [expr {$core_top + $ring_w}]
 
-# loop legs: each device's TopMetal2 path from its pad to its star, at the wcs sheet
-# resistance; squares along x over the plate's height and along y over its width
-set legs [open $build/legs.txt w]
-puts $legs "# generated by layout/vga_core.tcl: loop legs, name squares ohms (TopMetal2, wcs [set rsq(tm2)] ohm/sq)"
-proc leg {out name xc yc star wx wy} {
-    global rsq
-    lassign $star xs ys
-    set squares [expr {abs($xc - $xs) / $wy + abs($yc - $ys) / $wx}]
-    set ohms [expr {$squares * $rsq(tm2)}]
-    puts $out [format "%s %.3f %.4f" $name $squares $ohms]
-    puts [format "leg %-4s %6.3f sq %.4f ohm" $name $squares $ohms]
+# the connections and their pieces, for the GDS reader
+set out [open $build/wiring.txt w]
+puts $out "# generated by layout/vga_core.tcl (make layout): the core's DC connections and the drawn pieces that carry them"
+set npieces 0
+foreach name $conn_names {
+    if {[llength $conn($name,pieces)] == 0} { error "connection $name has no drawn piece" }
+    puts $out "conn $name $conn($name,class) $conn($name,terms)"
+    foreach p $conn($name,pieces) {
+        lassign $p layer x1 y1 x2 y2 dir
+        puts $out [format "piece %s %s %.3f %.3f %.3f %.3f %s" $name $layer $x1 $y1 $x2 $y2 $dir]
+        incr npieces
+    }
 }
-foreach item $ie_pads {
-    lassign $item name xa e1 xb e2
-    leg $legs $name [expr {($xa + $xb) / 2.0}] [expr {($e1 + $e2) / 2.0}] $ie_star [expr {2 * $edge5}] [expr {$s_top - $s_bot}]
-}
-foreach name $dnames item $vcc_pads {
-    lassign $item xa y1 xb y2
-    leg $legs $name [expr {($xa + $xb) / 2.0}] [expr {($y1 + $y2) / 2.0}] $vcc_star [expr {2 * $d_half}] [expr {$d_top - $d_bot}]
-}
-close $legs
+close $out
+puts "wiring: [llength $conn_names] connections, $npieces pieces"
 
 for {set i 1} {$i <= [feedback count]} {incr i} {
     feedback find $i
