@@ -33,8 +33,8 @@ set connections {
     {s2b_collector dc      xgc.XS2b.c  0.875 15 all design}
     {s2c_collector dc      xgc.XS2c.c  0.875 15 all design}
     {s2d_collector dc      xgc.XS2d.c  0.875 15 all design}
-    {ie_left       dc      xgc.XS1a.e,xgc.XS2b.e,xgc.XS2c.e,xgc.XS1d.e  3.5 15 all design}
-    {ie_right      dc      xgc.XS2a.e,xgc.XS1b.e,xgc.XS1c.e,xgc.XS2d.e  3.5 15 all design}
+    {ie_left       dc      xgc.XS1a.e,xgc.XS1b.e,xgc.XS2c.e,xgc.XS2d.e  3.5 15 all design}
+    {ie_right      dc      xgc.XS2a.e,xgc.XS2b.e,xgc.XS1c.e,xgc.XS1d.e  3.5 15 all design}
     {d1a_base      leg     xgc.XD1a.b  0.013 0 all design}
     {d1b_base      leg     xgc.XD1b.b  0.013 0 all design}
     {d1c_base      leg     xgc.XD1c.b  0.013 0 all design}
@@ -60,16 +60,16 @@ set connections {
     {d2b_collector dc      xgc.XD2b.c  0.65 0 all design}
     {d2c_collector dc      xgc.XD2c.c  0.65 0 all design}
     {d2d_collector dc      xgc.XD2d.c  0.65 0 all design}
-    {d_row1_vcc    dc      xgc.XD1a.c,xgc.XD2c.c  1.3 0 all design}
-    {d_row2_vcc    dc      xgc.XD2a.c,xgc.XD1c.c  1.3 0 all design}
-    {d_row3_vcc    dc      xgc.XD2b.c,xgc.XD1d.c  1.3 0 all design}
-    {d_row4_vcc    dc      xgc.XD1b.c,xgc.XD2d.c  1.3 0 all design}
+    {d_row1_vcc    dc      xgc.XD1a.c,xgc.XD2a.c  1.3 0 all design}
+    {d_row2_vcc    dc      xgc.XD1b.c,xgc.XD2b.c  1.3 0 all design}
+    {d_row3_vcc    dc      xgc.XD2c.c,xgc.XD1c.c  1.3 0 all design}
+    {d_row4_vcc    dc      xgc.XD2d.c,xgc.XD1d.c  1.3 0 all design}
     {dp_left       dc      xgc.XD1a.e,xgc.XD1b.e  1.3 0 all design}
     {dp_right      dc      xgc.XD1c.e,xgc.XD1d.e  1.3 0 all design}
-    {dn_left       dc      xgc.XD2a.e,xgc.XD2b.e  1.3 0 all design}
-    {dn_right      dc      xgc.XD2c.e,xgc.XD2d.e  1.3 0 all design}
+    {dn_left       dc      xgc.XD2c.e,xgc.XD2d.e  1.3 0 all design}
+    {dn_right      dc      xgc.XD2a.e,xgc.XD2b.e  1.3 0 all design}
     {dp_bridge     dc      xin.XQ1a.c,xgc.XD1a.e,xgc.XD1b.e  0 0 all design}
-    {dn_bridge     dc      xin.XQ2b.c,xgc.XD2a.e,xgc.XD2b.e  0 0 all design}
+    {dn_bridge     dc      xin.XQ2b.c,xgc.XD2c.e,xgc.XD2d.e  0 0 all design}
     {q1a_collector dc      xin.XQ1a.c  1.3 0 all design}
     {q1b_collector dc      xin.XQ1b.c  1.3 0 all design}
     {q2a_collector dc      xin.XQ2a.c  1.3 0 all design}
@@ -111,11 +111,13 @@ set connections {
     {rl2b_on       rl_tap  xgc.XRL2b.2 2.0 - all design}
     {op_strap_1    dc      xgc.XRL1a.2,xgc.XRL1b.2  4.0 - all design}
     {op_strap_2    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c  3.3 0 all design}
-    {op_strap_3    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c  2.95 0 all design}
+    {op_gap_b      dc      xgc.XS1c.c,xgc.XS1d.c  1.75 15 all design}
+    {op_strap_3    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c,xgc.XS1d.c  2.6 0 all design}
     {op_strap_4    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c,xgc.XS1d.c,xgc.XB1.c  0 - all design}
     {on_strap_1    dc      xgc.XRL2a.2,xgc.XRL2b.2  4.0 - all design}
     {on_strap_2    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c  3.3 0 all design}
-    {on_strap_3    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c  2.95 0 all design}
+    {on_gap_b      dc      xgc.XS2c.c,xgc.XS2d.c  1.75 15 all design}
+    {on_strap_3    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c,xgc.XS2d.c  2.6 0 all design}
     {on_strap_4    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c,xgc.XS2d.c,xgc.XB2.c  0 - all design}
     {b1_collector  dc      xgc.XB1.c   2.6 0 all design}
     {b2_collector  dc      xgc.XB2.c   2.6 0 all design}
@@ -165,7 +167,7 @@ set chan_s 9.6
 set x_in 16.5
 set x_far 20.5
 set strap_w 1.4
-set op_in 2.7
+set op_in 3.5
 
 # kit PCells, one GDS each, read as they are
 proc pcell {cell device args} {
@@ -330,12 +332,23 @@ proc hbt {name n cx y flip} {
     set pin($name,E) [lsort -real [list [expr {$y - $s * 0.785}] [expr {$y + $s * 0.77}]]]
 }
 
-# metal3 over the emitter bar, fed by via2 along it (three rows, kept under the wide-array size)
-proc emitter_bar {name conn {x1 ""} {x2 ""}} {
+# metal3 over the emitter bar, fed by via2 along it (three rows, kept under the wide-array
+# size). With wide, metal2 of the emitter also covers the base bar, for five rows of via2.
+proc emitter_bar {name conn {x1 ""} {x2 ""} {wide 0}} {
     global pin
     lassign $pin($name,E) ea eb
     if {$x1 eq ""} { set x1 $pin($name,x1) }
     if {$x2 eq ""} { set x2 $pin($name,x2) }
+    if {$wide} {
+        set s $pin($name,s)
+        set yw [expr {$pin($name,y) - $s * 1.5}]
+        rect m2 $x1 [expr {min($yw, $ea)}] $x2 [expr {max($yw, $eb)}]
+        set ea [expr {min($yw, $ea)}]
+        set eb [expr {max($yw, $eb)}]
+        rect m3 $x1 $ea $x2 $eb
+        via $conn via2 [expr {$x1 + 0.05}] [expr {$ea + 0.05}] [expr {$x2 - 0.05}] [expr {$eb - 0.05}]
+        return
+    }
     set ym [expr {($ea + $eb) / 2.0}]
     rect m3 $x1 $ea $x2 $eb
     via $conn via2 [expr {$x1 + 0.05}] [expr {$ym - 0.7075}] [expr {$x2 - 0.05}] [expr {$ym + 0.7075}]
@@ -642,17 +655,16 @@ strip [expr {$ybr(dp) - 1.8}]
 # diode pair: four rows, collector and base at the inner ends, emitters to the side straps.
 # Each diode's emitter bar also takes the Kelvin tap of the signal device of its own row and
 # side, on a line of its own outside the straps.
-set pattern_d {{D1a D2c} {D2a D1c} {D2b D1d} {D1b D2d}}
-set pattern_s {{S1a S2a} {S2b S1b} {S2c S1c} {S1d S2d}}
+set pattern_d {{D1a D2a} {D1b D2b} {D2c D1c} {D2d D1d}}
+set pattern_s {{S1a S2a} {S1b S2b} {S2c S1c} {S2d S1d}}
 set yd(1) [expr {$ybr(dn) - 2.4 - 3.84}]
 set yd(2) [expr {$yd(1) - 7.26}]
 set yd(3) [expr {$yd(2) - 8.16}]
 set yd(4) [expr {$yd(3) - 7.26}]
-# tap lines, metal4: rows 2 and 3 inside, rows 1 and 4 outside, so each pair holds one net,
-# with the clamps' vcc line between the pairs as a shield (dp and dn lines side by side
-# made 19 fF between them)
+# tap lines, metal4: rows 1 and 2 inside, rows 3 and 4 4 um further out, so each pair holds
+# one net (dp and dn lines side by side made 19 fF between them)
 proc tap_x {sd row} {
-    set x [lindex {25.2 22.0 22.8 26.0} [expr {$row - 1}]]
+    set x [lindex {22.0 22.8 27.0 27.8} [expr {$row - 1}]]
     return [expr {($sd eq "l" ? -1 : 1) * $x}]
 }
 foreach row {1 2 3 4} pair $pattern_d spair $pattern_s {
@@ -737,8 +749,8 @@ piece d_base_star m3 -0.3 [expr {$ystar + 0.4}] 0.3 [expr {$ycol(2) - 0.3}] y
 
 # side-strap sections
 foreach {net sd qname d1 d2 conn2} {
-    dp l Q1a D1a D1b dp_left  dn l Q2b D2a D2b dn_left
-    dp r Q1b D1c D1d dp_right dn r Q2a D2c D2d dn_right} {
+    dp l Q1a D1a D1b dp_left  dn l Q2b D2c D2d dn_left
+    dp r Q1b D1c D1d dp_right dn r Q2a D2a D2b dn_right} {
     strap_piece [string tolower $qname]_collector $net $sd $qtap($qname) [expr {$ybr($net) + 0.45}]
     strap_piece $conn2 $net $sd [expr {$ybr($net) - 0.45}] [expr {$dtap($d1) + 0.45}]
     strap_piece [string tolower $d2]_emitter $net $sd [expr {$dtap($d1) - 0.45}] [expr {$dtap($d2) + 0.45}]
@@ -770,13 +782,13 @@ foreach name {RL1a RL1b RL2b RL2a} {
     piece ${r}_vcc m1 $pin($name,x1) [expr {$rl_top + 0.13}] $pin($name,x2) [expr {$rl_top + 0.43}] y
 }
 # clamp collectors to vcc: metal3 out of the feed plate, metal4 down the sides
-set x_vcc 24.0
+set x_vcc 30.2
 set y_kv [expr {$yf_bot + 1.0}]
 rect m3 [expr {-$x_vcc - 0.4}] [expr {$y_kv - 0.3}] [expr {$x_vcc + 0.4}] [expr {$y_kv + 0.3}]
 
 # RL bottoms: a metal1 to metal5 plate a side under the two segments, each segment on its
-# own half, joined to the output strap
-set tap_bot [expr {$yrl - 0.43 - 5.0}]
+# own half of 40 cuts a level (2 ohm at the high corner), joined to the output strap
+set tap_bot [expr {$yrl - 0.43 - 4.1}]
 foreach {sgn names} {-1 {RL1a RL1b} 1 {RL2b RL2a}} {
     set xa [expr {$sgn * 8.0}]
     set xb [expr {$sgn * 3.0}]
@@ -816,9 +828,9 @@ foreach name {RLX1 RLX2} {
 # signal pair: four rows, collectors at the inner ends, bases at the outer ends, in a channel
 # wide enough that the output straps stay off the emitters' metal3
 set yrow(1) [expr {$ystrip_rl - 0.5 - 0.6 - 3.33}]
-set yrow(2) [expr {$yrow(1) - 10.0}]
+set yrow(2) [expr {$yrow(1) - 11.5}]
 set yrow(3) [expr {$yrow(2) - 7.6}]
-set yrow(4) [expr {$yrow(3) - 10.0}]
+set yrow(4) [expr {$yrow(3) - 11.5}]
 set xdum [expr {$edge5s + $gap_x + 3.35}]
 foreach row {1 2 3 4} pair $pattern_s {
     set flip [expr {$row % 2 == 1}]
@@ -828,9 +840,9 @@ foreach row {1 2 3 4} pair $pattern_s {
         set sd [side $x]
         set in [expr {$x < 0 ? "r" : "l"}]
         if {$x < 0} {
-            emitter_bar $name ${s}_emitter $pin($name,x1) [expr {$pin($name,x2) - 0.85}]
+            emitter_bar $name ${s}_emitter $pin($name,x1) [expr {$pin($name,x2) - 1.5}] 1
         } else {
-            emitter_bar $name ${s}_emitter [expr {$pin($name,x1) + 0.85}] $pin($name,x2)
+            emitter_bar $name ${s}_emitter [expr {$pin($name,x1) + 1.5}] $pin($name,x2) 1
         }
         cpad $name ${s}_collector $in
         bpad $name ${s}_base $sd
@@ -869,80 +881,63 @@ foreach name {SX1 SX2 SX3 SX4 SX5 SX6 SX7 SX8} {
 }
 
 # ie star: a metal3 plate over each column's emitters, the two joined across the channel
-# between rows 2 and 3, where the ie port sits. A device's own emitter path ends where its
-# current meets that of the opposite side: at once for rows 2 and 3, at the next row for
-# rows 1 and 4.
-set xpl_in [expr {$pin(S1b,x1) + 0.85}]
-set xpl_out [expr {$pin(S1b,x2) - 0.1}]
+# between rows 2 and 3, where the ie port sits. Each column holds one output in rows 1 and 2
+# and the other in rows 3 and 4, so a device's own path is counted from its row to the join.
+set xpl_in [expr {$pin(S2a,x1) + 1.5}]
+set xpl_out [expr {$pin(S2a,x2) - 0.1}]
 set ypl_top [lindex $pin(S1a,E) 1]
 set ypl_bot [lindex $pin(S1d,E) 0]
 foreach sgn {-1 1} {
     rect m3 [expr {$sgn * $xpl_in}] $ypl_bot [expr {$sgn * $xpl_out}] $ypl_top
 }
-foreach {name other} {S1a S2b S2a S1b S1d S2c S2d S1c} {
-    set ya [expr {([lindex $pin($name,E) 0] + [lindex $pin($name,E) 1]) / 2.0}]
-    set yb [expr {([lindex $pin($other,E) 0] + [lindex $pin($other,E) 1]) / 2.0}]
-    set sgn [expr {$pin($name,cx) < 0 ? -1 : 1}]
-    piece [string tolower $name]_emitter m3 [expr {$sgn * $xpl_in}] [expr {min($ya,$yb)}] [expr {$sgn * $xpl_out}] [expr {max($ya,$yb)}] y
-}
 set y23 [expr {($yrow(2) + $yrow(3)) / 2.0}]
+foreach name {S1a S1b S2c S2d S2a S2b S1c S1d} {
+    set ya [expr {([lindex $pin($name,E) 0] + [lindex $pin($name,E) 1]) / 2.0}]
+    set sgn [expr {$pin($name,cx) < 0 ? -1 : 1}]
+    piece [string tolower $name]_emitter m3 [expr {$sgn * $xpl_in}] [expr {min($ya,$y23)}] [expr {$sgn * $xpl_out}] [expr {max($ya,$y23)}] y
+}
 set ie_half 1.8
 rect m3 [expr {-$xpl_in - 0.2}] [expr {$y23 - $ie_half}] [expr {$xpl_in + 0.2}] [expr {$y23 + $ie_half}]
 piece ie_left m3 [expr {-$xpl_in}] [expr {$y23 - $ie_half}] 0 [expr {$y23 + $ie_half}] x
 piece ie_right m3 0 [expr {$y23 - $ie_half}] $xpl_in [expr {$y23 + $ie_half}] x
 
-# collectors to the output straps. In each gap between facing collector rows one device a
-# side reaches its own strap at once; the two others cross the channel in metal3 at heights
-# 1.8 um apart, each straight to the inner edge of its strap.
+# collectors to the output straps. Facing rows 1 and 2 hold one output a column, beside its
+# own strap. Rows 3 and 4 hold the other: each column's two pads share a metal3 riser, and
+# one run a side crosses the channel to the inner edge of its strap, the two runs 2.2 um apart.
 set x_near [expr {$op_in + 2.5}]
 set x_far_tap [expr {$op_in + 0.6}]
-proc ctap {name conn x y} {
-    global pin
-    lassign $pin($name,Cpad) px1 py1 px2 py2
+proc ctap {conn x y} {
     lassign [array_box [need_cuts $conn via3]] w h
-    set xs [expr {$x < 0 ? $x - $w / 2.0 - 0.06 : $x + $w / 2.0 + 0.06}]
-    set xp [expr {$px1 < 0 ? $px2 : $px1}]
     drop $conn $x $y 3 5
-    return [list $xp $xs]
+    return [expr {$x < 0 ? $x - $w / 2.0 - 0.06 : $x + $w / 2.0 + 0.06}]
 }
-foreach {upper lower} {1 2 3 4} {
-    foreach {name sgn} [list [lindex $pattern_s [expr {$upper - 1}] 0] -1 [lindex $pattern_s [expr {$upper - 1}] 1] 1 \
-                             [lindex $pattern_s [expr {$lower - 1}] 0] -1 [lindex $pattern_s [expr {$lower - 1}] 1] 1] {
-        set s [string tolower $name]
-        set out [expr {[string index $name 1] eq "1" ? "op" : "on"}]
-        set dir [expr {$out eq "op" ? -1 : 1}]
-        lassign $pin($name,Cpad) px1 py1 px2 py2
-        set yc [expr {($py1 + $py2) / 2.0}]
-        if {$sgn == $dir} {
-            # own side, next to the pad
-            set x [expr {$dir * $x_near}]
-            lassign [ctap $name ${s}_collector $x $yc] xp xs
-            rect m3 $xp $py1 $xs $py2
-            piece ${s}_collector m3 [expr {min($xp,$xs)}] $py1 [expr {max($xp,$xs)}] $py2 x
-            set tapy($name) $yc
-        } elseif {($name eq [lindex $pattern_s [expr {$lower - 1}] 1] && $upper == 1) || \
-                  ($name eq [lindex $pattern_s [expr {$upper - 1}] 1] && $upper == 3)} {
-            # across at the pad's own height
-            set x [expr {$dir * $x_far_tap}]
-            lassign [ctap $name ${s}_collector $x $yc] xp xs
-            rect m3 $xp $py1 $xs $py2
-            piece ${s}_collector m3 [expr {min($xp,$xs)}] $py1 [expr {max($xp,$xs)}] $py2 x
-            set tapy($name) $yc
-        } else {
-            # up or down into the gap first, then across
-            set toward [expr {$upper == 1 ? 1 : -1}]
-            set yr [expr {$toward > 0 ? $py2 + 1.84 + 0.5 : $py1 - 1.84 - 0.5}]
-            set y1 [expr {$yr - 0.5}]
-            set y2 [expr {$yr + 0.5}]
-            rect m3 $px1 [expr {min($py1, $y1)}] $px2 [expr {max($py2, $y2)}]
-            piece ${s}_collector m3 $px1 [expr {$toward > 0 ? $py2 : $y2}] $px2 [expr {$toward > 0 ? $y1 : $py1}] y
-            set x [expr {$dir * $x_far_tap}]
-            lassign [ctap $name ${s}_collector $x $yr] xp xs
-            rect m3 $xp $y1 $xs $y2
-            piece ${s}_collector m3 [expr {min($xp,$xs)}] $y1 [expr {max($xp,$xs)}] $y2 x
-            set tapy($name) $yr
-        }
-    }
+foreach name {S1a S1b S2a S2b} {
+    set s [string tolower $name]
+    set dir [expr {[string index $name 1] eq "1" ? -1 : 1}]
+    lassign $pin($name,Cpad) px1 py1 px2 py2
+    set yc [expr {($py1 + $py2) / 2.0}]
+    set xs [ctap ${s}_collector [expr {$dir * $x_near}] $yc]
+    set xp [expr {$px1 < 0 ? $px2 : $px1}]
+    rect m3 $xp $py1 $xs $py2
+    piece ${s}_collector m3 [expr {min($xp,$xs)}] $py1 [expr {max($xp,$xs)}] $py2 x
+    set tapy($name) $yc
+}
+set run_w 1.8
+foreach {upper lower net dir top} {S1c S1d op -1 1 S2c S2d on 1 0} {
+    lassign $pin($upper,Cpad) px1 ua px2 ub
+    lassign $pin($lower,Cpad) px1 la px2 lb
+    set y1 [expr {$top ? $ua - 0.4 - $run_w : $lb + 0.4}]
+    set y2 [expr {$y1 + $run_w}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect m3 $px1 $lb $px2 $ua
+    piece [string tolower $upper]_collector m3 $px1 [expr {$y2}] $px2 $ua y
+    piece [string tolower $lower]_collector m3 $px1 $lb $px2 [expr {$y1}] y
+    set xs [ctap ${net}_gap_b [expr {$dir * $x_far_tap}] $yc]
+    set xp [expr {$px1 < 0 ? $px1 : $px2}]
+    rect m3 $xp $y1 $xs $y2
+    piece ${net}_gap_b m3 [expr {min($xs, $dir < 0 ? $px1 : $px2)}] $y1 [expr {max($xs, $dir < 0 ? $px1 : $px2)}] $y2 x
+    set tapy($upper) $yc
+    set tapy($lower) $yc
 }
 set ystrip_s [expr {$yrow(4) - 3.33 - 1.1}]
 strip $ystrip_s
@@ -1027,7 +1022,7 @@ foreach {kname bname sgn} {K3 B1 -1 K4 B2 1} {
         rect m4 [expr {$xv - 0.4}] [expr {$yv - 0.37}] [expr {$xv + 0.4}] [expr {$yv + 0.37}]
         via ${k}_collector via3 [expr {$xv - 0.315}] [expr {$yv - 0.21}] [expr {$xv + 0.315}] [expr {$yv + 0.21}]
     }
-    rect m4 [expr {$xv - 0.3}] $yc [expr {$xv + 0.3}] [expr {$yd(1) + 2.0}]
+    rect m4 [expr {$xv - 0.3}] $yc [expr {$xv + 0.3}] $y_kv
     piece ${k}_collector m4 [expr {$xv - 0.3}] [expr {$yc + 0.4}] [expr {$xv + 0.3}] [expr {$y_kv - 0.4}] y
     piece ${k}_collector m3 [expr {min($xv, -$sgn * 8.0)}] [expr {$y_kv - 0.3}] [expr {max($xv, -$sgn * 8.0)}] [expr {$y_kv + 0.3}] x
     bpad $kname ${k}_base $out
@@ -1066,14 +1061,14 @@ set core_bot [expr {$ylane(k_vk) - 2.6}]
 strip [expr {$core_bot + 1.1}]
 
 # output straps, metal5, each section as wide as its current asks; op on the left of the
-# channel and on on the right, 5.4 um apart
+# channel and on on the right, 7 um apart
 set strap_bot [expr {[lindex $pin(K2,Bpad) 1] - 0.5}]
 foreach {net sgn taps} {op -1 {S1a S1b S1c S1d B1} on 1 {S2a S2b S2c S2d B2}} {
     lassign $taps ta tb tc td tbal
     set sections [list \
         1 [expr {$yrl - 0.13}] [expr {$tapy($tb) - 0.6}] 4.0 \
         2 [expr {$tapy($tb) + 0.6}] [expr {$tapy($tc) - 0.6}] 3.3 \
-        3 [expr {$tapy($tc) + 0.6}] [expr {$btap($tbal) - 0.6}] 3.0 \
+        3 [expr {$tapy($tc) + 0.6}] [expr {$btap($tbal) - 0.6}] 2.6 \
         4 [expr {$btap($tbal) + 0.6}] $strap_bot 1.0]
     foreach {k ya yb w} $sections {
         set xa [expr {$sgn * $op_in}]
