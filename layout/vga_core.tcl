@@ -507,7 +507,7 @@ set y_re_ibn [expr {$yce - 1.6}]
 rect m5 -1.0 [expr {$yce + 0.5}] 1.0 [expr {$y_re_ibn - 0.4}]
 
 # degeneration: RDX1 RD1a RD1b RD2a..RD2d RD3a RD3b RDX2 in one row, w = 5u
-set yre [expr {$y_re_ibn - 1.0 - 3.0 - 0.43 - $rp_l}]
+set yre [expr {$y_re_ibn - 1.0 - 3.5 - 0.43 - $rp_l}]
 set re_names {RDX1 RD1a RD1b RD2a RD2b RD2c RD2d RD3a RD3b RDX2}
 set re_pitch [expr {$rp_w + 1.0}]
 set i 0
@@ -521,13 +521,13 @@ foreach name $re_names {
     incr i
 }
 # md1 along the tops of RD1 and RD2, ibn on the tops of RD3, md2 along the bottoms of RD2
-# and RD3, ibp on the bottoms of RD1: metal1 bars 3 um deep on the heads, so no via sits
+# and RD3, ibp on the bottoms of RD1: metal1 bars 3.5 um deep on the heads, so no via sits
 # in series with a segment. Each head's run is counted to the point where its group's
 # current meets the other group's.
 set re_top1 [expr {$yre + $rp_l + 0.13}]
-set re_top2 [expr {$re_top1 + 3.0}]
+set re_top2 [expr {$re_top1 + 3.5}]
 set re_bot2 [expr {$yre - 0.13}]
-set re_bot1 [expr {$re_bot2 - 3.0}]
+set re_bot1 [expr {$re_bot2 - 3.5}]
 rect m1 $pin(RD1a,x1) $re_top1 $pin(RD2d,x2) $re_top2
 rect m1 $pin(RD3a,x1) $re_top1 $pin(RD3b,x2) $re_top2
 rect m1 $pin(RD2a,x1) $re_bot1 $pin(RD3b,x2) $re_bot2
@@ -695,15 +695,15 @@ foreach row {1 2 3 4} pair $pattern_d spair $pattern_s {
         set g [expr {$x < 0 ? 1 : -1}]
         set xa [expr {$xo + $g * 0.7}]
         set xb [expr {$xo + $g * 1.33}]
-        via ${s}_base via2 $xa [expr {$ye - 0.21}] $xb [expr {$ye + 0.21}]
-        rect m3 [expr {$xa - $g * 0.06}] [expr {$ye - 0.27}] [expr {$xb + $g * 0.06}] [expr {$ye + 1.1}]
+        via ${s}_base via2 $xa [expr {$ye - 0.21}] $xb [expr {$ye + 0.42}]
+        rect m3 [expr {$xa - $g * 0.06}] [expr {$ye - 0.27}] [expr {$xb + $g * 0.06}] [expr {$ye + 1.2}]
         set xt [tap_x $sd $row]
-        rect m3 [expr {$xb + $g * 0.06}] [expr {$ye + 0.8}] $xt [expr {$ye + 1.1}]
-        piece ${s}_base m3 $xb [expr {$ye + 0.8}] [expr {$xt + $g * 0.27}] [expr {$ye + 1.1}] x
-        rect m3 [expr {$xt - 0.27}] [expr {$ye + 0.56}] [expr {$xt + 0.27}] [expr {$ye + 1.31}]
-        rect m4 [expr {$xt - 0.27}] [expr {$ye + 0.56}] [expr {$xt + 0.27}] [expr {$ye + 1.31}]
-        via ${s}_base via3 [expr {$xt - 0.21}] [expr {$ye + 0.62}] [expr {$xt + 0.21}] [expr {$ye + 1.25}]
-        set tap_top($sname) [expr {$ye + 0.935}]
+        rect m3 [expr {$xb + $g * 0.06}] [expr {$ye + 0.8}] $xt [expr {$ye + 1.2}]
+        piece ${s}_base m3 $xb [expr {$ye + 0.8}] [expr {$xt + $g * 0.375}] [expr {$ye + 1.2}] x
+        rect m3 [expr {$xt - 0.375}] [expr {$ye + 0.625}] [expr {$xt + 0.375}] [expr {$ye + 1.375}]
+        rect m4 [expr {$xt - 0.375}] [expr {$ye + 0.625}] [expr {$xt + 0.375}] [expr {$ye + 1.375}]
+        via ${s}_base via3 [expr {$xt - 0.315}] [expr {$ye + 0.685}] [expr {$xt + 0.315}] [expr {$ye + 1.315}]
+        set tap_top($sname) [expr {$ye + 1.0}]
     }
     lassign $pair left right
     # collectors: one metal3 plate across the channel, stacked to TopMetal2 in its middle
@@ -733,12 +733,12 @@ foreach {ra rb} {1 2 3 4} {
     rect m3 [expr {-$xr}] $y1 $xr $y2
     set ym [expr {($y1 + $y2) / 2.0}]
     set yplate($ra) $ym
-    rect m2 -0.3 [expr {$ym - 0.4}] 0.3 [expr {$ym + 0.4}]
+    rect m2 -0.4 [expr {$ym - 0.4}] 0.4 [expr {$ym + 0.4}]
     foreach name $names {
         set d [string tolower $name]
         lassign $pin($name,Bpad) bx1 by1 bx2 by2
         piece ${d}_base m3 [expr {$bx1 < 0 ? $bx2 : 0.0}] $by1 [expr {$bx1 < 0 ? 0.0 : $bx1}] $by2 x
-        via ${d}_base via2 -0.21 [expr {$ym - 0.315}] 0.21 [expr {$ym + 0.315}]
+        via ${d}_base via2 -0.315 [expr {$ym - 0.315}] 0.315 [expr {$ym + 0.315}]
         piece ${d}_base m2 -0.3 [expr {min($ym, $ystar)}] 0.3 [expr {max($ym, $ystar)}] y
     }
 }
@@ -856,13 +856,13 @@ foreach row {1 2 3 4} pair $pattern_s {
         via ${s}_base via4 [expr {$xp - 0.315}] [expr {$yp - 0.315}] [expr {$xp + 0.315}] [expr {$yp + 0.315}]
         set xt [tap_x $sd $row]
         set g [expr {$x < 0 ? -1 : 1}]
-        rect m5 $xp [expr {$yp - 0.15}] $xt [expr {$yp + 0.15}]
-        piece ${s}_base m5 [expr {$xp + $g * 0.4}] [expr {$yp - 0.15}] [expr {$xt - $g * 0.27}] [expr {$yp + 0.15}] x
-        rect m5 [expr {$xt - 0.27}] [expr {$yp - 0.375}] [expr {$xt + 0.27}] [expr {$yp + 0.375}]
-        rect m4 [expr {$xt - 0.27}] [expr {$yp - 0.375}] [expr {$xt + 0.27}] [expr {$yp + 0.375}]
-        via ${s}_base via4 [expr {$xt - 0.21}] [expr {$yp - 0.315}] [expr {$xt + 0.21}] [expr {$yp + 0.315}]
-        rect m4 [expr {$xt - 0.15}] $yp [expr {$xt + 0.15}] $tap_top($name)
-        piece ${s}_base m4 [expr {$xt - 0.15}] [expr {$yp + 0.375}] [expr {$xt + 0.15}] [expr {$tap_top($name) - 0.375}] y
+        rect m5 $xp [expr {$yp - 0.2}] $xt [expr {$yp + 0.2}]
+        piece ${s}_base m5 [expr {$xp + $g * 0.4}] [expr {$yp - 0.2}] [expr {$xt - $g * 0.375}] [expr {$yp + 0.2}] x
+        rect m5 [expr {$xt - 0.375}] [expr {$yp - 0.375}] [expr {$xt + 0.375}] [expr {$yp + 0.375}]
+        rect m4 [expr {$xt - 0.375}] [expr {$yp - 0.375}] [expr {$xt + 0.375}] [expr {$yp + 0.375}]
+        via ${s}_base via4 [expr {$xt - 0.315}] [expr {$yp - 0.315}] [expr {$xt + 0.315}] [expr {$yp + 0.315}]
+        rect m4 [expr {$xt - 0.2}] $yp [expr {$xt + 0.2}] $tap_top($name)
+        piece ${s}_base m4 [expr {$xt - 0.2}] [expr {$yp + 0.375}] [expr {$xt + 0.2}] [expr {$tap_top($name) - 0.375}] y
     }
     hbt SX[expr {2 * $row - 1}] $nx(dummy) [expr {-$xdum}] $yrow($row) $flip
     hbt SX[expr {2 * $row}] $nx(dummy) $xdum $yrow($row) $flip
