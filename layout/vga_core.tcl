@@ -769,17 +769,24 @@ rect m7 [expr {-$d_half}] $yf_bot $d_half [expr {$yd(1) + 2.0}]
 set rl_top [expr {$yf_bot - 0.13}]
 set yrl [expr {$rl_top - $rl_l}]
 set rl_names {RLX1 RL1a RL1b RL2b RL2a RLX2}
-foreach name $rl_names x {-11.0 -8.0 -5.0 3.0 6.0 9.0} {
+# the segments sit 5 um apart so that each head opens into 4.3 um or more of metal1
+# (2 mA a segment at 1 mA/um, with half in hand)
+foreach name $rl_names x {-14.5 -10.5 -5.5 3.5 8.5 12.5} {
     res $name rl $rl_w $rl_l $x $yrl
 }
-rect m1 -8.0 $yf_bot 8.0 $yf_top
-stack rl_feed -7.9 [expr {$yf_bot + 0.1}] 7.9 [expr {$yf_top - 0.1}] 1 5
-topvia1 rl_feed -7.5 [expr {$yf_bot + 0.45}] 7.5 [expr {$yf_top - 0.45}]
-via rl_feed via6 -7.5 [expr {$yf_bot + 0.45}] 7.5 [expr {$yf_top - 0.45}]
-piece rl_feed m1 -8.0 $yf_bot 8.0 [expr {$yf_bot + 0.3}] y
+set rl_half(RL1a) {-12.0 -7.25}
+set rl_half(RL1b) {-7.25 -2.9}
+set rl_half(RL2b) {2.9 7.25}
+set rl_half(RL2a) {7.25 12.0}
+rect m1 -12.0 $yf_bot 12.0 $yf_top
+stack rl_feed -11.9 [expr {$yf_bot + 0.1}] 11.9 [expr {$yf_top - 0.1}] 1 5
+topvia1 rl_feed -11.5 [expr {$yf_bot + 0.45}] 11.5 [expr {$yf_top - 0.45}]
+via rl_feed via6 -11.5 [expr {$yf_bot + 0.45}] 11.5 [expr {$yf_top - 0.45}]
+piece rl_feed m1 -12.0 [expr {$rl_top + 0.43}] 12.0 [expr {$rl_top + 0.73}] y
 foreach name {RL1a RL1b RL2b RL2a} {
     set r [string tolower $name]
-    piece ${r}_vcc m1 $pin($name,x1) [expr {$rl_top + 0.13}] $pin($name,x2) [expr {$rl_top + 0.43}] y
+    lassign $rl_half($name) h1 h2
+    piece ${r}_vcc m1 $h1 [expr {$rl_top + 0.43}] $h2 [expr {$rl_top + 0.73}] y
 }
 # clamp collectors to vcc: metal3 out of the feed plate, metal4 down the sides
 set x_vcc 30.2
@@ -787,19 +794,19 @@ set y_kv [expr {$yf_bot + 1.0}]
 rect m3 [expr {-$x_vcc - 0.4}] [expr {$y_kv - 0.3}] [expr {$x_vcc + 0.4}] [expr {$y_kv + 0.3}]
 
 # RL bottoms: a metal1 to metal5 plate a side under the two segments, each segment on its
-# own half of 40 cuts a level (2 ohm at the high corner), joined to the output strap
-set tap_bot [expr {$yrl - 0.43 - 4.1}]
+# own half of the via arrays, joined to the output strap
+set tap_bot [expr {$yrl - 0.43 - 2.5}]
 foreach {sgn names} {-1 {RL1a RL1b} 1 {RL2b RL2a}} {
-    set xa [expr {$sgn * 8.0}]
-    set xb [expr {$sgn * 3.0}]
+    set xa [expr {$sgn * 12.0}]
+    set xb [expr {$sgn * 2.9}]
     foreach k {1 2 3 4 5} { rect m$k $xa $tap_bot $xb [expr {$yrl - 0.13}] }
     foreach name $names {
         set r [string tolower $name]
         set tconn [expr {$sgn < 0 ? "${r}_op" : "${r}_on"}]
-        piece $tconn m1 $pin($name,x1) [expr {$yrl - 0.43}] $pin($name,x2) [expr {$yrl - 0.13}] y
-        set xm [expr {($pin($name,x1) + $pin($name,x2)) / 2.0}]
-        set h1 [expr {$xm < $sgn * 5.5 ? min($xa,$xb) + 0.1 : $sgn * 5.5 + 0.2}]
-        set h2 [expr {$xm < $sgn * 5.5 ? $sgn * 5.5 - 0.2 : max($xa,$xb) - 0.1}]
+        lassign $rl_half($name) h1 h2
+        piece $tconn m1 $h1 [expr {$yrl - 0.73}] $h2 [expr {$yrl - 0.43}] y
+        set h1 [expr {$h1 + ($h1 == min($xa,$xb) ? 0.1 : 0.2)}]
+        set h2 [expr {$h2 - ($h2 == max($xa,$xb) ? 0.1 : 0.2)}]
         foreach k {1 2 3 4} {
             via $tconn via$k $h1 [expr {$tap_bot + 0.1}] $h2 [expr {$yrl - 0.53}]
         }
@@ -810,7 +817,7 @@ foreach {sgn names} {-1 {RL1a RL1b} 1 {RL2b RL2a}} {
 # the output's tap plate
 set ycn $tap_bot
 foreach {sgn topnet botnet} {-1 op dn 1 on dp} {
-    set x1 [expr {$sgn < 0 ? -17.4 : 12.0}]
+    set x1 [expr {$sgn < 0 ? -20.8 : 15.4}]
     place cn $x1 $ycn
     set sd [side $sgn]
     set ym [expr {$ycn + $cn_side / 2.0}]
