@@ -626,18 +626,18 @@ foreach net {ibp ibn} {
 }
 rect m5 $pin(RD1a,x1) [expr {$y_ibp - $w_tail / 2.0}] 0 [expr {$y_ibp + $w_tail / 2.0}]
 rect m5 [expr {$xcet - 0.8}] [expr {$y_ibp - 0.8}] [expr {$xcet + 0.8}] [expr {$y_ibp + 0.8}]
-# RD3 reaches the ibn lane through the upper lane and a trunk beside it
-set x_trunk $x_md2
+# RD3's ibn bar reaches the ibn lane through metal4 over RD3 itself, since RE's signal
+# current flows in it: a trunk beside the row through two cuts put 19 ohm in series with RE
+set x_trunk [expr {$pin(RD3a,x1) + 0.06}]
+set x_trunk2 [expr {$pin(RD3b,x2) - 0.06}]
 rect m5 -1.0 [expr {$y_re_ibn - $lane_w / 2.0}] [expr {$pin(RD3a,x1) + 2.0}] [expr {$y_re_ibn + $lane_w / 2.0}]
-rect m4 [expr {$x_trunk - 0.3}] [expr {$y_ibn - 0.7}] [expr {$x_trunk + 0.3}] [expr {$y_re_ibn + 0.4}]
-via re_ibn via4 [expr {$x_trunk - 0.25}] [expr {$y_re_ibn - 0.35}] [expr {$x_trunk + 0.25}] [expr {$y_re_ibn + 0.35}]
-piece re_ibn m4 [expr {$x_trunk - 0.3}] [expr {$y_ibn + 0.7}] [expr {$x_trunk + 0.3}] [expr {$y_re_ibn - 0.4}] y
-via re_ibn via4 [expr {$x_trunk - 0.25}] [expr {$y_ibn - 0.6}] [expr {$x_trunk + 0.25}] [expr {$y_ibn + 0.6}]
-rect m5 0 [expr {$y_ibn - $w_tail / 2.0}] [expr {$x_trunk + 0.4}] [expr {$y_ibn + $w_tail / 2.0}]
+rect m4 $x_trunk [expr {$y_ibn - $w_tail / 2.0}] $x_trunk2 [expr {$re_top2 - 0.04}]
+piece re_ibn m4 $x_trunk [expr {$y_ibn + $w_tail / 2.0}] $x_trunk2 [expr {$re_top1}] y
+via re_ibn via4 [expr {$x_trunk + 0.05}] [expr {$y_ibn - $w_tail / 2.0 + 0.05}] [expr {$x_trunk2 - 0.05}] [expr {$y_ibn + $w_tail / 2.0 - 0.05}]
+rect m5 0 [expr {$y_ibn - $w_tail / 2.0}] $x_trunk2 [expr {$y_ibn + $w_tail / 2.0}]
 piece re_ibp m5 $pin(RD1a,x1) [expr {$y_ibp + $w_tail / 2.0}] $pin(RD1b,x2) $re_bot1 y
 piece re_ibp m5 $pin(RD1b,x2) [expr {$y_ibp - $w_tail / 2.0}] [expr {[tcl::mathfunc::min {*}$tail_x(ibp)] - 0.8}] [expr {$y_ibp + $w_tail / 2.0}] x
-piece re_ibn m5 $pin(RD3a,x1) $re_top2 [expr {$pin(RD3a,x1) + 2.0}] [expr {$y_re_ibn - $lane_w / 2.0}] y
-piece re_ibn m5 [expr {[tcl::mathfunc::max {*}$tail_x(ibn)] + 0.8}] [expr {$y_ibn - $w_tail / 2.0}] [expr {$x_trunk - 0.3}] [expr {$y_ibn + $w_tail / 2.0}] x
+piece re_ibn m5 [expr {[tcl::mathfunc::max {*}$tail_x(ibn)] + 0.8}] [expr {$y_ibn - $w_tail / 2.0}] $x_trunk [expr {$y_ibn + $w_tail / 2.0}] x
 
 # dp and dn bridges, metal4 under the side straps, with a ptap strip between them
 set ybr(dp) [expr {$yqb - 3.78 - 1.0}]
