@@ -2,19 +2,36 @@
 # benches/loop.sh: the loop bench (benches/loop.sp), a sign-off command bench run from
 # the project root. Runs the deck twice, one ngspice process after the other:
 #   core    the core that sign-off gives ($SIGNOFF_NETLIST: the extraction of the drawn
-#           core, or its schematic) with the loop legs of build/layout/legs.txt added,
-#           since a capacitance-only extraction has no wiring resistance (design review
-#           DR16);
+#           core, or its schematic) with the loop legs added, since a capacitance-only
+#           extraction has no wiring resistance (design review DR16, DR29): each leg
+#           connection of build/layout/wiring.txt, every cut and metal run of it at the
+#           kit's high corner as layout/wiring.py reads them from the GDS, in series with
+#           the terminal that it names;
 #   schem   the core's schematic (netlist/vga_core.spice) as drawn in xschem, no legs.
 # Prints the core run's loop_db_c0 and loop_db_c15 (and ai_db, ieib_db), and
 # loop_shift_db_c0 and loop_shift_db_c15, the core run against the schematic's.
 set -eu -o pipefail
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PYTHON_EXE:?}"
 root=$(pwd)
 run=$SIGNOFF_DIR
-legs=$root/build/layout/legs.txt
+table=$root/build/layout/wiring.txt
+gds=$root/build/layout/vga_core.gds
 fail() { echo "loop.sh: $*" >&2; exit 1; }
-[ -s "$legs" ] || fail "no $legs (make layout writes it)"
+[ -s "$table" ] || fail "no $table (make layout writes it)"
+[ -s "$gds" ] || fail "no $gds (make layout writes it)"
+
+# the legs, read from the GDS
+"$PYTHON_EXE" layout/wiring.py "$table" "$gds" > "$run/reader.txt" || fail "layout/wiring.py failed"
+awk '$1 == "conn" && $3 == "class=leg" {
+        ohms = ""; terminal = ""
+        for (i = 4; i <= NF; i++) {
+            if ($i ~ /^ohm=/) ohms = substr($i, 5)
+            if ($i ~ /^terminals=/) terminal = substr($i, 11)
+        }
+        print terminal, ohms
+    }' "$run/reader.txt" > "$run/legs.txt"
+[ -s "$run/legs.txt" ] || fail "$table holds no leg connection"
+sed "s/^/leg /" "$run/legs.txt"
 
 one() {
     local name=$1 netlist=$2 legfile=$3
@@ -42,7 +59,7 @@ one() {
 
 # the schematic from the project, whatever sign-off gives
 awk '/^\.subckt vga_core /,0' "$root/netlist/vga_core.spice" > "$run/schematic.spice"
-one core "$SIGNOFF_NETLIST" "$legs"
+one core "$SIGNOFF_NETLIST" "$run/legs.txt"
 one schem "$run/schematic.spice" none
 
 grep -E '^(ai_db|ieib_db|loop_db)_c[0-9]+ = ' "$run/core/run.log"

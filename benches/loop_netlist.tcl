@@ -6,11 +6,13 @@
 #   - an ammeter in the collector of each side of the input pair (c dp|dn, b inp|inn) and
 #     of the signal pair (c op|on, e ie), one per side and subcircuit: Vam_qp, Vam_qn,
 #     Vam_sp, Vam_sn;
-#   - with LEGS (the file that make layout writes: name squares ohms), each signal
-#     device's emitter leg to ie and each diode's leg to VCC as a resistor. The legs of
-#     S1*, S2*, D1*, D2* go to the devices on op, on, dp and dn, in the file's order,
-#     since the extraction renames devices; a side's legs stand in parallel, so their
-#     order within the side does not matter to first order.
+#   - with LEGS ("TERMINAL OHMS" lines, TERMINAL as the schematic names it, xgc.XS1a.e),
+#     each leg as a resistor in series with that terminal of a device of the same role.
+#     The legs of XS1*, XS2*, XD1*, XD2* go to the devices on op, on, dp and dn, device by
+#     device in the file's order, since the extraction renames devices; a side's legs
+#     stand in parallel, so their order within the side does not matter to first order.
+#     A device whose base and collector share a net gets a node of its own for the lead
+#     that holds a leg.
 # Prints the path of each ammeter's current as "probe NAME VECTOR", for the deck.
 lassign $argv in out legsfile
 if {$legsfile eq ""} {
@@ -23,18 +25,29 @@ proc fail {message} {
     exit 1
 }
 
-# legs by side
+# legs by side: a list of devices, each a dict of terminal (c, b, e) to ohms
 array set legs {S1 {} S2 {} D1 {} D2 {}}
 if {$legsfile ne "none"} {
     if {[catch {open $legsfile} f]} { fail "cannot read $legsfile" }
+    set devices {}
     foreach line [split [read $f] \n] {
         if {[regexp {^\s*(#|$)} $line]} continue
-        if {![regexp {^(S1|S2|D1|D2)[a-z]\s+[0-9.]+\s+([0-9.eE+-]+)\s*$} $line -> side ohms]} {
-            fail "unread line in $legsfile: $line"
+        if {![regexp {^(\S+)\.(X(S1|S2|D1|D2)\w*)\.([cbe])\s+([0-9.eE+-]+)\s*$} $line -> path device side pin ohms]
+                || ![string is double -strict $ohms]} {
+            fail "unread line in $legsfile (a leg of the diode or signal pair, TERMINAL OHMS): $line"
         }
-        lappend legs($side) $ohms
+        set key $path.$device
+        if {![dict exists $devices $key]} { dict set devices $key [dict create side $side pins {}] }
+        dict update devices $key entry {
+            set pins [dict get $entry pins]
+            dict set pins $pin [format %.6g [expr {([dict exists $pins $pin] ? [dict get $pins $pin] : 0) + $ohms}]]
+            dict set entry pins $pins
+        }
     }
     close $f
+    dict for {key entry} $devices {
+        lappend legs([dict get $entry side]) [dict get $entry pins]
+    }
     foreach side {S1 S2 D1 D2} {
         if {[llength $legs($side)] == 0} { fail "$legsfile has no legs for $side" }
     }
@@ -92,25 +105,17 @@ foreach line $lines {
                     lappend added "Vam_$role $c $node dc 0"
                 }
                 set c $node
-                if {$role in {sp sn} && $legsfile ne "none"} {
-                    set side [expr {$role eq "sp" ? "S1" : "S2"}]
-                    set k [dict get $used $side]
-                    if {$k >= [llength $legs($side)]} { fail "more $side devices than legs in $legsfile" }
-                    dict set used $side [expr {$k + 1}]
-                    set e ie_leg[incr count]
-                    lappend added "Rleg$count $e ie [lindex $legs($side) $k]"
-                }
             }
-            dp - dn {
-                if {$legsfile ne "none"} {
-                    set side [expr {$role eq "dp" ? "D1" : "D2"}]
-                    set k [dict get $used $side]
-                    if {$k >= [llength $legs($side)]} { fail "more $side devices than legs in $legsfile" }
-                    dict set used $side [expr {$k + 1}]
-                    set c vcc_leg[incr count]
-                    set b $c
-                    lappend added "Rleg$count vcc $c [lindex $legs($side) $k]"
-                }
+        }
+        set side [dict get {qp "" qn "" sp S1 sn S2 dp D1 dn D2 "" ""} $role]
+        if {$side ne "" && $legsfile ne "none"} {
+            set k [dict get $used $side]
+            if {$k >= [llength $legs($side)]} { fail "more $side devices than legs in $legsfile" }
+            dict set used $side [expr {$k + 1}]
+            dict for {pin ohms} [lindex $legs($side) $k] {
+                set node [set $pin]
+                set $pin ${node}_leg[incr count]
+                lappend added "Rleg$count [set $pin] $node $ohms"
             }
         }
         set line [join [list $dev $c $b $e $s {*}[lrange $fields 5 end]] " "]
