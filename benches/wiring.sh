@@ -63,4 +63,7 @@ awk '$1 == "segment" { print $2, $3, $4 }' "$run/segments/run.log" > "$run/resis
 "$PYTHON_EXE" layout/wiring.py "$table" "$gds" --currents "$run/currents.txt" --resistors "$run/resistors.txt" \
     > "$run/reader.txt" || fail "layout/wiring.py failed"
 grep -Ev '^(kit|piece) ' "$run/reader.txt"
+for figure in em_ratio_max via_cuts_min feed_drop_mv rl_tap_pct re_head_pct; do
+    grep -Eq "^$figure = " "$run/reader.txt" || fail "layout/wiring.py gave no $figure"
+done
 tclsh benches/wiring.tcl caps "$SIGNOFF_NETLIST" || fail "no wiring capacitance in $SIGNOFF_NETLIST"
