@@ -425,6 +425,7 @@ proc res {name cell w l x y} {
     set pin($name,x2) [expr {$x + $w - 0.02}]
     set pin($name,bot) $y
     set pin($name,top) [expr {$y + $l}]
+    set pin($name,head) [expr {$cell eq "rh" ? 0.15 : 0.13}]
 }
 
 proc portlabel {name layer x1 y1 x2 y2} {
@@ -540,7 +541,7 @@ set x_md2 [expr {($pin(RD2d,x2) + $pin(RD3a,x1)) / 2.0}]
 proc re_head {name conn edge ya yb xj} {
     global pin
     set xm [expr {($pin($name,x1) + $pin($name,x2)) / 2.0}]
-    set yh [expr {$edge eq "top" ? $pin($name,top) + 0.13 : $pin($name,bot) - 0.13}]
+    set yh [expr {$edge eq "top" ? $pin($name,top) + $pin($name,head) : $pin($name,bot) - $pin($name,head)}]
     piece $conn m1 $pin($name,x1) [expr {min($yh, ($ya + $yb) / 2.0)}] $pin($name,x2) [expr {max($yh, ($ya + $yb) / 2.0)}] y
     if {$xj ne ""} {
         piece $conn m1 [expr {min($xm, $xj)}] $ya [expr {max($xm, $xj)}] $yb x
