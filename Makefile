@@ -126,7 +126,8 @@ layout: | tools
 	@[ -n "$${PYTHON_EXE:-}" ] || { echo "make layout: PYTHON_EXE must name the kit's Python (KLayout PCells)" >&2; exit 1; }
 	mkdir -p $(LAYOUT)
 	$(MAGIC) layout/vga_core.tcl > $(LAYOUT)/magic.log 2>&1 || { cat $(LAYOUT)/magic.log >&2; exit 1; }
-	grep -E '^(wiring|vga_core):' $(LAYOUT)/magic.log
+	@# Magic leaves a script that stops on an error with exit status 0
+	grep -E '^(wiring|vga_core):' $(LAYOUT)/magic.log || { tail -n 20 $(LAYOUT)/magic.log >&2; echo "make layout: layout/vga_core.tcl stopped (see $(LAYOUT)/magic.log)" >&2; exit 1; }
 	@[ -s $(LAYOUT)/vga_core.gds ] && [ -s $(LAYOUT)/wiring.txt ] || { echo "make layout: Magic wrote no GDS or wiring file (see $(LAYOUT)/magic.log)" >&2; exit 1; }
 	klayout -zz -r $(LAYOUT_PNG) -rd gds=$(LAYOUT)/vga_core.gds -rd png=doc/vga_core_layout.png
 

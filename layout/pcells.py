@@ -1,13 +1,23 @@
 # Writes one kit PCell (SG13_dev) to its own GDS, flattened, in a cell of its own name.
 # usage: $PYTHON_EXE layout/pcells.py OUT.gds CELLNAME DEVICE key=value ...
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
 
+# The kit library writes each preprocessed module to TMPDIR/NAME_pre.py on import and
+# deletes it after, so two builds side by side (the faults check) break each other's
+# import. Each run takes a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 out, name, device = sys.argv[1:4]
 params = {}

@@ -3,140 +3,141 @@
 set build build/layout
 
 # DC connections of the core: name, class, the schematic terminals whose currents flow
-# through it, current in mA, the code and corner where it is largest, and the run that gave
-# it. "design" figures are the code map's currents (IE + IB = 6.4 mA, IX = IB; code 0
-# IB 4.15 mA, IE 2.25 mA; code 15 IB 0.8 mA, IE 5.6 mA) with 25 % added for the corners.
-# Base currents are bounded at a current gain of 50. RE and the clamps carry signal only.
-# Every via array holds at least two cuts and twice the kit's limit in hand at these currents.
+# through it, and its largest current in mA with the code and corner where it occurs. The
+# currents are the wiring bench's own operating points (codes 0 and 15 at the five corners,
+# build/signoff/vga_core/spec/wiring/CORNER/currents.txt), worst over the corners and
+# rounded up, from `signoff run signoff/vga_core.toml` at commit 7002aa9. RE and the clamps
+# carry signal only. Every via array and strap holds at least two cuts and twice the kit's
+# limit in hand at these currents.
 set connections {
-    {s1a_emitter   leg     xgc.XS1a.e  0.875 15 all design}
-    {s1b_emitter   leg     xgc.XS1b.e  0.875 15 all design}
-    {s1c_emitter   leg     xgc.XS1c.e  0.875 15 all design}
-    {s1d_emitter   leg     xgc.XS1d.e  0.875 15 all design}
-    {s2a_emitter   leg     xgc.XS2a.e  0.875 15 all design}
-    {s2b_emitter   leg     xgc.XS2b.e  0.875 15 all design}
-    {s2c_emitter   leg     xgc.XS2c.e  0.875 15 all design}
-    {s2d_emitter   leg     xgc.XS2d.e  0.875 15 all design}
-    {s1a_base      leg     xgc.XS1a.b  0.018 15 all design}
-    {s1b_base      leg     xgc.XS1b.b  0.018 15 all design}
-    {s1c_base      leg     xgc.XS1c.b  0.018 15 all design}
-    {s1d_base      leg     xgc.XS1d.b  0.018 15 all design}
-    {s2a_base      leg     xgc.XS2a.b  0.018 15 all design}
-    {s2b_base      leg     xgc.XS2b.b  0.018 15 all design}
-    {s2c_base      leg     xgc.XS2c.b  0.018 15 all design}
-    {s2d_base      leg     xgc.XS2d.b  0.018 15 all design}
-    {s1a_collector dc      xgc.XS1a.c  0.875 15 all design}
-    {s1b_collector dc      xgc.XS1b.c  0.875 15 all design}
-    {s1c_collector dc      xgc.XS1c.c  0.875 15 all design}
-    {s1d_collector dc      xgc.XS1d.c  0.875 15 all design}
-    {s2a_collector dc      xgc.XS2a.c  0.875 15 all design}
-    {s2b_collector dc      xgc.XS2b.c  0.875 15 all design}
-    {s2c_collector dc      xgc.XS2c.c  0.875 15 all design}
-    {s2d_collector dc      xgc.XS2d.c  0.875 15 all design}
-    {ie_left       dc      xgc.XS1a.e,xgc.XS1b.e,xgc.XS2c.e,xgc.XS2d.e  3.5 15 all design}
-    {ie_right      dc      xgc.XS2a.e,xgc.XS2b.e,xgc.XS1c.e,xgc.XS1d.e  3.5 15 all design}
-    {d1a_base      leg     xgc.XD1a.b  0.013 0 all design}
-    {d1b_base      leg     xgc.XD1b.b  0.013 0 all design}
-    {d1c_base      leg     xgc.XD1c.b  0.013 0 all design}
-    {d1d_base      leg     xgc.XD1d.b  0.013 0 all design}
-    {d2a_base      leg     xgc.XD2a.b  0.013 0 all design}
-    {d2b_base      leg     xgc.XD2b.b  0.013 0 all design}
-    {d2c_base      leg     xgc.XD2c.b  0.013 0 all design}
-    {d2d_base      leg     xgc.XD2d.b  0.013 0 all design}
-    {d_base_star   dc      xgc.XD1a.b,xgc.XD1b.b,xgc.XD1c.b,xgc.XD1d.b,xgc.XD2a.b,xgc.XD2b.b,xgc.XD2c.b,xgc.XD2d.b  0.104 0 all design}
-    {d1a_emitter   dc      xgc.XD1a.e  0.65 0 all design}
-    {d1b_emitter   dc      xgc.XD1b.e  0.65 0 all design}
-    {d1c_emitter   dc      xgc.XD1c.e  0.65 0 all design}
-    {d1d_emitter   dc      xgc.XD1d.e  0.65 0 all design}
-    {d2a_emitter   dc      xgc.XD2a.e  0.65 0 all design}
-    {d2b_emitter   dc      xgc.XD2b.e  0.65 0 all design}
-    {d2c_emitter   dc      xgc.XD2c.e  0.65 0 all design}
-    {d2d_emitter   dc      xgc.XD2d.e  0.65 0 all design}
-    {d1a_collector dc      xgc.XD1a.c  0.65 0 all design}
-    {d1b_collector dc      xgc.XD1b.c  0.65 0 all design}
-    {d1c_collector dc      xgc.XD1c.c  0.65 0 all design}
-    {d1d_collector dc      xgc.XD1d.c  0.65 0 all design}
-    {d2a_collector dc      xgc.XD2a.c  0.65 0 all design}
-    {d2b_collector dc      xgc.XD2b.c  0.65 0 all design}
-    {d2c_collector dc      xgc.XD2c.c  0.65 0 all design}
-    {d2d_collector dc      xgc.XD2d.c  0.65 0 all design}
-    {d_row1_vcc    dc      xgc.XD1a.c,xgc.XD2a.c  1.3 0 all design}
-    {d_row2_vcc    dc      xgc.XD1b.c,xgc.XD2b.c  1.3 0 all design}
-    {d_row3_vcc    dc      xgc.XD2c.c,xgc.XD1c.c  1.3 0 all design}
-    {d_row4_vcc    dc      xgc.XD2d.c,xgc.XD1d.c  1.3 0 all design}
-    {dp_left       dc      xgc.XD1a.e,xgc.XD1b.e  1.3 0 all design}
-    {dp_right      dc      xgc.XD1c.e,xgc.XD1d.e  1.3 0 all design}
-    {dn_left       dc      xgc.XD2c.e,xgc.XD2d.e  1.3 0 all design}
-    {dn_right      dc      xgc.XD2a.e,xgc.XD2b.e  1.3 0 all design}
-    {dp_bridge     dc      xin.XQ1a.c,xgc.XD1a.e,xgc.XD1b.e  0 0 all design}
-    {dn_bridge     dc      xin.XQ2b.c,xgc.XD2c.e,xgc.XD2d.e  0 0 all design}
-    {q1a_collector dc      xin.XQ1a.c  1.3 0 all design}
-    {q1b_collector dc      xin.XQ1b.c  1.3 0 all design}
-    {q2a_collector dc      xin.XQ2a.c  1.3 0 all design}
-    {q2b_collector dc      xin.XQ2b.c  1.3 0 all design}
-    {q1a_emitter   dc      xin.XQ1a.e  1.3 0 all design}
-    {q1b_emitter   dc      xin.XQ1b.e  1.3 0 all design}
-    {q2a_emitter   dc      xin.XQ2a.e  1.3 0 all design}
-    {q2b_emitter   dc      xin.XQ2b.e  1.3 0 all design}
-    {q1a_base      dc      xin.XQ1a.b  0.026 0 all design}
-    {q1b_base      dc      xin.XQ1b.b  0.026 0 all design}
-    {q2a_base      dc      xin.XQ2a.b  0.026 0 all design}
-    {q2b_base      dc      xin.XQ2b.b  0.026 0 all design}
-    {rd1a_ibp      re_head xin.XRD1a.1 0 - all design}
-    {rd1a_md1      re_head xin.XRD1a.2 0 - all design}
-    {rd1b_ibp      re_head xin.XRD1b.1 0 - all design}
-    {rd1b_md1      re_head xin.XRD1b.2 0 - all design}
-    {rd2a_md1      re_head xin.XRD2a.1 0 - all design}
-    {rd2a_md2      re_head xin.XRD2a.2 0 - all design}
-    {rd2b_md1      re_head xin.XRD2b.1 0 - all design}
-    {rd2b_md2      re_head xin.XRD2b.2 0 - all design}
-    {rd2c_md1      re_head xin.XRD2c.1 0 - all design}
-    {rd2c_md2      re_head xin.XRD2c.2 0 - all design}
-    {rd2d_md1      re_head xin.XRD2d.1 0 - all design}
-    {rd2d_md2      re_head xin.XRD2d.2 0 - all design}
-    {rd3a_md2      re_head xin.XRD3a.1 0 - all design}
-    {rd3a_ibn      re_head xin.XRD3a.2 0 - all design}
-    {rd3b_md2      re_head xin.XRD3b.1 0 - all design}
-    {rd3b_ibn      re_head xin.XRD3b.2 0 - all design}
-    {re_ibp        dc      xin.XRD1a.1,xin.XRD1b.1  0 - all design}
-    {re_ibn        dc      xin.XRD3a.2,xin.XRD3b.2  0 - all design}
-    {rl_feed       feed    xgc.XRL1a.1,xgc.XRL1b.1,xgc.XRL2a.1,xgc.XRL2b.1  8.0 - all design}
-    {rl1a_vcc      rl_tap  xgc.XRL1a.1 2.0 - all design}
-    {rl1b_vcc      rl_tap  xgc.XRL1b.1 2.0 - all design}
-    {rl2a_vcc      rl_tap  xgc.XRL2a.1 2.0 - all design}
-    {rl2b_vcc      rl_tap  xgc.XRL2b.1 2.0 - all design}
-    {rl1a_op       rl_tap  xgc.XRL1a.2 2.0 - all design}
-    {rl1b_op       rl_tap  xgc.XRL1b.2 2.0 - all design}
-    {rl2a_on       rl_tap  xgc.XRL2a.2 2.0 - all design}
-    {rl2b_on       rl_tap  xgc.XRL2b.2 2.0 - all design}
-    {op_strap_1    dc      xgc.XRL1a.2,xgc.XRL1b.2  4.0 - all design}
-    {op_strap_2    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c  3.3 0 all design}
-    {op_gap_b      dc      xgc.XS1c.c,xgc.XS1d.c  1.75 15 all design}
-    {op_strap_3    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c,xgc.XS1d.c  2.6 0 all design}
-    {op_strap_4    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c,xgc.XS1d.c,xgc.XB1.c  0 - all design}
-    {on_strap_1    dc      xgc.XRL2a.2,xgc.XRL2b.2  4.0 - all design}
-    {on_strap_2    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c  3.3 0 all design}
-    {on_gap_b      dc      xgc.XS2c.c,xgc.XS2d.c  1.75 15 all design}
-    {on_strap_3    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c,xgc.XS2d.c  2.6 0 all design}
-    {on_strap_4    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c,xgc.XS2d.c,xgc.XB2.c  0 - all design}
-    {b1_collector  dc      xgc.XB1.c   2.6 0 all design}
-    {b2_collector  dc      xgc.XB2.c   2.6 0 all design}
-    {b1_emitter    dc      xgc.XB1.e   2.6 0 all design}
-    {b2_emitter    dc      xgc.XB2.e   2.6 0 all design}
-    {b1_base       dc      xgc.XB1.b   0.052 0 all design}
-    {b2_base       dc      xgc.XB2.b   0.052 0 all design}
-    {k1_collector  dc      xgc.XK1.c   0 - all design}
-    {k1_base       dc      xgc.XK1.b   0 - all design}
-    {k1_emitter    dc      xgc.XK1.e   0 - all design}
-    {k2_collector  dc      xgc.XK2.c   0 - all design}
-    {k2_base       dc      xgc.XK2.b   0 - all design}
-    {k2_emitter    dc      xgc.XK2.e   0 - all design}
-    {k3_collector  dc      xgc.XK3.c   0 - all design}
-    {k3_base       dc      xgc.XK3.b   0 - all design}
-    {k3_emitter    dc      xgc.XK3.e   0 - all design}
-    {k4_collector  dc      xgc.XK4.c   0 - all design}
-    {k4_base       dc      xgc.XK4.b   0 - all design}
-    {k4_emitter    dc      xgc.XK4.e   0 - all design}
+    {s1a_emitter   leg     xgc.XS1a.e  0.742 15 fast_hot}
+    {s1b_emitter   leg     xgc.XS1b.e  0.742 15 fast_hot}
+    {s1c_emitter   leg     xgc.XS1c.e  0.742 15 fast_hot}
+    {s1d_emitter   leg     xgc.XS1d.e  0.742 15 fast_hot}
+    {s2a_emitter   leg     xgc.XS2a.e  0.742 15 fast_hot}
+    {s2b_emitter   leg     xgc.XS2b.e  0.742 15 fast_hot}
+    {s2c_emitter   leg     xgc.XS2c.e  0.742 15 fast_hot}
+    {s2d_emitter   leg     xgc.XS2d.e  0.742 15 fast_hot}
+    {s1a_base      leg     xgc.XS1a.b  0.00271 15 slow_hot}
+    {s1b_base      leg     xgc.XS1b.b  0.00271 15 slow_hot}
+    {s1c_base      leg     xgc.XS1c.b  0.00271 15 slow_hot}
+    {s1d_base      leg     xgc.XS1d.b  0.00271 15 slow_hot}
+    {s2a_base      leg     xgc.XS2a.b  0.00271 15 slow_hot}
+    {s2b_base      leg     xgc.XS2b.b  0.00271 15 slow_hot}
+    {s2c_base      leg     xgc.XS2c.b  0.00271 15 slow_hot}
+    {s2d_base      leg     xgc.XS2d.b  0.00271 15 slow_hot}
+    {s1a_collector dc      xgc.XS1a.c  0.741 15 fast_hot}
+    {s1b_collector dc      xgc.XS1b.c  0.741 15 fast_hot}
+    {s1c_collector dc      xgc.XS1c.c  0.741 15 fast_hot}
+    {s1d_collector dc      xgc.XS1d.c  0.741 15 fast_hot}
+    {s2a_collector dc      xgc.XS2a.c  0.741 15 fast_hot}
+    {s2b_collector dc      xgc.XS2b.c  0.741 15 fast_hot}
+    {s2c_collector dc      xgc.XS2c.c  0.741 15 fast_hot}
+    {s2d_collector dc      xgc.XS2d.c  0.741 15 fast_hot}
+    {ie_left       dc      xgc.XS1a.e,xgc.XS1b.e,xgc.XS2c.e,xgc.XS2d.e  2.97 15 fast_hot}
+    {ie_right      dc      xgc.XS2a.e,xgc.XS2b.e,xgc.XS1c.e,xgc.XS1d.e  2.97 15 fast_hot}
+    {d1a_base      leg     xgc.XD1a.b  0.00197 0 slow_hot}
+    {d1b_base      leg     xgc.XD1b.b  0.00197 0 slow_hot}
+    {d1c_base      leg     xgc.XD1c.b  0.00197 0 slow_hot}
+    {d1d_base      leg     xgc.XD1d.b  0.00197 0 slow_hot}
+    {d2a_base      leg     xgc.XD2a.b  0.00197 0 slow_hot}
+    {d2b_base      leg     xgc.XD2b.b  0.00197 0 slow_hot}
+    {d2c_base      leg     xgc.XD2c.b  0.00197 0 slow_hot}
+    {d2d_base      leg     xgc.XD2d.b  0.00197 0 slow_hot}
+    {d_base_star   dc      xgc.XD1a.b,xgc.XD1b.b,xgc.XD1c.b,xgc.XD1d.b,xgc.XD2a.b,xgc.XD2b.b,xgc.XD2c.b,xgc.XD2d.b  0.0158 0 slow_hot}
+    {d1a_emitter   dc      xgc.XD1a.e  0.543 0 fast_hot}
+    {d1b_emitter   dc      xgc.XD1b.e  0.543 0 fast_hot}
+    {d1c_emitter   dc      xgc.XD1c.e  0.543 0 fast_hot}
+    {d1d_emitter   dc      xgc.XD1d.e  0.543 0 fast_hot}
+    {d2a_emitter   dc      xgc.XD2a.e  0.543 0 fast_hot}
+    {d2b_emitter   dc      xgc.XD2b.e  0.543 0 fast_hot}
+    {d2c_emitter   dc      xgc.XD2c.e  0.543 0 fast_hot}
+    {d2d_emitter   dc      xgc.XD2d.e  0.543 0 fast_hot}
+    {d1a_collector dc      xgc.XD1a.c  0.543 0 fast_hot}
+    {d1b_collector dc      xgc.XD1b.c  0.543 0 fast_hot}
+    {d1c_collector dc      xgc.XD1c.c  0.543 0 fast_hot}
+    {d1d_collector dc      xgc.XD1d.c  0.543 0 fast_hot}
+    {d2a_collector dc      xgc.XD2a.c  0.543 0 fast_hot}
+    {d2b_collector dc      xgc.XD2b.c  0.543 0 fast_hot}
+    {d2c_collector dc      xgc.XD2c.c  0.543 0 fast_hot}
+    {d2d_collector dc      xgc.XD2d.c  0.543 0 fast_hot}
+    {d_row1_vcc    dc      xgc.XD1a.c,xgc.XD2a.c  1.09 0 fast_hot}
+    {d_row2_vcc    dc      xgc.XD1b.c,xgc.XD2b.c  1.09 0 fast_hot}
+    {d_row3_vcc    dc      xgc.XD2c.c,xgc.XD1c.c  1.09 0 fast_hot}
+    {d_row4_vcc    dc      xgc.XD2d.c,xgc.XD1d.c  1.09 0 fast_hot}
+    {dp_left       dc      xgc.XD1a.e,xgc.XD1b.e  1.09 0 fast_hot}
+    {dp_right      dc      xgc.XD1c.e,xgc.XD1d.e  1.09 0 fast_hot}
+    {dn_left       dc      xgc.XD2c.e,xgc.XD2d.e  1.09 0 fast_hot}
+    {dn_right      dc      xgc.XD2a.e,xgc.XD2b.e  1.09 0 fast_hot}
+    {dp_bridge     dc      xin.XQ1a.c,xgc.XD1a.e,xgc.XD1b.e  0.00543 15 slow_hot}
+    {dn_bridge     dc      xin.XQ2b.c,xgc.XD2c.e,xgc.XD2d.e  0.00543 15 slow_hot}
+    {q1a_collector dc      xin.XQ1a.c  1.09 0 fast_hot}
+    {q1b_collector dc      xin.XQ1b.c  1.09 0 fast_hot}
+    {q2a_collector dc      xin.XQ2a.c  1.09 0 fast_hot}
+    {q2b_collector dc      xin.XQ2b.c  1.09 0 fast_hot}
+    {q1a_emitter   dc      xin.XQ1a.e  1.09 0 fast_hot}
+    {q1b_emitter   dc      xin.XQ1b.e  1.09 0 fast_hot}
+    {q2a_emitter   dc      xin.XQ2a.e  1.09 0 fast_hot}
+    {q2b_emitter   dc      xin.XQ2b.e  1.09 0 fast_hot}
+    {q1a_base      dc      xin.XQ1a.b  0.00411 0 slow_hot}
+    {q1b_base      dc      xin.XQ1b.b  0.00411 0 slow_hot}
+    {q2a_base      dc      xin.XQ2a.b  0.00411 0 slow_hot}
+    {q2b_base      dc      xin.XQ2b.b  0.00411 0 slow_hot}
+    {rd1a_ibp      re_head xin.XRD1a.1 9.36e-06 15 fast_hot}
+    {rd1a_md1      re_head xin.XRD1a.2 4.89e-06 15 fast_hot}
+    {rd1b_ibp      re_head xin.XRD1b.1 9.36e-06 15 fast_hot}
+    {rd1b_md1      re_head xin.XRD1b.2 4.89e-06 15 fast_hot}
+    {rd2a_md1      re_head xin.XRD2a.1 2.17e-06 15 fast_hot}
+    {rd2a_md2      re_head xin.XRD2a.2 2.31e-06 15 fast_hot}
+    {rd2b_md1      re_head xin.XRD2b.1 2.17e-06 15 fast_hot}
+    {rd2b_md2      re_head xin.XRD2b.2 2.31e-06 15 fast_hot}
+    {rd2c_md1      re_head xin.XRD2c.1 2.17e-06 15 fast_hot}
+    {rd2c_md2      re_head xin.XRD2c.2 2.31e-06 15 fast_hot}
+    {rd2d_md1      re_head xin.XRD2d.1 2.17e-06 15 fast_hot}
+    {rd2d_md2      re_head xin.XRD2d.2 2.31e-06 15 fast_hot}
+    {rd3a_md2      re_head xin.XRD3a.1 5.18e-06 15 fast_hot}
+    {rd3a_ibn      re_head xin.XRD3a.2 9.65e-06 15 fast_hot}
+    {rd3b_md2      re_head xin.XRD3b.1 5.18e-06 15 fast_hot}
+    {rd3b_ibn      re_head xin.XRD3b.2 9.65e-06 15 fast_hot}
+    {re_ibp        dc      xin.XRD1a.1,xin.XRD1b.1  1.87e-05 15 fast_hot}
+    {re_ibn        dc      xin.XRD3a.2,xin.XRD3b.2  1.93e-05 15 fast_hot}
+    {rl_feed       feed    xgc.XRL1a.1,xgc.XRL1b.1,xgc.XRL2a.1,xgc.XRL2b.1  6.78 15 fast_hot}
+    {rl1a_vcc      rl_tap  xgc.XRL1a.1 1.69 15 fast_hot}
+    {rl1b_vcc      rl_tap  xgc.XRL1b.1 1.69 15 fast_hot}
+    {rl2a_vcc      rl_tap  xgc.XRL2a.1 1.69 15 fast_hot}
+    {rl2b_vcc      rl_tap  xgc.XRL2b.1 1.69 15 fast_hot}
+    {rl1a_op       rl_tap  xgc.XRL1a.2 1.69 15 fast_hot}
+    {rl1b_op       rl_tap  xgc.XRL1b.2 1.69 15 fast_hot}
+    {rl2a_on       rl_tap  xgc.XRL2a.2 1.69 15 fast_hot}
+    {rl2b_on       rl_tap  xgc.XRL2b.2 1.69 15 fast_hot}
+    {op_strap_1    dc      xgc.XRL1a.2,xgc.XRL1b.2  3.39 15 fast_hot}
+    {op_strap_2    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c  2.79 0 fast_hot}
+    {op_gap_b      dc      xgc.XS1c.c,xgc.XS1d.c  1.48 15 fast_hot}
+    {op_strap_3    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c,xgc.XS1d.c  2.2 0 fast_hot}
+    {op_strap_4    dc      xgc.XRL1a.2,xgc.XRL1b.2,xgc.XS1a.c,xgc.XS1b.c,xgc.XS1c.c,xgc.XS1d.c,xgc.XB1.c  0.00959 0 slow_hot}
+    {on_strap_1    dc      xgc.XRL2a.2,xgc.XRL2b.2  3.39 15 fast_hot}
+    {on_strap_2    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c  2.79 0 fast_hot}
+    {on_gap_b      dc      xgc.XS2c.c,xgc.XS2d.c  1.48 15 fast_hot}
+    {on_strap_3    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c,xgc.XS2d.c  2.2 0 fast_hot}
+    {on_strap_4    dc      xgc.XRL2a.2,xgc.XRL2b.2,xgc.XS2a.c,xgc.XS2b.c,xgc.XS2c.c,xgc.XS2d.c,xgc.XB2.c  0.00959 0 slow_hot}
+    {b1_collector  dc      xgc.XB1.c   2.19 0 fast_hot}
+    {b2_collector  dc      xgc.XB2.c   2.19 0 fast_hot}
+    {b1_emitter    dc      xgc.XB1.e   2.19 0 fast_hot}
+    {b2_emitter    dc      xgc.XB2.e   2.19 0 fast_hot}
+    {b1_base       dc      xgc.XB1.b   0.00896 0 slow_hot}
+    {b2_base       dc      xgc.XB2.b   0.00896 0 slow_hot}
+    {k1_collector  dc      xgc.XK1.c   7.92e-06 0 fast_cold}
+    {k1_base       dc      xgc.XK1.b   5.94e-06 0 fast_cold}
+    {k1_emitter    dc      xgc.XK1.e   3.96e-06 0 fast_cold}
+    {k2_collector  dc      xgc.XK2.c   7.92e-06 0 fast_cold}
+    {k2_base       dc      xgc.XK2.b   5.94e-06 0 fast_cold}
+    {k2_emitter    dc      xgc.XK2.e   3.96e-06 0 fast_cold}
+    {k3_collector  dc      xgc.XK3.c   1.06e-05 0 fast_hot}
+    {k3_base       dc      xgc.XK3.b   6.04e-06 0 fast_hot}
+    {k3_emitter    dc      xgc.XK3.e   3.96e-06 0 fast_cold}
+    {k4_collector  dc      xgc.XK4.c   1.06e-05 0 fast_hot}
+    {k4_base       dc      xgc.XK4.b   6.04e-06 0 fast_hot}
+    {k4_emitter    dc      xgc.XK4.e   3.96e-06 0 fast_cold}
 }
 
 # device sizes (as the schematic)
@@ -361,7 +362,7 @@ proc cpad {name conn side} {
     global pin
     set n [expr {max([need_cuts $conn via1], [need_cuts $conn via2])}]
     set rows [expr {max(2, int(ceil($n / 2.0)))}]
-    set plen [expr {[via_len via1 $rows] + 0.1}]
+    set plen [expr {max([via_len via1 $rows] + 0.1, ceil(10.0 * [need_width $conn m3] - 1e-6) / 10.0)}]
     set s $pin($name,s)
     lassign $pin($name,C) ca cb
     set y0 [expr {$s > 0 ? $ca : $cb}]
@@ -380,6 +381,45 @@ proc cpad {name conn side} {
         via $conn $layer [expr {$xa + 0.05}] [expr {$yi + $s * 0.05}] [expr {$xb - 0.05}] [expr {$yf - $s * 0.05}]
     }
     set pin($name,Cpad) [list $xa [expr {min($yi,$yf)}] $xb [expr {max($yi,$yf)}]]
+}
+
+# collector bar strapped along its length: a row of via1 cuts on the bar (its metal1
+# widened for their enclosure) under a metal2 strap sized for the device's current, which
+# ends in the collector pad. Tapped at one end alone, the 0.44 um bar would carry 1.5 to
+# 5 mA/um against the kit's 1 mA/um.
+proc cbar {name conn side {layer m2}} {
+    global pin
+    set s $pin($name,s)
+    lassign $pin($name,C) ca cb
+    lassign $pin($name,Cpad) xa ya xb yb
+    set y0 [expr {$s > 0 ? $ca : $cb}]
+    if {$layer eq "m1"} {
+        set w [expr {ceil(10.0 * [need_width $conn m1] - 1e-6) / 10.0}]
+        set yf [expr {$y0 + $s * $w}]
+        set xfar [expr {$side eq "r" ? $pin($name,x1) : $pin($name,x2)}]
+        set xend [expr {$side eq "r" ? $xa : $xb}]
+        rect m1 $pin($name,x1) $y0 $pin($name,x2) $yf
+        piece $conn m1 [expr {min($xfar, $xend)}] [expr {min($y0, $yf)}] [expr {max($xfar, $xend)}] [expr {max($y0, $yf)}] x
+        return
+    }
+    set yi [expr {$y0 + $s * 0.3}]
+    set w [expr {max(0.6, ceil(10.0 * [need_width $conn m2] - 1e-6) / 10.0)}]
+    set yf [expr {$yi + $s * $w}]
+    if {$side eq "r"} {
+        set xfar $pin($name,x1)
+        set xv1 [expr {$xfar + 0.15}]
+        set xv2 [expr {$xa - 0.3}]
+        set xend $xa
+    } else {
+        set xfar $pin($name,x2)
+        set xv1 [expr {$xb + 0.3}]
+        set xv2 [expr {$xfar - 0.15}]
+        set xend $xb
+    }
+    rect m1 $pin($name,x1) $y0 $pin($name,x2) [expr {$yi + $s * 0.32}]
+    rect m2 $pin($name,x1) $yi $pin($name,x2) $yf
+    via $conn via1 $xv1 [expr {$yi + $s * 0.05}] $xv2 [expr {$yi + $s * 0.27}]
+    piece $conn m2 [expr {min($xfar, $xend)}] [expr {min($yi, $yf)}] [expr {max($xfar, $xend)}] [expr {max($yi, $yf)}] x
 }
 
 # base pad beyond the end of the bar (side l or r), metal1 to metal3; metal2 or metal3
@@ -603,6 +643,11 @@ foreach {name bside nb enet dx} {Q1a r inp ibp -1.0 Q2a l inn ibn -1.0 Q2b l inn
     set ylt [set y_$enet]
     rect m4 [expr {$xs - 0.8}] $ea [expr {$xs + 0.8}] [expr {$ylt + $w_tail / 2.0}]
     via ${q}_emitter via3 [expr {$xs - 0.75}] [expr {$ea + 0.05}] [expr {$xs + 0.75}] [expr {$eb - 0.05}]
+    if {$dx < 0} {
+        piece ${q}_emitter m3 [expr {$xs + 0.8}] $ea $pin($name,x2) $eb x
+    } else {
+        piece ${q}_emitter m3 $pin($name,x1) $ea [expr {$xs - 0.8}] $eb x
+    }
     piece ${q}_emitter m4 [expr {$xs - 0.8}] $eb [expr {$xs + 0.8}] [expr {$ylt - $w_tail / 2.0}] y
     via ${q}_emitter via4 [expr {$xs - 0.75}] [expr {$ylt - $w_tail / 2.0 + 0.05}] [expr {$xs + 0.75}] [expr {$ylt + $w_tail / 2.0 - 0.05}]
     piece ${q}_emitter m5 [expr {min($xs, 0.0)}] [expr {$ylt - $w_tail / 2.0}] [expr {max($xs, 0.0)}] [expr {$ylt + $w_tail / 2.0}] x
@@ -611,6 +656,7 @@ foreach {name bside nb enet dx} {Q1a r inp ibp -1.0 Q2a l inn ibn -1.0 Q2b l inn
     set net [expr {[string index $name 1] eq "1" ? "dp" : "dn"}]
     set out [side $pin($name,cx)]
     cpad $name ${q}_collector $out
+    cbar $name ${q}_collector $out
     lassign $pin($name,Cpad) px1 py1 px2 py2
     set xst $strap($net,$out)
     set yc [expr {($py1 + $py2) / 2.0}]
@@ -678,6 +724,7 @@ foreach row {1 2 3 4} pair $pattern_d spair $pattern_s {
         set in [expr {$x < 0 ? "r" : "l"}]
         set sd [side $x]
         cpad $name ${d}_collector $in
+        cbar $name ${d}_collector $in
         bpad $name ${d}_base $in
         set partner($name) $sname
         # emitter: metal2 from the outer end to its strap
@@ -690,6 +737,7 @@ foreach row {1 2 3 4} pair $pattern_d spair $pattern_s {
         lassign [drop ${d}_emitter $xst $ye 2 5] dw
         set xe [expr {$x < 0 ? $xst + $dw / 2.0 + 0.06 : $xst - $dw / 2.0 - 0.06}]
         piece ${d}_emitter m2 [expr {min($xo, $xe)}] [expr {$ye - 0.4}] [expr {max($xo, $xe)}] [expr {$ye + 0.4}] x
+        piece ${d}_emitter m2 [expr {$x < 0 ? $xo : $pin($name,x1)}] $ea [expr {$x < 0 ? $pin($name,x2) : $xo}] $eb x
         to_strap $net $sd $ye
         set dtap($name) $ye
         # Kelvin tap landing: two via2 cuts on the bar, clear of the strap's run
@@ -848,11 +896,12 @@ foreach row {1 2 3 4} pair $pattern_s {
         set sd [side $x]
         set in [expr {$x < 0 ? "r" : "l"}]
         if {$x < 0} {
-            emitter_bar $name ${s}_emitter $pin($name,x1) [expr {$pin($name,x2) - 1.5}] 1
+            emitter_bar $name ${s}_emitter $pin($name,x1) [expr {$pin($name,x2) - 0.35}] 1
         } else {
-            emitter_bar $name ${s}_emitter [expr {$pin($name,x1) + 1.5}] $pin($name,x2) 1
+            emitter_bar $name ${s}_emitter [expr {$pin($name,x1) + 0.35}] $pin($name,x2) 1
         }
         cpad $name ${s}_collector $in
+        cbar $name ${s}_collector $in m1
         bpad $name ${s}_base $sd
         # Kelvin tap: metal5 out to the tap line, metal4 up to the diode of this row and side
         lassign $pin($name,Bpad) bx1 by1 bx2 by2
@@ -1003,6 +1052,7 @@ foreach {kname bname sgn} {K3 B1 -1 K4 B2 1} {
     set in [expr {$sgn < 0 ? "r" : "l"}]
     set out [expr {$sgn < 0 ? "l" : "r"}]
     cpad $bname ${b}_collector $in
+    cbar $bname ${b}_collector $in
     lassign $pin($bname,Cpad) px1 py1 px2 py2
     set xp [expr {$sgn < 0 ? $px1 : $px2}]
     lassign [array_box [need_cuts ${b}_collector via3]] w h
@@ -1035,10 +1085,19 @@ foreach {kname bname sgn} {K3 B1 -1 K4 B2 1} {
     piece ${k}_collector m3 [expr {min($xv, -$sgn * 8.0)}] [expr {$y_kv - 0.3}] [expr {max($xv, -$sgn * 8.0)}] [expr {$y_kv + 0.3}] x
     bpad $kname ${k}_base $out
     bpad $bname ${b}_base $out
+    # emitter metal2 and metal3 over the base bar too, so the bar's run to the stub holds
+    # the pair's 2.2 mA at code 0 with twice in hand
+    set yw [expr {$pin($bname,y) - $pin($bname,s) * 1.5}]
+    lassign $pin($bname,E) ea eb
+    set ea [expr {min($ea, $yw)}]
+    set eb [expr {max($eb, $yw)}]
+    set xs [expr {$sgn < 0 ? $pin($bname,x1) + 1.6 : $pin($bname,x2) - 1.6}]
     if {$sgn < 0} {
-        emitter_bar $bname ${b}_emitter $pin($bname,x1) [expr {$pin($bname,x2) - 0.85}]
+        emitter_bar $bname ${b}_emitter $pin($bname,x1) [expr {$pin($bname,x2) - 0.85}] 1
+        piece ${b}_emitter m3 [expr {$xs + 1.3}] $ea [expr {$pin($bname,x2) - 0.85}] $eb x
     } else {
-        emitter_bar $bname ${b}_emitter [expr {$pin($bname,x1) + 0.85}] $pin($bname,x2)
+        emitter_bar $bname ${b}_emitter [expr {$pin($bname,x1) + 0.85}] $pin($bname,x2) 1
+        piece ${b}_emitter m3 [expr {$pin($bname,x1) + 0.85}] $ea [expr {$xs - 1.3}] $eb x
     }
 }
 set ylane(k_vbb) [lane vbb [expr {$ykb - 3.33 - 1.0}]]
@@ -1074,11 +1133,13 @@ set strap_bot [expr {[lindex $pin(K2,Bpad) 1] - 0.5}]
 foreach {net sgn taps} {op -1 {S1a S1b S1c S1d B1} on 1 {S2a S2b S2c S2d B2}} {
     lassign $taps ta tb tc td tbal
     set sections [list \
-        1 [expr {$yrl - 0.13}] [expr {$tapy($tb) - 0.6}] 4.0 \
-        2 [expr {$tapy($tb) + 0.6}] [expr {$tapy($tc) - 0.6}] 3.3 \
-        3 [expr {$tapy($tc) + 0.6}] [expr {$btap($tbal) - 0.6}] 2.6 \
-        4 [expr {$btap($tbal) + 0.6}] $strap_bot 1.0]
-    foreach {k ya yb w} $sections {
+        1 [expr {$yrl - 0.13}] [expr {$tapy($tb) - 0.6}] \
+        2 [expr {$tapy($tb) + 0.6}] [expr {$tapy($tc) - 0.6}] \
+        3 [expr {$tapy($tc) + 0.6}] [expr {$btap($tbal) - 0.6}] \
+        4 [expr {$btap($tbal) + 0.6}] $strap_bot]
+    foreach {k ya yb} $sections {
+        # 1 um at least, so the clamps' drops at x_clamp land inside
+        set w [expr {max(1.0, ceil(10.0 * [need_width ${net}_strap_$k m5] - 1e-6) / 10.0)}]
         set xa [expr {$sgn * $op_in}]
         set xb [expr {$sgn * ($op_in + $w)}]
         rect m5 $xa $ya $xb $yb
