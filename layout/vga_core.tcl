@@ -154,7 +154,7 @@ set rp_l 1.85
 set rh_w 5
 set rh_l 1.3
 set ce_side 10.5
-set cn_side 5.4
+set cn_side 5.65
 
 # floorplan
 set gap_x 0.6
@@ -866,7 +866,7 @@ foreach {sgn names} {-1 {RL1a RL1b} 1 {RL2b RL2a}} {
 # the output's tap plate
 set ycn $tap_bot
 foreach {sgn topnet botnet} {-1 op dn 1 on dp} {
-    set x1 [expr {$sgn < 0 ? -20.8 : 15.4}]
+    set x1 [expr {$sgn < 0 ? -15.4 - $cn_side : 15.4}]
     place cn $x1 $ycn
     set sd [side $sgn]
     set ym [expr {$ycn + $cn_side / 2.0}]

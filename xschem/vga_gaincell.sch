@@ -333,21 +333,21 @@ T {RLX1, RLX2: dummy segments at the ends of the load row, shorted to gnd} 1000 
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CN1
 model=cap_cmim
 spiceprefix=X
-w=5.4u
-l=5.4u
+w=5.65u
+l=5.65u
 m=1
 }
 C {lab_pin.sym} 0 270 0 0 {name=l54 lab=op}
 C {lab_pin.sym} 0 330 0 0 {name=l55 lab=dn}
-T {CN1, CN2 5.4u x 5.4u MIM, about 44 fF: from each output to the opposite
+T {CN1, CN2 5.65u x 5.65u MIM, about 48 fF: from each output to the opposite
 diode node, they cancel the signal pair's Cmu (which the diode node sees
-about 18 times); set on the extracted core for slow_hot bandwidth first (5.17 GHz),
-then peaking (1.9 dB at fast_cold): the two pull against each other (design notes)} 60 260 0 0 0.2 0.2 {}
+about 18 times); set on the extracted core for slow_hot bandwidth first (5.15 GHz),
+then peaking (2.3 dB at fast_cold): the two pull against each other (design notes)} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 300 0 0 {name=CN2
 model=cap_cmim
 spiceprefix=X
-w=5.4u
-l=5.4u
+w=5.65u
+l=5.65u
 m=1
 }
 C {lab_pin.sym} 250 270 0 0 {name=l56 lab=on}
