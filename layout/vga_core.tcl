@@ -944,14 +944,20 @@ set xpl_in [expr {$pin(S2a,x1) + 1.5}]
 set xpl_out [expr {$pin(S2a,x2) - 0.1}]
 set ypl_top [lindex $pin(S1a,E) 1]
 set ypl_bot [lindex $pin(S1d,E) 0]
+# between the facing rows, clear of the base pads, the plate reaches 1.4 um further out to
+# shorten the outer rows' legs
+set xpl_wide [expr {$xpl_out + 1.4}]
 foreach sgn {-1 1} {
     rect m3 [expr {$sgn * $xpl_in}] $ypl_bot [expr {$sgn * $xpl_out}] $ypl_top
+    foreach {upper lower} {S1a S1b S2c S2d} {
+        rect m3 [expr {$sgn * $xpl_out}] [lindex $pin($lower,E) 1] [expr {$sgn * $xpl_wide}] [lindex $pin($upper,E) 0]
+    }
 }
 set y23 [expr {($yrow(2) + $yrow(3)) / 2.0}]
 foreach name {S1a S1b S2c S2d S2a S2b S1c S1d} {
     set ya [expr {([lindex $pin($name,E) 0] + [lindex $pin($name,E) 1]) / 2.0}]
     set sgn [expr {$pin($name,cx) < 0 ? -1 : 1}]
-    piece [string tolower $name]_emitter m3 [expr {$sgn * $xpl_in}] [expr {min($ya,$y23)}] [expr {$sgn * $xpl_out}] [expr {max($ya,$y23)}] y
+    piece [string tolower $name]_emitter m3 [expr {$sgn * $xpl_in}] [expr {min($ya,$y23)}] [expr {$sgn * $xpl_wide}] [expr {max($ya,$y23)}] y
 }
 set ie_half 1.8
 rect m3 [expr {-$xpl_in - 0.2}] [expr {$y23 - $ie_half}] [expr {$xpl_in + 0.2}] [expr {$y23 + $ie_half}]
