@@ -53,8 +53,14 @@ one() {
             tail -n +2 | sed -e '/^\.end\s*$/Id'
         echo ".end"
     } > "$dir/run.sp"
+    rm -f "$dir/loop.txt"
     flow/run_ngspice.sh "$dir/run.sp" || fail "the $name run failed"
-    grep -Eq '^loop_db_c15 = ' "$dir/run.log" || fail "the $name run printed no loop_db_c15"
+    # the figures go to loop.txt, apart from the log, where ngspice's warnings can land
+    # inside a printed line
+    [ -s "$dir/loop.txt" ] || fail "the $name run wrote no loop.txt"
+    awk '!/^(ai_db|ieib_db|loop_db)_c(0|15) = [-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$/ { bad = 1; print "loop.sh: unread line: " $0 > "/dev/stderr" }
+         END { exit bad }' "$dir/loop.txt" || fail "the $name run's loop.txt holds an unread line"
+    [ "$(grep -c . "$dir/loop.txt")" = 6 ] || fail "the $name run's loop.txt holds no six figures"
 }
 
 # the schematic from the project, whatever sign-off gives
@@ -62,10 +68,10 @@ awk '/^\.subckt vga_core /,0' "$root/netlist/vga_core.spice" > "$run/schematic.s
 one core "$SIGNOFF_NETLIST" "$run/legs.txt"
 one schem "$run/schematic.spice" none
 
-grep -E '^(ai_db|ieib_db|loop_db)_c[0-9]+ = ' "$run/core/run.log"
+cat "$run/core/loop.txt"
 for code in 0 15; do
-    a=$(awk -v k="loop_db_c$code" '$1 == k { print $3 }' "$run/core/run.log")
-    b=$(awk -v k="loop_db_c$code" '$1 == k { print $3 }' "$run/schem/run.log")
+    a=$(awk -v k="loop_db_c$code" '$1 == k { print $3 }' "$run/core/loop.txt")
+    b=$(awk -v k="loop_db_c$code" '$1 == k { print $3 }' "$run/schem/loop.txt")
     [ -n "$a" ] && [ -n "$b" ] || fail "loop_db_c$code missing from a run"
     awk -v a="$a" -v b="$b" -v c="$code" 'BEGIN { d = a - b; if (d < 0) d = -d; printf "loop_shift_db_c%s = %.4g\n", c, d }'
 done

@@ -63,9 +63,9 @@ foreach code 0 15
   let ai_db = db(ai)
   let ieib_db = db(ie/$ib)
   let loop_db = ai_db - ieib_db
-  echo "ai_db_c$code = $&ai_db"
-  echo "ieib_db_c$code = $&ieib_db"
-  echo "loop_db_c$code = $&loop_db"
+  echo "ai_db_c$code = $&ai_db" >> loop.txt
+  echo "ieib_db_c$code = $&ieib_db" >> loop.txt
+  echo "loop_db_c$code = $&loop_db" >> loop.txt
 end
 .endc
 .end
