@@ -4,7 +4,8 @@
 # Icarus once per process), one at a time, with the corner's models ($SIGNOFF_HEADER) and
 # cells ($SIGNOFF_NETLIST): VCC first, DVDD first (both 1 us ramps, 10 us apart), and VCC
 # first with DVDD ramped over 100 us. Prints each run's figures; settle_us, the later of the
-# two orders; and vce_max_v, the largest of the three. Fails when a run fails, when no
+# two orders; cm_kick_mv, the larger of the two VCC-first runs; and vce_max_v, the largest
+# of the three. Fails when a run fails, when no
 # decoder output came up (Icarus did not run), or when the runs end in different states
 # (a latch in one).
 set -eu -o pipefail
@@ -34,12 +35,15 @@ for entry in "${cases[@]}"; do
     flow/run_ngspice.sh "$dir/startup.sp" || fail "the $order run failed"
     log=$dir/startup.log
     grep -E '^(end:|decoder|reset|reference|vce peak)' "$log" | sed "s/^/$order: /"
-    for figure in settle_us vbn_peak_v iref_peak_v vce_max_v; do
+    figures="settle_us settle_bias_us settle_all_us vbn_peak_v iref_peak_v vce_max_v"
+    [ "$order" = dvdd_first ] || figures="$figures cm_kick_mv"
+    for figure in $figures; do
         value=$(sed -n "s/^$figure = //p" "$log")
         [ -n "$value" ] || fail "$order: $figure missing from $log"
-        if [ "$order" != dvdd_slow ] || [ "$figure" = vce_max_v ]; then
-            echo "${figure%_*}_${order}_${figure##*_} = $value"
-        fi
+        case $order:$figure in
+            dvdd_slow:vce_max_v|dvdd_slow:cm_kick_mv|vcc_first:*|dvdd_first:*)
+                echo "${figure%_*}_${order}_${figure##*_} = $value" ;;
+        esac
     done
     units=$(sed -n "s/^units = //p" "$log")
     [ -n "$units" ] || fail "$order: units missing from $log"
@@ -63,4 +67,5 @@ for other in dvdd_first dvdd_slow; do
          }' "$run/vcc_first/startup.log" "$run/$other/startup.log"
 done
 awk '/^settle_us = / { if ($3 > s) s = $3 } END { print "settle_us = " s }' "$run/vcc_first/startup.log" "$run/dvdd_first/startup.log"
+awk '/^cm_kick_mv = / { if ($3 > s) s = $3 } END { print "cm_kick_mv = " s }' "$run/vcc_first/startup.log" "$run/dvdd_slow/startup.log"
 awk '/^vce_max_v = / { if ($3 > s) s = $3 } END { print "vce_max_v = " s }' "$run"/*/startup.log

@@ -9,8 +9,12 @@ celsiusflat-vga startup bench: the bias, the output common mode and the code reg
 * code 0. The reference current
 * comes through a PMOS mirror from VCC, so it follows VCC as the chip's reference does.
 * The input common mode follows VCC at (vdd - 0.85)/vdd of it.
-* Prints the time from VCC at 90 % until VSW, VBN, VBB, VBF and the output common mode lie,
-* and stay, within 2 % of their values at the end of the run, the peaks of VBN and of the
+* Prints two settling times, each to within 2 % of the value at the end of the run (lying
+* there and staying): VSW, VBN, VBB and VBF from VCC at 90 % (settle_bias_us), and all
+* five with the output common mode from the later supply at 90 % (settle_all_us), and the
+* later of the two (settle_us). With VCC first it prints the output common mode's largest
+* excursion from its end value once DVDD has passed 10 % (cm_kick_mv), the kick of code
+* 0's units landing when the register powers up. Also the peaks of VBN and of the
 * IREF pin, the end values, the steered-unit count at the end (main units whose switch to
 * IE is on), the DVDD level at the reset's release, and the largest VCE of any npn13G2 over
 * the run.
@@ -79,25 +83,54 @@ rusage time
 
 let last = length(time) - 1
 let v90 = 0.9*v(vcc)[last]
+let d90 = 0.9*v(dvdd)[last]
+let d10 = 0.1*v(dvdd)[last]
 meas tran t90 when v(vcc)=$&v90 rise=1
+meas tran t90d when v(dvdd)=$&d90 rise=1
+meas tran t10d when v(dvdd)=$&d10 rise=1
+let tlater = t90
+if t90d > t90
+  let tlater = t90d
+end
 let wave_vsw = v(xdut.vsw)
 let wave_vbn = v(xdut.vbn)
 let wave_vbb = v(xdut.vbb)
 let wave_vbf = v(xdut.vbf)
 let wave_vocm = (v(outp) + v(outn))/2
-let settle = 0
+
+* settling: the bias nodes from VCC at 90 %, all five from the later supply at 90 %
+let settle_bias = 0
+let settle_all = 0
 foreach name vsw vbn vbb vbf vocm
   let wave = wave_$name
   let final = wave[last]
   let outside = abs(wave - final) - 0.02*abs(final)
   meas tran tlast when outside=0 cross=last
-  let tsettle = tlast - t90
-  if tsettle > settle
-    let settle = tsettle
+  let from_later = tlast - tlater
+  if from_later > settle_all
+    let settle_all = from_later
   end
   echo "end: $name $&final V, within 2 % from $&tlast s"
   unlet tlast
 end
+foreach name vsw vbn vbb vbf
+  let wave = wave_$name
+  let final = wave[last]
+  let outside = abs(wave - final) - 0.02*abs(final)
+  meas tran tlast when outside=0 cross=last
+  if tlast - t90 > settle_bias
+    let settle_bias = tlast - t90
+  end
+  unlet tlast
+end
+let settle = settle_bias
+if settle_all > settle
+  let settle = settle_all
+end
+
+* output common mode's kick once DVDD rises, VCC already up: code 0 landing
+let final = wave_vocm[last]
+let kick = vecmax(abs(wave_vocm - final)*(time gt t10d))
 meas tran vbn_peak max v(xdut.vbn)
 meas tran iref_peak max v(iref)
 let iref_end = i(viref)[last]
@@ -161,6 +194,9 @@ foreach class vq_in vq_d vq_s vq_b vq_k vq_c vq_f vq_dump vq_bb
 end
 
 let settle_us = settle*1e6
+let settle_bias_us = settle_bias*1e6
+let settle_all_us = settle_all*1e6
+let cm_kick_mv = kick*1e3
 echo "decoder (Icarus): $&units of 72 steered units on IE at the end, $&clean of 72 outputs at a logic level"
 if por_release_v < 5
   echo "reset released at DVDD = $&por_release_v V; G and LD peaked at $&floating_max V"
@@ -169,6 +205,11 @@ else
 end
 echo "reference current at the end: $&iref_end A"
 echo "settle_us = $&settle_us"
+echo "settle_bias_us = $&settle_bias_us"
+echo "settle_all_us = $&settle_all_us"
+if vcc_first
+  echo "cm_kick_mv = $&cm_kick_mv"
+end
 echo "vbn_peak_v = $&vbn_peak"
 echo "iref_peak_v = $&iref_peak"
 echo "units = $&units"
