@@ -63,6 +63,8 @@ sed -e "s|^\.include \$ROOT/spice/vga_decoder.spice|.include $run/codes.spice|" 
 { cat "$run/gain.body.sp"; bash flow/nodesets.sh "$run/gain.body.sp"; echo ".end"; } > "$run/gain.run.sp" \
     || fail "no thermal nodes to start"
 flow/run_ngspice.sh "$run/gain.run.sp" || fail "the gain run failed"
+# a transient start ends where its time runs out, settled or not
+! grep -q 'Transient op' "$run/gain.run.log" || fail "an operating point came from ngspice's transient start (see $run/gain.run.log)"
 [ -z "$temp" ] || grep -q "Doing analysis at TEMP = $temp" "$run/gain.run.log" || fail "the run did not run at $temp C"
 grep '^code [0-9]*:' "$run/gain.run.log"
 [ "$(grep -c . "$run/gain.dat")" = 16 ] || fail "gain.dat does not hold 16 codes"

@@ -20,7 +20,9 @@ VG3 g3 0 dc 0
 VLD ld 0 dc 0
 * The direct Newton start of the operating point fails at every code and gmin stepping
 * finds it, so the direct start is skipped. KLU, twice as fast, failed at typ, code 13.
-.option noopiter
+* Gmin steps of 2.5 in place of 10 fail less often: 22 % less CPU time over typ, slow at
+* 125 C and 2.625 V and three mismatch samples, with the same gains within 1e-8 dB.
+.option noopiter gminfactor=2.5
 .control
 set num_threads=1
 let gains = vector(16)
