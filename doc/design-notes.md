@@ -150,7 +150,9 @@ corner unless said otherwise; the sign-off run is named where it is used).
 - The locked bandwidth row comes first, so the project's peaking row (≤ 1 dB, design
   review DR4) is missed at fast_cold and typ and listed on signoff/pending. The next
   levers are the output node's own capacitance (the signal pair's collector, the clamps)
-  and a smaller spread of the neutralisation against the HBT corners.
+  and a smaller spread of the neutralisation against the HBT corners. On the drawn core
+  the caps were set again twice (attempts 4 and 5 under "Drawn core: failures met"); they
+  are 5.65 um now.
 
 ### Operating point with mismatch
 - Failed: in the sign-off run one mismatch sample of the mc bench (typ, sample 3) ran
@@ -380,62 +382,110 @@ four rows of two with an Nx=1 dummy at each row end, and the balance pair and cl
 two rows (B1 K1 B2 over K3 K2 K4). The layout is symmetric about the vertical axis, where
 op, dp and their devices mirror on, dn and theirs, except that K1 and K2 both sit on the
 axis. RE and RL are rows of unit segments split across their width (RE 5 um, RL 2 um),
-with a shorted dummy at each end. The quad and both pairs are common-centroid, since in
-every two rows each side has one device in each column.
+with a shorted dummy at each end. The signal and diode pairs run in facing rows,
+{S1a S2a} {S1b S2b} {S2c S1c} {S2d S1d} and the diodes row for row, so each side has two
+devices in each column and the pairs stay common-centroid about the array's centre.
 
-The signal pair's collectors are tapped at the inner ends of their bars, in a 3 um
-channel between the two columns, where op and on run on metal5 straps 6.6 um apart. The
-rows alternate, so the outputs change sides twice in the channel. At each crossing one net
-dips to metal3, with its legs 2 um above and below the metal5 crossover. RL, the caps' top
-plates (TopMetal1), the balance pair and the clamps reach the same two straps. K1 and K2
-sit one above the other on the axis, so each emitter reaches the other output without
-running beside the other clamp's wire. dp and dn run on metal5 straps outside the columns,
-one of each on either side, joined by metal4 bridges under the quad with a ptap strip
-between them. The diodes' emitters, the signal pair's bases and the quad's collectors are
-tapped at the outer ends of their bars. Each diode row's collector and base pads, at the
-inner ends, are joined by one metal3 plate across the channel and stacked to TopMetal2 in
-its middle, so the collector bars carry no metal above metal1 beside the emitter bars.
+The signal pair's collectors are tapped at the inner ends of their bars, in a channel
+between the two columns. Rows 1 and 2 reach their own side's output strap directly; rows
+3 and 4 cross the channel with one merged metal3 run per output, 2.2 um apart. The output
+straps are metal5, tapered with the current they carry: 3.4 um from RL to row 2, 2.8 and
+2.2 um past the rows, and 1.0 um past the balance collector, which enters at the far end
+from RL. RL, the caps' top plates (TopMetal1), the balance pair and the clamps reach the
+same two straps. K1 and K2 sit one above the other on the axis.
 
-ptap strips cross the core between the blocks and meet the ring, so no HBT centre is more
-than 15.3 um from a tie. Sign-off on the core alone (`signoff run signoff/vga_core.toml`):
-DRC clean in the kit's deck, LVS matched against `netlist/vga_core.lvs.spice`, extraction
-of capacitance only, 9,871 um2 (64.6 x 152.6 um).
+The diode-signal loop is tapped where it closes. Each signal base runs on its own metal4
+line to the emitter bar of its own diode (same row and side), carrying base current only,
+and the dp lines are grouped 4 um from the dn lines. The quad's collector current reaches
+the diodes' emitter bars on 1.4 um dp and dn straps, outside the loop. Each diode's base
+reaches a star on the axis between rows 2 and 3 on its own path (the rows' base pads share
+metal3 plates joined by a metal2 line), and its collector current goes to vcc apart, through
+22-cut stacks to TopMetal2, so that drop only lowers the diode's VCE. Each signal emitter
+sits on its metal2 bar, widened over the base bar, with 90 Via2 cuts into a metal3 plate
+over its column; the two column plates meet between rows 2 and 3, where the ie port sits.
 
-The loop legs are TopMetal2: a plate over each pair, fed through stacked vias over every
-signal-pair emitter bar (the ie star) and over the middle of every diode row (the vcc tie,
-one stack for the row's two diodes). The script writes each leg's squares and resistance
-at 0.0145 ohm/sq (the kit LEF's TopMetal2 value) to `build/layout/legs.txt`:
+RL's VCC feed is one 24 um metal1 plate stacked to TopMetal2 (700 cuts on each of Via1 to
+Via4, 189 on TopVia1, 33 on TopVia2). Each RL segment's tap to its output strap has 45
+cuts a level. The RE segments' shared heads (md1, md2) are metal1 bars 3.5 um deep, so no
+via sits in series with a segment, and RD3's ibn bar reaches the ibn lane through metal4
+over RD3 with 78 Via4 cuts. The kit PCells' own collector bars are strapped along their
+length: the signal pair's metal1 bars widened to 1.5 um, the diodes', quad's and balance
+pair's under metal2 straps of 0.6, 1.1 and 2.2 um on a row of Via1 cuts.
 
-| legs | squares | ohm |
-|---|---|---|
-| signal pair, rows 2 and 3 (S2b, S1b, S2c, S1c) | 0.42 | 0.006 |
-| signal pair, rows 1 and 4 (S1a, S2a, S1d, S2d) | 0.72 | 0.010 |
-| diode pair, rows 2 and 3 (D2a, D1c, D2b, D1d) | 0.14 | 0.002 |
-| diode pair, rows 1 and 4 (D1a, D2c, D1b, D2d) | 0.38 | 0.006 |
+ptap strips cross the core between the blocks and meet the ring, so every HBT lies within
+20 um of a tie. Sign-off on the core alone (`signoff run signoff/vga_core.toml`): DRC
+clean in the kit's deck, LVS matched against `netlist/vga_core.lvs.spice`, extraction of
+capacitance only, 10,825 um2 (64.6 x 167.4 um).
 
-Each side holds two legs of each length, so the sides are equal and every leg is within
-the 0.05 ohm budget (design review DR16). The squares are counted along the plate from the
-stack's centre to the star at the plate's centre. The vias under the stacks are not
-counted.
+### Wiring of the drawn core
 
-Wiring capacitance per net, from the extraction that sign-off simulates (build/signoff/
-vga_core/netlists/vga_core.spice, the C lines summed per net), and the core's bandwidth:
+The extraction is of capacitance only, so the script carries the wiring's currents and
+the GDS is read for resistance and current density. The script opens with a table of
+every DC connection (128 of them): its class, the schematic terminals whose currents flow
+through it, and its largest current with the code and corner where it occurs. While
+drawing it records the shapes that carry each connection and writes them with the table
+to `build/layout/wiring.txt`. It stops with an error where a via array or strap would
+hold less than twice the kit's limit at the table's current.
 
-| | attempt 2 | attempt 3 (present) | device metal only |
+`layout/wiring.py` (the klayout module under `$PYTHON_EXE`) reads that file and the GDS.
+For each via piece it counts the cuts inside the piece's box; for each metal piece it
+slices the merged metal across the current's direction, takes the narrowest slice as the
+width and sums length over width for the squares. Resistance is taken at the kit's high
+corner and the current limits from the kit LEF (`sg13g2_tech.lef`): 20 ohm a cut on Via1
+to Via4, 4.0 ohm on TopVia1, 2.2 ohm on TopVia2, 0.135 ohm/sq on Metal1, 0.103 on Metal2
+to Metal5, 0.021 and 0.0145 on the top metals; 0.4, 1.4 and 10 mA a cut, and 1, 2, 15 and
+16 mA/um. A piece that finds no cut or no metal, or a line that cannot be read, fails the
+run.
+
+The `wiring` bench of the core's configuration runs the whole VGA's operating point at
+codes 0 and 15 at each corner, with the core's schematic carrying an ammeter on every
+terminal that the table names and the decoder's outputs fixed, and sums each
+connection's current (the larger of the two codes). The capacitance-only extraction does
+not change these DC currents. The RL and RE segments are simulated at the corner from
+their device lines in the extraction. The bench prints the worst current over the kit's
+limit, the fewest cuts of any via on a DC path, each RL segment's taps and each RE
+segment's heads as a share of the segment, RL's feed drop, and the extraction's
+capacitance on op, on and between them. The loop bench puts each `leg` connection's
+resistance in series with the terminal that it names.
+
+`signoff run signoff/vga_core.toml` at commit 4c23a53:
+
+| corner | em_ratio_max | via_cuts_min | rl_tap_pct | re_head_pct | feed_drop_mv | loop_shift_c0 | loop_shift_c15 |
+|---|---|---|---|---|---|---|---|
+| typ | 0.477 | 2 | 0.406 | 0.402 | 1.32 | 0.032 dB | 0.080 dB |
+| slow_cold | 0.472 | 2 | 0.374 | 0.370 | 1.31 | 0.040 dB | 0.095 dB |
+| slow_hot | 0.484 | 2 | 0.368 | 0.367 | 1.34 | 0.027 dB | 0.078 dB |
+| fast_cold | 0.476 | 2 | 0.449 | 0.441 | 1.32 | 0.040 dB | 0.094 dB |
+| fast_hot | 0.499 | 2 | 0.443 | 0.439 | 1.38 | 0.024 dB | 0.062 dB |
+
+The limits are 0.5, at least 2 cuts, 0.5 %, 0.5 % and 5 mV, and 0.1 dB for the loop rows.
+em_ratio_max is set by the on strap's third section, drawn at exactly twice in hand.
+
+What remains in the loop is each signal device's emitter path to the ie plate, 0.41 ohm
+for rows 1 and 4 and 0.27 ohm for rows 2 and 3 at the high corner (each side holds two of
+each), and the Kelvin lines, which carry base current only: 50.6 to 56.4 ohm in each
+signal base and 16.8 ohm in each diode base, acting as R/beta. At code 15 each signal
+device carries up to 0.74 mA, so the emitter paths cost 0.062 to 0.095 dB over the corners;
+at code 0 the signal devices carry 0.28 mA and the diodes' own emitter and collector wiring
+is outside the loop, so the cost is 0.024 to 0.040 dB. The code map is unchanged.
+
+Wiring capacitance per net, from the extraction that sign-off simulates (the C lines summed
+per net), and the core's bandwidth at slow_hot:
+
+| | single cuts, CN 5.4 um | first sizing, CN 5.4 um (61742d3) | present, CN 5.65 um (4c23a53) |
 |---|---|---|---|
-| op or on, total | 23.8 fF | 21.2 fF | 10.5 fF |
-| op to on | 3.95 fF | 1.99 fF | 0.56 fF |
-| dp or dn, total | 47.0 fF | 39.9 fF | 18.9 fF |
-| dp to dn | 4.17 fF | 3.92 fF | 0 |
-| core_bandwidth, slow_hot | 3.84 GHz | 3.99 GHz | 4.31 GHz |
-| core_bandwidth, typ | 6.75 GHz | 7.06 GHz | 7.83 GHz |
+| op or on, total | 21.1 / 21.4 fF | 29.4 / 29.7 fF | 32.1 / 32.4 fF |
+| op to on | 1.99 fF | 2.69 fF | 2.50 fF |
+| dp or dn, total | 39.9 fF | 52.7 / 52.9 fF | 56.4 / 56.7 fF |
+| dp to dn | 3.92 fF | 5.90 fF | 6.02 fF |
+| core_bandwidth, slow_hot | 4.58 GHz | 4.30 GHz | 4.66 GHz |
 
-The last column is the capacitance of the kit's PCells alone, each extracted in Magic by
-itself with no wiring, summed per net and added to the schematic as capacitors in the
-core_ac bench. An npn13G2 Nx=5 gives 0.61 fF from its collector bar to the substrate and
-0.73 fF to its emitter bar, and 2.48 fF from its emitter bar to base, collector and
-substrate. The cmim top plate gives 0.72 fF to the substrate. At slow_hot each added fF costs about 0.021 GHz on op or
-on, 0.042 GHz between them and 0.007 GHz on dp or dn.
+At slow_hot each added fF costs about 0.021 GHz on op or on, 0.042 GHz between them and
+0.007 GHz on dp or dn. The output straps at twice the current limit cost about 6 fF on each
+output, the strapped collector bars about 2.3 fF, and the Kelvin lines about 12 fF on dp and
+dn. An npn13G2 Nx=5 gives 0.61 fF from its collector bar to the substrate and 0.73 fF to
+its emitter bar, and 2.48 fF from its emitter bar to base, collector and substrate; the
+devices' metal alone puts 10.5 fF on op and on and 18.9 fF on dp and dn.
 
 ### Drawn core: failures met
 - Failed: LVS found the lower diode row and the RL tops apart from the vcc port. Cause:
@@ -507,6 +557,77 @@ on, 0.042 GHz between them and 0.007 GHz on dp or dn.
   core alone then gives 4.58 GHz at slow_hot against its 4.4 GHz row (`signoff run
   signoff/vga_core.toml`). The price is peaking, which the project's 1 dB row misses at
   slow_cold, fast_cold and typ; it stays on signoff/pending.
+- Fixed (attempt 5, a circuit change): the neutralising caps set again once the core's
+  wiring was sized for its currents (ac bench at code 15, whole VGA on the extracted core, `signoff sim
+  signoff/celsiusflat_vga.toml ac --samples 0`; CE 10.5 um):
+
+  | CN (um) | slow_hot bw | slow_hot peaking | slow_cold peaking | fast_cold peaking | typ peaking | core alone, slow_hot |
+  |---|---|---|---|---|---|---|
+  | 5.4 (commit 9d84878) | 4.79 GHz | 0.04 dB | 2.46 dB | 1.55 dB | 0.99 dB | 4.22 GHz |
+  | 5.6 | 5.09 GHz | 0.23 dB | 3.04 dB | 2.11 dB | 1.45 dB | 4.57 GHz |
+  | 5.65 (kept, commit 4c23a53) | 5.15 GHz | 0.30 dB | 3.20 dB | 2.26 dB | 1.59 dB | 4.66 GHz |
+  | 5.7 | 5.23 GHz | 0.37 dB | 3.37 dB | 2.43 dB | 1.72 dB | |
+
+  CN 5.65 um keeps the 3 % margin that the locked bandwidth row had. gain_max at slow_hot
+  is 16.84 dB with it (`signoff sim signoff/celsiusflat_vga.toml gain --corner slow_hot`).
+  A neutralisation that follows the HBTs (base-collector junctions of dummy npn13G2 in
+  place of MIM) is the next lever and is not built.
+
+- Failed (the core as landed before its wiring was sized, read by the wiring and loop
+  benches with a hand-written table of 41 connections, `signoff run
+  signoff/vga_core.toml` at commit 8818f3d): em_ratio_max 16.0 to 16.95, via_cuts_min 1,
+  feed_drop_mv 134 to 142, rl_tap_pct 4.09 to 5.00 %, re_head_pct 39.3 to 47.1 %,
+  loop_shift_c0 4.88 to 7.28 dB and loop_shift_c15 0.88 to 1.50 dB over the five corners.
+  Cause: RL's VCC feed ran through one Via3 cut carrying IE + IX, 6.4 to 6.8 mA; each
+  diode emitter reached its strap through one Via2, one Via3 and one Via4 cut, about 61 ohm
+  at the kit's high corner; each RE head had one Via3 cut (23.6 ohm on segments of 100 to
+  120 ohm), and each RL head four Via1 and four Via2 cuts (10 ohm). `build/layout/legs.txt`
+  had counted TopMetal2 squares only, so the loop rows read 0.002 dB (design review DR29,
+  DR30). Fix: the wiring above, every via array and strap sized from the table of DC
+  connections, and the loop tapped where it closes.
+- Failed (the first sizing, commit 54b28af): 4.01 GHz at slow_hot. Cause: the Kelvin lines
+  ran with dp and dn side by side, 22.6 fF between dp and dn, and four collector runs
+  crossed the channel at about 1.7 fF each. Fix: the lines grouped by net 4 um apart, and
+  the facing-row order, so only rows 3 and 4 cross the channel, one merged run per output
+  (4.34 GHz).
+- Failed: LVS found RD1's ibp end apart from its port. Cause: the metal5 joining the ibp
+  bar's stack to its lane stopped 0.04 um short of the stack (M5.b). Fix: the joining
+  metal5 overlaps the stack.
+- Failed: LVS found K1's collector and K2's base apart from the outputs. Cause: K1's
+  collector run stopped 0.09 um short of B1's collector stack, and the strap ended above
+  K2's base drop. Fix: K1's run joins B1's, and the strap reaches the lowest clamp pad.
+- Failed: RL's heads carried 1.02 times the metal1 limit with the first table's 25 %
+  margin. Cause: the 2 um segments at a 3 um pitch opened into 2 to 2.5 um of metal1 each.
+  Fix: the segments 5 um apart, each opening into at least 4.3 um (+1.5 fF on op).
+- Failed: RD3 reached the quad through a trunk with 2- and 3-cut Via4 arrays, 19 ohm in
+  series with RE. Cause: the ibn bar carries no DC, so sizing by current gave it two cuts,
+  but RE's signal current flows in it. Fix: metal4 over RD3 with 78 cuts, 1.2 ohm.
+- Failed: the wiring and loop benches stopped at the reader (rd2a_md2: no metal1 spans
+  the box). Cause: RD2's lower heads were counted from 0.13 um off the body, the rppd
+  figure, while the rhigh head's metal1 ends 0.15 um off, so the piece overshot the drawn
+  metal by 0.02 um. Fix: each resistor carries its own head offset.
+- Failed: the faults check could not build the rl_short copy, though the patch applied and
+  make layout passed on a plain copy. Cause: the kit's PCell library writes preprocessed
+  modules to fixed names in TMPDIR on every import and deletes them after, so two PCell
+  runs side by side removed each other's files (2 of 16 concurrent runs failed); Magic's
+  script then stopped but Magic still exited 0. Fix: `layout/pcells.py` gives the library
+  a temporary folder of its own (16 of 16 concurrent runs passed), and make layout shows
+  magic.log when the script stops.
+- Failed: the devices' own bars. The kit PCells' 0.44 um metal1 collector bars, tapped at
+  one end, carried 1.7 to 5 mA/um against the kit's 1 mA/um (the balance pair's 2.19 mA at
+  code 0 the worst). Fix: each bar strapped along its length and entered in the table. A
+  metal2 strap on the signal collectors put 7 fF on op and on through the ie plate above
+  (core bandwidth 4.12 GHz at slow_hot), so those bars are widened in metal1 instead
+  (2.3 fF).
+- Failed: the loop bench read loop_shift_c0 as 0.349 dB at slow_hot where the run gave
+  0.030 dB. Cause: an ngspice warning ("singular matrix" at a clamp's emitter) landed
+  inside the printed line, and awk read "0.Warning" as 0. Fix: the deck writes its figures
+  to a file of their own, and the bench refuses a line that is not a figure.
+- Failed (bandwidth on the wiring sized for current): the whole VGA gave 4.79 GHz at
+  slow_hot against the specification's 5 GHz, and the core alone 4.22 GHz against its
+  4.4 GHz row, with 32 fF of wiring on op. Fix: the neutralising caps set again on the new
+  extraction (attempt 5 above), 5.65 um: 5.15 GHz for the whole VGA
+  and 4.66 GHz for the core at slow_hot.
 
 ### Core-alone bench and its limit
 The core_ac bench holds vga_core alone with ideal tails at code 15's currents, the
@@ -573,13 +694,23 @@ resistor body, and give 14.92 to 16.12 dB.
   and the register is X.
 
 ### Start-up with the register loaded from DVDD
-- Seen: the startup bench's VCC-first order settles at 9.57 to 9.67 us from VCC at 90 %
+- Seen: the startup bench's VCC-first order settled at 9.57 to 9.67 us from VCC at 90 %
   over the five corners, against 0.11 to 0.14 us before the register, and the row
-  bias_startup (at most 10 us) is met by 0.33 to 0.43 us.
-- Cause: the bias settles in 0.14 us as before; the output common mode is kicked when
-  DVDD passes 0.6 V, 10 us after VCC, and code 0's three units move from IB to IE: 26 mV
-  (2.9 %) for about 0.3 ns at typ. The time follows the bench's 10 us between the supplies.
-- Not changed: the code can be defined only once DVDD is up.
+  bias_startup (at most 10 us) was met by 0.33 to 0.43 us.
+- Cause: the bias settles in well under a microsecond; the output common mode is kicked
+  when DVDD passes about 0.6 V, 10 us after VCC, and code 0's three units move from IB to
+  IE. The figure followed the bench's 10 us between the supplies (design review DR32), so
+  a start-up slower than the bias's but done before DVDD was invisible, and supplies 11 us
+  apart would have failed the row.
+- Fix: settle_us is the later of two times: VSW, VBN, VBB and VBF settling from VCC at
+  90 %, and all five (the output common mode too) settling from the later supply at 90 %.
+  The kick when code 0 lands is reported on its own (row startup_cm_kick, no limit), as the
+  largest excursion of the output common mode from its end value after DVDD passes 10 %.
+  `signoff sim signoff/celsiusflat_vga.toml startup` on the commit that brought it in:
+  settle_us 0.245 us at typ, 0.326 us at slow_cold and 0.189 us at fast_cold, set by VSW in
+  both orders; the kick 22.9, 24.6 and 25.3 mV, the same with VCC first and on the 100 us
+  DVDD ramp. Code 0 lands when DVDD passes about 0.6 V, before DVDD reaches 90 %, so in the
+  VCC-first order the common mode is back in its band before the second time starts.
 
 ### Start-up VCE at the cold corners
 - Failed: the largest VCE during start-up is 1.598 V at slow_cold and 1.570 V at
@@ -724,3 +855,35 @@ code and holds each code 10 ns in place of 12, and the transistors' eye steps at
 corners. `.ci/run` of 899cd44, before that cut, took 123 minutes on two cores
 (`taskset -c 6,7`) with the other six cores busy for about 90 of them; a two-core run on
 an idle machine was not made (`signoff/pending`, ci_time_two_cores).
+
+- Adopted: gmin steps of 2.5 in the gain bench (`.option gminfactor=2.5`, ngspice's
+  default 10). CPU seconds of one gain run against the factor of 10: typ 71.0 against
+  103.9, slow at 125 C and 2.625 V 102.0 against 101.6, three mismatch samples (seeds 1 to
+  3 of flow/sim.sh) 68.0, 89.8 and 80.9 against 104.6, 96.9 and 129.3, 22 % less over the
+  five; the gains agree within 1.2e-8 dB. Other factors at typ: 2 gave 84.9 s, 3 gave
+  80.9 s, 4 gave 70.2 s (but 123.3 s at the slow, hot point), 5 gave 116.4 s, 7 gave
+  120.8 s. The counts move unevenly, since the factor changes which gmin steps fail. With a
+  factor of 4, a deck that had lost its thermal-node starts failed dynamic gmin stepping at
+  code 0 at the slow, hot point and fell back to ngspice's transient start, stopped after
+  296 s. So a gain run whose operating points were not all found by gmin stepping runs
+  again at the factor of 10, which found every point of the earlier CI runs, and fails if
+  that run needs the transient start too. The factor was tried on those five conditions
+  only; the CI run in the README is the first at every corner and sample.
+- Failed: ngspice's direct start of the gain bench's operating point. Cause, found on
+  block runs at typ: the core alone never converges by the direct start (still failing
+  after 2,000 iterations) and converges in 8 iterations without the differential clamps
+  K1 and K2. Self-heating off, ideal resistors, the grounded dummies removed, nodesets on
+  op and on, or the clamps started off do not mend it. The bias and converter alone
+  converge in 28 iterations with nodesets on the dump node and the node above it, against
+  512 without. The whole VGA still fails with the clamps removed and those nodesets (792
+  iterations), and with every node set to its own solution (653). Not mended: the
+  remaining cause lies between the core's emitters and the unit sinks.
+- Not possible in ngspice 45: a code's operating point started from the previous code's.
+  The AC analysis finds its operating point again from the default junction guesses,
+  dynamic gmin stepping clears the previous solution first, the option that skips this
+  applies to linear circuits only, and the AC run leaves its small-signal solution in
+  place of the operating point.
+- Not done: fewer repeated transistor points. 20 of the 77 gain runs repeat a condition
+  that another bench simulates (the five gain corners and the model bench's 15 points lie
+  on drift points, and the model bench at slow_hot repeats slow_cold's), but each repeat
+  is in another bench, and benches share no results.
