@@ -155,7 +155,9 @@ Review of the first cut
        the layout script
      - bench ``loop`` on the extracted core with the legs added, project rows
        ``loop_shift_c0``, ``loop_shift_c15``
-     - met: 0.002 dB (``loop_shift_c15``), every leg at most 0.010 ohm
+     - superseded by DR29: the legs then counted TopMetal2 squares only (0.002 dB); with
+       every cut and metal run of each leg read from the GDS, ``loop_shift_c15`` is
+       0.062 to 0.095 dB and ``loop_shift_c0`` 0.024 to 0.040 dB (commit 4c23a53)
    * - DR17
      - the model's benches would share no fit
      - medium
@@ -186,7 +188,9 @@ Review of the first cut
      - high
      - bench ``startup``, row ``bias_startup``; the bias loop's DC loop gain shown once
      - row ``bias_startup`` at every corner
-     - met: 0.15 us worst; bias loop gain -42 dB (slow_cold), -15 dB (fast_hot)
+     - met: 0.19 to 0.60 us over the five corners with DR32's figure (CI run of
+       299592f; the earlier "0.15 us worst" named a run that did not give it); bias loop
+       gain -42 dB (slow_cold), -15 dB (fast_hot)
    * - DR21
      - the typical-corner and logic rows stood only in the project's configuration
      - low
@@ -240,6 +244,141 @@ Review of the first cut
      - each code's gain is its 100 MHz small-signal gain at its settled operating point
      - bench ``gain``; the once-only comparison in the design notes
      - met; the slot transient reads up to 0.77 dB lower at code 0 (thermal droop, listed)
+
+Review of the drawn core, the model and the logic as built
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 22 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR29
+     - single via cuts in the diode-signal loop (about 36 ohm a diode) and at the
+       degeneration's heads, unseen by a capacitance-only extraction; with them added,
+       ``loop_c0`` moves from 0.41 to 4.59 dB at typ
+     - high
+     - the loop tapped where it closes; via arrays sized by current on every DC
+       connection; the legs counted from the GDS at the kit's high corner into the loop
+       bench
+     - bench ``wiring`` (rows ``rl_tap_pct``, ``re_head_pct``, ``via_cuts_min``); bench
+       ``loop`` with the legs from ``layout/wiring.py`` (rows ``loop_shift_c0``,
+       ``loop_shift_c15``)
+     - met: ``loop_shift_c0`` at most 0.040 dB, ``loop_shift_c15`` at most 0.095 dB,
+       ``rl_tap_pct`` at most 0.449 %, ``re_head_pct`` at most 0.441 %, at least 2 cuts
+       (CI run of 299592f)
+   * - DR30
+     - one Via3 cut carries IE + IX = 6.4 mA to both RL tops, 16 times the kit's limit
+     - high
+     - every via array and strap sized for its worst-corner current with twice the kit's
+       limit in hand, from the table of DC connections at the head of the layout script
+     - bench ``wiring``: rows ``em_ratio_max`` (at most 0.5), ``feed_drop_mv``; the layout
+       fault ``load_via_one_cut``
+     - met: ``em_ratio_max`` at most 0.499, ``feed_drop_mv`` at most 1.38 mV; the fault
+       is caught (4.0 to 4.24) (CI run of 299592f)
+   * - DR31
+     - the Verilog-A model has no LD pin, no register and no reset
+     - medium
+     - not built here: the model's load strobe is a part of the next order of work
+     - a model bench loading codes on LD (planned)
+     - open; listed on ``signoff/pending`` (``model_ld``)
+   * - DR32
+     - ``settle_us`` reads the bench's 10 us supply spacing, not the circuit
+     - medium
+     - ``settle_us`` is the later of the bias nodes' settling from VCC and all five
+       nodes' settling from the later supply, each at 90 %; the common mode's kick when
+       code 0 lands is its own figure
+     - row ``bias_startup`` at every corner; figure ``startup.cm_kick_mv``
+     - met: ``settle_us`` 0.19 to 0.60 us over the five corners (slow_hot worst); the kick 19.6 to 24.9 mV (row ``startup_cm_kick``, no limit) (CI run of 299592f)
+   * - DR33
+     - ``.ci/run`` took 123 minutes on two cores of a shared machine
+     - high
+     - gmin steps of 2.5 in the gain bench (22 % less CPU over five conditions, the
+       same gains); the direct start and a start from the last code's operating point
+       tried and not possible (design notes, "CI time")
+     - ``.ci/run`` of a clean clone on two otherwise idle cores
+     - met: 106 minutes for the whole of CI on two otherwise idle cores, exit 0 (CI run of 299592f)
+
+Review of the plan for the wiring, the response and the code step
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 6 26 22 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR34
+     - a code map moved for the wiring would be judged by gain, step, drift and mismatch
+       runs that simulate the capacitance-only extraction without the legs
+     - medium
+     - the code map stays; the loop rows judge the legs counted from the GDS, and RL's
+       VCC feed has a drop budget in mV
+     - rows ``loop_shift_c0``, ``loop_shift_c15``, ``feed_drop_mv``
+     - met: the map unchanged, the loop rows and ``feed_drop_mv`` met (CI run of 299592f)
+   * - DR35
+     - output straps sized for current add 1 to 3.5 fF on each output and 0.5 fF
+       across, 0.1 to 0.15 GHz at slow_hot against 3 % of margin
+     - medium
+     - straps tapered to each section's current, heavy currents on the upper metals
+       away from op and on; the wiring capacitance on op, on and between them printed
+     - bench ``wiring`` (``op_wiring_ff``, ``on_wiring_ff``, ``op_on_wiring_ff``); row
+       ``bandwidth`` at every corner on the new extraction
+     - met after the neutralising caps were set again: the wiring took the whole VGA
+       to 4.79 GHz at slow_hot; CN 5.65 um gives 5.15 GHz at slow_hot (CI run of 299592f); op and on carry 32.1 and
+       32.4 fF, op to on 2.50 fF (11 fF and 0.5 fF over the budget); peaking at
+       slow_cold rises to 3.20 dB (``peaking`` on ``signoff/pending``)
+   * - DR36
+     - complementary phases from the register move the code step's skew where no bench
+       sees it
+     - medium
+     - not built here: both phases from one decoder bit in the transistor-level driver,
+       in the next order of work
+     - row ``code_step_cm`` on the peak, drivers at transistor level (planned)
+     - open; ``code_step_cm`` on ``signoff/pending``
+   * - DR37
+     - the two-core CI time would be taken before the runs that add to it
+     - medium
+     - each order times CI on two otherwise idle cores on its own last commit
+     - ``.ci/run`` of a clean clone under ``taskset -c 0,1``, its wall time in the README
+     - met: 106 minutes for the whole of CI on two otherwise idle cores, exit 0 (CI run of 299592f)
+   * - DR38
+     - ``em_ratio_max`` would divide counted cuts into currents typed into a table
+     - medium
+     - bench ``wiring`` runs its own operating point of the whole VGA at codes 0 and 15
+       at each corner and sums the currents of the device terminals that the table
+       names; the resistance budgets are shares of the resistors' simulated values
+     - row ``em_ratio_max`` at every corner; the layout fault ``load_via_one_cut``
+     - met: currents from the bench's own operating points at every corner
+       (CI run of 299592f)
+
+The lesser findings of these two reviews that this order of work does not build:
+
+- THD at code 0, the input common mode 0.1 V high, and the routed logic's LVS are rows of
+  the next order of work; until then code 0's THD and the high common mode are not
+  simulated, and ``logic_lvs`` stays on ``signoff/pending``.
+- The model's temperature terms stay quadratics through -40, 27 and 125 C, with no supply
+  term, no follower collector resistor and no self-heating tail: ``model_drift`` and
+  ``model_gain`` are met with them, and the model's supply and self-heating terms come
+  with its load strobe.
+- ``switch_vds`` still reads the wired groups' on-switches; a steered unit's off-switch
+  is not read.
+- The code-step bench's reference level is still taken 7 to 10 ns after the step, within
+  two thermal time constants; it moves with the code step's fix.
+- The README and the datasheet name the CI run of this order's last commit.
+- The power-up VCE of the balance pair (``startup_vce``) is not mended here; its fix raises
+  the balance pair's emitters early (a keep-alive current in the balance tail from VCC's
+  rise) or draws current in RL early, since VBB held low leaves the pair's VCE following
+  VCC.
 
 Second review of the plan
 -------------------------

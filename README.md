@@ -10,7 +10,9 @@ IE/IB as a ratio of 50 µA unit sinks.
 The whole VGA is at transistor level with its decoder, simulated at every corner of the
 specification. The gain-cell core (vga_core) is drawn, checked and extracted; both
 sign-off configurations simulate its extraction (capacitance only), the whole VGA's with
-the other blocks from their schematics. The gain code is registered on the rising edge of
+the other blocks from their schematics. The extraction holds no wiring resistance, so the
+core's wiring is sized for its simulated currents and read back from the GDS: current
+density, the resistance in series with RL and RE, and the diode-signal loop's legs. The gain code is registered on the rising edge of
 the load strobe LD, and a power-on reset on DVDD presets it to code 0. A Verilog-A model,
 fitted at each corner to block simulations, carries the fine temperature sweep and the
 10 Gb/s eye. The datasheet is [doc/datasheet.md](doc/datasheet.md).
@@ -35,7 +37,7 @@ fitted at each corner to block simulations, carries the fine temperature sweep a
 
 | block | file | what |
 |---|---|---|
-| vga_core | xschem/vga_core.sch over vga_input.sch, vga_gaincell.sch; layout/vga_core.tcl | input pair (2 x Nx=4 per side) with one degeneration resistor (rppd + rhigh + rppd) and CE between the emitters; diode and signal pairs (4 x Nx=5 per side); balance pair; RL 220 Ω rppd; neutralising caps; differential clamps; catch clamps K3/K4 drawn with their bases on VBB, where they stay off |
+| vga_core | xschem/vga_core.sch over vga_input.sch, vga_gaincell.sch; layout/vga_core.tcl | input pair (2 x Nx=4 per side) with one degeneration resistor (rppd + rhigh + rppd) and CE between the emitters; diode and signal pairs (4 x Nx=5 per side); balance pair; RL 220 Ω rppd; neutralising caps; differential clamps; catch clamps K3/K4 drawn with their bases on VBB, where they stay off; every DC connection listed with its current at the head of the layout script and read from the GDS by layout/wiring.py |
 | vga_unit | xschem/vga_unit.sch | one 50 µA unit: two 25 µA halves, sink, switch pair and drivers on the VSW rail |
 | vga_ctrl | spice/vga_ctrl.spice (written by spice/vga_ctrl.tcl) | decoder instance, wired groups and the 144 steered unit instances |
 | vga_follower | xschem/vga_follower.sch | emitter followers (Nx=2), shared 200 Ω collector resistor, sg13_hv_nmos tails of 2 mA |
@@ -64,95 +66,103 @@ whether G and LD are driven or left floating.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 06eb7cf (2026-12-26), run on six of this
-machine's eight cores (`taskset -c 0-5`) while another CI run used the other two: 44
-minutes for the whole of CI, 228 CPU-minutes, exit 0. `signoff run
-signoff/celsiusflat_vga.toml` ended SIGNOFF OPEN, every failure on `signoff/pending`, and
-its faults check caught all three of its planted faults; `signoff/vga_core.toml` ended
-SIGNOFF PASS. The table is `build/signoff/celsiusflat_vga/spec/table.md` of that run,
-copied as it was written. The core (vga_core) is simulated from its extraction at every
-corner and sample, the other blocks from their schematics; sign-off writes "on the
-schematic" for any run that holds a schematic block. "Where" is the worst corner, or the
-worst of 30 mismatch samples at typ. The datasheet, `doc/datasheet.md`, is written from the
-same run by `make datasheet`.
+From `.ci/run` on a clean clone of commit 299592f (2026-12-26), run on two of this
+machine's eight cores (`taskset -c 0,1`) with nothing else running: 106 minutes (6,350 s) for the
+whole of CI, exit 0, inside CI's 120 minutes but over the 90 that the work aimed at
+(design notes, "CI time"). `signoff run signoff/celsiusflat_vga.toml` ended SIGNOFF OPEN,
+every failure on `signoff/pending`, and its faults check caught all three of its planted
+faults; `signoff run signoff/vga_core.toml` ended SIGNOFF PASS. The table is
+`build/signoff/celsiusflat_vga/spec/table.md` of that run, copied as it was written. The
+core (vga_core) is simulated from its extraction at every corner and sample, the other
+blocks from their schematics; sign-off writes "on the schematic" for any run that holds a
+schematic block. "Where" is the worst corner, or the worst of 30 mismatch samples at typ.
+The datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Maximum gain (highest code) | at least 16 | 16.788 | dB | slow_cold | 16.788 | 17.938 | met on the schematic |
-| Minimum gain (lowest code) | at most 2 | 1.2371 | dB | fast_hot | -0.12408 | 1.2371 | met on the schematic |
-| Largest step between adjacent codes | at most 1.5 | 1.2976 | dB | slow_cold | 1.2316 | 1.2976 | met on the schematic |
-| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87669 | dB | fast_hot | 0.87669 | 0.95132 | met on the schematic |
-| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 | 0.53793 | dB | slow_cold | 0.40308 | 0.53793 | met on the schematic |
-| -3 dB bandwidth at maximum gain | at least 5 | 5.1666 | GHz | slow_hot | 5.1666 | 12.527 | met on the schematic |
-| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -45.185 | dB | slow_hot | -53.137 | -45.185 | met on the schematic |
-| Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 4.9946 | nV/rtHz | slow_hot | 3.5928 | 4.9946 | met on the schematic |
+| Minimum gain (lowest code) | at most 2 | 1.2366 | dB | fast_hot | -0.12464 | 1.2366 | met on the schematic |
+| Largest step between adjacent codes | at most 1.5 | 1.2978 | dB | slow_cold | 1.2317 | 1.2978 | met on the schematic |
+| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87679 | dB | fast_hot | 0.87679 | 0.95134 | met on the schematic |
+| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 | 0.5379 | dB | slow_cold | 0.40308 | 0.5379 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 5 | 5.1533 | GHz | slow_hot | 5.1533 | 11.926 | met on the schematic |
+| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -44.936 | dB | slow_hot | -52.811 | -44.936 | met on the schematic |
+| Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 4.9903 | nV/rtHz | slow_hot | 3.5897 | 4.9903 | met on the schematic |
 | Supply power at any code | at most 60 | 39.003 | mW | typ | 39.003 | 39.003 | met on the schematic |
-| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4522 | V | fast_cold | 1.0916 | 1.4522 | met on the schematic |
+| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4508 | V | fast_cold | 1.09 | 1.4508 | met on the schematic |
 | Maximum gain (highest code), typical corner | at least 16 | 17.374 | dB | typ | 17.374 | 17.374 | met on the schematic |
-| Minimum gain (lowest code), typical corner | at most 2 | 0.47332 | dB | typ | 0.47332 | 0.47332 | met on the schematic |
+| Minimum gain (lowest code), typical corner | at most 2 | 0.47282 | dB | typ | 0.47282 | 0.47282 | met on the schematic |
 | Largest step between adjacent codes, typical corner | at most 1.5 | 1.2552 | dB | typ | 1.2552 | 1.2552 | met on the schematic |
-| Smallest step between adjacent codes, typical corner | at least 0 | 0.94851 | dB | typ | 0.94851 | 0.94851 | met on the schematic |
-| Start-up of the bias and the output common mode after both supply orders | at most 10 | 9.6705 | us | slow_hot | 9.5691 | 9.6705 | met on the schematic |
-| Maximum gain over mismatch | at least 16 | 17.179 | dB | typ sample 24 | 17.179 | 17.47 | met on the schematic |
-| Minimum gain over mismatch | at most 2 | 0.51025 | dB | typ sample 23 | 0.19605 | 0.51025 | met on the schematic |
-| Largest step over mismatch | at most 1.5 | 1.2669 | dB | typ sample 1 | 1.2487 | 1.2669 | met on the schematic |
-| Smallest step over mismatch (monotonic) | at least 0 | 0.94255 | dB | typ sample 20 | 0.94255 | 0.95658 | met on the schematic |
-| Verilog-A model against the transistors, gain at every code | at most 0.5 | 0.11219 | dB | slow_cold | 0.051775 | 0.11219 | met on the schematic |
-| Model alone: gain at every code, -40 to 125 C in 5 C steps, against its 27 C value | at most 0.6 | 0.52302 | dB | slow_cold | 0.3745 | 0.52302 | met on the schematic |
-| Output offset, untrimmed (sigma over mismatch) | no limit | 69.672 | mV | typ, sigma of 30 samples | 69.672 | 69.672 | measured on the schematic (stretch) |
-| Area of the drawn gain-cell core | no limit | 9890.4 | um2 | the bounding box of vga_core | 9890.4 | 9890.4 | measured (stretch) |
-| Model alone: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 399.98 | mV | typ | 379.61 | 399.98 | measured on the schematic (stretch) |
-| Model alone: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.97271 | UI | typ | 0.95615 | 0.99002 | measured on the schematic (stretch) |
-| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 5.1666 | GHz | slow_hot | 5.1666 | 12.527 | missed on the schematic (stretch) |
-| Gain held within 0.3 dB over temperature and supply | at most 0.3 | 0.53793 | dB | slow_cold | 0.40308 | 0.53793 | missed on the schematic (stretch) |
+| Smallest step between adjacent codes, typical corner | at least 0 | 0.94854 | dB | typ | 0.94854 | 0.94854 | met on the schematic |
+| Start-up of the bias and the output common mode after both supply orders | at most 10 | 0.59841 | us | slow_hot | 0.18947 | 0.59841 | met on the schematic |
+| Maximum gain over mismatch | at least 16 | 17.232 | dB | typ sample 24 | 17.232 | 17.49 | met on the schematic |
+| Minimum gain over mismatch | at most 2 | 0.58917 | dB | typ sample 9 | 0.26992 | 0.58917 | met on the schematic |
+| Largest step over mismatch | at most 1.5 | 1.2657 | dB | typ sample 26 | 1.2469 | 1.2657 | met on the schematic |
+| Smallest step over mismatch (monotonic) | at least 0 | 0.94098 | dB | typ sample 12 | 0.94098 | 0.95541 | met on the schematic |
+| Verilog-A model against the transistors, gain at every code | at most 0.5 | 0.11197 | dB | slow_cold | 0.051803 | 0.11197 | met on the schematic |
+| Model alone: gain at every code, -40 to 125 C in 5 C steps, against its 27 C value | at most 0.6 | 0.52284 | dB | slow_cold | 0.3743 | 0.52284 | met on the schematic |
+| Output offset, untrimmed (sigma over mismatch) | no limit | 63.777 | mV | typ, sigma of 30 samples | 63.777 | 63.777 | measured on the schematic (stretch) |
+| Area of the drawn gain-cell core | no limit | 10825 | um2 | the bounding box of vga_core | 10825 | 10825 | measured (stretch) |
+| Model alone: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 399.98 | mV | typ | 379.53 | 399.98 | measured on the schematic (stretch) |
+| Model alone: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.97309 | UI | typ | 0.95943 | 0.99149 | measured on the schematic (stretch) |
+| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 5.1533 | GHz | slow_hot | 5.1533 | 11.926 | missed on the schematic (stretch) |
+| Gain held within 0.3 dB over temperature and supply | at most 0.3 | 0.5379 | dB | slow_cold | 0.40308 | 0.5379 | missed on the schematic (stretch) |
 | Codes loaded with LD through skewed G edges whose decoder outputs differ from the code map | at most 0 | 0 | codes | typ | 0 | 0 | met |
 | Decoder outputs that are X, Z or other than code 0's pattern after the power-on reset, before any LD edge | at most 0 | 0 | outputs | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.45713 | ns | typ | 0.45713 | 0.45713 | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.32342 | ns | typ | 0.32342 | 0.32342 | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | count | typ | 0 | 0 | met |
-| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42765 | V | slow_hot | 0.42765 | 0.9064 | missed on the schematic |
-| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.58 | mVppd | slow_hot | 398.58 | 400.67 | met on the schematic |
-| Maximum gain (highest code), input common mode 0.1 V low | at least 16 | 16.798 | dB | slow_cold | 16.798 | 16.798 | met on the schematic |
-| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10549 | dB | slow_cold | -0.10549 | -0.10549 | met on the schematic |
-| Largest step between adjacent codes, input common mode 0.1 V low | at most 1.5 | 1.297 | dB | slow_cold | 1.297 | 1.297 | met on the schematic |
-| Smallest step between adjacent codes, input common mode 0.1 V low | at least 0 | 0.90818 | dB | slow_cold | 0.90818 | 0.90818 | met on the schematic |
-| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12689 | V | slow_hot | 0.12689 | 0.5223 | missed on the schematic |
+| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42767 | V | slow_hot | 0.42767 | 0.90641 | missed on the schematic |
+| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.59 | mVppd | slow_hot | 398.59 | 400.74 | met on the schematic |
+| Maximum gain (highest code), input common mode 0.1 V low | at least 16 | 16.799 | dB | slow_cold | 16.799 | 16.799 | met on the schematic |
+| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10604 | dB | slow_cold | -0.10604 | -0.10604 | met on the schematic |
+| Largest step between adjacent codes, input common mode 0.1 V low | at most 1.5 | 1.2971 | dB | slow_cold | 1.2971 | 1.2971 | met on the schematic |
+| Smallest step between adjacent codes, input common mode 0.1 V low | at least 0 | 0.90822 | dB | slow_cold | 0.90822 | 0.90822 | met on the schematic |
+| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12763 | V | slow_hot | 0.12763 | 0.52397 | missed on the schematic |
 | Output level of the vce bench's 400 mVppd-out window, code 0 | at least 392, at most 408 | 399.87 | mV | fast_cold | 399.87 | 399.95 | met on the schematic |
-| Output level of the vce bench's 400 mVppd-out window, code 15 | at least 392, at most 408 | 399.95 | mV | slow_hot | 399.95 | 400.01 | met on the schematic |
-| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.30588 | V | fast_hot | 0.30588 | 0.44888 | met on the schematic |
+| Output level of the vce bench's 400 mVppd-out window, code 15 | at least 392, at most 408 | 399.94 | mV | slow_hot | 399.94 | 400.01 | met on the schematic |
+| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.30855 | V | fast_hot | 0.30855 | 0.45299 | met on the schematic |
 | Recovery after a 400 mVppd-in overdrive burst, to within 10 % of the small-signal output | at most 1 | 0.12 | ns | slow_cold | 0.07 | 0.12 | met on the schematic |
-| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5264 | V | fast_hot | 1.123 | 1.5264 | met on the schematic |
-| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0582 | V | fast_hot | 0.5018 | 1.0582 | met on the schematic |
-| Peaking of the gain at the highest code | at most 1 | 2.7631 | dB | slow_cold | 0.014068 | 2.7631 | missed on the schematic |
+| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5255 | V | fast_hot | 1.1227 | 1.5255 | met on the schematic |
+| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0571 | V | fast_hot | 0.5018 | 1.0571 | met on the schematic |
+| Peaking of the gain at the highest code | at most 1 | 3.2017 | dB | slow_cold | 0.14095 | 3.2017 | missed on the schematic |
 | Steered units after start-up with G and LD floating, VCC first (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
 | Steered units after start-up with G and LD floating, DVDD first (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
 | Steered units after start-up with G and LD floating, DVDD ramped over 100 us (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
-| Largest VCE of any npn13G2 during start-up, both supply orders and the slow DVDD ramp | at most 1.5 | 1.5744 | V | fast_cold | 1.1717 | 1.5744 | missed on the schematic |
-| Gain cell's current gain against IE/IB, code 15 | no limit | -1.1843 | dB | typ | -1.7847 | -0.81373 | measured (stretch) |
-| Gain cell's current gain against IE/IB, code 0 | no limit | 0.41298 | dB | typ | 0.22711 | 0.69551 | measured (stretch) |
+| Largest VCE of any npn13G2 during start-up, both supply orders and the slow DVDD ramp | at most 1.5 | 1.5748 | V | fast_cold | 1.1718 | 1.5748 | missed on the schematic |
+| Output common mode's kick when code 0 lands on DVDD's arrival, VCC first and on the slow DVDD ramp | no limit | 22.59 | mV | typ | 19.616 | 24.888 | measured on the schematic (stretch) |
+| Gain cell's current gain against IE/IB, code 15 | no limit | -1.2628 | dB | typ | -1.8774 | -0.87423 | measured (stretch) |
+| Gain cell's current gain against IE/IB, code 0 | no limit | 0.381 | dB | typ | 0.20312 | 0.65555 | measured (stretch) |
 | Outputs of the routed logic's netlist that differ from the RTL or are unknown, every code loaded with LD after every code, and the power-on reset | at most 0 | 0 | outputs | typ | 0 | 0 | met |
 | Gain settling to 0.1 dB after a code step loaded on LD (0-15-0, 7-8-7), 1 GHz at 400 mVppd out | at most 5 | 3.15 | ns | fast_hot | 1.7 | 3.15 | met on the schematic |
-| Largest excursion of the output common mode (one-period mean) after a code step loaded on LD | at most 50 | 149.48 | mV | slow_hot | 93.965 | 149.48 | missed on the schematic |
-| Output level of the code-step run at code 15, 400 mVppd within 2 % | at least 392, at most 408 | 397 | mV | slow_hot | 397 | 401.67 | met on the schematic |
-| Output level of the code-step run at code 8, 400 mVppd within 2 % | at least 392, at most 408 | 401.18 | mV | slow_cold | 399.52 | 401.18 | met on the schematic |
-| Transistors: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 399.54 | mV | typ | 365.06 | 402.49 | measured on the schematic (stretch) |
-| Transistors: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.9588 | UI | typ | 0.93681 | 0.98145 | measured on the schematic (stretch) |
-| Settled level of the transistors' eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 394.04 | mVppd | fast_cold | 394.04 | 403.5 | met on the schematic |
-| Settled level of the model's eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 395.5 | mVppd | slow_hot | 395.5 | 400.03 | met on the schematic |
+| Largest excursion of the output common mode (one-period mean) after a code step loaded on LD | at most 50 | 149.6 | mV | slow_hot | 93.929 | 149.6 | missed on the schematic |
+| Output level of the code-step run at code 15, 400 mVppd within 2 % | at least 392, at most 408 | 397.06 | mV | slow_hot | 397.06 | 401.88 | met on the schematic |
+| Output level of the code-step run at code 8, 400 mVppd within 2 % | at least 392, at most 408 | 401.08 | mV | slow_cold | 399.25 | 401.08 | met on the schematic |
+| Transistors: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 398.05 | mV | typ | 366.85 | 401.96 | measured on the schematic (stretch) |
+| Transistors: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.94375 | UI | typ | 0.91791 | 0.97177 | measured on the schematic (stretch) |
+| Settled level of the transistors' eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 394.09 | mVppd | fast_cold | 394.09 | 403.49 | met on the schematic |
+| Settled level of the model's eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 395.63 | mVppd | slow_hot | 395.63 | 400.06 | met on the schematic |
 
 The drawn core alone, `signoff run signoff/vga_core.toml` in the same CI run: SIGNOFF PASS,
-with DRC clean, LVS matched and capacitance extraction; area 9,890 µm². Its planted fault
-and the models configuration's three were caught: the followers' collector
-resistor at its first-cut value by vce_max, RL in rsil by model_drift, the power-on reset
-preset to code 15 by logic_reset, and RL drawn short by core_gain.
+with DRC clean, LVS matched and capacitance extraction, at the five corners of the locked
+limits; area 10,825 µm². Its table (`build/signoff/vga_core/spec/table.md`):
 
-CI time on two cores was not measured on this commit. `.ci/run` of the previous commit
-(899cd44, about 650 CPU-seconds more in the code-step and eye benches) on two cores
-(`taskset -c 6,7`) took 123 minutes (exit 0, SIGNOFF OPEN as above, all faults caught),
-against CI's 120-minute limit, while the other six cores ran the CI runs of 899cd44 and
-06eb7cf for about 90 of those minutes. A two-core run on an otherwise idle machine was not
-made; the item stays on `signoff/pending` (ci_time_two_cores), and the design notes ("CI
-time") say where the time goes.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth of the core alone at code 15, followers' input as load | at least 4.4 | 4.6569 | GHz | slow_hot | 4.6569 | 10.973 | met |
+| Gain of the core alone at code 15 and 100 MHz, followers' input as load | at least 16.3 | 16.793 | dB | slow_hot | 16.793 | 17.934 | met |
+| Loop current gain at code 15, drawn core with its legs against the schematic | at most 0.1 | 0.09457 | dB | slow_cold | 0.06167 | 0.09457 | met |
+| Loop current gain at code 0, drawn core with its legs against the schematic | at most 0.1 | 0.04014 | dB | slow_cold | 0.02404 | 0.04014 | met |
+| Worst current over the kit's DC limit of any via array or strap of the core's DC connections, codes 0 and 15 | at most 0.5 | 0.499 | ratio | fast_hot | 0.4716 | 0.499 | met |
+| Fewest cuts of any via array on the core's DC connections | at least 2 | 2 | cuts | typ | 2 | 2 | met |
+| Series wiring of each RL segment's taps at the kit's high corner, share of the segment | at most 0.5 | 0.449 | % | fast_cold | 0.3676 | 0.449 | met |
+| Series wiring of each RE segment's heads at the kit's high corner, share of the segment | at most 0.5 | 0.4405 | % | fast_cold | 0.3674 | 0.4405 | met |
+| Drop of RL's common VCC feed at the kit's high corner, codes 0 and 15 | at most 5 | 1.382 | mV | fast_hot | 1.305 | 1.382 | met |
+
+Its two planted faults and the models configuration's three were caught: one Via3 cut in
+RL1a's tap by em_ratio_max, RL drawn short by core_gain, the followers' collector resistor
+at its first-cut value by vce_max, RL in rsil by model_drift, and the power-on reset
+preset to code 15 by logic_reset.
 
 ## Commands
 
@@ -165,8 +175,9 @@ Also: `make sim CORNER=slow TEMP=-40 VDD=2.375` (one corner; CORNER is typ, slow
 fast), `make mc` (output offset at code 15 over 30 fixed mismatch seeds),
 `make bench BENCH=vce CORNER=fast TEMP=125` (one bench at one corner), `make netlist`
 (xschem netlists of the leaf cells), `make rtl` (the decoder for Icarus),
-`make layout` (the drawn core from layout/vga_core.tcl in Magic, its loop-leg table in
-`build/layout/legs.txt` and its picture in `doc/vga_core_layout.png`), `make drc lvs pex`
+`make layout` (the drawn core from layout/vga_core.tcl in Magic, its DC connections and
+the drawn pieces that carry them in `build/layout/wiring.txt`, and its picture in
+`doc/vga_core_layout.png`), `make drc lvs pex`
 (the core's checks in its own sign-off configuration, `signoff/vga_core.toml`),
 `make logic` (the decoder through the OpenROAD flow into `build/logic`, its figures and its
 picture in `doc/vga_decoder_layout.png`; see "Logic"), and `make crossings` (the gain, vce, ac and startup benches at the six crossings of process,

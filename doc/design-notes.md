@@ -853,8 +853,21 @@ code-step bench takes its drive from the AC gain at 1 GHz in place of two transi
 code and holds each code 10 ns in place of 12, and the transistors' eye steps at most
 10 ps (the typ eye moved by 0.3 mV and 0.003 UI), about 650 CPU-seconds over the five
 corners. `.ci/run` of 899cd44, before that cut, took 123 minutes on two cores
-(`taskset -c 6,7`) with the other six cores busy for about 90 of them; a two-core run on
-an idle machine was not made (`signoff/pending`, ci_time_two_cores).
+(`taskset -c 6,7`) with the other six cores busy for about 90 of them.
+
+The fourth issue added the wiring bench at five corners, the core's configuration at five
+corners in place of three, a second layout fault and a denser extraction, and took the gain
+bench to gmin steps of 2.5 (below). `.ci/run` of a clean clone of 299592f on two otherwise
+idle cores (`taskset -c 0,1`, nothing else running) took 106 minutes, exit 0; the
+models configuration's spec check took 5460 s of it and the core's configuration ran beside
+it. The first such run, of 7855d71, stopped at the eye bench's fast_hot corner (below,
+"Failed: the eye deck") after 5369 s, with its last fault still running.
+- Failed: the eye deck's transient start at fast_hot found no operating point on the new
+  extraction in the CI run of 7855d71 (dynamic and true gmin stepping and source stepping
+  failed, then "Timestep too small" at the initial time point, at the bias's VBB diode),
+  though the ac and dc analyses of the same deck before it converged. Fix: a fixed-code
+  bench whose run fails runs again at gmin steps of 2.5; the eye at fast_hot then ran in
+  55 s (eye_level 403.5 mVppd).
 
 - Adopted: gmin steps of 2.5 in the gain bench (`.option gminfactor=2.5`, ngspice's
   default 10). CPU seconds of one gain run against the factor of 10: typ 71.0 against
