@@ -1,29 +1,36 @@
 #!/usr/bin/env bash
-# benches/gain.sh [temp=T] [vdd=V] [vcm_off=X] [dir=FOLDER]: the gain bench as a sign-off
-# command bench, run from the project root. The decoder runs alone once through d_cosim
+# benches/gain.sh [temp=T] [vdd=V] [vcm_off=X] [sweep=C,C,...] [dir=FOLDER]: the gain bench
+# as a sign-off command bench, run from the project root. The decoder runs alone once through d_cosim
 # (benches/decoder_codes.sp) and its 16 patterns go, as vectors and 72 fixed sources, into
 # benches/gain.sp, which runs in one ngspice process with the corner's models
 # ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST). temp, vdd and vcm_off set the condition
-# in place of the corner's; dir is the run folder (default $SIGNOFF_DIR). Writes gain.dat
-# there and exits non-zero when a simulation fails. Every npn13G2's thermal node starts at
+# in place of the corner's; at each code of sweep the gain is swept from 100 MHz to 40 GHz
+# at the same operating point (ac_cCODE.dat); dir is the run folder (default $SIGNOFF_DIR).
+# Writes gain.dat there and exits non-zero when a simulation fails. Every npn13G2's thermal node starts at
 # zero rise (flow/nodesets.sh), without which some operating points stalled.
 set -eu -o pipefail
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 root=$(pwd)
 run=$SIGNOFF_DIR
 dvdd=${SIGNOFF_DVDD:-1.2}
-temp=""; vdd=""; vcm_off=""
+temp=""; vdd=""; vcm_off=""; sweep=""
 for arg in "$@"; do
     case $arg in
         temp=*) temp=${arg#*=} ;;
         vdd=*) vdd=${arg#*=} ;;
         vcm_off=*) vcm_off=${arg#*=} ;;
+        sweep=*) sweep=${arg#*=} ;;
         dir=*) run=${arg#*=} ;;
         *) echo "gain.sh: unknown argument '$arg'" >&2; exit 2 ;;
     esac
 done
 mkdir -p "$run/decoder"
 fail() { echo "gain.sh: $*" >&2; exit 1; }
+swept=(0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0)
+for code in ${sweep//,/ }; do
+    [[ $code =~ ^([0-9]|1[0-5])$ ]] || fail "sweep code '$code' is not 0 .. 15"
+    swept[code]=1
+done
 
 # decoder alone, 16 codes in one Icarus run
 sed -e "s/^\.param dvdd=.*/.param dvdd=$dvdd/" benches/decoder_codes.sp > "$run/decoder/codes.sp"
@@ -44,6 +51,7 @@ flow/run_ngspice.sh "$run/decoder/run.sp" || fail "the decoder run failed"
             print line; n++
         }
         END { if (n != 16) { print n " of 16 codes from the decoder" > "/dev/stderr"; exit 1 } }'
+    echo "compose swept values ${swept[*]}"
     echo ".endc"
     echo ".subckt vga_decoder_cosim g0 g1 g2 g3 ld por_n dvdd $(seq -s ' ' -f 't%g' 0 71) gnd"
     for i in $(seq 0 71); do echo "Vt$i t$i gnd dc 0"; done
@@ -79,3 +87,6 @@ fi
 [ -z "$temp" ] || grep -q "Doing analysis at TEMP = $temp" "$run/gain.run.log" || fail "the run did not run at $temp C"
 grep '^code [0-9]*:' "$run/gain.run.log"
 [ "$(grep -c . "$run/gain.dat")" = 16 ] || fail "gain.dat does not hold 16 codes"
+for code in ${sweep//,/ }; do
+    [ -s "$run/ac_c$code.dat" ] || fail "no sweep at code $code"
+done

@@ -6,7 +6,9 @@ celsiusflat-vga gain bench: small-signal gain of all 16 codes at their operating
 * differential gain at 100 MHz at the code's operating point: above the HBTs' thermal corner
 * (about 30 MHz), so the gain is the one at the settled operating point, and well below
 * the roll-off. Writes gain.dat (code, gain in dB); meas/steps.tcl prints gain_max_db,
-* gain_min_db, step_max_db and step_min_db from it.
+* gain_min_db, step_max_db and step_min_db from it. At the codes marked in the vector
+* swept the same analysis runs from 100 MHz to 40 GHz at 40 points a decade, and the sweep
+* goes to ac_cCODE.dat for meas/bandwidth.tcl.
 .include $ROOT/benches/cells.spice
 .include $ROOT/spice/vga_decoder.spice
 .include $ROOT/benches/fixture.spice
@@ -25,6 +27,8 @@ VLD ld 0 dc 0
 .option noopiter gminfactor=2.5
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames=false
 let gains = vector(16)
 let codes = vector(16)
 set param = "[dc]"
@@ -57,16 +61,21 @@ while c < 16
     let i = i + 1
   end
 
-  ac lin 1 100meg 100meg
+  if swept[c] > 0.5
+    ac dec 40 100meg 40g
+    let gdb = db(v(outp) - v(outn))
+    wrdata ac_c{$&c}.dat gdb
+    let gains[c] = gdb[0]
+  else
+    ac lin 1 100meg 100meg
+    let gains[c] = db(v(outp) - v(outn))
+  end
   let codes[c] = c
-  let gains[c] = db(v(outp) - v(outn))
   let g = gains[c]
   echo "code $&c: $&units of 72 steered units on IE, gain $&g dB at 100 MHz"
   let c = c + 1
 end
 setplot const
-set wr_singlescale
-set wr_vecnames=false
 setscale codes
 wrdata gain.dat gains
 .endc

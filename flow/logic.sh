@@ -65,9 +65,38 @@ vvp -n gates.vvp >> gates.log 2>&1 || { cat gates.log >&2; fail "the gate-level 
 mismatches=$(sed -n 's/^gate_mismatches = \([0-9][0-9]*\)$/\1/p' gates.log)
 [[ $mismatches =~ ^[0-9]+$ ]] || { cat gates.log >&2; fail "no gate_mismatches in $out/gates.log"; }
 
+# routed GDS against the flow's netlist, by the kit's KLayout LVS deck (the flow's own
+# make lvs compares nothing on this platform)
+: "${PYTHON_EXE:?flow/logic.sh: PYTHON_EXE must name a Python with the klayout module}"
+mkdir -p lvs
+cat > lvs/cdl.tcl <<EOF
+read_db $results/6_final.odb
+write_cdl -masters $FLOW_HOME/platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl -include_fillers lvs/vga_decoder.cdl
+EOF
+openroad -exit -no_init lvs/cdl.tcl > lvs/cdl.log 2>&1 || { tail -n 5 lvs/cdl.log >&2; fail "openroad wrote no CDL"; }
+grep -q '^\.SUBCKT vga_decoder ' lvs/vga_decoder.cdl || fail "no vga_decoder in $out/lvs/vga_decoder.cdl"
+cat "$FLOW_HOME/platforms/ihp-sg13g2/cdl/sg13g2_stdcell.cdl" lvs/vga_decoder.cdl > lvs/schematic.cdl
+rm -rf lvs/run
+"$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py" --layout="$results/6_final.gds" \
+    --netlist=lvs/schematic.cdl --topcell=vga_decoder --run_dir=lvs/run --run_mode=deep > lvs/lvs.log 2>&1 \
+    || { tail -n 5 lvs/lvs.log >&2; fail "the kit's LVS failed to run ($out/lvs/lvs.log)"; }
+lvsdb=$(ls lvs/run/*.lvsdb 2>/dev/null | head -n 1)
+[ -n "$lvsdb" ] || fail "the kit's LVS wrote no database ($out/lvs/lvs.log)"
+"$PYTHON_EXE" "$root/flow/lvs_mismatches.py" "$lvsdb" > lvs/mismatches.txt || fail "the LVS database could not be read"
+lvs_mismatches=$(sed -n 's/^mismatches = \([0-9][0-9]*\)$/\1/p' lvs/mismatches.txt)
+[[ $lvs_mismatches =~ ^[0-9]+$ ]] || fail "no mismatch count in $out/lvs/mismatches.txt"
+lvs_status=$(sed -n 's/.*| Status *| \([A-Z]*\) .*/\1/p' lvs/lvs.log | tail -n 1)
+case $lvs_status/$lvs_mismatches in
+    PASS/0) ;;
+    FAIL/0|PASS/*) fail "the LVS summary ($lvs_status) disagrees with its database ($lvs_mismatches mismatches)" ;;
+    FAIL/*) head -n 20 lvs/mismatches.txt ;;
+    *) fail "no Status line in $out/lvs/lvs.log" ;;
+esac
+
 grep '^gate-level:' gates.log
 echo "routing: $drc DRC, $antenna antenna nets"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
 echo "violations = $((drc + antenna))"
 echo "gate_mismatches = $mismatches"
+echo "lvs_mismatches = $lvs_mismatches"

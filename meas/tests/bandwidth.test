@@ -126,5 +126,36 @@ test bandwidth-3.8 {no argument is a usage error} -body {
     meastest::fails [meastest::run bandwidth]
 } -result ok
 
+# Codes' sweeps: peaking of each and the largest, no -3 dB crossing needed.
+test bandwidth-4.1 {three codes: each one's peaking and the largest} -body {
+    set flat [meastest::rows [onePole $a 100e9 [logsweep $fl 1e10 20]]]
+    set peaked [meastest::rows [twoPole 2.0 $f0 $q [logsweep $fl 1e11 100]]]
+    set one [meastest::rows [onePole $a $fc [logsweep $fl 1e11 20]]]
+    set figs [meastest::figures [meastest::run bandwidth 0=$peaked 8=$flat 15=$one]]
+    list [dict keys $figs] [meastest::check $figs peaking_c0_db $peak 0.02 peaking_c8_db 0 1e-9 \
+        peaking_c15_db 0 1e-9 peaking_max_db $peak 0.02]
+} -result {{peaking_c0_db peaking_c8_db peaking_c15_db peaking_max_db} {}}
+
+test bandwidth-4.2 {a code above 15 is a usage error} -body {
+    set path [meastest::rows [onePole $a $fc [logsweep $fl 1e11 20]]]
+    meastest::fails [meastest::run bandwidth 16=$path]
+} -result ok
+
+test bandwidth-4.3 {a code given twice is a usage error} -body {
+    set path [meastest::rows [onePole $a $fc [logsweep $fl 1e11 20]]]
+    meastest::fails [meastest::run bandwidth 8=$path 8=$path]
+} -result ok
+
+test bandwidth-4.4 {one code's file missing fails the whole run} -body {
+    set good [meastest::rows [onePole $a $fc [logsweep $fl 1e11 20]]]
+    set path [meastest::missing]
+    meastest::fails [meastest::run bandwidth 0=$good 15=$path] $path
+} -result ok
+
+test bandwidth-4.5 {a file and a CODE=FILE pair mixed is a usage error} -body {
+    set path [meastest::rows [onePole $a $fc [logsweep $fl 1e11 20]]]
+    meastest::fails [meastest::run bandwidth 0=$path $path]
+} -result ok
+
 meastest::cleanup
 cleanupTests
