@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# benches/model.sh gain|temp|eye: the model's command benches, run from the project root.
+# benches/model.sh gain|temp|eye|ld: the model's command benches, run from the project root.
 # Each fits the model in its own run folder first (model/fit.tcl), since benches share no
 # results; exits non-zero when a simulation or the fit fails.
 set -eu -o pipefail
-mode=${1:?"benches/model.sh: name gain, temp or eye"}
+mode=${1:?"benches/model.sh: name gain, temp, eye or ld"}
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 root=$(pwd)
 run=$SIGNOFF_DIR
@@ -48,6 +48,15 @@ temp)
 eye)
     model_deck model_eye
     tclsh meas/eye.tcl "$run/model_eye.dat" 100e-12 16 ;;
+ld)
+    rm -f "$run/model_ld_static.dat"
+    model_deck model_ld
+    [ -s "$run/model_ld_static.dat" ] || fail "the model_ld run wrote no model_ld_static.dat"
+    awk 'NR == FNR { static[$1] = $2; next }
+         { printf "hold %d: code %d, gain %.4f dB (static %.4f dB, %+.2e dB), largest change without LD %.2e dB\n",
+                  FNR - 1, $1, $3, static[$1], $3 - static[$1], $2 }' \
+        "$run/model_ld_static.dat" "$run/model_ld.dat"
+    tclsh meas/model_ld.tcl "$run/model_ld_static.dat" "$run/model_ld.dat" ;;
 *)
     fail "no mode '$mode'" ;;
 esac

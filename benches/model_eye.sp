@@ -10,6 +10,8 @@ VG0 g0 0 dc {dvdd}
 VG1 g1 0 dc {dvdd}
 VG2 g2 0 dc {dvdd}
 VG3 g3 0 dc {dvdd}
+* LD held high: the model's operating point then holds the code on G as loaded
+VLD ld 0 dc {dvdd}
 .control
 pre_osdi $ROOT/build/model/celsiusflat_vga.osdi
 set num_threads=1

@@ -8,6 +8,8 @@ VG0 g0 0 dc 0
 VG1 g1 0 dc 0
 VG2 g2 0 dc 0
 VG3 g3 0 dc 0
+* LD held high: the model's operating point then holds the code on G as loaded
+VLD ld 0 dc {dvdd}
 .csparam high={dvdd}
 .control
 pre_osdi $ROOT/build/model/celsiusflat_vga.osdi

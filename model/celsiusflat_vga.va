@@ -8,10 +8,11 @@
 `define TC(p, tc1, tc2) ((p)*(1 + (tc1)*dt + (tc2)*dt*dt))
 `define MIX(b, x, y) ((1 - (b))*(x) + (b)*(y))
 
-module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gnd);
-    inout inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gnd;
-    electrical inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gnd;
+module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, ld, iref, vcc, dvdd, gnd);
+    inout inp, inn, outp, outn, g0, g1, g2, g3, ld, iref, vcc, dvdd, gnd;
+    electrical inp, inn, outp, outn, g0, g1, g2, g3, ld, iref, vcc, dvdd, gnd;
     electrical e, d, op, on, ep, en;
+    electrical m0, m1, m2, m3, s0, s1, s2, s3;
 
     // unit table: steered units on IE at each code, and the units on IE and IB at k = 0
     parameter real k0 = 0, k1 = 0, k2 = 0, k3 = 0, k4 = 0, k5 = 0, k6 = 0, k7 = 0;
@@ -19,6 +20,10 @@ module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gn
     parameter real ne = 1 from (0:inf);
     parameter real nb = 1 from (0:inf);
     parameter real vsharp = 0.01 from (0:inf);
+
+    // code register: tracking time constant of its two states, the reset's DVDD trip
+    parameter real tld = 10e-12 from (0:inf);
+    parameter real vpor = 0.8 from (0:inf);
 
     // units and reference
     parameter real iue = 50e-6 from (0:inf);
@@ -76,23 +81,57 @@ module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, iref, vcc, dvdd, gn
 
     parameter real tnom = 300.15 from (0:inf);
 
-    real dt, vt, b0, b1, b2, b3, k, scale, ie, ib, ix, rs, ir, gd, gs, is, vbe, iep, ien;
+    // the register's states are volts from 0 to 1 on 1 kS, so that a simulator's shunt
+    // from every node (sign-off's rshunt, 1 nS) leaves a held code for seconds
+    localparam real gstate = 1e3;
+
+    real dt, vt, b0, b1, b2, b3, master_open, slave_open, reset, rest, k;
+    real scale, ie, ib, ix, rs, ir, gd, gs, is, vbe, iep, ien;
     real r_l, r_deg, i_f, v_bef, r_ef, bf, vcrit, vbep, vben;
 
     analog begin
         dt = $temperature - tnom;
         vt = `P_K*$temperature/`P_Q;
 
-        // code: each G pin against half of DVDD, the table interpolated between its entries
+        // code: each G pin against half of DVDD
         b0 = 0.5*(1 + tanh((V(g0, gnd) - 0.5*V(dvdd, gnd))/vsharp));
         b1 = 0.5*(1 + tanh((V(g1, gnd) - 0.5*V(dvdd, gnd))/vsharp));
         b2 = 0.5*(1 + tanh((V(g2, gnd) - 0.5*V(dvdd, gnd))/vsharp));
         b3 = 0.5*(1 + tanh((V(g3, gnd) - 0.5*V(dvdd, gnd))/vsharp));
-        k = `MIX(b3,
-                `MIX(b2, `MIX(b1, `MIX(b0, k0, k1), `MIX(b0, k2, k3)),
-                         `MIX(b1, `MIX(b0, k4, k5), `MIX(b0, k6, k7))),
-                `MIX(b2, `MIX(b1, `MIX(b0, k8, k9), `MIX(b0, k10, k11)),
-                         `MIX(b1, `MIX(b0, k12, k13), `MIX(b0, k14, k15))));
+
+        // LD opens the master below 40 % of DVDD and the slave above 60 %, so that the two
+        // are never open together and the master cannot move while the slave closes
+        master_open = 0.5*(1 - tanh((V(ld, gnd) - 0.4*V(dvdd, gnd))/vsharp));
+        slave_open = 0.5*(1 + tanh((V(ld, gnd) - 0.6*V(dvdd, gnd))/vsharp));
+        reset = 0.5*(1 - tanh((V(dvdd, gnd) - vpor)/vsharp));
+
+        // the operating point (time 0) is the register at rest: the code on G with LD high,
+        // code 0 with LD low, as after the power-on reset
+        rest = $abstime > 0 ? 0 : 1;
+
+        // master: V(m) tracks G while LD is low and holds while it is high
+        I(m0) <+ gstate*(ddt(tld*V(m0)) + (master_open + rest)*(V(m0) - b0));
+        I(m1) <+ gstate*(ddt(tld*V(m1)) + (master_open + rest)*(V(m1) - b1));
+        I(m2) <+ gstate*(ddt(tld*V(m2)) + (master_open + rest)*(V(m2) - b2));
+        I(m3) <+ gstate*(ddt(tld*V(m3)) + (master_open + rest)*(V(m3) - b3));
+
+        // slave: V(s) tracks the master while LD is high and holds while it is low, so the
+        // code is taken on LD's rising edge; the reset clears it while DVDD is low
+        I(s0) <+ gstate*(ddt(tld*V(s0)) + (1 - reset)*slave_open*(V(s0) - V(m0))
+            + (reset + rest*(1 - slave_open))*V(s0));
+        I(s1) <+ gstate*(ddt(tld*V(s1)) + (1 - reset)*slave_open*(V(s1) - V(m1))
+            + (reset + rest*(1 - slave_open))*V(s1));
+        I(s2) <+ gstate*(ddt(tld*V(s2)) + (1 - reset)*slave_open*(V(s2) - V(m2))
+            + (reset + rest*(1 - slave_open))*V(s2));
+        I(s3) <+ gstate*(ddt(tld*V(s3)) + (1 - reset)*slave_open*(V(s3) - V(m3))
+            + (reset + rest*(1 - slave_open))*V(s3));
+
+        // units steered at the register's code, the table interpolated between its entries
+        k = `MIX(V(s3),
+                `MIX(V(s2), `MIX(V(s1), `MIX(V(s0), k0, k1), `MIX(V(s0), k2, k3)),
+                            `MIX(V(s1), `MIX(V(s0), k4, k5), `MIX(V(s0), k6, k7))),
+                `MIX(V(s2), `MIX(V(s1), `MIX(V(s0), k8, k9), `MIX(V(s0), k10, k11)),
+                            `MIX(V(s1), `MIX(V(s0), k12, k13), `MIX(V(s0), k14, k15))));
 
         // tail currents: units of the converter, scaled by IREF; the floor keeps re finite
         // while the solver starts from zero volts
