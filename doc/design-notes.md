@@ -836,6 +836,62 @@ minute, the transistors' eye about 80 s.
   sign-off loads the project's from `[spice] osdi`. Fix: flow/sim.sh loads
   build/model/celsiusflat_vga.osdi too (make model at typ on the schematic: 0.079 dB).
 
+### Load strobe
+
+The model has the transistor-level top's pins, in its order (inp, inn, outp, outn, g0 to
+g3, ld, iref, vcc, dvdd, gnd), and takes the code on LD's rising edge. OpenVAF compiles
+`cross` and `transition` wrong, so the register is built from continuous states, two a
+bit. The master V(m) tracks the G bit while LD is low and holds while it is high; the
+slave V(s) tracks the master while LD is high and holds while it is low. The unit table
+is interpolated at the slave's four bits. A code therefore changes only on LD's rising
+edge, and G may move at any other time.
+
+| term | value | purpose |
+|---|---|---|
+| tld | 10 ps | tracking time constant of master and slave |
+| LD thresholds | 40 % (master) and 60 % (slave) of DVDD | the two are never open together |
+| vpor | 0.8 V | the slave is cleared while DVDD is below it (the transistor-level reset trips at 0.76 to 0.90 V) |
+| gstate | 1 kS | each state's conductance scale |
+
+The operating point (time 0, from `$abstime`) is the register at rest. With LD low it
+holds code 0, as after the power-on reset; with LD high it holds the code on G, as after
+a load. The static benches (`model`, `model_temp`, `model_eye`) therefore hold LD high and
+set the code with G, and a transient that starts with LD low starts at code 0. LD must
+stay high for about 0.2 ns (20 time constants) for the slave to settle.
+
+The bench `model_ld` fits the model at the corner, then loads codes on LD through skewed G
+edges (0 to 15, 15 to 0, 0 to 7, 7 to 8, 8 to 7 and six more) with G moving during each
+strobe and twice while LD is low. The gain is read as the output's level over a 10 mV
+DC input and compared with a second copy of the model held at each code with LD high.
+Figures from `signoff sim` of branch model at 2c4d414 (CPU time of the whole command, of
+which the deck takes 0.6 s and the fit the rest):
+
+| corner | largest gain change without an LD edge | largest step error | CPU |
+|---|---|---|---|
+| typ | 1.6e-7 dB | 1.0e-8 dB | 27 s |
+| slow_cold | 1.4e-7 dB | 1.1e-8 dB | 25 s |
+| slow_hot | 3.7e-7 dB | 0.9e-8 dB | 23 s |
+| fast_cold | 3.2e-7 dB | 1.1e-8 dB | 34 s |
+| fast_hot | 2.1e-7 dB | 0.9e-8 dB | 33 s |
+
+Both figures are at the resolution of the transient (reltol 1e-6) and of the written
+levels. The static rows stay met on the same commit: `model` 0.0787 dB at typ
+and 0.1120 dB at slow_hot, `model_temp` 0.450 and 0.523 dB, `model_eye` 400.0 and
+395.6 mVppd (0.973 and 0.962 UI).
+
+- Failed: with LD held high, the static copy read 0.45 to 0.63 dB over all 16 codes (typ),
+  so the code barely moved. Cause: the master's only path at DC while LD was high was a
+  leak of 1e-11 of its tracking conductance, toward G, and sign-off's rshunt (1 nS from
+  every node, the model's internal nodes too) outweighed it and held the master near 1 %
+  of its bit. A leak strong enough to beat rshunt would have let a held code decay within
+  nanoseconds. Fix: the leak was replaced by the rest term, which acts at time 0 only, and
+  the states were scaled to 1 kS, so rshunt discharges a held code with a time constant of
+  10 s.
+- Failed: the gain after a load was up to 0.0026 dB off the static gain (typ; code 15
+  low, codes 0 and 1 high). Cause: master and slave were gated at one LD threshold, so on
+  LD's falling edge both were partly open for about a picosecond while the master moved
+  to the new G. Fix: the master opens below 40 % of DVDD and the slave above 60 %.
+
 ## CI time
 
 The third issue's benches (model, model_temp, model_eye, eye, code_step, the start-up's
