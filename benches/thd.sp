@@ -2,7 +2,8 @@ celsiusflat-vga thd bench: distortion at 400 mVppd differential out, 1 GHz, high
 * The whole VGA at transistor level, code 15 (benches/fixed_code.sh holds the decoder's
 * outputs fixed, so the deck can run more than one transient), a 1 GHz sine from the 50 ohm
 * source. A short run at a small level gives the gain at 1 GHz at this corner, the drive is
-* scaled from it for 400 mVppd differential out, then the distortion run writes tran.dat.
+* scaled from it for 400 mVppd differential out, then the distortion run (run again at a
+* rescaled drive where compression left it off) writes tran.dat.
 * meas/thd.tcl, the bench's post, prints the level reached (vout_ppd, mVppd) with thd_db,
 * hd2_db and hd3_db over its last 4 periods.
 .include $ROOT/benches/cells.spice
@@ -36,12 +37,29 @@ let small_ppd = vecmax(third) - vecmin(third)
 let gain_1g_db = db(small_ppd/(2*vin_small))
 let vin_pk = vin_small*0.4/small_ppd
 echo "small level: $&vin_small V peak in, gain at 1 GHz $&gain_1g_db dB, drive for 400 mVppd out $&vin_pk V peak"
+set drive = "$&vin_pk"
 
 * the distortion run
 alter @vd[sin] = [ 0 $&vin_pk 1g 0 0 0 ]
 tran 5p 7n 0 5p
 linearize
 let vod = v(outp) - v(outn)
+
+* once more at a rescaled drive where compression left the level over 1 % off (half the
+* level row's 2 %), the level being the fundamental over the last four periods as
+* meas/thd.tcl takes it
+let last = vod[600,1399]
+let phase = 2*pi*1e9*time[600,1399]
+let level = 4*sqrt(mean(last*cos(phase))^2 + mean(last*sin(phase))^2)
+echo "distortion run: $drive V peak in, $&level V peak-to-peak out"
+if abs(level - 0.4) > 0.004
+  let vin_pk = $drive*0.4/level
+  echo "rescaled run: $&vin_pk V peak in"
+  alter @vd[sin] = [ 0 $&vin_pk 1g 0 0 0 ]
+  tran 5p 7n 0 5p
+  linearize
+  let vod = v(outp) - v(outn)
+end
 set wr_singlescale
 set wr_vecnames=false
 wrdata tran.dat vod
