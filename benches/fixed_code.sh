@@ -72,13 +72,7 @@ grep -q "^\.include $run/therm.spice" "$run/$bench.in.sp" || fail "the deck does
 { cat "$run/$bench.body.sp"; bash flow/nodesets.sh "$run/$bench.body.sp"; echo ".end"; } > "$run/$bench.run.sp" \
     || fail "no thermal nodes to start"
 # An operating point that ngspice's gmin steps of 10 miss can be found at steps of 2.5 (the
-# eye deck's transient start at fast_hot), so a failed run goes again at 2.5 before it fails.
-if ! flow/run_ngspice.sh "$run/$bench.run.sp"; then
-    echo "fixed_code.sh: $bench: the run failed at ngspice's gmin steps of 10; running again at steps of 2.5"
-    mv "$run/$bench.run.log" "$run/$bench.run.factor10.log"
-    { cat "$run/$bench.body.sp"; echo ".option gminfactor=2.5"; bash flow/nodesets.sh "$run/$bench.body.sp"; echo ".end"; } \
-        > "$run/$bench.run.sp" || fail "no thermal nodes to start"
-    flow/run_ngspice.sh "$run/$bench.run.sp" || { cat "$run/$bench.run.log"; fail "the bench run failed"; }
-fi
+# eye deck's transient start at fast_hot)
+flow/run_ngspice.sh --gmin-retry "$run/$bench.run.sp" || { cat "$run/$bench.run.log"; fail "the bench run failed"; }
 cat "$run/$bench.run.log"
 for post in "$@"; do bash -e -o pipefail -c "$post"; done

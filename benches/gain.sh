@@ -70,20 +70,9 @@ sed -e "s|^\.include \$ROOT/spice/vga_decoder.spice|.include $run/codes.spice|" 
 } > "$run/gain.body.sp"
 { cat "$run/gain.body.sp"; bash flow/nodesets.sh "$run/gain.body.sp"; echo ".end"; } > "$run/gain.run.sp" \
     || fail "no thermal nodes to start"
-# A transient start ends where its time runs out, settled or not, so a run that needed one
-# does not count. Gmin steps of 2.5 were tried on five conditions only: where they miss a
-# point, the deck runs again at ngspice's own steps of 10, which found every point before.
-settled() {
-    flow/run_ngspice.sh "$run/gain.run.sp" && ! grep -q 'Transient op' "$run/gain.run.log"
-}
-if ! settled; then
-    echo "gain.sh: an operating point was not found at gmin steps of 2.5; running again at steps of 10"
-    mv "$run/gain.run.log" "$run/gain.run.factor2.5.log"
-    sed -i -e 's/^\.option noopiter gminfactor=2\.5$/.option noopiter gminfactor=10/' "$run/gain.run.sp"
-    grep -q '^\.option noopiter gminfactor=10$' "$run/gain.run.sp" || fail "the deck holds no gmin step option to change"
-    flow/run_ngspice.sh "$run/gain.run.sp" || fail "the gain run failed"
-    ! grep -q 'Transient op' "$run/gain.run.log" || fail "an operating point came from ngspice's transient start (see $run/gain.run.log)"
-fi
+# Gmin steps of 2.5 were tried on five conditions only: where they miss a point, the deck
+# runs again at ngspice's own steps of 10, which found every point before.
+flow/run_ngspice.sh --gmin-retry "$run/gain.run.sp" || fail "the gain run failed"
 [ -z "$temp" ] || grep -q "Doing analysis at TEMP = $temp" "$run/gain.run.log" || fail "the run did not run at $temp C"
 grep '^code [0-9]*:' "$run/gain.run.log"
 [ "$(grep -c . "$run/gain.dat")" = 16 ] || fail "gain.dat does not hold 16 codes"
