@@ -205,6 +205,17 @@ corner unless said otherwise; the sign-off run is named where it is used).
   which is no edge, so the RTL's register stayed X until LD while the gate models'
   primitives took the reset level. Fix: por_n starts unknown and falls at 1 ns.
 
+### Routed logic's LVS
+The flow's `make lvs` compares nothing on ihp-sg13g2, so the flow bench writes the routed
+decoder as CDL from the final database (`write_cdl` with the standard cells' CDL as
+masters) and runs the kit's KLayout LVS deck on the routed GDS against it. The deck's
+runner exits 0 on a mismatch as well, so `flow/lvs_mismatches.py` counts the unmatched
+circuits, nets, devices, pins and subcircuits of its cross-reference, and the bench fails
+where that count and the runner's summary line disagree. On the routed decoder the count
+is 0 (signoff sim of the flow bench at d7b0d7b, about 10 s); with one inverter's input
+and output swapped in a copy of the CDL it was 3 (two nets and the inverter), and the
+summary read FAIL.
+
 ## Device list of the drawn core
 
 ### Instance count of the diode and signal pairs
@@ -253,6 +264,15 @@ at most 1.5 dB: 1.33 dB from the slot transient at fast_hot). The low-frequency 
 the low codes is listed on signoff/pending as a finding with no limit: it puts a
 slow tail of about 9 % on long runs of data at code 0.
 
+### Peaking at the lower codes
+The lower codes peak more than code 15, at 20 to 28 GHz, since the diode-signal loop's
+own poles move with IX against IE. The gain bench sweeps codes 0, 8 and 15 from 100 MHz
+to 40 GHz at the operating points it already finds (about 10 s of AC points a run, no
+operating point more), and row `peaking_codes` holds the largest of the three at 2 dB.
+Before the neutralisation was changed it read 2.12, 1.86 and 1.59 dB at typ and 3.34,
+3.20 and 3.20 dB at slow_cold for codes 0, 8 and 15 (signoff sim of the gain bench at
+573fca3); code 15's figure equals the ac bench's.
+
 ### Bias loop gain
 The bias loop closes only through the reference branch's cascode gate VSW.
 benches/bias_loop.sh breaks it there, holds the three gates that VSW drives at a test
@@ -271,6 +291,23 @@ needs no phase margin row.
 - Not fixed: a lower VBB lifts the balance pair but raises its VCE under overdrive at
   fast_cold, where vce_max has 0.05 V left (above, "Balance pair's VCE under overdrive").
   Listed on signoff/pending.
+
+### THD at code 0
+At code 0 the gain is about 0.5 dB, so the input pair takes the whole 400 mVppd swing.
+The thd bench at code 0 (bench `thd_c0`) gave -51.5 dB at typ (signoff sim at 7baba41).
+- Failed: the drive scaled from the small-signal run gave 396.1 mVppd at typ, 1 % low,
+  because the input pair compresses at that swing. Fix: the thd deck measures the
+  fundamental of its distortion run and, where it is more than 1 % off 400 mVppd, runs
+  once more at the drive rescaled by the miss (399.9 mVppd at typ). The rerun costs one
+  7 ns transient and is skipped where the first run lands within 1 %.
+
+### Input common mode 0.1 V high
+The input pair's collectors sit one diode VBE under VCC and its bases at the input
+common mode, so with the common mode at VCC - 0.75 V its base-collector junction is
+forward biased by VBE - 0.75 V, whatever the supply. That is largest at slow_cold (the
+highest VBE), where bench `gain_highcm` runs. Its gain rows are met there: 16.78 dB at
+code 15, -0.14 dB at code 0, steps 0.91 to 1.30 dB (signoff sim at 7baba41, slow_cold),
+within 0.02 dB of the same corner at the nominal common mode.
 
 ### Operating point of the extracted core with mismatch
 - Failed: in the first sign-off run with the drawn core, mc samples 10, 21 and 22 and gain
