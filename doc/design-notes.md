@@ -265,10 +265,10 @@ the low codes is listed on signoff/pending as a finding with no limit: it puts a
 slow tail of about 9 % on long runs of data at code 0.
 
 ### Peaking at the lower codes
-The lower codes peak more than code 15, at 20 to 28 GHz, since the diode-signal loop's
-own poles move with IX against IE. The gain bench sweeps codes 0, 8 and 15 from 100 MHz
-to 40 GHz at the operating points it already finds (about 10 s of AC points a run, no
-operating point more), and row `peaking_codes` holds the largest of the three at 2 dB.
+The lower codes peak more than code 15, at 20 to 28 GHz. The gain bench sweeps codes 0, 8 and 15 from 100 MHz
+to 40 GHz at the operating points it already finds (two swept codes took 0.64 s of AC
+analysis against 0.24 s for their single points in one typ run, and no operating point
+more), and row `peaking_codes` holds the largest of the three at 2 dB.
 Before the neutralisation was changed it read 2.12, 1.86 and 1.59 dB at typ and 3.34,
 3.20 and 3.20 dB at slow_cold for codes 0, 8 and 15 (signoff sim of the gain bench at
 573fca3); code 15's figure equals the ac bench's.
