@@ -5,8 +5,11 @@ celsiusflat-vga gain bench: small-signal gain of all 16 codes at their operating
 * run (vectors code0 .. code15, in volts). Each code's pattern is altered in, then the
 * differential gain at 100 MHz at the code's operating point: above the HBTs' thermal corner
 * (about 30 MHz), so the gain is the one at the settled operating point, and well below
-* the roll-off. Writes gain.dat (code, gain in dB); meas/steps.tcl prints gain_max_db,
-* gain_min_db, step_max_db and step_min_db from it. At the codes marked in the vector
+* the roll-off. Each of the first `conditions` entries of the vectors condition_temp and
+* condition_vdd (set by benches/gain.sh, with the input common mode VCC - 0.85 V +
+* vcm_off) is set in turn, and
+* its 16 gains go to gain_kK.dat (code, gain in dB); meas/steps.tcl prints gain_max_db,
+* gain_min_db, step_max_db and step_min_db from one. At the codes marked in the vector
 * swept the same analysis runs from 100 MHz to 40 GHz at 40 points a decade, and the sweep
 * goes to ac_cCODE.dat for meas/bandwidth.tcl.
 .include $ROOT/benches/cells.spice
@@ -27,56 +30,71 @@ VLD ld 0 dc 0
 .option noopiter gminfactor=2.5
 .control
 set num_threads=1
+* every node's vectors of every analysis would stay in memory, about 86 MB an operating
+* point (1.2 GB for 16 codes, 12 GB for the drift bench's 144)
+save outp outn
 set wr_singlescale
 set wr_vecnames=false
 let gains = vector(16)
 let codes = vector(16)
 set param = "[dc]"
-let c = 0
-while c < 16
-  set name = "code$&c"
-  let pattern = $name
-  let high = vecmax(pattern)
-  let b = 0
-  while b < 4
-    let bit = floor(c/2^b) - 2*floor(c/2^(b + 1))
-    let level = bit*high
-    alter vg$&b dc = $&level
-    let b = b + 1
-  end
-  let i = 0
-  while i < 72
-    let level = pattern[i]
-    alter v.xdut.xctrl.xdec.vt$&i dc = $&level
-    let i = i + 1
-  end
+let k = 0
+while k < conditions
+  let condition_t = condition_temp[k]
+  let condition_v = condition_vdd[k]
+  let cm_level = condition_v - 0.85 + vcm_off
+  option temp = $&condition_t
+  alter vcc dc = $&condition_v
+  alter vcm dc = $&cm_level
+  echo "condition $&k: $&condition_t C, $&condition_v V"
 
-  let units = 0
-  let i = 0
-  while i < 72
-    set source = "@v.xdut.xctrl.xdec.vt$&i$param"
-    if $source > high/2
-      let units = units + 1
+  let c = 0
+  while c < 16
+    set name = "code$&c"
+    let pattern = $name
+    let high = vecmax(pattern)
+    let b = 0
+    while b < 4
+      let bit = floor(c/2^b) - 2*floor(c/2^(b + 1))
+      let level = bit*high
+      alter vg$&b dc = $&level
+      let b = b + 1
     end
-    let i = i + 1
-  end
+    let i = 0
+    while i < 72
+      let level = pattern[i]
+      alter v.xdut.xctrl.xdec.vt$&i dc = $&level
+      let i = i + 1
+    end
 
-  if swept[c] > 0.5
-    ac dec 40 100meg 40g
-    let gdb = db(v(outp) - v(outn))
-    wrdata ac_c{$&c}.dat gdb
-    let gains[c] = gdb[0]
-  else
-    ac lin 1 100meg 100meg
-    let gains[c] = db(v(outp) - v(outn))
+    let units = 0
+    let i = 0
+    while i < 72
+      set source = "@v.xdut.xctrl.xdec.vt$&i$param"
+      if $source > high/2
+        let units = units + 1
+      end
+      let i = i + 1
+    end
+
+    if swept[c] > 0.5
+      ac dec 40 100meg 40g
+      let gdb = db(v(outp) - v(outn))
+      wrdata ac_c{$&c}.dat gdb
+      let gains[c] = gdb[0]
+    else
+      ac lin 1 100meg 100meg
+      let gains[c] = db(v(outp) - v(outn))
+    end
+    let codes[c] = c
+    let g = gains[c]
+    echo "code $&c: $&units of 72 steered units on IE, gain $&g dB at 100 MHz"
+    let c = c + 1
   end
-  let codes[c] = c
-  let g = gains[c]
-  echo "code $&c: $&units of 72 steered units on IE, gain $&g dB at 100 MHz"
-  let c = c + 1
+  setplot const
+  setscale codes
+  wrdata gain_k{$&k}.dat gains
+  let k = k + 1
 end
-setplot const
-setscale codes
-wrdata gain.dat gains
 .endc
 .end

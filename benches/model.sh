@@ -30,11 +30,11 @@ model_deck() {
 case $mode in
 gain)
     model_deck model_gain
-    for temp in -40 27 125; do
-        bash benches/gain.sh temp=$temp dir="$run/t$temp" > "$run/t$temp.log" ||
-            fail "the gain bench at $temp C failed (see $run/t$temp.log)"
-        awk -v t=$temp '{ printf "%d %s %s\n", $1, t, $2 }' "$run/t$temp/gain.dat"
-    done > "$run/transistors.dat"
+    bash benches/gain.sh temps=-40,27,125 dir="$run/transistors" > "$run/transistors.log" ||
+        fail "the gain bench at -40, 27 and 125 C failed (see $run/transistors.log)"
+    while read -r k temp vdd; do
+        awk -v t=$temp '{ printf "%d %s %s\n", $1, t, $2 }' "$run/transistors/gain_k$k.dat"
+    done < "$run/transistors/conditions.txt" > "$run/transistors.dat"
     awk 'NR == FNR { model[$2 " " $1] = $3; next }
          { key = $1 " " $2; if (!(key in model)) { print "no model gain for code " $1 " at " $2 " C" > "/dev/stderr"; exit 1 }
            print $1, $2, $3, model[key] }' "$run/model_gain.dat" "$run/transistors.dat" > "$run/model_error.dat" ||

@@ -238,10 +238,16 @@ checks the netlist's function, not the layout against the netlist, so `logic_lvs
 `model/celsiusflat_vga.va` is the whole VGA as its gain law, Av = (RL/(RE + re))·(IE/IB)
 with re = 2VT/IB, the diode-signal loop's emitter resistances, β, the resistors'
 temperature coefficients, the input and output poles and CE's zero, tanh limiting of the
-input pair, the clamps, the followers and the output common mode; the code enters as the
-four G pin voltages with the unit table that `model/fit.tcl` reads from the RTL. OpenVAF
-compiles it into `build/model/` as part of `make all`. Each of the model benches
-(`model`, `model_temp`, `model_eye`) first runs `model/fit.tcl` in its own run folder: it
+input pair, the clamps, the followers and the output common mode. Its pins are the
+transistor-level top's. The code on G is taken on LD's rising edge by a master-slave pair
+of continuous tracking states for each bit (the master open while LD is below 40 % of
+DVDD, the slave while it is above 60 %), since OpenVAF compiles `cross` and `transition`
+wrong, and the unit table that `model/fit.tcl` reads from the RTL is applied to the code
+held. The operating point holds code 0 with LD low, as after the power-on reset, and the
+code on G with LD high, so the static model benches hold LD high; the register clears
+while DVDD is below 0.8 V. OpenVAF compiles the model into `build/model/` as part of
+`make all`. Each of the model benches (`model`, `model_temp`, `model_eye`, `model_ld`)
+first runs `model/fit.tcl` in its own run folder: it
 simulates the resistors (read from the netlist that sign-off gives, so the extracted
 core's), a unit's currents and drain capacitance, the followers and the core at codes 0,
 8 and 15 at -40, 27 and 125 C of the corner's process, and writes one parameter set with
@@ -249,8 +255,11 @@ its temperature coefficients. `model` then compares the model's gain at every co
 the gain bench's at those three temperatures (row model_gain), `model_temp` sweeps the
 model alone from -40 to 125 C in 5 C steps at three supplies (row model_drift), and
 `model_eye` drives it with a 10 Gb/s PRBS7 at code 15 for 400 mVppd out
-(`benches/prbs7.tcl`, folded by `meas/eye.tcl`). The bench `eye` drives the same PRBS7
-through the transistors at each corner.
+(`benches/prbs7.tcl`, folded by `meas/eye.tcl`). `model_ld` loads codes on LD through
+skewed G edges, with G moving again while LD is low, and compares the gain after each
+load with the model's static gain at that code (rows model_ld_hold and model_ld_step).
+LD must stay high for about 0.2 ns, and G must settle about 0.2 ns before LD reaches 40 %
+of DVDD. The bench `eye` drives the same PRBS7 through the transistors at each corner.
 
 ## Tools
 
