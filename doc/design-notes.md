@@ -993,3 +993,24 @@ it. The first such run, of 7855d71, stopped at the eye bench's fast_hot corner (
   that another bench simulates (the five gain corners and the model bench's 15 points lie
   on drift points, and the model bench at slow_hot repeats slow_cold's), but each repeat
   is in another bench, and benches share no results.
+
+The fifth issue adds THD at code 0 (bench `thd_c0`) and the gain rows at the high input
+common mode (bench `gain_highcm`, slow_cold only), the model's load-strobe bench
+(`model_ld`), the routed logic's LVS in the flow bench, the sweeps of codes 0, 8 and 15
+in the gain bench, and a no-signal stepping run in the code-step bench. To make room:
+- Adopted: the drift bench runs its nine conditions, and the model bench its three
+  temperatures, in one ngspice process each (`option temp` and the supply and common-mode
+  sources set between conditions; gain.sh's temps and vdds). The nine drift conditions
+  at typ gave the gains of nine separate runs within 1.2e-8 dB, and the model bench at
+  slow_hot the same model_error_db (0.11197 dB). Eight of nine netlist parses and decoder
+  runs go.
+- Failed, then mended: the first such drift run grew to 6 GB in four conditions and ran at
+  a third of its speed, since ngspice keeps every node's vectors of every AC analysis
+  (about 86 MB an operating point; 1.2 GB in the 16-code gain run before). The gain deck
+  now saves only the outputs: the nine conditions took 855 CPU-seconds at typ at a peak
+  of 138 MB (signoff sim of the drift bench at typ, with other runs beside it).
+- Adopted: the fixed-code benches (ac, thd, thd_c0, noise, mc, eye) skip the direct start
+  of the operating point and take gmin steps of 2.5, as the gain bench does, with the
+  other factor as the retry in flow/run_ngspice.sh; the ac deck at typ took 5.0 s of
+  analysis against 10.4 s, with the same response within 1e-7 dB, and the eye at
+  fast_hot, whose start failed at steps of 10 in an earlier CI run, found it at 2.5.
