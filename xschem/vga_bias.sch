@@ -157,7 +157,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 -30 0 1 {name=l37 lab=vbb}
-C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=vbf}
+C {lab_pin.sym} 1780 0 0 0 {name=l38 lab=vbg}
 C {lab_pin.sym} 1820 30 0 1 {name=l39 lab=gnd}
 C {lab_pin.sym} 1820 0 0 1 {name=l40 lab=gnd}
 T {100 uA for the vbb diode: copy of the vbf diode;
@@ -331,3 +331,31 @@ VCE on the light side under overdrive stays under 1.5 V (vce bench: 1.52 V
 at fast_cold with Nx=1; a larger current, tried first, lowered VBB and made
 it 1.56 V); the signal pair, not the balance pair, sets the quad's smallest
 VCE at slow_hot (0.47 against 0.58 V), so the cost is small there} 1890 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 250 0 0 {name=RBG
+w=0.5u
+l=20u
+model=rppd
+body=gnd
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1800 220 0 0 {name=l100 lab=vbf}
+C {lab_pin.sym} 1800 280 0 0 {name=l101 lab=vbg}
+T {about 10 kohm: lets MKB hold MBB's gate
+without loading vbf; no DC current} 1890 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 450 0 0 {name=MKB
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 420 0 1 {name=l102 lab=vbg}
+C {lab_pin.sym} 1780 450 0 0 {name=l103 lab=su}
+C {lab_pin.sym} 1820 480 0 1 {name=l104 lab=gnd}
+C {lab_pin.sym} 1820 450 0 1 {name=l105 lab=gnd}
+T {start-up: holds vbb up with vcc (CBB) until vsw is up,
+so the balance emitters sit a VBE below vcc rather than
+at ground while the outputs follow vcc through RL} 1890 420 0 0 0.2 0.2 {}

@@ -6,6 +6,7 @@ S {}
 E {}
 T {vga_unit: one 50 uA steering unit of two 25 uA halves (control converter of celsiusflat-vga)} -440 -260 0 0 0.4 0.4 {}
 T {t = 1: both halves to a.  t = 0: half 1 to b1, half 2 to b2.  Switch gates swing 0 / vsw (drivers on the vsw rail).} -440 -220 0 0 0.3 0.3 {}
+T {Both gates come from t through two cross-coupled NAND gates: a gate falls only once the other is high, so the sink's drain is never left open.} -440 -160 0 0 0.3 0.3 {}
 T {Junction areas from the widths, one finger each: as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um).} -440 -190 0 0 0.3 0.3 {}
 T {half 1} 100 -90 0 0 0.35 0.35 {}
 T {half 2} 1000 -90 0 0 0.35 0.35 {}
@@ -114,12 +115,12 @@ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 530 0 1 {name=l25 lab=tb}
+C {lab_pin.sym} 20 470 0 1 {name=l25 lab=vsw}
 C {lab_pin.sym} -20 500 0 0 {name=l26 lab=t}
-C {lab_pin.sym} 20 470 0 1 {name=l27 lab=vsw}
+C {lab_pin.sym} 20 530 0 1 {name=l27 lab=tn}
 C {lab_pin.sym} 20 500 0 1 {name=l28 lab=vsw}
-T {inverter 1 pull-up: near minimum; off for t at
-DVDD (1.08 V) since vsw is below it} 90 460 0 0 0.2 0.2 {}
+T {input inverter: near minimum, off for t at
+DVDD (1.08 V and up) since vsw is below it} 90 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MN1
 l=0.13u
 w=0.3u
@@ -129,13 +130,12 @@ as=0.102p ad=0.102p ps=1.28u pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 670 0 1 {name=l29 lab=tb}
+C {lab_pin.sym} 20 670 0 1 {name=l29 lab=tn}
 C {lab_pin.sym} -20 700 0 0 {name=l30 lab=t}
 C {lab_pin.sym} 20 730 0 1 {name=l31 lab=gnd}
 C {lab_pin.sym} 20 700 0 1 {name=l32 lab=gnd}
-T {inverter 1 pull-down: near minimum,
-drives only two switch gates} 90 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=MP2
+T {drives two gates only} 90 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=MPA
 l=0.13u
 w=0.5u
 ng=1
@@ -144,23 +144,104 @@ as=0.17p ad=0.17p ps=1.68u pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 530 0 1 {name=l33 lab=ga}
-C {lab_pin.sym} 480 500 0 0 {name=l34 lab=tb}
-C {lab_pin.sym} 520 470 0 1 {name=l35 lab=vsw}
+C {lab_pin.sym} 520 470 0 1 {name=l33 lab=vsw}
+C {lab_pin.sym} 480 500 0 0 {name=l34 lab=tn}
+C {lab_pin.sym} 520 530 0 1 {name=l35 lab=ga}
 C {lab_pin.sym} 520 500 0 1 {name=l36 lab=vsw}
-T {inverter 2 pull-up: as MP1,
-so both switch gates move alike} 590 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MN2
+T {NAND (tn, tb) to ga: pull-ups as the
+inverters they replace} 590 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MPAB
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
-as=0.102p ad=0.102p ps=1.28u pd=1.28u
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 470 0 1 {name=l37 lab=vsw}
+C {lab_pin.sym} 780 500 0 0 {name=l38 lab=tb}
+C {lab_pin.sym} 820 530 0 1 {name=l39 lab=ga}
+C {lab_pin.sym} 820 500 0 1 {name=l40 lab=vsw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 700 0 0 {name=MNA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 670 0 1 {name=l37 lab=ga}
-C {lab_pin.sym} 480 700 0 0 {name=l38 lab=tb}
-C {lab_pin.sym} 520 730 0 1 {name=l39 lab=gnd}
-C {lab_pin.sym} 520 700 0 1 {name=l40 lab=gnd}
-T {inverter 2 pull-down: as MN1} 590 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 670 0 1 {name=l41 lab=ga}
+C {lab_pin.sym} 480 700 0 0 {name=l42 lab=tn}
+C {lab_pin.sym} 520 730 0 1 {name=l43 lab=na}
+C {lab_pin.sym} 520 700 0 1 {name=l44 lab=gnd}
+T {series pair at twice the inverter width,
+so ga falls about as fast as it did} 590 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 900 0 0 {name=MNAB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 870 0 1 {name=l45 lab=na}
+C {lab_pin.sym} 480 900 0 0 {name=l46 lab=tb}
+C {lab_pin.sym} 520 930 0 1 {name=l47 lab=gnd}
+C {lab_pin.sym} 520 900 0 1 {name=l48 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=MPB
+l=0.13u
+w=0.5u
+ng=1
+m=1
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 470 0 1 {name=l49 lab=vsw}
+C {lab_pin.sym} 1280 500 0 0 {name=l50 lab=t}
+C {lab_pin.sym} 1320 530 0 1 {name=l51 lab=tb}
+C {lab_pin.sym} 1320 500 0 1 {name=l52 lab=vsw}
+T {NAND (t, ga) to tb: the same sizes,
+so both gates move alike} 1390 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MPBA
+l=0.13u
+w=0.5u
+ng=1
+m=1
+as=0.17p ad=0.17p ps=1.68u pd=1.68u
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1620 470 0 1 {name=l53 lab=vsw}
+C {lab_pin.sym} 1580 500 0 0 {name=l54 lab=ga}
+C {lab_pin.sym} 1620 530 0 1 {name=l55 lab=tb}
+C {lab_pin.sym} 1620 500 0 1 {name=l56 lab=vsw}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 700 0 0 {name=MNB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 670 0 1 {name=l57 lab=tb}
+C {lab_pin.sym} 1280 700 0 0 {name=l58 lab=t}
+C {lab_pin.sym} 1320 730 0 1 {name=l59 lab=nb}
+C {lab_pin.sym} 1320 700 0 1 {name=l60 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 900 0 0 {name=MNBA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+as=0.204p ad=0.204p ps=1.88u pd=1.88u
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1320 870 0 1 {name=l61 lab=nb}
+C {lab_pin.sym} 1280 900 0 0 {name=l62 lab=ga}
+C {lab_pin.sym} 1320 930 0 1 {name=l63 lab=gnd}
+C {lab_pin.sym} 1320 900 0 1 {name=l64 lab=gnd}
