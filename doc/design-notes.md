@@ -720,6 +720,22 @@ resistor body, and give 14.92 to 16.12 dB.
   VCC through RL while IX is still near 0 V, before the bias holds the tails.
 - Not mended: it lies in the core and the bias, not in the logic; listed on
   signoff/pending.
+- Cause, read from a 3 us run of the VCC-first case at fast_cold: at about 0.43 us the
+  bias turns MBB on and pulls VBB from VCC (where CBB holds it) down to VCC - VBE, so the
+  balance emitters sit at VCC - 2 VBE, near 0 V, until VSW is up at about 0.7 us. With
+  little current in RL the pair's VCE is then VBE(QBB) + VBE(balance), 1.6 V at -40 C.
+  The signal pair is in the same state (1.519 V at fast_cold). A keep-alive current alone
+  cannot help here: the emitters can sit no higher than VBB - VBE.
+- Fix: MBB's gate (vbg) is fed from vbf through RBG (about 10 kohm) and held low by MKB
+  while the bias's start-up node su is high, so VBB follows VCC until VSW is up. In
+  vga_ctrl, MKE (hv nmos) draws current from IE through RL while its own flag ka is high
+  (MKU, MKD as the bias's MSU1, MSU2). Both are off in operation (su and ka near 0 V), so
+  no static current reaches IE or IX and the gain law is unchanged.
+- Failed on the way: MKE at 24u with a 2u/0.5u MKD gave 1.446 V at fast_cold but 1.939 V
+  at slow_cold, the followers' VCE (ka stayed high while the units took over, and the
+  outputs fell to 0.12 V). At 3 us runs of the VCC-first case, MKD as MSU2 (4u/0.45u) and
+  MKE at 12u, 14u and 18u gave a largest VCE of 1.48, 1.47 and 1.46 V at fast_cold (signal
+  pair) and 1.33, 1.38 and 1.49 V at slow_cold (followers). 14u is used.
 
 ## Code steps
 
@@ -759,6 +775,37 @@ showed on a step from code 0 to 15 an output common-mode spike of +476 mV for ab
   move the common mode by 3 to 12 mV, and steps from 0 to 15 and back by 61 to 150 mV
   over the corners, against the project's 50 mV (`signoff/pending`); settling is 1.7 to
   3.15 ns.
+- Peak, not mean: the bench now also steps with no signal (the quiet run, holds of 5 ns)
+  and `code_step_cm` reads the largest peak of the common mode from its value in the last
+  nanosecond of each hold. On the circuit of 057056c the quiet run at typ gave 443.9 mV
+  (0 to 15), 174.3 mV (15 to 0), 37.4 mV (7 to 8) and 13.1 mV (8 to 7).
+- Failed: a matched phase splitter in each unit (ga through two inverters, tb through a
+  pass gate and one inverter, both 2u/1u at the output). Quiet run at typ, 218 mV (0 to
+  15) and 448 mV (15 to 0). Cause, from one main and one replica unit with their drains on
+  ideal sources: even ideal complementary gate edges of 10 ps, crossing at vsw/2, leave
+  both switches nearly off for the edge, the sink's drain falls by 30 mV, and the turning-on
+  switch couples more charge into its drain than the turning-off one takes out. Filtered
+  at 30 ps this is 23 % of the pair's 50 uA, about 85 mV for 67 units, and 2 ps of skew
+  moves it by 30 to 40 %. Slower ordered edges trade the gap for gate-drain coupling that
+  no longer cancels (500 ps edges, 16 %).
+- Cross-coupled NAND gates (tb = NAND(t, ga), ga = NAND(not t, tb)) make the crossing
+  make-before-break in both directions, at 0.73 to 0.75 V of the 0.85 V swing: 144 and
+  165 mV. The rest is a dipole in each unit pair, so spreading the units in time cancels
+  most of it.
+- Spread: each bit reaches its two units through an RC of one of 16 classes, (5 j) mod 16,
+  so a contiguous run of bits spans every class. With rppd (10 kohm) and MIM caps of 14 fF
+  a class, 46 mV and 31 mV but settling 5.3 ns at typ: the drivers switch near 0.42 V of a
+  1.2 V swing, so falling bits waited 2.4 times as long as rising ones. A divider (rhigh,
+  0.7 of DVDD) centres the swing on the threshold: at 100 and 230 kohm, 43.6 mV and 6.15 ns
+  (rhigh's own capacitance slows every class); at 50 and 115 kohm, 51.9 mV and 4.2 ns with
+  2 fF a class, 38.0 mV and 4.8 ns with 3 fF a class (quiet peak and settling, typ).
+- Failed at the corners: with 2.5 fF a class (commit a15f9f9), slow_cold gave 45.9 mV but
+  no settling within the 10 ns hold on the step from 0 to 15 (6.75 ns from 7 to 8), and
+  fast_hot gave 80.0 mV with settling 4.25 ns. rhigh's -2200 ppm/K and its corners move
+  every delay together, and a slow ramp into the drivers lengthens each unit's own edge at
+  ss, -40 C. The spread was taken out again, and the units keep the NAND drivers.
+  Not tried: a spread that tracks the drivers (a delay made of the same devices) or a
+  regenerative input stage after the RC, so that each unit's edge stays sharp.
 
 ## Model
 
