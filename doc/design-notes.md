@@ -736,6 +736,13 @@ resistor body, and give 14.92 to 16.12 dB.
   outputs fell to 0.12 V). At 3 us runs of the VCC-first case, MKD as MSU2 (4u/0.45u) and
   MKE at 12u, 14u and 18u gave a largest VCE of 1.48, 1.47 and 1.46 V at fast_cold (signal
   pair) and 1.33, 1.38 and 1.49 V at slow_cold (followers). 14u is used.
+- Kept (e9e2089): `signoff sim` of the startup bench at e9e2089 gives the largest VCE of
+  1.262 V at typ, 1.463 V at slow_cold, 1.064 V at slow_hot, 1.475 V at fast_cold and
+  1.052 V at fast_hot (the signal pair at the cold corners), within 1.2 mV in the three
+  supply cases; bias_startup 0.19 to 0.60 us. The bench took 246 to 281 CPU seconds a
+  corner on a shared machine, against 158 s at fast_cold before (057056c), mostly from the
+  units' larger drivers. The gain bench at typ is unchanged (17.374 dB at code 15,
+  0.473 dB at code 0, largest step 1.255 dB).
 
 ## Code steps
 
@@ -778,7 +785,9 @@ showed on a step from code 0 to 15 an output common-mode spike of +476 mV for ab
 - Peak, not mean: the bench now also steps with no signal (the quiet run, holds of 5 ns)
   and `code_step_cm` reads the largest peak of the common mode from its value in the last
   nanosecond of each hold. On the circuit of 057056c the quiet run at typ gave 443.9 mV
-  (0 to 15), 174.3 mV (15 to 0), 37.4 mV (7 to 8) and 13.1 mV (8 to 7).
+  (0 to 15), 174.3 mV (15 to 0), 37.4 mV (7 to 8) and 13.1 mV (8 to 7). The attempts
+  below were judged by hand runs of that quiet deck at typ, and those that name a settling
+  time by `signoff sim` of the code_step bench at typ, on trees before a15f9f9.
 - Failed: a matched phase splitter in each unit (ga through two inverters, tb through a
   pass gate and one inverter, both 2u/1u at the output). Quiet run at typ, 218 mV (0 to
   15) and 448 mV (15 to 0). Cause, from one main and one replica unit with their drains on
@@ -806,6 +815,15 @@ showed on a step from code 0 to 15 an output common-mode spike of +476 mV for ab
   ss, -40 C. The spread was taken out again, and the units keep the NAND drivers.
   Not tried: a spread that tracks the drivers (a delay made of the same devices) or a
   regenerative input stage after the RC, so that each unit's edge stays sharp.
+- Kept: the NAND drivers without the spread (e9e2089). `signoff sim` of the code_step
+  bench at e9e2089: quiet peak 165.0 mV at typ, 161.9 mV at slow_cold, 194.6 mV at
+  slow_hot, 135.2 mV at fast_cold and 180.5 mV at fast_hot (each the step from 15 to 0;
+  from 7 to 8, 11.8 to 19.7 mV); settling 2.35, 1.85, 3.4, 1.75 and 3.65 ns. The bench
+  took 352 to 403 CPU seconds a corner on a shared machine, against 161 s at typ before
+  (057056c). The quiet run alone took 79 s at typ on the old units and 133 s on the new
+  (hand runs), and the drivers' 12 devices a unit in place of 4 slow every transient of
+  the converter array. `code_step_cm` stays on
+  `signoff/pending`.
 
 ## Model
 
