@@ -44,7 +44,10 @@ RSN cm inn 50
 XDUT inp inn outp outn g0 g1 g2 g3 ld iref vcc dvdd 0 celsiusflat_vga
 CLP outp 0 50f
 CLN outn 0 50f
-.option method=gear
+* reltol at half ngspice's default: with the start-up sink on IE, the VCC-first run at
+* fast_cold stopped on a time step too small at 0.655 us (the follower QF2) at 1e-3 and at
+* 1e-3 with KLU, and ran through at 5e-4
+.option method=gear reltol=5e-4
 .control
 set num_threads=1
 save vcc dvdd iref outp outn xdut.vsw xdut.vbn xdut.vbb xdut.vbf viref#branch
