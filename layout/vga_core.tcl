@@ -147,6 +147,7 @@ set nx(s) 5
 set nx(b) 4
 set nx(k) 1
 set nx(dummy) 1
+set nx(cn) 9
 set rl_w 2
 set rl_l 3.15
 set rp_w 5
@@ -154,7 +155,6 @@ set rp_l 1.85
 set rh_w 5
 set rh_l 1.3
 set ce_side 10.5
-set cn_side 5.65
 
 # floorplan
 set gap_x 0.6
@@ -178,14 +178,13 @@ proc pcell {cell device args} {
     gds readonly true
     gds read $gds
 }
-foreach n [lsort -unique [list $nx(q) $nx(d) $nx(s) $nx(b) $nx(k) $nx(dummy)]] {
+foreach n [lsort -unique [list $nx(q) $nx(d) $nx(s) $nx(b) $nx(k) $nx(dummy) $nx(cn)]] {
     pcell npn$n npn13G2 Nx=$n
 }
 pcell rl rppd w=${rl_w}u l=${rl_l}u b=0
 pcell rp rppd w=${rp_w}u l=${rp_l}u b=0
 pcell rh rhigh w=${rh_w}u l=${rh_l}u b=0
 pcell ce cmim w=${ce_side}u l=${ce_side}u
-pcell cn cmim w=${cn_side}u l=${cn_side}u
 cellname create vga_core
 load vga_core
 snap internal
@@ -862,19 +861,6 @@ foreach {sgn names} {-1 {RL1a RL1b} 1 {RL2b RL2a}} {
     }
 }
 
-# neutralising caps beside RL: bottom plate on the inner side strap, top plate in TopMetal1 to
-# the output's tap plate
-set ycn $tap_bot
-foreach {sgn topnet botnet} {-1 op dn 1 on dp} {
-    set x1 [expr {$sgn < 0 ? -15.4 - $cn_side : 15.4}]
-    place cn $x1 $ycn
-    set sd [side $sgn]
-    set ym [expr {$ycn + $cn_side / 2.0}]
-    to_strap $botnet $sd $ym
-    set xi [expr {$sgn < 0 ? $x1 + $cn_side - 0.5 : $x1 + 0.5}]
-    rect m6 $xi [expr {$ym - 0.9}] [expr {$sgn * 3.2}] [expr {$ym + 0.9}]
-    topvia1 "" [expr {$sgn * 4.1 - 0.4}] [expr {$ym - 0.4}] [expr {$sgn * 4.1 + 0.4}] [expr {$ym + 0.4}]
-}
 set ystrip_rl [expr {$tap_bot - 1.3}]
 strip $ystrip_rl
 foreach name {RLX1 RLX2} {
@@ -883,7 +869,73 @@ foreach name {RLX1 RLX2} {
 
 # signal pair: four rows, collectors at the inner ends, bases at the outer ends, in a channel
 # wide enough that the output straps stay off the emitters' metal3
-set yrow(1) [expr {$ystrip_rl - 0.5 - 0.6 - 3.33}]
+# neutralising dummies: three rows under the load, each row a dummy a side. The collector
+# (with its collector-substrate capacitance) goes to the output strap near the axis, the base
+# and emitter to the opposite diode node's inner strap. No DC flows, so none is in the table.
+proc plain_stack {x y lo hi} {
+    set h 0.315
+    for {set k $lo} {$k <= $hi} {incr k} {
+        rect m$k [expr {$x - $h - 0.06}] [expr {$y - $h - 0.06}] [expr {$x + $h + 0.06}] [expr {$y + $h + 0.06}]
+    }
+    for {set k $lo} {$k < $hi} {incr k} {
+        rect via$k [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+set ycn(1) [expr {$ystrip_rl - 0.5 - 0.6 - 3.78}]
+set ycn(2) [expr {$ycn(1) - 7.71}]
+set ycn(3) [expr {$ycn(2) - 7.71}]
+set cn_len [expr {1.85 * ($nx(cn) - 1) + 6.7}]
+set cn_x [expr {8.3 + $cn_len / 2.0}]
+foreach row {1 2 3} suffix {a b c} {
+    foreach {sgn name own base} {-1 CN1 op dn 1 CN2 on dp} {
+        set name $name$suffix
+        hbt $name $nx(cn) [expr {$sgn * $cn_x}] $ycn($row) 0
+        set y $ycn($row)
+        # collector pad at the inner end, run to the output strap
+        lassign $pin($name,C) ca cb
+        set xi [expr {$sgn < 0 ? $pin($name,x2) : $pin($name,x1)}]
+        set xa [expr {$xi - 0.6 * -$sgn}]
+        set xb [expr {$xi + 0.5 * -$sgn}]
+        set yi [expr {$ca + 0.3}]
+        set yf [expr {$yi + 0.73}]
+        rect m1 $xa $ca $xb $yf
+        foreach layer {m2 m3} { rect $layer $xa $yi $xb $yf }
+        foreach layer {via1 via2} {
+            rect $layer [expr {min($xa,$xb) + 0.05}] [expr {$yi + 0.05}] [expr {max($xa,$xb) - 0.05}] [expr {$yf - 0.05}]
+        }
+        set xo [expr {$sgn * ($op_in + 0.5)}]
+        set yc [expr {($yi + $yf) / 2.0}]
+        rect m3 $xb $yi $xo $yf
+        plain_stack $xo $yc 3 5
+        # base pad at the outer end, run to the strap in metal3 under the base bar, away from
+        # the collector. The emitter is left open: tied to the base, the operating point at
+        # fast_hot fell back to ngspice's transient start, and metal over the emitter bar had
+        # added 4.8 fF of fixed coupling between the output and the diode node.
+        lassign $pin($name,B) ba bb
+        set xe [expr {$sgn < 0 ? $pin($name,x1) : $pin($name,x2)}]
+        if {$sgn < 0} {
+            set pa [expr {$xe - 1.05}]
+            set pb [expr {$xe - 0.25}]
+            rect m1 $pa $ba [expr {$xe + 0.1}] $bb
+        } else {
+            set pa [expr {$xe + 0.25}]
+            set pb [expr {$xe + 1.05}]
+            rect m1 [expr {$xe - 0.1}] $ba $pb $bb
+        }
+        set yp [expr {$ba - 0.8}]
+        foreach layer {m1 m2 m3} { rect $layer $pa $yp $pb $ba }
+        foreach layer {via1 via2} { rect $layer [expr {$pa + 0.05}] [expr {$yp + 0.05}] [expr {$pb - 0.05}] [expr {$ba - 0.05}] }
+        set xs $strap($base,[side $sgn])
+        set ys [expr {$yp + 0.4}]
+        rect m3 [expr {$sgn < 0 ? $pb : $xs}] $yp [expr {$sgn < 0 ? $xs : $pa}] $ba
+        plain_stack $xs $ys 3 5
+        to_strap $base [side $sgn] $ys
+    }
+}
+set ystrip_cn [expr {$ycn(3) - 3.33 - 1.1}]
+strip $ystrip_cn
+
+set yrow(1) [expr {$ystrip_cn - 0.5 - 0.6 - 3.33}]
 set yrow(2) [expr {$yrow(1) - 11.5}]
 set yrow(3) [expr {$yrow(2) - 7.6}]
 set yrow(4) [expr {$yrow(3) - 11.5}]

@@ -300,11 +300,13 @@ proc table {path results} {
         and capacitors take the passives' corner. Each figure is judged against the rows that hold at\
         every corner. Every block, the core too, is simulated from its schematic netlist\
         (flow/sim.sh); the drawn core's extraction is simulated only by the sign-off runs." ""
-    lappend out "| Combination | MOS and HBT | Resistors and capacitors | Temperature (C) | VCC (V) |"
-    lappend out "|---|---|---|---|---|"
+    lappend out "| No. | Combination | MOS and HBT | Resistors and capacitors | Temperature (C) | VCC (V) |"
+    lappend out "|---|---|---|---|---|---|"
+    set number 0
     foreach combo $combos {
         lassign $condition($combo) process passives temp vdd
-        lappend out "| $combo | $process | $passives | $temp | $vdd |"
+        set column($combo) [incr number]
+        lappend out "| $number | $combo | $process | $passives | $temp | $vdd |"
     }
     lappend out "" "## Failures" ""
     if {[llength $failures] == 0} {
@@ -326,6 +328,42 @@ proc table {path results} {
                     }
                 }
             }
+        }
+        # a bench with many figures reads better turned over: a row per figure, a column per
+        # combination (numbered as in the first table), one table per code
+        if {[llength $names] > 8} {
+            set groups {}
+            foreach name $names {
+                set group [expr {[regexp {^c(\d+)_} $name -> code] ? "code $code" : "worst of the codes"}]
+                if {![dict exists $groups $group]} {
+                    dict set groups $group {}
+                }
+                dict lappend groups $group $name
+            }
+            set header {}
+            foreach combo $combos {
+                lappend header $column($combo)
+            }
+            dict for {group members} $groups {
+                lappend out "" "## Bench $bench, $group" ""
+                lappend out "| Figure | [join $header { | }] |"
+                lappend out "|---[string repeat {|---:} [llength $combos]]|"
+                foreach name $members {
+                    set cells {}
+                    foreach combo $combos {
+                        set cell ""
+                        foreach run $runs {
+                            lassign $run runCombo - - - - runBench status figs
+                            if {$runCombo eq $combo && $runBench eq $bench} {
+                                set cell [expr {[dict exists $figs $name] ? [format %.5g [dict get $figs $name]] : ($status eq "ok" ? "" : "failed")}]
+                            }
+                        }
+                        lappend cells $cell
+                    }
+                    lappend out "| [regsub {^c\d+_} $name {}] | [join $cells { | }] |"
+                }
+            }
+            continue
         }
         lappend out "" "## Bench $bench" ""
         lappend out "| Combination | [join $names { | }] |"

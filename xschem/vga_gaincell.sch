@@ -330,28 +330,67 @@ m=1
 C {lab_pin.sym} 1100 70 0 0 {name=l948 lab=gnd}
 C {lab_pin.sym} 1100 130 0 0 {name=l949 lab=gnd}
 T {RLX1, RLX2: dummy segments at the ends of the load row, shorted to gnd} 1000 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CN1
-model=cap_cmim
+C {sg13g2_pr/npn13G2.sym} 0 700 0 0 {name=CN1a
+model=npn13G2
 spiceprefix=X
-w=5.65u
-l=5.65u
-m=1
+Nx=9
 }
-C {lab_pin.sym} 0 270 0 0 {name=l54 lab=op}
-C {lab_pin.sym} 0 330 0 0 {name=l55 lab=dn}
-T {CN1, CN2 5.65u x 5.65u MIM, about 48 fF: from each output to the opposite
-diode node, they cancel the signal pair's Cmu (which the diode node sees
-about 18 times); set on the extracted core for slow_hot bandwidth first (5.15 GHz),
-then peaking (2.3 dB at fast_cold): the two pull against each other (design notes)} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 300 0 0 {name=CN2
-model=cap_cmim
+C {lab_pin.sym} 20 670 0 1 {name=l1200 lab=op}
+C {lab_pin.sym} -20 700 0 0 {name=l1201 lab=dn}
+C {lab_pin.sym} 20 730 0 1 {name=l1202 lab=e_cn1a}
+C {lab_pin.sym} 20 700 0 1 {name=l1203 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 250 700 0 0 {name=CN1b
+model=npn13G2
 spiceprefix=X
-w=5.65u
-l=5.65u
-m=1
+Nx=9
 }
-C {lab_pin.sym} 250 270 0 0 {name=l56 lab=on}
-C {lab_pin.sym} 250 330 0 0 {name=l57 lab=dp}
+C {lab_pin.sym} 270 670 0 1 {name=l1204 lab=op}
+C {lab_pin.sym} 230 700 0 0 {name=l1205 lab=dn}
+C {lab_pin.sym} 270 730 0 1 {name=l1206 lab=e_cn1b}
+C {lab_pin.sym} 270 700 0 1 {name=l1207 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 500 700 0 0 {name=CN1c
+model=npn13G2
+spiceprefix=X
+Nx=9
+}
+C {lab_pin.sym} 520 670 0 1 {name=l1208 lab=op}
+C {lab_pin.sym} 480 700 0 0 {name=l1209 lab=dn}
+C {lab_pin.sym} 520 730 0 1 {name=l1210 lab=e_cn1c}
+C {lab_pin.sym} 520 700 0 1 {name=l1211 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 750 700 0 0 {name=CN2a
+model=npn13G2
+spiceprefix=X
+Nx=9
+}
+C {lab_pin.sym} 770 670 0 1 {name=l1212 lab=on}
+C {lab_pin.sym} 730 700 0 0 {name=l1213 lab=dp}
+C {lab_pin.sym} 770 730 0 1 {name=l1214 lab=e_cn2a}
+C {lab_pin.sym} 770 700 0 1 {name=l1215 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1000 700 0 0 {name=CN2b
+model=npn13G2
+spiceprefix=X
+Nx=9
+}
+C {lab_pin.sym} 1020 670 0 1 {name=l1216 lab=on}
+C {lab_pin.sym} 980 700 0 0 {name=l1217 lab=dp}
+C {lab_pin.sym} 1020 730 0 1 {name=l1218 lab=e_cn2b}
+C {lab_pin.sym} 1020 700 0 1 {name=l1219 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1250 700 0 0 {name=CN2c
+model=npn13G2
+spiceprefix=X
+Nx=9
+}
+C {lab_pin.sym} 1270 670 0 1 {name=l1220 lab=on}
+C {lab_pin.sym} 1230 700 0 0 {name=l1221 lab=dp}
+C {lab_pin.sym} 1270 730 0 1 {name=l1222 lab=e_cn2c}
+C {lab_pin.sym} 1270 700 0 1 {name=l1223 lab=gnd}
+T {CN1a..CN1c, CN2a..CN2c: neutralisation by the base-collector junctions of Nx=9 dummies, collector
+on the output, base on the opposite diode node, emitter open. Each junction sits at the signal
+device's own VCB, so CN follows Cmu over the HBT corners and temperature where MIM did not.
+3 x Nx=9 a side keeps the slow_hot bandwidth of the 5.65 um MIM (5.15 GHz on the extracted core);
+each brings about 5.7 fF of collector-substrate onto the output (the orientation that puts it on the
+diode node holds the junction forward by up to 0.17 V at the cold corners). Emitter tied to base:
+the operating point at fast_hot fell back to the transient start (design notes).} 0 600 0 0 0.2 0.2 {}
 T {} 310 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 500 300 0 0 {name=K1
 model=npn13G2
