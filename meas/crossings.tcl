@@ -334,7 +334,7 @@ proc table {path results} {
         if {[llength $names] > 8} {
             set groups {}
             foreach name $names {
-                set group [expr {[regexp {^c(\d+)_} $name -> code] ? "code $code" : "worst of the codes"}]
+                set group [expr {[regexp {^c(\d+)_} $name -> code] ? ", code $code" : ""}]
                 if {![dict exists $groups $group]} {
                     dict set groups $group {}
                 }
@@ -344,8 +344,12 @@ proc table {path results} {
             foreach combo $combos {
                 lappend header $column($combo)
             }
+            if {[dict size $groups] > 1 && [dict exists $groups ""]} {
+                dict set groups ", worst of the codes" [dict get $groups ""]
+                dict unset groups ""
+            }
             dict for {group members} $groups {
-                lappend out "" "## Bench $bench, $group" ""
+                lappend out "" "## Bench $bench$group" ""
                 lappend out "| Figure | [join $header { | }] |"
                 lappend out "|---[string repeat {|---:} [llength $combos]]|"
                 foreach name $members {

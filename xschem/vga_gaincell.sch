@@ -384,13 +384,10 @@ C {lab_pin.sym} 1270 670 0 1 {name=l1220 lab=on}
 C {lab_pin.sym} 1230 700 0 0 {name=l1221 lab=dp}
 C {lab_pin.sym} 1270 730 0 1 {name=l1222 lab=e_cn2c}
 C {lab_pin.sym} 1270 700 0 1 {name=l1223 lab=gnd}
-T {CN1a..CN1c, CN2a..CN2c: neutralisation by the base-collector junctions of Nx=9 dummies, collector
-on the output, base on the opposite diode node, emitter open. Each junction sits at the signal
-device's own VCB, so CN follows Cmu over the HBT corners and temperature where MIM did not.
-3 x Nx=9 a side keeps the slow_hot bandwidth of the 5.65 um MIM (5.15 GHz on the extracted core);
-each brings about 5.7 fF of collector-substrate onto the output (the orientation that puts it on the
-diode node holds the junction forward by up to 0.17 V at the cold corners). Emitter tied to base:
-the operating point at fast_hot fell back to the transient start (design notes).} 0 600 0 0 0.2 0.2 {}
+T {CN1a..CN2c: neutralisation by the base-collector junctions of Nx=9 dummies, emitter open.
+Each junction sits at the VCB of the signal device it cancels, so CN follows Cmu over the HBT
+corners and temperature. 3 x Nx=9 a side holds 5.13 GHz at slow_hot on the extracted core.
+An emitter tied to its base sent the fast_hot operating point to the transient start.} 0 600 0 0 0.2 0.2 {}
 T {} 310 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 500 300 0 0 {name=K1
 model=npn13G2

@@ -154,6 +154,83 @@ corner unless said otherwise; the sign-off run is named where it is used).
   the caps were set again twice (attempts 4 and 5 under "Drawn core: failures met"); they
   are 5.65 um now.
 
+- The MIM neutralisation's spread over the five corners comes with temperature, not process:
+  the corners move the MIM and the HBTs' junctions together (cap wcs 1.10, hbt wcs cjc 1.13),
+  while the bandwidth at one process corner halves from cold to hot (9.99 GHz at slow_cold,
+  5.15 GHz at slow_hot). The signal pair's VCB moves with VBE. At code 15, V(op) - V(dn)
+  is +0.029 V at typ, +0.055 V at slow_cold, -0.162 V at slow_hot, +0.168 V at fast_cold and
+  -0.064 V at fast_hot (operating point of the ac deck, signoff sim of commit 057056c), so
+  the signal devices' base-collector junctions are forward by up to 0.16 V at the hot corners.
+- CN is now made of the base-collector junctions of dummy npn13G2 (CN1a to CN2c, three
+  Nx=9 a side): collector on the output, base on the opposite diode node, emitter open. Each
+  junction sits at the VCB of the signal device it cancels, so CN follows Cmu over the HBT
+  corners and with temperature. Its collector-substrate capacitance (about 17 fF a side)
+  sits on the output. The other orientation puts it on the diode node but inverts the bias,
+  so CN grows when Cmu shrinks (3.18 dB at slow_cold for 5.07 GHz at slow_hot, below). A
+  junction from op to dn can be reverse-biased at every corner in neither orientation,
+  because V(op) - V(dn) changes sign between the cold and hot corners. The kept one is
+  forward by up to 0.16 V at slow_hot, the bias of the signal device beside it. Under swing
+  it moves by the output's swing less the diode node's, and the signal device by their sum.
+- Attempts, whole VGA, ac bench at code 15 on the extracted core (signoff sim, --samples 0).
+  Rows marked "deck" replace the MIM lines of the extraction's run deck by device lines and
+  were not drawn (extraction of 057056c, for the last row of 8295d2d):
+
+  | CN | slow_hot bw | slow_hot pk | slow_cold pk | fast_cold pk | typ pk | fast_hot pk |
+  |---|---|---|---|---|---|---|
+  | MIM 5.65 um (057056c) | 5.15 GHz | 0.30 dB | 3.20 dB | 2.26 dB | 1.59 dB | 0.14 dB |
+  | 4 x Nx=5, deck | 4.05 GHz | 0 | 0.90 dB | 0.28 dB | 0.08 dB | 0 |
+  | 5 x Nx=5, deck | 4.83 GHz | 0.25 dB | 1.97 dB | 1.25 dB | 0.85 dB | 0.08 dB |
+  | Nx 10+10+7, deck | 5.15 GHz | 0.61 dB | 2.53 dB | | | |
+  | Nx 10+10+7, collector on the diode node, deck | 5.07 GHz | 0.37 dB | 3.18 dB | | | |
+  | 3 x Nx=9 drawn, emitter on base | 5.15 GHz | 0.96 dB | 3.05 dB | 2.47 dB | 1.85 dB | 0.74 dB |
+  | 3 x Nx=9 drawn, emitter open (kept, 8295d2d) | 5.13 GHz | 0.91 dB | 2.97 dB | 2.35 dB | 1.77 dB | 0.67 dB |
+  | 3 x Nx=10, deck | 5.41 GHz | 1.72 dB | 3.98 dB | 3.42 dB | 2.72 dB | |
+
+  Drawing the dummies cost about 0.45 dB at slow_cold against the deck: the wiring bench
+  reads 41.6 fF on op (32.1 fF before), the dummies' own bars put 4.6 fF of fixed
+  coupling between op and dn, and dp and dn gained 11 fF each. Nx=10 does not fit between
+  the output strap and the ring.
+- Codes 0 and 8, ac bench at those codes on the extracted core (an uncommitted copy of the
+  configuration with the bench's code changed, signoff sim), MIM at 057056c against the
+  kept dummies at 8295d2d:
+
+  | Corner | code 0, MIM | code 0, dummies | code 8, MIM | code 8, dummies |
+  |---|---|---|---|---|
+  | typ | 2.12 dB | 1.31 dB | 1.86 dB | 1.28 dB |
+  | slow_cold | 3.34 dB | 2.44 dB | 3.20 dB | 2.45 dB |
+  | slow_hot | 1.25 dB | 0.60 dB | 0.87 dB | 0.52 dB |
+  | fast_cold | 2.41 dB | 1.56 dB | 2.27 dB | 1.63 dB |
+  | fast_hot | 0.74 dB | 0.26 dB | 0.46 dB | 0.22 dB |
+
+- Failed (CE across the rppd parts of RE only, deck): two MIM of 17 um, ibp to md1 and md2
+  to ibn, leave the rhigh share (TC1 -2300 ppm/K) unbypassed, so the boost at high
+  frequency, RE over the rhigh share, grows from 1.95 at -40 C to 2.41 at 125 C. With the
+  27-emitter CN it gave 0.31 dB at slow_cold but 4.38 GHz at slow_hot; with 34 emitters
+  5.20 GHz, at the price of 1.59 dB at slow_hot and 2.29 dB at slow_cold. CE stays one MIM.
+  A CE of junctions would need about 90 emitters between the input pair's emitters, in
+  anti-parallel pairs since that junction has no DC bias, so it was not tried.
+- Result: the neutralisation follows the HBTs, and the lower codes and the crossings gain
+  most. The peaking row is still missed at code 15 at slow_cold (2.97 dB), fast_cold
+  (2.35 dB) and typ (1.77 dB), and codes 0 and 8 reach 2.45 dB at slow_cold. The slow_hot
+  bandwidth is 5.13 GHz, 2.6 % over the locked row and under the 5.5 GHz aimed at. Every
+  lever tried trades about 0.5 GHz at slow_hot for each dB at slow_cold.
+- Stretch (bandwidth_stretch, 8 GHz), one attempt on the deck of 8295d2d: every current
+  1.5 times larger (IREF at 150 uA in place of the fixed unit ratios) with RL and every RE
+  segment at two thirds of its length, which keeps IE/IB, RL/RE and the load drop. At code 15:
+
+  | Corner | bw | peaking | gain at 100 MHz | VCC current | power |
+  |---|---|---|---|---|---|
+  | slow_hot, as drawn | 5.13 GHz | 0.91 dB | 16.84 dB | 15.7 mA | 37.3 mW |
+  | slow_hot, currents x 1.5 | 6.96 GHz | 0.61 dB | 16.06 dB | 23.0 mA | 54.6 mW |
+  | fast_cold, as drawn | 10.99 GHz | 2.35 dB | 17.94 dB | 15.6 mA | 41.0 mW |
+  | fast_cold, currents x 1.5 | 15.38 GHz | 2.11 dB | 17.26 dB | 23.3 mA | 61.1 mW |
+
+  It reaches 6.96 GHz of the 8 GHz, takes the power over the 60 mW budget at 2.625 V,
+  loses 0.7 to 0.8 dB of gain (16.06 dB at slow_hot against the 16 dB row), and its
+  currents would take em_ratio_max from 0.499 to about 0.75, so the straps and via arrays
+  would need half as much again, with their capacitance on op and on. It was not adopted.
+- CPU time of one ac run (signoff sim at one corner, decoder run included): 13 to 24 s.
+
 ### Operating point with mismatch
 - Failed: in the sign-off run one mismatch sample of the mc bench (typ, sample 3) ran
   more than 13 minutes: gmin and source stepping failed and ngspice fell back to a
@@ -371,13 +448,48 @@ needs no phase margin row.
   VCE.
 - Not mended: each case is listed on signoff/pending (crossing_peaking,
   crossing_bandwidth, crossing_vce) with the fix to try.
+- The neutralisation of junctions (8295d2d) removes the MIM from the loop, so the crossings
+  that split passives from HBTs gain most. The ac bench at code 15 on the extracted core at
+  each crossing (the run decks of the corners, with the passives' library and VCC set as
+  flow/crossings.sh sets them, run in ngspice at 057056c and 8295d2d):
+
+  | No. | Crossing | MIM peaking | MIM bw | dummies peaking | dummies bw |
+  |---|---|---|---|---|---|
+  | 1 | slow, -40 C, 2.625 V | 3.19 dB | 10.07 GHz | 2.98 dB | 9.20 GHz |
+  | 2 | fast, 125 C, 2.375 V | 0.15 dB | 6.44 GHz | 0.66 dB | 6.42 GHz |
+  | 3 | slow, fast passives, -40 C | 0.42 dB | 8.39 GHz | 1.34 dB | 8.53 GHz |
+  | 4 | slow, fast passives, 125 C | 0 | 4.24 GHz | 0.23 dB | 5.04 GHz |
+  | 5 | fast, slow passives, -40 C | 6.78 dB | 13.14 GHz | 4.23 dB | 11.59 GHz |
+  | 6 | fast, slow passives, 125 C | 2.15 dB | 7.32 GHz | 1.66 dB | 6.53 GHz |
+
+  Every crossing now holds 5 GHz on the extracted core. Crossings 1 and 5 still peak over
+  2 dB: they are the cold ones, as at the corners, and in crossing 5 slow RE and CE also
+  put the degeneration's zero low.
+- `make crossings` at 8295d2d (doc/crossings.md, schematic netlists) gives at code 15:
+
+  | No. | Peaking, bd1fe9e | Peaking, 8295d2d | bw, bd1fe9e | bw, 8295d2d |
+  |---|---|---|---|---|
+  | 1 | 3.28 dB | 3.41 dB | 12.26 GHz | 11.74 GHz |
+  | 2 | 0.14 dB | 0.87 dB | 7.98 GHz | 8.61 GHz |
+  | 3 | 0.44 dB | 1.63 dB | 10.05 GHz | 10.98 GHz |
+  | 4 | 0 | 0.29 dB | 4.82 GHz | 6.38 GHz |
+  | 5 | 7.21 dB | 4.81 dB | 16.88 GHz | 15.47 GHz |
+  | 6 | 2.21 dB | 2.04 dB | 9.22 GHz | 8.69 GHz |
+
+  Bandwidth holds 5 GHz at every crossing. Peaking stays over 2 dB at crossings 1, 5 and 6.
+  The VCE failures are those of bd1fe9e (quad_vce 0.381 V and quad_vce_overdrive 0.088 V at
+  crossing 6, quad_vce_overdrive 0.187 V at crossing 2 and 0.240 V at crossing 4), with
+  follower_vce at 0.295 V at crossing 6 (0.303 V at bd1fe9e) against 0.3 V. The start-up
+  bench's vce_max reaches 1.561 V at crossing 3 against the 1.5 V row. The run took about
+  60 minutes on one core.
 
 ## Drawn core
 
 `layout/vga_core.tcl` draws the core from the kit's PCells, each written to its own GDS by
 `layout/pcells.py` and read into Magic read-only. From top to bottom the core holds CE,
 the RE segments, the input quad (Q1a Q2a over Q2b Q1b), the dp and dn bridges, the diode
-pair in four rows of two, a band with RL and the neutralising caps, the signal pair in
+pair in four rows of two, the RL band, three rows of neutralising dummies (CN1a to CN1c
+on the left, CN2a to CN2c on the right), the signal pair in
 four rows of two with an Nx=1 dummy at each row end, and the balance pair and clamps in
 two rows (B1 K1 B2 over K3 K2 K4). The layout is symmetric about the vertical axis, where
 op, dp and their devices mirror on, dn and theirs, except that K1 and K2 both sit on the
@@ -391,8 +503,11 @@ between the two columns. Rows 1 and 2 reach their own side's output strap direct
 3 and 4 cross the channel with one merged metal3 run per output, 2.2 um apart. The output
 straps are metal5, tapered with the current they carry: 3.4 um from RL to row 2, 2.8 and
 2.2 um past the rows, and 1.0 um past the balance collector, which enters at the far end
-from RL. RL, the caps' top plates (TopMetal1), the balance pair and the clamps reach the
-same two straps. K1 and K2 sit one above the other on the axis.
+from RL. RL, the balance pair and the clamps reach the
+same two straps. K1 and K2 sit one above the other on the axis. Each neutralising dummy
+takes its collector from the inner end of its bar to the output strap in metal3, and its
+base from a pad at the outer end to the inner diode-node strap (dn on the left, dp on the
+right) along metal3 under the base bar. Its emitter is left open.
 
 The diode-signal loop is tapped where it closes. Each signal base runs on its own metal4
 line to the emitter bar of its own diode (same row and side), carrying base current only,
@@ -415,7 +530,7 @@ pair's under metal2 straps of 0.6, 1.1 and 2.2 um on a row of Via1 cuts.
 ptap strips cross the core between the blocks and meet the ring, so every HBT lies within
 20 um of a tie. Sign-off on the core alone (`signoff run signoff/vga_core.toml`): DRC
 clean in the kit's deck, LVS matched against `netlist/vga_core.lvs.spice`, extraction of
-capacitance only, 10,825 um2 (64.6 x 167.4 um).
+capacitance only, 12,424 um2 (64.6 x 192.1 um).
 
 ### Wiring of the drawn core
 
@@ -628,6 +743,16 @@ devices' metal alone puts 10.5 fF on op and on and 18.9 fF on dp and dn.
   4.4 GHz row, with 32 fF of wiring on op. Fix: the neutralising caps set again on the new
   extraction (attempt 5 above), 5.65 um: 5.15 GHz for the whole VGA
   and 4.66 GHz for the core at slow_hot.
+
+- Failed (the neutralising dummies with their emitters on their bases): at fast_hot the ac
+  bench's operating point at codes 15 and 8 missed ngspice's gmin and source stepping and
+  fell back to the transient start, which was still running after 15 CPU-minutes (signoff
+  sim of the working tree before 8295d2d); at gmin steps of 2.5 it gave 0.74 dB and
+  6.54 GHz. Cause: not isolated; with the emitters open the same deck finds the operating
+  point at once and gives the same figures to four digits. Fix: the emitters are left
+  open, in the schematic (e_cn1a to e_cn2c) and the layout. Metal3 over the emitter bars,
+  drawn to tie them, also added 4.8 fF between op and dn, so the base's run to its strap
+  stays under the base bar.
 
 ### Core-alone bench and its limit
 The core_ac bench holds vga_core alone with ideal tails at code 15's currents, the
