@@ -46,9 +46,16 @@ Review of the plan
    * - DR4
      - wide D and QS put the output pole at 3.5 to 4.3 GHz at slow_hot
      - high
-     - CE across the degeneration; cross-coupled neutralising caps
-     - row ``bandwidth`` at every corner, on the extracted core; project row ``peaking``
-     - ``bandwidth`` met, on the extracted core 5.17 GHz (slow_hot, CI run of 57d036b) with CN at 5.4 um; ``peaking`` open (2.76 dB, slow_cold); both missed at crossings (``signoff/pending``)
+     - CE across the degeneration; cross-coupled neutralisation, since the fifth order of
+       work by the base-collector junctions of three Nx=9 dummy npn13G2 a side, which
+       follow the signal pair's Cmu across the HBT corners
+     - row ``bandwidth`` at every corner, on the extracted core; project rows ``peaking``
+       (code 15) and ``peaking_codes`` (codes 0, 8, 15, from the gain bench's sweeps);
+       ``make crossings``
+     - ``bandwidth`` met, 5.13 GHz at slow_hot on the extracted core (signoff sim of
+       8295d2d); ``peaking`` open at 2.97 dB and ``peaking_codes`` at 2.97 dB (slow_cold);
+       the crossings' bandwidth met, their peaking open (4.81 dB worst); 11 attempts
+       (``signoff/pending``)
    * - DR5
      - slow_hot, code 15, 400 mVppd out: quad VCE 0.43 to 0.48 V with the correction in RL
      - high
@@ -101,11 +108,11 @@ Review of the plan
      - medium
      - code on LD; the VSW follower at four times its current with three times the
        rail cap, and a cap on its gate (the tail); the spike of the 0-to-15 step is not
-       mended
+       mended (DR36)
      - bench ``code_step``: rows ``code_step_settle`` (at most 5 ns), ``code_step_cm``
-       (at most 50 mV)
-     - settling met (3.15 ns worst); common-mode excursion open, 149.5 mV worst on
-       the 0-15 steps, 3 to 12 mV on 7-8 (CI run of 06eb7cf; ``signoff/pending``)
+       (at most 50 mV, on the peak of a no-signal stepping run)
+     - settling met; ``code_step_cm`` open, 439 mV at typ on the step from 0 to 15
+       (``signoff/pending``)
    * - DR12
      - offset sigma 78 mV at code 15; largest step 1.48 dB over 30 seeds
      - medium
@@ -284,9 +291,13 @@ Review of the drawn core, the model and the logic as built
    * - DR31
      - the Verilog-A model has no LD pin, no register and no reset
      - medium
-     - not built here: the model's load strobe is a part of the next order of work
-     - a model bench loading codes on LD (planned)
-     - open; listed on ``signoff/pending`` (``model_ld``)
+     - LD on the model: a master-slave pair of continuous tracking states a bit (master
+       open below 40 % of DVDD, slave above 60 %), code 0 at rest with LD low, cleared
+       while DVDD is below 0.8 V, with the transistor-level top's pins
+     - bench ``model_ld``: rows ``model_ld_hold`` (at most 0.01 dB) and ``model_ld_step``
+       (at most 0.1 dB); ``model`` keeps the static gain against the transistors
+     - met: at most 3.7e-7 dB and 1.1e-8 dB over the five corners (signoff sim of
+       2c4d414)
    * - DR32
      - ``settle_us`` reads the bench's 10 us supply spacing, not the circuit
      - medium
@@ -333,24 +344,34 @@ Review of the plan for the wiring, the response and the code step
        away from op and on; the wiring capacitance on op, on and between them printed
      - bench ``wiring`` (``op_wiring_ff``, ``on_wiring_ff``, ``op_on_wiring_ff``); row
        ``bandwidth`` at every corner on the new extraction
-     - met after the neutralising caps were set again: the wiring took the whole VGA
-       to 4.79 GHz at slow_hot; CN 5.65 um gives 5.15 GHz at slow_hot (CI run of 299592f); op and on carry 32.1 and
-       32.4 fF, op to on 2.50 fF (11 fF and 0.5 fF over the budget); peaking at
-       slow_cold rises to 3.20 dB (``peaking`` on ``signoff/pending``)
+     - met: the wiring took the whole VGA to 4.79 GHz at slow_hot, and CN at 5.65 um gave
+       back 5.15 GHz (CI run of 299592f). The dummy junctions that replaced CN put their
+       collector-substrate capacitance, about 17 fF a side, on the outputs, where their
+       bias allows it (collector on the diode node was tried: 3.18 dB at slow_cold for
+       5.07 GHz); op carries 41.6 fF in the extraction, and slow_hot reads 5.13 GHz
+       (signoff sim of 8295d2d); ``peaking`` on ``signoff/pending``
    * - DR36
      - complementary phases from the register move the code step's skew where no bench
        sees it
      - medium
-     - not built here: both phases from one decoder bit in the transistor-level driver,
-       in the next order of work
-     - row ``code_step_cm`` on the peak, drivers at transistor level (planned)
-     - open; ``code_step_cm`` on ``signoff/pending``
+     - both phases made in each unit's transistor-level driver from one decoder bit
+       (two inverters, so the replica's IX switch still opens one stage early); cross-
+       coupled NAND drivers, make-before-break both ways, tried and not taken: 135 to
+       195 mV, and 1,152 more MOS devices in every bench, which CI's 120 minutes on two
+       cores cannot hold
+     - row ``code_step_cm`` on the peak of a no-signal stepping run, drivers at transistor
+       level, at every corner
+     - open: 439 mV at typ (``signoff/pending``); 6 attempts
    * - DR37
      - the two-core CI time would be taken before the runs that add to it
      - medium
-     - each order times CI on two otherwise idle cores on its own last commit
-     - ``.ci/run`` of a clean clone under ``taskset -c 0,1``, its wall time in the README
-     - met: 106 minutes for the whole of CI on two otherwise idle cores, exit 0 (CI run of 299592f)
+     - each order times CI on two otherwise idle cores on its own last commit; the fifth
+       order states its new runs' CPU time and makes room for them (the drift and model
+       benches' conditions in one ngspice process each, the fixed-code benches' gmin
+       steps, the gain deck saving only its outputs)
+     - ``.ci/run`` of a clean clone under ``taskset -c 0,1``, its wall time in the README;
+       design notes, "CI time"
+     - see the README for the last two-core run
    * - DR38
      - ``em_ratio_max`` would divide counted cuts into currents typed into a table
      - medium
@@ -361,24 +382,27 @@ Review of the plan for the wiring, the response and the code step
      - met: currents from the bench's own operating points at every corner
        (CI run of 299592f)
 
-The lesser findings of these two reviews that this order of work does not build:
+The lesser findings of these two reviews, as the fifth order of work leaves them:
 
-- THD at code 0, the input common mode 0.1 V high, and the routed logic's LVS are rows of
-  the next order of work; until then code 0's THD and the high common mode are not
-  simulated, and ``logic_lvs`` stays on ``signoff/pending``.
+- THD at code 0 (bench ``thd_c0``, rows ``thd_c0`` at most -40 dB and ``thd_level_c0``)
+  runs at every corner: -51.5 dB at typ. The input common mode 0.1 V high runs at
+  slow_cold, where the input pair's base-collector junction is most forward biased (bench
+  ``gain_highcm``, the four gain rows): met, 16.78 dB at code 15. The routed logic's LVS
+  runs the kit's KLayout deck in the ``flow`` bench (row ``logic_lvs_mismatches``, 0);
+  ``logic_lvs`` on ``signoff/pending`` names it as the stand-in for the flow's make lvs.
 - The model's temperature terms stay quadratics through -40, 27 and 125 C, with no supply
   term, no follower collector resistor and no self-heating tail: ``model_drift`` and
-  ``model_gain`` are met with them, and the model's supply and self-heating terms come
-  with its load strobe.
+  ``model_gain`` are met with them. The model took its load strobe (DR31) without them.
 - ``switch_vds`` still reads the wired groups' on-switches; a steered unit's off-switch
   is not read.
 - The code-step bench's reference level is still taken 7 to 10 ns after the step, within
-  two thermal time constants; it moves with the code step's fix.
+  two thermal time constants, in its signal run; its no-signal run reads the common
+  mode's peak against its value in the last nanosecond of each 5 ns hold.
 - The README and the datasheet name the CI run of this order's last commit.
-- The power-up VCE of the balance pair (``startup_vce``) is not mended here; its fix raises
-  the balance pair's emitters early (a keep-alive current in the balance tail from VCC's
-  rise) or draws current in RL early, since VBB held low leaves the pair's VCE following
-  VCC.
+- The power-up VCE (``startup_vce``) is mended at its cause: VBB is held up with VCC until
+  VSW is up, so the balance emitters sit a VBE under VCC, and a start-up sink draws IE
+  through RL meanwhile; both are off in operation. 1.463 V at slow_cold and 1.478 V at
+  fast_cold, the signal pair, against 1.5 V.
 
 Second review of the plan
 -------------------------

@@ -898,13 +898,17 @@ resistor body, and give 14.92 to 16.12 dB.
   outputs fell to 0.12 V). At 3 us runs of the VCC-first case, MKD as MSU2 (4u/0.45u) and
   MKE at 12u, 14u and 18u gave a largest VCE of 1.48, 1.47 and 1.46 V at fast_cold (signal
   pair) and 1.33, 1.38 and 1.49 V at slow_cold (followers). 14u is used.
-- Kept (e9e2089): `signoff sim` of the startup bench at e9e2089 gives the largest VCE of
-  1.262 V at typ, 1.463 V at slow_cold, 1.064 V at slow_hot, 1.475 V at fast_cold and
-  1.052 V at fast_hot (the signal pair at the cold corners), within 1.2 mV in the three
-  supply cases; bias_startup 0.19 to 0.60 us. The bench took 246 to 281 CPU seconds a
-  corner on a shared machine, against 158 s at fast_cold before (057056c), mostly from the
-  units' larger drivers. The gain bench at typ is unchanged (17.374 dB at code 15,
-  0.473 dB at code 0, largest step 1.255 dB).
+- Kept, with the units' two inverters: `signoff sim` of the startup bench with the NAND
+  drivers (e9e2089 on the work branch) gave the largest VCE of 1.262 V at typ, 1.463 V at
+  slow_cold, 1.064 V at slow_hot, 1.475 V at fast_cold and 1.052 V at fast_hot (the
+  signal pair at the cold corners), within 1.2 mV in the three supply cases; bias_startup
+  0.19 to 0.60 us. The gain bench at typ is unchanged (17.374 dB at code 15, 0.473 dB at
+  code 0, largest step 1.255 dB), since no static current reaches IE or IX.
+- Failed, then mended: with the units' two inverters back, the VCC-first run at fast_cold
+  stopped on a time step too small at 0.655 us at the follower QF2, with Sparse and with
+  KLU. At reltol 5e-4 in place of ngspice's 1e-3 it ran through, at a largest VCE of
+  1.478 V (the signal pair); slow_cold gave 1.463 V in all three cases at the default
+  reltol. The start-up deck now runs at 5e-4.
 
 ## Code steps
 
@@ -977,15 +981,20 @@ showed on a step from code 0 to 15 an output common-mode spike of +476 mV for ab
   ss, -40 C. The spread was taken out again, and the units keep the NAND drivers.
   Not tried: a spread that tracks the drivers (a delay made of the same devices) or a
   regenerative input stage after the RC, so that each unit's edge stays sharp.
-- Kept: the NAND drivers without the spread (e9e2089). `signoff sim` of the code_step
-  bench at e9e2089: quiet peak 165.0 mV at typ, 161.9 mV at slow_cold, 194.6 mV at
-  slow_hot, 135.2 mV at fast_cold and 180.5 mV at fast_hot (each the step from 15 to 0;
-  from 7 to 8, 11.8 to 19.7 mV); settling 2.35, 1.85, 3.4, 1.75 and 3.65 ns. The bench
-  took 352 to 403 CPU seconds a corner on a shared machine, against 161 s at typ before
-  (057056c). The quiet run alone took 79 s at typ on the old units and 133 s on the new
-  (hand runs), and the drivers' 12 devices a unit in place of 4 slow every transient of
-  the converter array. `code_step_cm` stays on
-  `signoff/pending`.
+- Not taken: the NAND drivers without the spread (e9e2089 on the work branch). `signoff
+  sim` of the code_step bench at e9e2089: quiet peak 165.0 mV at typ, 161.9 mV at
+  slow_cold, 194.6 mV at slow_hot, 135.2 mV at fast_cold and 180.5 mV at fast_hot (each
+  the step from 15 to 0; from 7 to 8, 11.8 to 19.7 mV); settling 2.35, 1.85, 3.4, 1.75
+  and 3.65 ns. They miss the 50 mV row too, and their 12 devices a unit in place of 4
+  add 1,152 MOS devices to the about 1,450 that every transistor-level bench simulates:
+  the gain bench at typ took 218 s against 130 s for the two-inverter circuit (both runs
+  on the shared machine), the code_step
+  bench 352 to 403 CPU seconds a corner against 161 s, and the start-up bench 246 to
+  281 s against 158 s. The gain runs alone are about half of CI's CPU time, so the
+  drivers would take CI on two cores well past its 120 minutes. The units keep their two
+  inverters, and `code_step_cm` stays on `signoff/pending` with the quiet peak of that
+  circuit. A driver that reaches the make-before-break crossing with fewer devices is
+  not found yet.
 
 ## Model
 
