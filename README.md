@@ -37,7 +37,7 @@ fitted at each corner to block simulations, carries the fine temperature sweep a
 
 | block | file | what |
 |---|---|---|
-| vga_core | xschem/vga_core.sch over vga_input.sch, vga_gaincell.sch; layout/vga_core.tcl | input pair (2 x Nx=4 per side) with one degeneration resistor (rppd + rhigh + rppd) and CE between the emitters; diode and signal pairs (4 x Nx=5 per side); balance pair; RL 220 Ω rppd; neutralising caps; differential clamps; catch clamps K3/K4 drawn with their bases on VBB, where they stay off; every DC connection listed with its current at the head of the layout script and read from the GDS by layout/wiring.py |
+| vga_core | xschem/vga_core.sch over vga_input.sch, vga_gaincell.sch; layout/vga_core.tcl | input pair (2 x Nx=4 per side) with one degeneration resistor (rppd + rhigh + rppd) and CE between the emitters; diode and signal pairs (4 x Nx=5 per side); balance pair; RL 220 Ω rppd; neutralisation by the base-collector junctions of three Nx=9 dummy npn13G2 a side (emitters open); differential clamps; catch clamps K3/K4 drawn with their bases on VBB, where they stay off; every DC connection listed with its current at the head of the layout script and read from the GDS by layout/wiring.py |
 | vga_unit | xschem/vga_unit.sch | one 50 µA unit: two 25 µA halves, sink, switch pair and drivers on the VSW rail |
 | vga_ctrl | spice/vga_ctrl.spice (written by spice/vga_ctrl.tcl) | decoder instance, wired groups and the 144 steered unit instances |
 | vga_follower | xschem/vga_follower.sch | emitter followers (Nx=2), shared 200 Ω collector resistor, sg13_hv_nmos tails of 2 mA |
