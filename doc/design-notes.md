@@ -1207,7 +1207,18 @@ in the gain bench, and a no-signal stepping run in the code-step bench. To make 
   a third of its speed, since ngspice keeps every node's vectors of every AC analysis
   (about 86 MB an operating point; 1.2 GB in the 16-code gain run before). The gain deck
   now saves only the outputs: the nine conditions took 855 CPU-seconds at typ at a peak
-  of 138 MB (signoff sim of the drift bench at typ, with other runs beside it).
+  of 138 MB (signoff sim of the drift bench at typ, with other runs beside it), and the
+  gain bench at slow_cold 114 CPU-seconds against 156 s before (both on the shared
+  machine, the second with the dummy-junction core).
+- CPU time of the new runs, from `signoff sim` of each bench on the machine shared with
+  other runs (so upper bounds): `thd_c0` 92 s at slow_cold, 84 s at slow_hot, 126 s at
+  fast_hot and 150 s at typ and fast_cold, where its drive was rescaled once (602 s over
+  the five corners); `gain_highcm` 181 s at slow_cold, its one corner; `model_ld` 23 to
+  34 s a corner, almost all of it the model's fit (143 s); the code-step bench's
+  no-signal run about 80 s a corner (hand run at typ, about 400 s); the routed logic's
+  LVS about 10 s; the gain bench's sweeps under a second a run (about 20 s over its 35
+  runs). In all about 1,360 CPU-seconds, 23 CPU-minutes. Beside them, the start-up
+  bench's reltol of 5e-4 and its new devices took its fast_cold run from 158 s to 204 s.
 - Adopted: the fixed-code benches (ac, thd, thd_c0, noise, mc, eye) skip the direct start
   of the operating point and take gmin steps of 2.5, as the gain bench does, with the
   other factor as the retry in flow/run_ngspice.sh; the ac deck at typ took 5.0 s of
