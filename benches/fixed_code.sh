@@ -69,16 +69,12 @@ grep -q "^\.include $run/therm.spice" "$run/$bench.in.sp" || fail "the deck does
     cat "$SIGNOFF_HEADER"
     tclsh flow/flatten.tcl "$root" "$run/$bench.in.sp" "$run" | tail -n +2 | sed -e '/^\.end\s*$/Id'
 } > "$run/$bench.body.sp"
-# The direct start of the operating point fails here as in the gain bench, so it is
-# skipped, and gmin steps of 2.5 take fewer iterations than ngspice's 10 (the ac deck at
-# typ: 379 against 542, 5.0 s of analysis against 10.4 s, the same response within
-# 1e-7 dB). A run that fails goes again at steps of 10.
-{
-    cat "$run/$bench.body.sp"
-    echo ".option noopiter gminfactor=2.5"
-    bash flow/nodesets.sh "$run/$bench.body.sp"
-    echo ".end"
-} > "$run/$bench.run.sp" || fail "no thermal nodes to start"
+{ cat "$run/$bench.body.sp"; bash flow/nodesets.sh "$run/$bench.body.sp"; echo ".end"; } > "$run/$bench.run.sp" \
+    || fail "no thermal nodes to start"
+# ngspice's own gmin steps of 10 first: steps of 2.5 missed the wiring deck's operating
+# point with one cut in RL's tap at fast_hot, and ngspice's transient start after that
+# ran for over 12 CPU-minutes. Steps of 2.5 found the eye deck's start at fast_hot where
+# 10 missed it, so a failed run goes again at 2.5.
 flow/run_ngspice.sh --gmin-retry "$run/$bench.run.sp" || { cat "$run/$bench.run.log"; fail "the bench run failed"; }
 cat "$run/$bench.run.log"
 for post in "$@"; do bash -e -o pipefail -c "$post"; done

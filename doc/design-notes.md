@@ -1219,8 +1219,11 @@ in the gain bench, and a no-signal stepping run in the code-step bench. To make 
   LVS about 10 s; the gain bench's sweeps under a second a run (about 20 s over its 35
   runs). In all about 1,360 CPU-seconds, 23 CPU-minutes. Beside them, the start-up
   bench's reltol of 5e-4 and its new devices took its fast_cold run from 158 s to 204 s.
-- Adopted: the fixed-code benches (ac, thd, thd_c0, noise, mc, eye) skip the direct start
-  of the operating point and take gmin steps of 2.5, as the gain bench does, with the
-  other factor as the retry in flow/run_ngspice.sh; the ac deck at typ took 5.0 s of
-  analysis against 10.4 s, with the same response within 1e-7 dB, and the eye at
-  fast_hot, whose start failed at steps of 10 in an earlier CI run, found it at 2.5.
+- Failed: the fixed-code benches (ac, thd, thd_c0, noise, mc, eye, wiring) with the
+  direct start skipped and gmin steps of 2.5 first, as the gain bench has them. The ac
+  deck at typ took 5.0 s of analysis against 10.4 s with the same response within 1e-7 dB,
+  but in the two-core CI run of f046660 the wiring deck of the layout fault (one cut in
+  RL's tap) at fast_hot, code 15, missed its operating point by dynamic and true gmin
+  stepping and by source stepping, and ngspice's transient start then ran for over 12
+  CPU-minutes; the CI run was stopped there. Fix: back to ngspice's steps of 10 first,
+  which found every fixed-code point of the earlier CI runs, with 2.5 as the retry.
