@@ -367,8 +367,8 @@ Review of the plan for the wiring, the response and the code step
      - medium
      - each order times CI on two otherwise idle cores on its own last commit; the fifth
        order states its new runs' CPU time and makes room for them (the drift and model
-       benches' conditions in one ngspice process each, the fixed-code benches' gmin
-       steps, the gain deck saving only its outputs)
+       benches' conditions in one ngspice process each, the gain deck saving only its
+       outputs)
      - ``.ci/run`` of a clean clone under ``taskset -c 0,1``, its wall time in the README;
        design notes, "CI time"
      - see the README for the last two-core run

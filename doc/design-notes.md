@@ -1219,6 +1219,10 @@ in the gain bench, and a no-signal stepping run in the code-step bench. To make 
   LVS about 10 s; the gain bench's sweeps under a second a run (about 20 s over its 35
   runs). In all about 1,360 CPU-seconds, 23 CPU-minutes. Beside them, the start-up
   bench's reltol of 5e-4 and its new devices took its fast_cold run from 158 s to 204 s.
+- The gain and fixed-code benches share one retry, `flow/run_ngspice.sh --gmin-retry`:
+  an operating point from ngspice's transient start fails the run, since that start ends
+  where its time runs out, and the deck runs once more at the other gmin step factor.
+  The fixed-code benches accepted a transient start before.
 - Failed: the fixed-code benches (ac, thd, thd_c0, noise, mc, eye, wiring) with the
   direct start skipped and gmin steps of 2.5 first, as the gain bench has them. The ac
   deck at typ took 5.0 s of analysis against 10.4 s with the same response within 1e-7 dB,
