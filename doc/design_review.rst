@@ -296,8 +296,9 @@ Review of the drawn core, the model and the logic as built
        while DVDD is below 0.8 V, with the transistor-level top's pins
      - bench ``model_ld``: rows ``model_ld_hold`` (at most 0.01 dB) and ``model_ld_step``
        (at most 0.1 dB); ``model`` keeps the static gain against the transistors
-     - met: at most 3.7e-7 dB and 1.1e-8 dB over the five corners (signoff sim of
-       2c4d414)
+     - met on 2c4d414: at most 3.7e-7 dB and 1.1e-8 dB over the five corners; since the
+       dummy-junction neutralisation the model's fit fails at fast_cold and fast_hot, so
+       every model row is open there (``signoff/pending``)
    * - DR32
      - ``settle_us`` reads the bench's 10 us supply spacing, not the circuit
      - medium

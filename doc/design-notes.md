@@ -1072,6 +1072,16 @@ minute, the transistors' eye about 80 s.
   sign-off loads the project's from `[spice] osdi`. Fix: flow/sim.sh loads
   build/model/celsiusflat_vga.osdi too (make model at typ on the schematic: 0.079 dB).
 
+### Model fit with the junction neutralisation
+- Failed: in the CI run of e5f1e99 the model's fit stopped at fast_cold and fast_hot:
+  the diode nodes' capacitance ran to the lower bound of its search (1e-15 F). A trial
+  at fast_cold with the bound at 1e-18 F ran to that bound too, so the best fit lies at
+  or below zero. Cause: since CN became the base-collector junctions of dummy HBTs
+  (merge 4057888), each diode node carries a junction to the opposite output, which
+  cancels the node's capacitance in the block run that the fit reads, and the model has
+  no term for it. typ, slow_cold and slow_hot still fitted (model_error_db 0.079, 0.112
+  and 0.112 dB). Not mended: every model row is on `signoff/pending` at those corners.
+
 ### Load strobe
 
 The model has the transistor-level top's pins, in its order (inp, inn, outp, outn, g0 to
@@ -1231,3 +1241,14 @@ in the gain bench, and a no-signal stepping run in the code-step bench. To make 
   stepping and by source stepping, and ngspice's transient start then ran for over 12
   CPU-minutes; the CI run was stopped there. Fix: back to ngspice's steps of 10 first,
   which found every fixed-code point of the earlier CI runs, with 2.5 as the retry.
+- Failed: the two-core CI run of e5f1e99 (`taskset -c 0,1`, nothing else running) would
+  not end inside 120 minutes. By the benches' durations in that run: the gain bench 107
+  to 227 s a corner (the first ones beside the core's configuration), its 30 mismatch
+  samples about 100 s each (about 25 minutes on the two cores), drift 990 to 1,413 s a
+  corner, vce 259 to 313 s, start-up 183 to 203 s, thd 75 to 91 s; at 90 minutes the
+  samples were done and the model benches had started, with drift at two corners, the
+  common-mode gain benches, thd_c0, mc, the model, eye, code-step and logic benches and
+  the faults check left. The drift bench in one process took about as long as its nine
+  separate runs had (990 s at fast_cold against nine of about 110 s), so the gain
+  operating points, about 60 % of CI's CPU time, are still the lever. Not tried yet: KLU
+  in the gain deck with Sparse as the retry.
