@@ -66,6 +66,40 @@ whether G and LD are driven or left floating.
 
 ## Results
 
+The two-core CI run of this issue's last code commit, e5f1e99 (a clean clone, `taskset -c
+0,1 bash .ci/run`, nothing else running), started at 14:58 and had not ended at 16:58, 120
+minutes later, when this was written: `signoff run signoff/vga_core.toml` had
+ended SIGNOFF PASS in 652 s (both layout faults caught), and the models configuration
+had run gain (5 corners and 30 mismatch samples), drift at 3 of 5 corners, gain_lowcm, gain_highcm, ac, thd, thd_c0, noise, power, vce, startup, mc, loop, decoder and flow, the model benches as far as their fit allowed (it fails at fast_cold and fast_hot, `signoff/pending`), and had started code_step, with drift at two corners, model_ld, eye, the rest of code_step and the faults check left. By the benches' own durations in that run the whole of CI would take
+about 150 minutes, over CI's 120 (`signoff/pending`, ci_time_two_cores). The figures
+that run printed, bench by bench, from each corner's command.log (a dash where the bench
+had not run at that corner):
+
+| Bench | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| gain | gain_max_db | 17.374 | 16.7872 | 16.8387 | 17.9372 | 17.4085 |
+| gain | gain_min_db | 0.471346 | -0.126533 | 0.665173 | 0.67519 | 1.23547 |
+| gain | step_max_db | 1.2553 | 1.29787 | 1.23179 | 1.28526 | 1.25388 |
+| gain | peaking_max_db | 1.76623 | 2.97426 | 0.914437 | 2.35118 | 0.665648 |
+| ac | bw_ghz | 7.81092 | 9.12553 | 5.12946 | 10.993 | 6.49067 |
+| ac | peaking_db | 1.76623 | 2.97426 | 0.914437 | 2.35118 | 0.665648 |
+| thd | thd_db | -50.9959 | -52.639 | -45.2381 | -52.424 | -47.9466 |
+| noise | vn_in_nv | 4.23651 | 4.49222 | 4.99218 | 3.59015 | 4.24112 |
+| vce | vce_max_v | 1.244 | 1.43075 | 1.19721 | 1.44966 | 1.08799 |
+| vce | quad_vce_min_v | 0.708782 | 0.806329 | 0.427731 | 0.906413 | 0.504242 |
+| vce | follower_vce_min_v | 0.365674 | 0.45928 | 0.406568 | 0.368851 | 0.312086 |
+| startup | vce_max_v | 1.2631 | 1.46478 | 1.06438 | 1.47813 | 1.05396 |
+| startup | settle_us | 0.2468 | 0.332634 | 0.594679 | 0.189692 | 0.33103 |
+| drift | gain_drift_db | 0.484799 | 0.537847 | - | 0.403012 | - |
+| thd_c0 | thd_db | -51.5015 | -52.2166 | -50.4951 | -49.4994 | -49.6818 |
+| thd_c0 | vout_ppd | 399.915 | 399.917 | 396.426 | 399.879 | 399.894 |
+| code_step | cm_peak_mv | - | - | - | - | - |
+| code_step | settle_ns | - | - | - | - | - |
+| model | model_error_db | 0.0788585 | 0.112163 | 0.112163 | - | - |
+| gain_highcm | gain_max_db | - | 16.778 | - | - | - |
+
+The table below is the last complete sign-off run, before the fifth issue's work:
+
 From `.ci/run` on a clean clone of commit 299592f (2026-12-26), run on two of this
 machine's eight cores (`taskset -c 0,1`) with nothing else running: 106 minutes (6,350 s) for the
 whole of CI, exit 0, inside CI's 120 minutes but over the 90 that the work aimed at
