@@ -7,9 +7,8 @@ celsiusflat-vga gain bench: small-signal gain of all 16 codes at their operating
 * (about 30 MHz), so the gain is the one at the settled operating point, and well below
 * the roll-off. Each of the first `conditions` entries of the vectors condition_temp and
 * condition_vdd (set by benches/gain.sh, with the input common mode VCC - 0.85 V +
-* vcm_off) is set in turn, and
-* its 16 gains go to gain_kK.dat (code, gain in dB); meas/steps.tcl prints gain_max_db,
-* gain_min_db, step_max_db and step_min_db from one. At the codes marked in the vector
+* vcm_off) is set in turn, and its 16 gains go to gain_kK.dat (code, gain in dB);
+* meas/steps.tcl prints gain_max_db, gain_min_db, step_max_db and step_min_db from one. At the codes marked in the vector
 * swept the same analysis runs from 100 MHz to 40 GHz at 40 points a decade, and the sweep
 * goes to ac_cCODE.dat for meas/bandwidth.tcl.
 .include $ROOT/benches/cells.spice
