@@ -10,8 +10,8 @@
 # Prints:
 #     eye_height_mv    the largest opening, mV (negative: the eye is closed)
 #     eye_width_ui     the span of phases around it where the eye is open, UI (0 if closed)
-#     eye_level_mvppd  at that phase, the mean of the ones that follow three ones less the
-#                      mean of the zeros that follow three zeros: the settled level, mVppd
+#     eye_level_mvppd  at that phase, the mean of the ones with three ones before and one
+#                      after less the same mean of the zeros: the settled level, mVppd
 
 source [file join [file dirname [file normalize [info script]]] table.tcl]
 
@@ -108,17 +108,18 @@ meas::main {
         set width [expr {min(1.0, $span/double($phases))}]
     }
 
-    # settled level at the centre
+    # settled level at the centre, from bits inside runs: a centre late in the bit already
+    # carries part of the next bit's edge
     set n $delay
     set sum(1) 0; set count(1) 0; set sum(0) 0; set count(0) 0
-    for {set u [expr {$skip + $n}]} {$u < $nbits} {incr u} {
+    for {set u [expr {$skip + $n}]} {$u < $nbits - 1} {incr u} {
         set b [lindex $bits [expr {$u - $n}]]
-        if {[lrange $bits [expr {$u - $n - 3}] [expr {$u - $n - 1}]] eq [list $b $b $b]} {
+        if {[lrange $bits [expr {$u - $n - 3}] [expr {$u - $n + 1}]] eq [list $b $b $b $b $b]} {
             set sum($b) [expr {$sum($b) + [lindex $samples [expr {$u*$phases + $centre}]]}]
             incr count($b)
         }
     }
-    if {$count(1) == 0 || $count(0) == 0} { meas::fail $path "no runs of four equal bits in the fold" }
+    if {$count(1) == 0 || $count(0) == 0} { meas::fail $path "no runs of five equal bits in the fold" }
     set level [expr {$sum(1)/$count(1) - $sum(0)/$count(0)}]
 
     meas::report $path eye_height_mv [expr {1000*$height}] eye_width_ui $width \

@@ -100,7 +100,33 @@ test eye-1.6 {edges late by 30 ps: 0.7 UI} -body {
     meastest::check $figs eye_width_ui 0.7 1e-6
 } -result {}
 
-test eye-1.7 {exactly the three figures, in order} -body {
+# each bit at 0.9 of its level where the next bit differs (a precursor): the settled level
+# is the one inside runs
+proc precursor {amplitude} {
+    set bits [bits]
+    set levels {}
+    foreach b $bits next [lrange $bits 1 end] {
+        set level [expr {$b ? $amplitude : -$amplitude}]
+        if {$next ne "" && $next != $b} { set level [expr {0.9*$level}] }
+        lappend levels $level
+    }
+    set points [list 0 [lindex $levels 0]]
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        if {[lindex $levels $k] == [lindex $levels $k-1]} continue
+        lappend points [expr {$k*100}] [lindex $levels $k-1] [expr {$k*100 + 20}] [lindex $levels $k]
+    }
+    lappend points 14300 [lindex $levels end]
+    set data [ramps $bits 0.5 0 run]
+    set times [lsort -real -unique [concat [dict keys $data] [dict keys $points]]]
+    lmap t $times { list [expr {$t*1e-12}] [value $data $t] [value $points $t] }
+}
+
+test eye-1.7 {a 10 % precursor: 360 mV high, the level still 400 mVppd} -body {
+    set figs [meastest::figures [meastest::run eye [meastest::rows [precursor 0.2]] 100e-12 16]]
+    meastest::check $figs eye_height_mv 360 1e-3 eye_level_mvppd 400 1e-3
+} -result {}
+
+test eye-1.8 {exactly the three figures, in order} -body {
     dict keys [meastest::figures [meastest::run eye $case 100e-12 16]]
 } -result {eye_height_mv eye_width_ui eye_level_mvppd}
 

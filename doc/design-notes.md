@@ -1065,6 +1065,20 @@ minute, the transistors' eye about 80 s.
   400 mVppd that the drive was set for. Cause: the drive came from the small-signal gain
   at 100 MHz, and the levels compress. Fix: both eye decks sweep the data source between
   its two levels at DC and scale the drive once (399.9 mVppd at slow_hot).
+- Failed: in the CI run of 7d7643f the transistors' eye at slow_hot read 391.8 mVppd
+  (eye_level, at least 392). Two causes. The level was the mean of the bits after three
+  equal ones, at the eye's centre, which at slow_hot sits 1.23 UI after the data bit
+  (isolated bits peak late), where half of those bits already carry the next bit's edge;
+  the same samples with the next bit equal too read 405.3 mVppd. And the DC sweep that set
+  the drive holds the HBTs' self-heating at each level, which a 10 Gb/s pattern does not
+  see: at fast_cold the sweep read 407.5 mV where the transient settled near 400, so the
+  correction moved the eye the wrong way (394.0 mVppd). Fix: the level is taken from bits
+  with three equal bits before and one after (meas/tests/eye.test, a 10 % precursor
+  still reads 400 mVppd), and the eye deck corrects its drive once from a 2.8 ns transient
+  of eight-bit runs, read over the last 200 ps of each run. eye_level then read 400.2,
+  400.2, 398.8, 400.0 and 400.1 mVppd at typ, slow_cold, slow_hot, fast_cold and fast_hot
+  (signoff sim of the eye bench on this change, before its commit), for about 15 % more
+  of the bench's time.
 
 ### make model outside sign-off
 - Failed: `make model` stopped with "Unable to find definition of model vga_model".
