@@ -60,6 +60,10 @@ module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, ld, iref, vcc, dvdd
     parameter real ce_tc1 = 0, ce_tc2 = 0;
     parameter real cd = 330e-15 from [0:inf);
     parameter real cd_tc1 = 0, cd_tc2 = 0;
+    // neutralisation: the dummies' junctions from the in-phase output into the diode node,
+    // net of the signal pair's own collector-base capacitance, so of either sign
+    parameter real cn = 8e-15;
+    parameter real cn_tc1 = 0, cn_tc2 = 0;
     parameter real cout = 105e-15 from [0:inf);
     parameter real cout_tc1 = 0, cout_tc2 = 0;
     parameter real gout = 0;
@@ -156,6 +160,7 @@ module celsiusflat_vga(inp, inn, outp, outn, g0, g1, g2, g3, ld, iref, vcc, dvdd
         gd = 1/(2*vt/ib + `TC(rdl, rdl_tc1, rdl_tc2));
         gs = 1/(2*vt/ie + `TC(rsl, rsl_tc1, rsl_tc2));
         I(d) <+ gd*V(d) + ddt(`TC(cd, cd_tc1, cd_tc2)*V(d)) - 2*ir;
+        I(d) <+ -ddt((cn + cn_tc1*dt + cn_tc2*dt*dt)*V(op, on));
         is = gs*V(d);
 
         // loads, quad and balance pair (IE + IX at every code), output nodes

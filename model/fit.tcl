@@ -368,18 +368,26 @@ set fmax 10e9
 set pi [expr {acos(-1)}]
 proc in_band {f} { expr {$f >= 0.9e9 && $f <= $::fmax} }
 
-# |model/measured| in log over the band, codes 0, 8 and 15; model is a command prefix
-# taking the code and the angular frequency
-proc misfit {data numerator denominator scale model} {
-    set err 0
-    foreach c $::fit_codes {
-        set den [response $data c$c $denominator]
-        foreach {f y} [response $data c$c $numerator] {
-            if {![in_band $f]} continue
-            set meas [expr {$scale*[cabs [c/ $y [dict get $den $f]]]}]
-            set err [expr {$err + log([{*}$model $c [expr {2*$::pi*$f}]]/$meas)**2}]
+# log |model/measured| over the band, codes 0, 8 and 15; model is a command prefix
+# taking the code and the angular frequency. The measured ratios are kept for the
+# temperature in hand, since the searches call this thousands of times.
+proc residuals {data numerator denominator scale model} {
+    set key [list $numerator $denominator]
+    if {![info exists ::measured($key)]} {
+        set points {}
+        foreach c $::fit_codes {
+            set den [response $data c$c $denominator]
+            foreach {f y} [response $data c$c $numerator] {
+                if {[in_band $f]} { lappend points $c [expr {2*$::pi*$f}] [cabs [c/ $y [dict get $den $f]]] }
+            }
         }
+        set ::measured($key) $points
     }
+    lmap {c w meas} $::measured($key) { expr {log([{*}$model $c $w]/($scale*$meas))} }
+}
+proc misfit {args} {
+    set err 0
+    foreach r [residuals {*}$args] { set err [expr {$err + $r*$r}] }
     return $err
 }
 
@@ -390,13 +398,17 @@ proc ge_model {p vt ib c w} {
     set zd [c/ [list $rdeg 0] [list 1 [expr {$w*$rdeg*[dict get $p ce]}]]]
     expr {2*[cabs [cinv [c+ [list [expr {2*$rs}] 0] $zd]]]}
 }
+proc zo_complex {p w} {
+    cinv [list [expr {1/[dict get $p rl] + [dict get $p gout]}] [expr {$w*[dict get $p cout]}]]
+}
+proc zo_model {p c w} { cabs [zo_complex $p $w] }
+
+# the diode node takes -jw cn V(od) from the neutralisation, and V(od) = zo gs V(d)
 proc ai_model {p vt ib ie c w} {
     set gd [expr {1/($vt/([dict get $ib $c]/2) + [dict get $p rdl])}]
     set gs [expr {1/($vt/([dict get $ie $c]/2) + [dict get $p rsl])}]
-    expr {$gs/hypot($gd, $w*[dict get $p cd])}
-}
-proc zo_model {p c w} {
-    expr {1/hypot(1/[dict get $p rl] + [dict get $p gout], $w*[dict get $p cout])}
+    set yn [c* [list 0 [expr {-$w*[dict get $p cn]*$gs}]] [zo_complex $p $w]]
+    expr {$gs/[cabs [c+ [list $gd [expr {$w*[dict get $p cd]}]] $yn]]}
 }
 proc af_model {p vt w} {
     set gf [expr {1/($vt/[dict get $p itail] + [dict get $p ref])}]
@@ -411,9 +423,47 @@ proc ge_cost {ce} {
     upvar #0 p p vt vt ib ib data data alpha alpha
     misfit $data iq vid [expr {1/$alpha}] [list ge_model [dict replace $p ce $ce] $vt $ib]
 }
-proc ai_cost {cd} {
+# cd and cn together by Gauss-Newton on the current gain's log misfit, in units of
+# 100 fF and 10 fF, with the step halved until the misfit falls
+proc ai_residuals {x} {
     upvar #0 p p vt vt ib ib ie ie data data alpha alpha
-    misfit $data is iq $alpha [list ai_model [dict replace $p cd $cd] $vt $ib $ie]
+    lassign $x cd cn
+    residuals $data is iq $alpha [list ai_model [dict replace $p cd [expr {$cd*1e-13}] cn [expr {$cn*1e-14}]] $vt $ib $ie]
+}
+proc sum_squares {r} { tcl::mathop::+ {*}[lmap v $r { expr {$v*$v} }] }
+proc fit_cd_cn {} {
+    set x {3 0}
+    set r [ai_residuals $x]
+    set cost [sum_squares $r]
+    for {set i 0} {$i < 40} {incr i} {
+        set columns {}
+        foreach k {0 1} {
+            set step [lreplace $x $k $k [expr {[lindex $x $k] + 1e-4}]]
+            lappend columns [lmap a [ai_residuals $step] b $r { expr {($a - $b)/1e-4} }]
+        }
+        lassign $columns j0 j1
+        set a00 0; set a01 0; set a11 0; set g0 0; set g1 0
+        foreach u $j0 v $j1 e $r {
+            set a00 [expr {$a00 + $u*$u}]; set a01 [expr {$a01 + $u*$v}]; set a11 [expr {$a11 + $v*$v}]
+            set g0 [expr {$g0 - $u*$e}]; set g1 [expr {$g1 - $v*$e}]
+        }
+        set det [expr {$a00*$a11 - $a01*$a01}]
+        set d0 [expr {($g0*$a11 - $g1*$a01)/$det}]; set d1 [expr {($g1*$a00 - $g0*$a01)/$det}]
+        for {set h 1.0} {$h > 1e-3} {set h [expr {$h/2}]} {
+            set trial [list [expr {[lindex $x 0] + $h*$d0}] [expr {[lindex $x 1] + $h*$d1}]]
+            if {[lindex $trial 0] <= 0} continue
+            set rt [ai_residuals $trial]
+            if {[sum_squares $rt] < $cost} break
+        }
+        if {$h <= 1e-3} break
+        set done [expr {abs($h*$d0) < 1e-6 && abs($h*$d1) < 1e-6}]
+        set x $trial; set r $rt; set cost [sum_squares $r]
+        if {$done} break
+    }
+    lassign $x cd cn
+    if {$cd < 0.01 || $cd > 100} { fail "the fit of the diode nodes' capacitance left its range ([format %.3g [expr {$cd*1e-13}]] F)" }
+    if {abs($cn) > 100} { fail "the fit of the neutralisation left its range ([format %.3g [expr {$cn*1e-14}]] F)" }
+    list [expr {$cd*1e-13}] [expr {$cn*1e-14}]
 }
 proc zo_cost {cout} {
     upvar #0 p p data data
@@ -437,6 +487,7 @@ proc h_table {p vt ib ie data} {
 set log [open $out/fit.log w]
 foreach temp $temps {
     set data [read_blocks $out/t$temp/blocks.txt]
+    array unset measured
     set vt [expr {$boltzmann*($temp + 273.15)}]
     set p [dict create]
     foreach name {rl rdeg iue iub vbef itail} { dict set p $name [get $data $name] }
@@ -486,10 +537,12 @@ foreach temp $temps {
     dict set p cof [mean $cofs]
     dict set p vout0 [get $data c15 vout]
 
-    # the degeneration's, the diode nodes' and the outputs' capacitance, one at a time
+    # the degeneration's and the outputs' capacitance, then the diode nodes' with the
+    # neutralisation, whose current gain depends on the output impedance
     dict set p ce [log_search ge_cost 1e-15 1e-11]
-    dict set p cd [log_search ai_cost 1e-15 1e-11]
     dict set p cout [log_search zo_cost 1e-15 1e-11]
+    lassign [fit_cd_cn] cd cn
+    dict set p cd $cd; dict set p cn $cn
     puts $log "$temp C, the model's whole response against the blocks': [h_table $p $vt $ib $ie $data]"
 
     set at($temp) $p
@@ -503,7 +556,7 @@ set card {}
 foreach name [dict keys $at($tnom)] {
     set p0 [dict get $at($tnom) $name]
     set p1 [dict get $at($lo) $name]; set p3 [dict get $at($hi) $name]
-    if {$name eq "gout"} {
+    if {$name in {gout cn}} {
         set r1 [expr {$p1 - $p0}]; set r3 [expr {$p3 - $p0}]
     } else {
         if {$p0 <= 0 || $p1 <= 0 || $p3 <= 0} { fail "$name is not positive at every temperature: $p1 $p0 $p3" }
