@@ -1080,7 +1080,40 @@ minute, the transistors' eye about 80 s.
   (merge 4057888), each diode node carries a junction to the opposite output, which
   cancels the node's capacitance in the block run that the fit reads, and the model has
   no term for it. typ, slow_cold and slow_hot still fitted (model_error_db 0.079, 0.112
-  and 0.112 dB). Not mended: every model row is on `signoff/pending` at those corners.
+  and 0.112 dB).
+- Fix: the model has a term of its own, cn, a capacitance from the differential output
+  into the diode node (`I(d) <+ -ddt(cn*V(op, on))`). It stands for the dummies'
+  junctions to the in-phase output less the signal pair's own collector-base
+  capacitance, so it may take either sign, and its temperature law is in differences, as
+  gout's. The current gain is then is/iq = gs/(gd + jw cd - jw cn gs Zo), which depends
+  on the output impedance, so the fit takes cout first and then cd and cn together by
+  Gauss-Newton on the log misfit of is/iq over codes 0, 8 and 15. The two separate
+  because gs, and with it the weight of cn, changes with the code. The fit's arithmetic
+  takes 0.2 s of CPU, and the benches' times are unchanged.
+- cn came out positive at every corner, 5 to 11 fF from -40 to 125 C, with cd at 230 to
+  450 fF. Figures from `signoff sim` of branch modelcn at 411b8a1 (`--samples 0`); the
+  model's peaking and bandwidth at code 15 are from an AC sweep of its card at the
+  corner, the transistors' from the ac bench:
+
+  | corner | cn at -40, 27, 125 C | model_error_db | model drift | model eye level | model at code 15 | transistors at code 15 |
+  |---|---|---|---|---|---|---|
+  | typ | 5.2, 7.8, 11.2 fF | 0.078 dB | 0.449 dB | 400.0 mVppd | 1.56 dB, 8.62 GHz | 1.77 dB, 7.81 GHz |
+  | slow_cold | 4.8, 7.7, 11.4 fF | 0.111 dB | 0.522 dB | 400.0 mVppd | 2.55 dB, 10.43 GHz | 2.97 dB, 9.13 GHz |
+  | slow_hot | 4.8, 7.7, 11.4 fF | 0.111 dB | 0.522 dB | 394.8 mVppd | 0.94 dB, 5.47 GHz | 0.91 dB, 5.13 GHz |
+  | fast_cold | 5.4, 7.7, 10.7 fF | 0.052 dB | 0.373 dB | 400.0 mVppd | 2.07 dB, 13.80 GHz | 2.35 dB, 10.99 GHz |
+  | fast_hot | 5.4, 7.7, 10.7 fF | 0.052 dB | 0.373 dB | 400.0 mVppd | 0.66 dB, 7.11 GHz | 0.67 dB, 6.49 GHz |
+
+  model_ld stays at most 4.4e-7 dB (hold) and 1.1e-8 dB (step) at every corner. The
+  model's eye width is 0.917 UI at slow_hot and 0.988 UI at fast_cold. Without the term
+  the typ card of 7d7643f gave 0.93 dB and 9.82 GHz at code 15, so the model now follows
+  the transistors' peaking within 0.42 dB and does not ring beyond them.
+- Left open: at codes 0 and 8 the model peaks 1 to 2 dB more than the transistors, as it
+  did before the term (typ: 3.04 and 2.62 dB, 2.99 and 2.35 dB with cn at zero), and the
+  fit's log of the whole response reads +1.4 to +1.7 dB at 8 GHz there. The gain rows read
+  100 MHz, so they do not see it.
+- The fault rl_rsil (its patch on a copy of 411b8a1, `make all netlist layout`,
+  `model_temp`) still fitted and read a drift of 2.48 dB at typ and 2.52 dB at fast_cold,
+  against the 0.6 dB row. Its load of 6 to 10 ohm gives cn of 82 to 217 fF.
 
 ### Load strobe
 
