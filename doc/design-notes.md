@@ -1011,20 +1011,22 @@ a quadratic temperature law through the three points. The code's unit counts com
 the decoder's K_TABLE and the converter's generator.
 
 The model's figures from `signoff sim signoff/celsiusflat_vga.toml` on the extracted core
-(model_error_db against the gain bench at -40, 27 and 125 C; the transistors' eye beside
-the model's, both at code 15 and 400 mVppd out):
+(model_error_db against the gain bench at -40, 27 and 125 C, and model_temp's drift, from
+the runs of branch modelcn at 411b8a1; the eyes at code 15 and 400 mVppd out, eye height
+and width, from runs of 3286c43 with the eye decks' level correction of this issue):
 
 | corner | model_error_db | model_temp drift | model eye | transistors' eye |
 |---|---|---|---|---|
-| typ | 0.080 | 0.450 dB | 400 mV, 0.973 UI | 400 mV, 0.962 UI |
-| slow_cold | 0.113 | 0.523 dB | 400 mV, 0.956 UI | 400 mV, 0.940 UI |
-| slow_hot | 0.113 (as slow_cold) | 0.523 dB | 380 mV, 0.965 UI | 365 mV, 0.968 UI |
-| fast_cold | 0.054 (as fast_hot) | 0.375 dB | 400 mV, 0.990 UI | 392 mV, 0.981 UI |
-| fast_hot | 0.054 | 0.375 dB | 400 mV, 0.987 UI | 403 mV, 0.983 UI |
+| typ | 0.078 | 0.449 dB | 399 mV, 0.957 UI | 394 mV, 0.926 UI |
+| slow_cold | 0.111 | 0.522 dB | 400 mV, 0.949 UI | 393 mV, 0.905 UI |
+| slow_hot | 0.111 (as slow_cold) | 0.522 dB | 388 mV, 0.917 UI | 363 mV, 0.898 UI |
+| fast_cold | 0.052 (as fast_hot) | 0.373 dB | 400 mV, 0.988 UI | 397 mV, 0.960 UI |
+| fast_hot | 0.052 | 0.373 dB | 399 mV, 0.961 UI | 395 mV, 0.942 UI |
 
 The worst model error is code 9 at 125 C (slow), where the model reads low. The bench
-`model` takes about 6 minutes of CPU a corner, `model_temp` and `model_eye` under a
-minute, the transistors' eye about 80 s.
+`model` takes 5 to 8 minutes of CPU a corner, `model_temp` 2 to 4 minutes, `model_eye`
+and `model_ld` about 30 s, the transistors' eye about 2 minutes (runs of modelcn and of
+this issue's eye change, two or more runs sharing the machine).
 
 ### Model fit: failures met
 - Failed: parsed results were garbled at fast_hot. Cause: the kit's resistor card writes
