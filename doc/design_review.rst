@@ -100,9 +100,11 @@ Review of the plan
        the brief
      - row ``bandwidth`` on the extracted core; bench ``eye`` (transistors) beside
        ``model_eye`` at each corner
-     - ``bandwidth`` met on the extracted core (5.17 GHz at slow_hot); transistors' eye
-       365 to 402 mV high and 0.94 to 0.98 UI wide over the corners, the model's 380 to
-       400 mV and 0.96 to 0.99 UI (CI run of 06eb7cf)
+     - ``bandwidth`` met on the extracted core (5.13 GHz at slow_hot, signoff sim of
+       8295d2d); transistors' eye 363 to 397 mV high and 0.90 to 0.96 UI wide over the
+       corners, the model's 388 to 400 mV and 0.92 to 0.99 UI, each eye's settled level
+       within 1.3 mVppd of 400 (signoff sim of the eye benches of 3286c43 with the level
+       correction of c2bb00b)
    * - DR11
      - a code step 7 to 8 kicks the output common mode 0.1 to 0.28 V
      - medium
@@ -296,9 +298,9 @@ Review of the drawn core, the model and the logic as built
        while DVDD is below 0.8 V, with the transistor-level top's pins
      - bench ``model_ld``: rows ``model_ld_hold`` (at most 0.01 dB) and ``model_ld_step``
        (at most 0.1 dB); ``model`` keeps the static gain against the transistors
-     - met on 2c4d414: at most 3.7e-7 dB and 1.1e-8 dB over the five corners; since the
-       dummy-junction neutralisation the model's fit fails at fast_cold and fast_hot, so
-       every model row is open there (``signoff/pending``)
+     - met: at most 4.4e-7 dB and 1.1e-8 dB over the five corners (signoff sim of
+       411b8a1), with the model's neutralisation term cn that the dummy-junction CN
+       needed for the fit to pass at fast_cold and fast_hot
    * - DR32
      - ``settle_us`` reads the bench's 10 us supply spacing, not the circuit
      - medium
@@ -393,7 +395,10 @@ The lesser findings of these two reviews, as the fifth order of work leaves them
   ``logic_lvs`` on ``signoff/pending`` names it as the stand-in for the flow's make lvs.
 - The model's temperature terms stay quadratics through -40, 27 and 125 C, with no supply
   term, no follower collector resistor and no self-heating tail: ``model_drift`` and
-  ``model_gain`` are met with them. The model took its load strobe (DR31) without them.
+  ``model_gain`` are met with them. The model took its load strobe (DR31) without them,
+  and a term cn from the output into the diode node for the dummy junctions; at codes 0
+  and 8 it peaks 1 to 2 dB more than the transistors (``model_peaking_lower_codes`` on
+  ``signoff/pending``, no limit).
 - ``switch_vds`` still reads the wired groups' on-switches; a steered unit's off-switch
   is not read.
 - The code-step bench's reference level is still taken 7 to 10 ns after the step, within

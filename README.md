@@ -271,8 +271,8 @@ checks the netlist's function, not the layout against the netlist, so `logic_lvs
 
 `model/celsiusflat_vga.va` is the whole VGA as its gain law, Av = (RL/(RE + re))·(IE/IB)
 with re = 2VT/IB, the diode-signal loop's emitter resistances, β, the resistors'
-temperature coefficients, the input and output poles and CE's zero, tanh limiting of the
-input pair, the clamps, the followers and the output common mode. Its pins are the
+temperature coefficients, the input and output poles and CE's zero, the neutralising
+junctions from the output into the diode node, tanh limiting of the input pair, the clamps, the followers and the output common mode. Its pins are the
 transistor-level top's. The code on G is taken on LD's rising edge by a master-slave pair
 of continuous tracking states for each bit (the master open while LD is below 40 % of
 DVDD, the slave while it is above 60 %), since OpenVAF compiles `cross` and `transition`
@@ -288,8 +288,9 @@ core's), a unit's currents and drain capacitance, the followers and the core at 
 its temperature coefficients. `model` then compares the model's gain at every code with
 the gain bench's at those three temperatures (row model_gain), `model_temp` sweeps the
 model alone from -40 to 125 C in 5 C steps at three supplies (row model_drift), and
-`model_eye` drives it with a 10 Gb/s PRBS7 at code 15 for 400 mVppd out
-(`benches/prbs7.tcl`, folded by `meas/eye.tcl`). `model_ld` loads codes on LD through
+`model_eye` drives it with a 10 Gb/s PRBS7 at code 15 for 400 mVppd out, its drive
+corrected once by a short transient of eight-bit runs (`benches/prbs7.tcl`, folded by
+`meas/eye.tcl`). `model_ld` loads codes on LD through
 skewed G edges, with G moving again while LD is low, and compares the gain after each
 load with the model's static gain at that code (rows model_ld_hold and model_ld_step).
 LD must stay high for about 0.2 ns, and G must settle about 0.2 ns before LD reaches 40 %
