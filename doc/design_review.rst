@@ -316,7 +316,9 @@ Review of the drawn core, the model and the logic as built
        same gains); the direct start and a start from the last code's operating point
        tried and not possible (design notes, "CI time")
      - ``.ci/run`` of a clean clone on two otherwise idle cores
-     - met: 106 minutes for the whole of CI on two otherwise idle cores, exit 0 (CI run of 299592f)
+     - open: 106 minutes on two otherwise idle cores at 299592f, 185 minutes (exit 0) at
+       c2bb00b with the fifth order's benches (``ci_time_two_cores`` on
+       ``signoff/pending``)
 
 Review of the plan for the wiring, the response and the code step
 ------------------------------------------------------------------
@@ -374,7 +376,8 @@ Review of the plan for the wiring, the response and the code step
        outputs)
      - ``.ci/run`` of a clean clone under ``taskset -c 0,1``, its wall time in the README;
        design notes, "CI time"
-     - see the README for the last two-core run
+     - open: the fifth order's new runs take about 23 CPU-minutes (design notes, "CI
+       time"), but the whole of CI on two cores took 185 minutes at c2bb00b
    * - DR38
      - ``em_ratio_max`` would divide counted cuts into currents typed into a table
      - medium
@@ -404,7 +407,7 @@ The lesser findings of these two reviews, as the fifth order of work leaves them
 - The code-step bench's reference level is still taken 7 to 10 ns after the step, within
   two thermal time constants, in its signal run; its no-signal run reads the common
   mode's peak against its value in the last nanosecond of each 5 ns hold.
-- The README and the datasheet name the CI run of this order's last commit.
+- The README and the datasheet name the CI run of c2bb00b, this order's last code commit.
 - The power-up VCE (``startup_vce``) is mended at its cause: VBB is held up with VCC until
   VSW is up, so the balance emitters sit a VBE under VCC, and a start-up sink draws IE
   through RL meanwhile; both are off in operation. 1.463 V at slow_cold and 1.478 V at

@@ -66,137 +66,115 @@ whether G and LD are driven or left floating.
 
 ## Results
 
-The two-core CI run of this issue's last code commit, e5f1e99 (a clean clone, `taskset -c
-0,1 bash .ci/run`, nothing else running), started at 14:58 and had not ended at 16:58, 120
-minutes later, when this was written: `signoff run signoff/vga_core.toml` had
-ended SIGNOFF PASS in 652 s (both layout faults caught), and the models configuration
-had run gain (5 corners and 30 mismatch samples), drift at 3 of 5 corners, gain_lowcm, gain_highcm, ac, thd, thd_c0, noise, power, vce, startup, mc, loop, decoder and flow, the model benches as far as their fit allowed (it fails at fast_cold and fast_hot, `signoff/pending`), and had started code_step, with drift at two corners, model_ld, eye, the rest of code_step and the faults check left. By the benches' own durations in that run the whole of CI would take
-about 150 minutes, over CI's 120 (`signoff/pending`, ci_time_two_cores). The figures
-that run printed, bench by bench, from each corner's command.log (a dash where the bench
-had not run at that corner):
-
-| Bench | Figure | typ | slow_cold | slow_hot | fast_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| gain | gain_max_db | 17.374 | 16.7872 | 16.8387 | 17.9372 | 17.4085 |
-| gain | gain_min_db | 0.471346 | -0.126533 | 0.665173 | 0.67519 | 1.23547 |
-| gain | step_max_db | 1.2553 | 1.29787 | 1.23179 | 1.28526 | 1.25388 |
-| gain | peaking_max_db | 1.76623 | 2.97426 | 0.914437 | 2.35118 | 0.665648 |
-| ac | bw_ghz | 7.81092 | 9.12553 | 5.12946 | 10.993 | 6.49067 |
-| ac | peaking_db | 1.76623 | 2.97426 | 0.914437 | 2.35118 | 0.665648 |
-| thd | thd_db | -50.9959 | -52.639 | -45.2381 | -52.424 | -47.9466 |
-| noise | vn_in_nv | 4.23651 | 4.49222 | 4.99218 | 3.59015 | 4.24112 |
-| vce | vce_max_v | 1.244 | 1.43075 | 1.19721 | 1.44966 | 1.08799 |
-| vce | quad_vce_min_v | 0.708782 | 0.806329 | 0.427731 | 0.906413 | 0.504242 |
-| vce | follower_vce_min_v | 0.365674 | 0.45928 | 0.406568 | 0.368851 | 0.312086 |
-| startup | vce_max_v | 1.2631 | 1.46478 | 1.06438 | 1.47813 | 1.05396 |
-| startup | settle_us | 0.2468 | 0.332634 | 0.594679 | 0.189692 | 0.33103 |
-| drift | gain_drift_db | 0.484799 | 0.537847 | - | 0.403012 | - |
-| thd_c0 | thd_db | -51.5015 | -52.2166 | -50.4951 | -49.4994 | -49.6818 |
-| thd_c0 | vout_ppd | 399.915 | 399.917 | 396.426 | 399.879 | 399.894 |
-| code_step | cm_peak_mv | - | - | - | - | - |
-| code_step | settle_ns | - | - | - | - | - |
-| model | model_error_db | 0.0788585 | 0.112163 | 0.112163 | - | - |
-| gain_highcm | gain_max_db | - | 16.778 | - | - | - |
-
-The table below is the last complete sign-off run, before the fifth issue's work:
-
-From `.ci/run` on a clean clone of commit 299592f (2026-12-26), run on two of this
-machine's eight cores (`taskset -c 0,1`) with nothing else running: 106 minutes (6,350 s) for the
-whole of CI, exit 0, inside CI's 120 minutes but over the 90 that the work aimed at
-(design notes, "CI time"). `signoff run signoff/celsiusflat_vga.toml` ended SIGNOFF OPEN,
-every failure on `signoff/pending`, and its faults check caught all three of its planted
-faults; `signoff run signoff/vga_core.toml` ended SIGNOFF PASS. The table is
-`build/signoff/celsiusflat_vga/spec/table.md` of that run, copied as it was written. The
-core (vga_core) is simulated from its extraction at every corner and sample, the other
-blocks from their schematics; sign-off writes "on the schematic" for any run that holds a
-schematic block. "Where" is the worst corner, or the worst of 30 mismatch samples at typ.
-The datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
+From `.ci/run` on a clean clone of commit c2bb00b (2026-12-26), run on two of this
+machine's eight cores (`taskset -c 0,1`) with nothing else running: 185 minutes
+(11,101 s) for the whole of CI, exit 0. That is over CI's 120 minutes on two cores
+(`signoff/pending`, ci_time_two_cores; design notes, "CI time"). Later commits change
+documents and pending texts only. `signoff run signoff/celsiusflat_vga.toml` ended
+SIGNOFF OPEN (every failure on `signoff/pending`) in 11,066 s, and `signoff run
+signoff/vga_core.toml`, run beside it, ended SIGNOFF PASS in 884 s. The table is `build/signoff/celsiusflat_vga/spec/table.md`
+of that run, copied as it was written. The core (vga_core) is simulated from its
+extraction at every corner and sample, the other blocks from their schematics; sign-off
+writes "on the schematic" for any run that holds a schematic block. "Where" is the worst
+corner, or the worst of 30 mismatch samples at typ. The datasheet, `doc/datasheet.md`, is
+written from the same run by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Maximum gain (highest code) | at least 16 | 16.788 | dB | slow_cold | 16.788 | 17.938 | met on the schematic |
-| Minimum gain (lowest code) | at most 2 | 1.2366 | dB | fast_hot | -0.12464 | 1.2366 | met on the schematic |
-| Largest step between adjacent codes | at most 1.5 | 1.2978 | dB | slow_cold | 1.2317 | 1.2978 | met on the schematic |
-| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87679 | dB | fast_hot | 0.87679 | 0.95134 | met on the schematic |
-| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 | 0.5379 | dB | slow_cold | 0.40308 | 0.5379 | met on the schematic |
-| -3 dB bandwidth at maximum gain | at least 5 | 5.1533 | GHz | slow_hot | 5.1533 | 11.926 | met on the schematic |
-| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -44.936 | dB | slow_hot | -52.811 | -44.936 | met on the schematic |
-| Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 4.9903 | nV/rtHz | slow_hot | 3.5897 | 4.9903 | met on the schematic |
-| Supply power at any code | at most 60 | 39.003 | mW | typ | 39.003 | 39.003 | met on the schematic |
-| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4508 | V | fast_cold | 1.09 | 1.4508 | met on the schematic |
+| Maximum gain (highest code) | at least 16 | 16.787 | dB | slow_cold | 16.787 | 17.937 | met on the schematic |
+| Minimum gain (lowest code) | at most 2 | 1.2355 | dB | fast_hot | -0.12653 | 1.2355 | met on the schematic |
+| Largest step between adjacent codes | at most 1.5 | 1.2979 | dB | slow_cold | 1.2318 | 1.2979 | met on the schematic |
+| Smallest step between adjacent codes (monotonic) | at least 0 | 0.87702 | dB | fast_hot | 0.87702 | 0.95137 | met on the schematic |
+| Gain at every code against its 27 C, 2.5 V value, -40 to 125 C, 2.375 to 2.625 V | at most 0.6 | 0.53785 | dB | slow_cold | 0.40301 | 0.53785 | met on the schematic |
+| -3 dB bandwidth at maximum gain | at least 5 | 5.1295 | GHz | slow_hot | 5.1295 | 10.993 | met on the schematic |
+| THD at 400 mVppd differential output, 1 GHz, maximum gain | at most -40 | -45.238 | dB | slow_hot | -52.639 | -45.238 | met on the schematic |
+| Input-referred noise at 1 GHz, maximum gain, source excluded | at most 10 | 4.9922 | nV/rtHz | slow_hot | 3.5901 | 4.9922 | met on the schematic |
+| Supply power at any code | at most 60 | 39.008 | mW | typ | 39.008 | 39.008 | met on the schematic |
+| Largest VCE of any npn13G2, with signal | at most 1.5 | 1.4497 | V | fast_cold | 1.088 | 1.4497 | met on the schematic |
 | Maximum gain (highest code), typical corner | at least 16 | 17.374 | dB | typ | 17.374 | 17.374 | met on the schematic |
-| Minimum gain (lowest code), typical corner | at most 2 | 0.47282 | dB | typ | 0.47282 | 0.47282 | met on the schematic |
-| Largest step between adjacent codes, typical corner | at most 1.5 | 1.2552 | dB | typ | 1.2552 | 1.2552 | met on the schematic |
-| Smallest step between adjacent codes, typical corner | at least 0 | 0.94854 | dB | typ | 0.94854 | 0.94854 | met on the schematic |
-| Start-up of the bias and the output common mode after both supply orders | at most 10 | 0.59841 | us | slow_hot | 0.18947 | 0.59841 | met on the schematic |
-| Maximum gain over mismatch | at least 16 | 17.232 | dB | typ sample 24 | 17.232 | 17.49 | met on the schematic |
-| Minimum gain over mismatch | at most 2 | 0.58917 | dB | typ sample 9 | 0.26992 | 0.58917 | met on the schematic |
-| Largest step over mismatch | at most 1.5 | 1.2657 | dB | typ sample 26 | 1.2469 | 1.2657 | met on the schematic |
-| Smallest step over mismatch (monotonic) | at least 0 | 0.94098 | dB | typ sample 12 | 0.94098 | 0.95541 | met on the schematic |
-| Verilog-A model against the transistors, gain at every code | at most 0.5 | 0.11197 | dB | slow_cold | 0.051803 | 0.11197 | met on the schematic |
-| Model alone: gain at every code, -40 to 125 C in 5 C steps, against its 27 C value | at most 0.6 | 0.52284 | dB | slow_cold | 0.3743 | 0.52284 | met on the schematic |
-| Output offset, untrimmed (sigma over mismatch) | no limit | 63.777 | mV | typ, sigma of 30 samples | 63.777 | 63.777 | measured on the schematic (stretch) |
-| Area of the drawn gain-cell core | no limit | 10825 | um2 | the bounding box of vga_core | 10825 | 10825 | measured (stretch) |
-| Model alone: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 399.98 | mV | typ | 379.53 | 399.98 | measured on the schematic (stretch) |
-| Model alone: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.97309 | UI | typ | 0.95943 | 0.99149 | measured on the schematic (stretch) |
-| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 5.1533 | GHz | slow_hot | 5.1533 | 11.926 | missed on the schematic (stretch) |
-| Gain held within 0.3 dB over temperature and supply | at most 0.3 | 0.5379 | dB | slow_cold | 0.40308 | 0.5379 | missed on the schematic (stretch) |
+| Minimum gain (lowest code), typical corner | at most 2 | 0.47135 | dB | typ | 0.47135 | 0.47135 | met on the schematic |
+| Largest step between adjacent codes, typical corner | at most 1.5 | 1.2553 | dB | typ | 1.2553 | 1.2553 | met on the schematic |
+| Smallest step between adjacent codes, typical corner | at least 0 | 0.94858 | dB | typ | 0.94858 | 0.94858 | met on the schematic |
+| Start-up of the bias and the output common mode after both supply orders | at most 10 | 0.59468 | us | slow_hot | 0.18969 | 0.59468 | met on the schematic |
+| Maximum gain over mismatch | at least 16 | 17.242 | dB | typ sample 12 | 17.242 | 17.514 | met on the schematic |
+| Minimum gain over mismatch | at most 2 | 0.63816 | dB | typ sample 28 | 0.28799 | 0.63816 | met on the schematic |
+| Largest step over mismatch | at most 1.5 | 1.2693 | dB | typ sample 15 | 1.2427 | 1.2693 | met on the schematic |
+| Smallest step over mismatch (monotonic) | at least 0 | 0.93823 | dB | typ sample 13 | 0.93823 | 0.95606 | met on the schematic |
+| Verilog-A model against the transistors, gain at every code | at most 0.5 | 0.11126 | dB | slow_cold | 0.051998 | 0.11126 | met on the schematic |
+| Model alone: gain at every code, -40 to 125 C in 5 C steps, against its 27 C value | at most 0.6 | 0.52214 | dB | slow_cold | 0.3728 | 0.52214 | met on the schematic |
+| Output offset, untrimmed (sigma over mismatch) | no limit | 60.978 | mV | typ, sigma of 30 samples | 60.978 | 60.978 | measured on the schematic (stretch) |
+| Area of the drawn gain-cell core | no limit | 12424 | um2 | the bounding box of vga_core | 12424 | 12424 | measured (stretch) |
+| Model alone: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 399.35 | mV | typ | 388.44 | 399.99 | measured on the schematic (stretch) |
+| Model alone: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.95688 | UI | typ | 0.91732 | 0.98813 | measured on the schematic (stretch) |
+| -3 dB bandwidth at maximum gain, extracted core | at least 8 | 5.1295 | GHz | slow_hot | 5.1295 | 10.993 | missed on the schematic (stretch) |
+| Gain held within 0.3 dB over temperature and supply | at most 0.3 | 0.53785 | dB | slow_cold | 0.40301 | 0.53785 | missed on the schematic (stretch) |
 | Codes loaded with LD through skewed G edges whose decoder outputs differ from the code map | at most 0 | 0 | codes | typ | 0 | 0 | met |
 | Decoder outputs that are X, Z or other than code 0's pattern after the power-on reset, before any LD edge | at most 0 | 0 | outputs | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.45713 | ns | typ | 0.45713 | 0.45713 | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.32342 | ns | typ | 0.32342 | 0.32342 | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | count | typ | 0 | 0 | met |
-| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42767 | V | slow_hot | 0.42767 | 0.90641 | missed on the schematic |
-| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.59 | mVppd | slow_hot | 398.59 | 400.74 | met on the schematic |
-| Maximum gain (highest code), input common mode 0.1 V low | at least 16 | 16.799 | dB | slow_cold | 16.799 | 16.799 | met on the schematic |
-| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10604 | dB | slow_cold | -0.10604 | -0.10604 | met on the schematic |
-| Largest step between adjacent codes, input common mode 0.1 V low | at most 1.5 | 1.2971 | dB | slow_cold | 1.2971 | 1.2971 | met on the schematic |
-| Smallest step between adjacent codes, input common mode 0.1 V low | at least 0 | 0.90822 | dB | slow_cold | 0.90822 | 0.90822 | met on the schematic |
-| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12763 | V | slow_hot | 0.12763 | 0.52397 | missed on the schematic |
-| Output level of the vce bench's 400 mVppd-out window, code 0 | at least 392, at most 408 | 399.87 | mV | fast_cold | 399.87 | 399.95 | met on the schematic |
-| Output level of the vce bench's 400 mVppd-out window, code 15 | at least 392, at most 408 | 399.94 | mV | slow_hot | 399.94 | 400.01 | met on the schematic |
-| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.30855 | V | fast_hot | 0.30855 | 0.45299 | met on the schematic |
-| Recovery after a 400 mVppd-in overdrive burst, to within 10 % of the small-signal output | at most 1 | 0.12 | ns | slow_cold | 0.07 | 0.12 | met on the schematic |
-| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5255 | V | fast_hot | 1.1227 | 1.5255 | met on the schematic |
-| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0571 | V | fast_hot | 0.5018 | 1.0571 | met on the schematic |
-| Peaking of the gain at the highest code | at most 1 | 3.2017 | dB | slow_cold | 0.14095 | 3.2017 | missed on the schematic |
+| Smallest VCE of the signal and balance pairs at 400 mVppd out, codes 0 and 15 | at least 0.45 | 0.42773 | V | slow_hot | 0.42773 | 0.90641 | missed on the schematic |
+| Output level of the thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.62 | mVppd | slow_hot | 398.62 | 400.74 | met on the schematic |
+| THD at code 0, 400 mVppd differential out, 1 GHz | at most -40 | -49.499 | dB | fast_cold | -52.217 | -49.499 | met on the schematic |
+| Output level of the code-0 thd run, 400 mVppd differential within 2 % | at least 392, at most 408 | 396.43 | mVppd | slow_hot | 396.43 | 399.92 | met on the schematic |
+| Maximum gain (highest code), input common mode 0.1 V low | at least 16 | 16.798 | dB | slow_cold | 16.798 | 16.798 | met on the schematic |
+| Minimum gain (lowest code), input common mode 0.1 V low | at most 2 | -0.10794 | dB | slow_cold | -0.10794 | -0.10794 | met on the schematic |
+| Largest step between adjacent codes, input common mode 0.1 V low | at most 1.5 | 1.2972 | dB | slow_cold | 1.2972 | 1.2972 | met on the schematic |
+| Smallest step between adjacent codes, input common mode 0.1 V low | at least 0 | 0.90826 | dB | slow_cold | 0.90826 | 0.90826 | met on the schematic |
+| Maximum gain (highest code), input common mode 0.1 V high | at least 16 | 16.778 | dB | slow_cold | 16.778 | 16.778 | met on the schematic |
+| Minimum gain (lowest code), input common mode 0.1 V high | at most 2 | -0.14097 | dB | slow_cold | -0.14097 | -0.14097 | met on the schematic |
+| Largest step between adjacent codes, input common mode 0.1 V high | at most 1.5 | 1.2984 | dB | slow_cold | 1.2984 | 1.2984 | met on the schematic |
+| Smallest step between adjacent codes, input common mode 0.1 V high | at least 0 | 0.90884 | dB | slow_cold | 0.90884 | 0.90884 | met on the schematic |
+| Smallest VCE of the signal and balance pairs under 400 mVppd-in overdrive | at least 0.3 | 0.12901 | V | slow_hot | 0.12901 | 0.52488 | missed on the schematic |
+| Output level of the vce bench's 400 mVppd-out window, code 0 | at least 392, at most 408 | 399.86 | mV | fast_cold | 399.86 | 399.95 | met on the schematic |
+| Output level of the vce bench's 400 mVppd-out window, code 15 | at least 392, at most 408 | 399.95 | mV | slow_hot | 399.95 | 400.01 | met on the schematic |
+| Smallest VCE of the output followers, with signal and overdrive | at least 0.3 | 0.31209 | V | fast_hot | 0.31209 | 0.45928 | met on the schematic |
+| Recovery after a 400 mVppd-in overdrive burst, to within 10 % of the small-signal output | at most 1 | 0.21 | ns | slow_hot | 0.09 | 0.21 | met on the schematic |
+| Highest drain voltage (VDS) of the follower tails (sg13_hv_nmos), with signal and overdrive | at most 3.3 | 1.5249 | V | fast_hot | 1.1225 | 1.5249 | met on the schematic |
+| Highest VDS of the unit switches (sg13_lv_nmos), with signal and overdrive | at most 1.32 | 1.0561 | V | fast_hot | 0.5018 | 1.0561 | met on the schematic |
+| Peaking of the gain at the highest code | at most 1 | 2.9743 | dB | slow_cold | 0.66565 | 2.9743 | missed on the schematic |
+| Largest peaking of the gain over codes 0, 8 and 15 | at most 2 | 2.9743 | dB | slow_cold | 0.66565 | 2.9743 | missed on the schematic |
 | Steered units after start-up with G and LD floating, VCC first (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
 | Steered units after start-up with G and LD floating, DVDD first (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
 | Steered units after start-up with G and LD floating, DVDD ramped over 100 us (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
-| Largest VCE of any npn13G2 during start-up, both supply orders and the slow DVDD ramp | at most 1.5 | 1.5748 | V | fast_cold | 1.1718 | 1.5748 | missed on the schematic |
-| Output common mode's kick when code 0 lands on DVDD's arrival, VCC first and on the slow DVDD ramp | no limit | 22.59 | mV | typ | 19.616 | 24.888 | measured on the schematic (stretch) |
-| Gain cell's current gain against IE/IB, code 15 | no limit | -1.2628 | dB | typ | -1.8774 | -0.87423 | measured (stretch) |
-| Gain cell's current gain against IE/IB, code 0 | no limit | 0.381 | dB | typ | 0.20312 | 0.65555 | measured (stretch) |
+| Largest VCE of any npn13G2 during start-up, both supply orders and the slow DVDD ramp | at most 1.5 | 1.4781 | V | fast_cold | 1.054 | 1.4781 | met on the schematic |
+| Output common mode's kick when code 0 lands on DVDD's arrival, VCC first and on the slow DVDD ramp | no limit | 21.925 | mV | typ | 19.021 | 24.041 | measured on the schematic (stretch) |
+| Gain cell's current gain against IE/IB, code 15 | no limit | -1.2646 | dB | typ | -1.8794 | -0.87562 | measured (stretch) |
+| Gain cell's current gain against IE/IB, code 0 | no limit | 0.38028 | dB | typ | 0.2026 | 0.65472 | measured (stretch) |
 | Outputs of the routed logic's netlist that differ from the RTL or are unknown, every code loaded with LD after every code, and the power-on reset | at most 0 | 0 | outputs | typ | 0 | 0 | met |
-| Gain settling to 0.1 dB after a code step loaded on LD (0-15-0, 7-8-7), 1 GHz at 400 mVppd out | at most 5 | 3.15 | ns | fast_hot | 1.7 | 3.15 | met on the schematic |
-| Largest excursion of the output common mode (one-period mean) after a code step loaded on LD | at most 50 | 149.6 | mV | slow_hot | 93.929 | 149.6 | missed on the schematic |
-| Output level of the code-step run at code 15, 400 mVppd within 2 % | at least 392, at most 408 | 397.06 | mV | slow_hot | 397.06 | 401.88 | met on the schematic |
-| Output level of the code-step run at code 8, 400 mVppd within 2 % | at least 392, at most 408 | 401.08 | mV | slow_cold | 399.25 | 401.08 | met on the schematic |
-| Transistors: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 398.05 | mV | typ | 366.85 | 401.96 | measured on the schematic (stretch) |
-| Transistors: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.94375 | UI | typ | 0.91791 | 0.97177 | measured on the schematic (stretch) |
-| Settled level of the transistors' eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 394.09 | mVppd | fast_cold | 394.09 | 403.49 | met on the schematic |
-| Settled level of the model's eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 395.63 | mVppd | slow_hot | 395.63 | 400.06 | met on the schematic |
+| Circuits, nets, devices, pins and cells of the routed logic's layout that do not match its netlist (kit's KLayout LVS) | at most 0 | 0 | items | typ | 0 | 0 | met |
+| Gain settling to 0.1 dB after a code step loaded on LD (0-15-0, 7-8-7), 1 GHz at 400 mVppd out | at most 5 | 3.2 | ns | slow_hot | 1.7 | 3.2 | met on the schematic |
+| Largest peak of the output common mode after a code step loaded on LD (0-15-0, 7-8-7), no signal | at most 50 | 489.5 | mV | slow_cold | 360.24 | 489.5 | missed on the schematic |
+| Output level of the code-step run at code 15, 400 mVppd within 2 % | at least 392, at most 408 | 397.46 | mV | slow_hot | 397.46 | 401.8 | met on the schematic |
+| Output level of the code-step run at code 8, 400 mVppd within 2 % | at least 392, at most 408 | 401.1 | mV | slow_cold | 399.42 | 401.1 | met on the schematic |
+| Transistors: eye height, 10 Gb/s PRBS7, maximum gain | no limit | 394.01 | mV | typ | 362.73 | 396.74 | measured on the schematic (stretch) |
+| Transistors: eye width, 10 Gb/s PRBS7, maximum gain | no limit | 0.92631 | UI | typ | 0.89812 | 0.96046 | measured on the schematic (stretch) |
+| Settled level of the transistors' eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 398.78 | mVppd | slow_hot | 398.78 | 400.2 | met on the schematic |
+| Settled level of the model's eye, 400 mVppd differential within 2 % | at least 392, at most 408 | 399.47 | mVppd | slow_hot | 399.47 | 399.99 | met on the schematic |
+| Model: largest gain change while G moves without an LD edge | at most 0.01 | 3.5951e-07 | dB | typ | 9.0173e-08 | 3.5951e-07 | met on the schematic |
+| Model: gain after each code loaded on LD against its static gain at that code | at most 0.1 | 1.1e-08 | dB | typ | 9e-09 | 1.1e-08 | met on the schematic |
 
 The drawn core alone, `signoff run signoff/vga_core.toml` in the same CI run: SIGNOFF PASS,
 with DRC clean, LVS matched and capacitance extraction, at the five corners of the locked
-limits; area 10,825 µm². Its table (`build/signoff/vga_core/spec/table.md`):
+limits; area 12,424 µm² with the neutralising dummy rows. Its table
+(`build/signoff/vga_core/spec/table.md`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB bandwidth of the core alone at code 15, followers' input as load | at least 4.4 | 4.6569 | GHz | slow_hot | 4.6569 | 10.973 | met |
-| Gain of the core alone at code 15 and 100 MHz, followers' input as load | at least 16.3 | 16.793 | dB | slow_hot | 16.793 | 17.934 | met |
-| Loop current gain at code 15, drawn core with its legs against the schematic | at most 0.1 | 0.09457 | dB | slow_cold | 0.06167 | 0.09457 | met |
-| Loop current gain at code 0, drawn core with its legs against the schematic | at most 0.1 | 0.04014 | dB | slow_cold | 0.02404 | 0.04014 | met |
+| -3 dB bandwidth of the core alone at code 15, followers' input as load | at least 4.4 | 4.7033 | GHz | slow_hot | 4.7033 | 10.049 | met |
+| Gain of the core alone at code 15 and 100 MHz, followers' input as load | at least 16.3 | 16.794 | dB | slow_hot | 16.794 | 17.933 | met |
+| Loop current gain at code 15, drawn core with its legs against the schematic | at most 0.1 | 0.09635 | dB | slow_cold | 0.0628 | 0.09635 | met |
+| Loop current gain at code 0, drawn core with its legs against the schematic | at most 0.1 | 0.04093 | dB | slow_cold | 0.02451 | 0.04093 | met |
 | Worst current over the kit's DC limit of any via array or strap of the core's DC connections, codes 0 and 15 | at most 0.5 | 0.499 | ratio | fast_hot | 0.4716 | 0.499 | met |
 | Fewest cuts of any via array on the core's DC connections | at least 2 | 2 | cuts | typ | 2 | 2 | met |
 | Series wiring of each RL segment's taps at the kit's high corner, share of the segment | at most 0.5 | 0.449 | % | fast_cold | 0.3676 | 0.449 | met |
 | Series wiring of each RE segment's heads at the kit's high corner, share of the segment | at most 0.5 | 0.4405 | % | fast_cold | 0.3674 | 0.4405 | met |
 | Drop of RL's common VCC feed at the kit's high corner, codes 0 and 15 | at most 5 | 1.382 | mV | fast_hot | 1.305 | 1.382 | met |
 
-Its two planted faults and the models configuration's three were caught: one Via3 cut in
-RL1a's tap by em_ratio_max, RL drawn short by core_gain, the followers' collector resistor
-at its first-cut value by vce_max, RL in rsil by model_drift, and the power-on reset
-preset to code 15 by logic_reset.
+The models configuration's faults check caught its three planted faults (1,557 s): the
+followers' collector resistor at its first-cut value by vce_max, RL in rsil by
+model_drift, and the power-on reset preset to code 15 by logic_reset. The core's caught
+its two: one Via3 cut in RL1a's tap by em_ratio_max, RL drawn short by core_gain.
 
 ## Commands
 

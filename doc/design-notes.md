@@ -1301,3 +1301,34 @@ in the gain bench, and a no-signal stepping run in the code-step bench. To make 
   separate runs had (990 s at fast_cold against nine of about 110 s), so the gain
   operating points, about 60 % of CI's CPU time, are still the lever. Not tried yet: KLU
   in the gain deck with Sparse as the retry.
+- Failed: the two-core CI run of c2bb00b (a clean clone, `taskset -c 0,1 bash .ci/run`,
+  nothing else running, started 18:39) took 185 minutes, exit 0 (models configuration SIGNOFF OPEN, core SIGNOFF PASS). The models
+  configuration's spec check took 9,505 s and its faults check 1,557 s; the core's
+  configuration ran beside the first 884 s. The benches' own durations in that run,
+  summed over corners and samples (about CPU-seconds, two at a time on two cores):
+
+  | bench | runs | seconds |
+  |---|---|---|
+  | drift | 3 | 4,332 |
+  | gain | 35 | 4,159 |
+  | model | 5 | 1,912 |
+  | vce | 5 | 1,757 |
+  | code_step | 5 | 1,528 |
+  | startup | 5 | 1,049 |
+  | model_temp | 5 | 825 |
+  | thd_c0 | 5 | 761 |
+  | eye | 5 | 653 |
+  | thd | 5 | 550 |
+  | mc | 30 | 451 |
+  | the other ten | | 864 |
+  | in all | | 18,841 |
+
+  The gain bench's operating points (gain, drift and the transistors' side of model) are
+  10,400 s of it, 55 %, about 7 s an operating point at typ and 12 s at slow_cold. The
+  same commit's benches run singly on an idle machine took about half their time in this
+  run where the core's configuration ran beside them (the gain bench at typ 112 s against
+  261 s). To end inside 120 minutes on two cores, the spec check would have to fall to
+  about 5,000 s, about half, so the operating points would have to be found several times
+  faster. Not mended in this issue.
+- The eye decks' level correction (this issue) adds a 2.8 ns transient to each eye run,
+  about 15 % of the transistors' eye bench (653 s over the five corners in the run above).
