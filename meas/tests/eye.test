@@ -62,8 +62,11 @@ proc value {points t} {
 # rows: time, data at +-0.5 V, output at +-amplitude with its late edges
 proc made {amplitude late pattern} {
     set bits [bits]
-    set data [ramps $bits 0.5 0 run]
-    set output [ramps $bits $amplitude $late $pattern]
+    merged [ramps $bits 0.5 0 run] [ramps $bits $amplitude $late $pattern]
+}
+
+# rows of two breakpoint lists (ps, V) at every breakpoint of either
+proc merged {data output} {
     set times [lsort -real -unique [concat [dict keys $data] [dict keys $output]]]
     lmap t $times { list [expr {$t*1e-12}] [value $data $t] [value $output $t] }
 }
@@ -116,9 +119,7 @@ proc precursor {amplitude} {
         lappend points [expr {$k*100}] [lindex $levels $k-1] [expr {$k*100 + 20}] [lindex $levels $k]
     }
     lappend points 14300 [lindex $levels end]
-    set data [ramps $bits 0.5 0 run]
-    set times [lsort -real -unique [concat [dict keys $data] [dict keys $points]]]
-    lmap t $times { list [expr {$t*1e-12}] [value $data $t] [value $points $t] }
+    merged [ramps $bits 0.5 0 run] $points
 }
 
 test eye-1.7 {a 10 % precursor: 360 mV high, the level still 400 mVppd} -body {
