@@ -411,7 +411,13 @@ The lesser findings of these two reviews, as the fifth order of work leaves them
 - The power-up VCE (``startup_vce``) is mended at its cause: VBB is held up with VCC until
   VSW is up, so the balance emitters sit a VBE under VCC, and a start-up sink draws IE
   through RL meanwhile; both are off in operation. 1.463 V at slow_cold and 1.478 V at
-  fast_cold, the signal pair, against 1.5 V.
+  fast_cold, the signal pair, against 1.5 V. Both hold with the startup bench's reference,
+  a PMOS mirror on VCC whose current lies below 100 uA at the slow corners; a 100 uA
+  reference that follows VCC's ramp takes the output followers' VCE above 1.5 V during
+  power-up, failing the row.
+- Conditions named at 95c4bb5 (signoff sim at slow_cold, decks edited): 100 uA following
+  VCC gave the followers 2.375 V of VCE at power-up; at DC, code 0 at ss drifted 0.606 dB
+  (27 C, 2.5 V to 125 C, 2.375 V).
 
 Second review of the plan
 -------------------------

@@ -194,14 +194,18 @@ set offset [dict get $report figures spec.offset]
 set gain15 [lindex [lindex [columns $spec/gain/typ/gain.dat 2] end] 1]
 set offset_in [expr {$offset / pow(10, $gain15 / 20.0)}]
 
-# output common mode at the end of the start-up runs
+# output common mode and the bench's reference current at the end of the start-up runs
 set ocm {}
 foreach c $corners {
     set log $spec/startup/$c/vcc_first/startup.log
-    if {![regexp -line {^end: vocm ([0-9.eE+-]+) V} [slurp $log] -> v]} {
+    set text [slurp $log]
+    if {![regexp -line {^end: vocm ([0-9.eE+-]+) V} $text -> v]} {
         fail "$log: no output common mode"
     }
-    lappend ocm "| $c | [format %.3f $v] |"
+    if {![regexp -line {^reference current at the end: ([0-9.eE+-]+) A} $text -> iref]} {
+        fail "$log: no reference current"
+    }
+    lappend ocm "| $c | [format %.3f $v] | [format %.1f [expr {$iref*1e6}]] |"
 }
 
 set faults {}
@@ -242,7 +246,9 @@ foreach {c p v t} {typ tt 2.5 27 slow_cold ss 2.375 -40 slow_hot ss 2.375 125 fa
 lappend md "" "## Figures" ""
 lappend md "Each row's worst value over the corners (or over 30 mismatch samples at typ, for the\
 rows that say so), with its limit and where it was found, as the sign-off report gives\
-it; a row without a limit is reported only. \"Source\" says what was simulated." ""
+it; a row without a limit is reported only. \"Source\" says what was simulated. The gain,\
+step and drift rows are the small-signal gain at 100 MHz, above the HBTs' thermal corner\
+(about 30 MHz); at DC the lowest code's drift at the slow process is over 0.6 dB." ""
 lappend md "| Row | What | Worst, limit, where | Status | Source |" "|---|---|---|---|---|"
 foreach r $rows {
     lassign $r name about seen status source
@@ -250,13 +256,20 @@ foreach r $rows {
 }
 lappend md "" "The full table with limits, corners and status is build/signoff/celsiusflat_vga/spec/table.md\
 of the same run; rows not met are listed in signoff/pending with their reasons." ""
+lappend md "startup_vce holds with the startup bench's reference, a PMOS mirror on VCC whose\
+current lies below 100 µA at the slow corners (table below); a 100 µA reference that\
+follows VCC's ramp takes the output followers' VCE above 1.5 V during power-up, failing\
+the row." ""
 lappend md "## Core, offset and output common mode" ""
 lappend md "| Figure | Value | Source |" "|---|---|---|"
 lappend md "| Area of the drawn core | [format %.0f [dict get $report figures spec.core_area]] µm² | drawn core |"
 lappend md "| Output offset, untrimmed, sigma of 30 samples at typ, code 15 | [format %.1f $offset] mV | transistors, core extracted |"
 lappend md "| The same referred to the input (through [format %.2f $gain15] dB at typ) | [format %.1f $offset_in] mV | transistors, core extracted |"
-lappend md "" "Output common mode at the end of the start-up run (VCC first), code 0, no signal:" ""
-lappend md "| Corner | Output common mode (V) |" "|---|---|"
+lappend md "" "Output common mode at the end of the start-up run (VCC first), code 0, no signal, with\
+the startup bench's reference, a PMOS mirror on VCC, whose current at the end of the run\
+stands beside it. The drop across RL scales with the reference: with 100 µA, as the pins\
+ask, the output common mode lies lower at the slow corners and higher at the fast ones." ""
+lappend md "| Corner | Output common mode (V) | Reference current (µA) |" "|---|---|---|"
 lappend md {*}$ocm
 lappend md "" "## Gain against code" "" "!\[Gain against code at the five corners\](datasheet_gain.png)" ""
 lappend md "## AC response at code 15" "" "!\[AC response at code 15 at the five corners\](datasheet_ac.png)" ""
