@@ -407,7 +407,8 @@ The lesser findings of these two reviews, as the fifth order of work leaves them
 - The code-step bench's reference level is still taken 7 to 10 ns after the step, within
   two thermal time constants, in its signal run; its no-signal run reads the common
   mode's peak against its value in the last nanosecond of each 5 ns hold.
-- The README and the datasheet name the CI run of c2bb00b, this order's last code commit.
+- The README and the datasheet name the CI run of 35819c3, whose figures are those of
+  the run of c2bb00b, this order's last code commit.
 - The power-up VCE (``startup_vce``) is mended at its cause: VBB is held up with VCC until
   VSW is up, so the balance emitters sit a VBE under VCC, and a start-up sink draws IE
   through RL meanwhile; both are off in operation. 1.463 V at slow_cold and 1.478 V at

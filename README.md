@@ -66,17 +66,18 @@ whether G and LD are driven or left floating.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit c2bb00b (2026-12-26), run on two of this
-machine's eight cores (`taskset -c 0,1`) with nothing else running: 185 minutes
-(11,101 s) for the whole of CI, exit 0. That is over CI's 120 minutes on two cores
-(`signoff/pending`, ci_time_two_cores; design notes, "CI time"). Later commits change
-documents and pending texts only. `signoff run signoff/celsiusflat_vga.toml` ended
-SIGNOFF OPEN (every failure on `signoff/pending`) in 11,066 s, and `signoff run
-signoff/vga_core.toml`, run beside it, ended SIGNOFF PASS in 884 s. The table is `build/signoff/celsiusflat_vga/spec/table.md`
-of that run, copied as it was written. The core (vga_core) is simulated from its
-extraction at every corner and sample, the other blocks from their schematics; sign-off
-writes "on the schematic" for any run that holds a schematic block. "Where" is the worst
-corner, or the worst of 30 mismatch samples at typ. The gain, step and drift rows are the
+From `.ci/run` on a clean clone of commit 35819c3 (2026-12-27), on this machine's eight
+cores with nothing else running: 56 minutes (3,366 s) for the whole of CI, exit 0. Later
+commits change documents only. `signoff run signoff/celsiusflat_vga.toml` ended SIGNOFF
+OPEN (every failure on `signoff/pending`) in 3,331 s, and `signoff run
+signoff/vga_core.toml`, run beside it, ended SIGNOFF PASS in 235 s. The table is
+`build/signoff/celsiusflat_vga/spec/table.md` of that run, copied as it was written; but
+for the start-up VCE row's text it is the same to the letter as the table of the two-core
+run of c2bb00b (`taskset -c 0,1`, 185 minutes, over CI's 120 on two cores:
+`signoff/pending`, ci_time_two_cores; design notes, "CI time"). The core (vga_core) is
+simulated from its extraction at every corner and sample, the other blocks from their
+schematics; sign-off writes "on the schematic" for any run that holds a schematic block.
+"Where" is the worst corner, or the worst of 30 mismatch samples at typ. The gain, step and drift rows are the
 small-signal gain at 100 MHz, above the HBTs' thermal corner (about 30 MHz); at DC the
 lowest code's drift at the slow process is over 0.6 dB. The start-up VCE row holds with
 the startup bench's reference, a PMOS mirror on VCC whose current lies below 100 µA at the
@@ -142,7 +143,7 @@ datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
 | Steered units after start-up with G and LD floating, VCC first (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
 | Steered units after start-up with G and LD floating, DVDD first (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
 | Steered units after start-up with G and LD floating, DVDD ramped over 100 us (code 0's count) | at least 3, at most 3 | 3 | units | typ | 3 | 3 | met on the schematic |
-| Largest VCE of any npn13G2 during start-up, both supply orders and the slow DVDD ramp | at most 1.5 | 1.4781 | V | fast_cold | 1.054 | 1.4781 | met on the schematic |
+| Largest VCE of any npn13G2 during start-up, both supply orders and the slow DVDD ramp, with the bench's PMOS-mirror reference (below 100 uA at the slow corners) | at most 1.5 | 1.4781 | V | fast_cold | 1.054 | 1.4781 | met on the schematic |
 | Output common mode's kick when code 0 lands on DVDD's arrival, VCC first and on the slow DVDD ramp | no limit | 21.925 | mV | typ | 19.021 | 24.041 | measured on the schematic (stretch) |
 | Gain cell's current gain against IE/IB, code 15 | no limit | -1.2646 | dB | typ | -1.8794 | -0.87562 | measured (stretch) |
 | Gain cell's current gain against IE/IB, code 0 | no limit | 0.38028 | dB | typ | 0.2026 | 0.65472 | measured (stretch) |
@@ -176,7 +177,7 @@ limits; area 12,424 µm² with the neutralising dummy rows. Its table
 | Series wiring of each RE segment's heads at the kit's high corner, share of the segment | at most 0.5 | 0.4405 | % | fast_cold | 0.3674 | 0.4405 | met |
 | Drop of RL's common VCC feed at the kit's high corner, codes 0 and 15 | at most 5 | 1.382 | mV | fast_hot | 1.305 | 1.382 | met |
 
-The models configuration's faults check caught its three planted faults (1,557 s): the
+The models configuration's faults check caught its three planted faults (839 s): the
 followers' collector resistor at its first-cut value by vce_max, RL in rsil by
 model_drift, and the power-on reset preset to code 15 by logic_reset. The core's caught
 its two: one Via3 cut in RL1a's tap by em_ratio_max, RL drawn short by core_gain.
