@@ -77,13 +77,14 @@ run of c2bb00b (`taskset -c 0,1`, 185 minutes, over CI's 120 on two cores:
 `signoff/pending`, ci_time_two_cores; design notes, "CI time"). The core (vga_core) is
 simulated from its extraction at every corner and sample, the other blocks from their
 schematics; sign-off writes "on the schematic" for any run that holds a schematic block.
-"Where" is the worst corner, or the worst of 30 mismatch samples at typ. The gain, step and drift rows are the
-small-signal gain at 100 MHz, above the HBTs' thermal corner (about 30 MHz); at DC the
-lowest code's drift at the slow process is over 0.6 dB. The start-up VCE row holds with
-the startup bench's reference, a PMOS mirror on VCC whose current lies below 100 µA at the
-slow corners (the datasheet gives it by corner); a 100 µA reference that follows VCC's
-ramp takes the output followers' VCE above 1.5 V during power-up, failing the row. The
-datasheet, `doc/datasheet.md`, is written from the same run by `make datasheet`.
+"Where" is the worst corner, or the worst of 30 mismatch samples at typ. The gain, step
+and drift rows are the small-signal gain at 100 MHz, above the HBTs' thermal corner (about
+30 MHz); at DC the lowest code's drift at the slow process is over 0.6 dB. The start-up
+VCE row holds with the startup bench's reference, a PMOS mirror on VCC whose current lies
+below 100 µA at the slow corners (the datasheet gives it by corner); a 100 µA reference
+that follows VCC's ramp takes the output followers' VCE above 1.5 V during power-up,
+failing the row. The datasheet, `doc/datasheet.md`, is written from the same run by `make
+datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
